@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""Bench `counter`: retime and counter on transistors against an edge tally.
+
+REF (50 MHz) and ckv, each from a pulse source with 50 ps edges through a kit
+inverter, drive retime; retime's ckr drives the counter. REF comes through
+sky130_fd_sc_hd__inv_2; ckv through sky130_fd_sc_hd__inv_8, standing for the
+DCO's restoring stage: ckv carries about 50 fF, which an inv_2 cannot swing
+fully above about 1.8 GHz. ckv runs at FCW x 50 MHz plus an offset of f_ref / N (N REF cycles a
+run), so REF's phase against ckv sweeps one whole DCO period during the run.
+
+For every pair of successive ckr rising edges the ckv rising edges between them
+are tallied from the waveform, and compared with the difference (mod 256) of
+the counts that the register held after each of those ckr edges.
+
+Figures (name = value):
+  count_errors    tally mismatches at FCW 23 and FCW 24 (both runs)
+  ckr_margin_ps   least time between a ckr rising edge and any ckv rising edge,
+                  FCW 24 run (about 1.2 GHz)
+  ckr_margin_t    the same over the ckv period
+  settle_ps       latest crossing of a count-state bit after a ckv rising edge,
+                  FCW 24 run
+  sample_margin_ps  least time between the register's internal sampling clock
+                  rising and any crossing of a count-state bit, FCW 24 run
+  fmax_ok_ghz     highest frequency of an ascending sweep up to which every
+                  point counts right (0 when the first point fails)
+  power_mw        mean supply power of retime and counter, FCW 24 run
+  wall_s          wall time of the bench
+
+Started in the project root by signoff with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_VDD set. Exits non-zero when a simulation fails,
+when an input is missing or garbled, or when too few edges are seen.
+"""
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+F_REF = 50e6
+NBITS = 8
+MOD = 1 << NBITS
+T_SKIP = 3e-9           # start-up: only the first ckv edge may miscount (en)
+T_REF0 = 5e-9           # first REF rising edge at the source
+EDGE = 50e-12           # source edge time (10-90 of the pulse source)
+SWEEP_GHZ = [1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3, 3.6]
+
+
+class BenchError(Exception):
+    """A simulation or its data that cannot be used: the bench must fail."""
+
+
+# --------------------------------------------------------------------------
+# pure measuring functions (tested in tests/test_counter_measure.py)
+# --------------------------------------------------------------------------
+def crossings(t, v, thr, rising=True):
+    """Times at which v crosses thr upward (rising) or downward, linearly
+    interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise BenchError("crossings: time and value must be equal 1-D arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise BenchError("crossings: non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise BenchError("crossings: time is not increasing")
+    a, b = v[:-1] - thr, v[1:] - thr
+    if rising:
+        idx = np.nonzero((a < 0) & (b >= 0))[0]
+    else:
+        idx = np.nonzero((a > 0) & (b <= 0))[0]
+    frac = (thr - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def tally_edges(ckv_rise, ckr_rise):
+    """Number of ckv rising edges strictly between ckr rising edges k and k+1,
+    for each k (length len(ckr_rise) - 1)."""
+    ckv_rise = np.asarray(ckv_rise, dtype=float)
+    ckr_rise = np.asarray(ckr_rise, dtype=float)
+    if np.any(np.diff(ckr_rise) <= 0) or np.any(np.diff(ckv_rise) <= 0):
+        raise BenchError("tally_edges: edge times must increase")
+    lo = np.searchsorted(ckv_rise, ckr_rise[:-1], side="right")
+    hi = np.searchsorted(ckv_rise, ckr_rise[1:], side="left")
+    return hi - lo
+
+
+def sample_code(t, bits_msb_first, at, vdd):
+    """Binary value of the bit waveforms (MSB first) at time `at`; None if a
+    bit lies between 30 % and 70 % of vdd (no valid level)."""
+    code = 0
+    for v in bits_msb_first:
+        x = float(np.interp(at, t, v))
+        if x > 0.7 * vdd:
+            b = 1
+        elif x < 0.3 * vdd:
+            b = 0
+        else:
+            return None
+        code = (code << 1) | b
+    return code
+
+
+def count_errors(tally, codes, mod=MOD):
+    """Mismatches between tally[k] (edges between sample k and k+1) and
+    (codes[k+1] - codes[k]) mod `mod`. A code of None (no valid level) counts
+    as an error on both intervals that use it. len(codes) == len(tally) + 1."""
+    if len(codes) != len(tally) + 1:
+        raise BenchError("count_errors: need one more code than tallies")
+    errors = 0
+    for k, n in enumerate(tally):
+        a, b = codes[k], codes[k + 1]
+        if a is None or b is None or (b - a) % mod != int(n) % mod:
+            errors += 1
+    return errors
+
+
+def ckr_margin(ckv_rise, ckr_rise):
+    """Least |t_ckr - t_ckv| over every ckr rising edge and its nearest ckv
+    rising edge on either side."""
+    ckv_rise = np.asarray(ckv_rise, dtype=float)
+    ckr_rise = np.asarray(ckr_rise, dtype=float)
+    if ckv_rise.size < 2 or ckr_rise.size < 1:
+        raise BenchError("ckr_margin: too few edges")
+    i = np.clip(np.searchsorted(ckv_rise, ckr_rise), 1, ckv_rise.size - 1)
+    before = np.abs(ckr_rise - ckv_rise[i - 1])
+    after = np.abs(ckv_rise[i] - ckr_rise)
+    return float(np.min(np.minimum(before, after)))
+
+
+def settle_time(ckv_rise, t, bits, thr):
+    """Latest crossing of thr (either direction) by any bit waveform after a
+    ckv rising edge and before the next one, over all edges but the last."""
+    ckv_rise = np.asarray(ckv_rise, dtype=float)
+    if ckv_rise.size < 2:
+        raise BenchError("settle_time: too few edges")
+    cross = np.sort(np.concatenate(
+        [np.concatenate([crossings(t, v, thr, True), crossings(t, v, thr, False)])
+         for v in bits]))
+    worst = 0.0
+    for k in range(ckv_rise.size - 1):
+        sel = cross[(cross >= ckv_rise[k]) & (cross < ckv_rise[k + 1])]
+        if sel.size:
+            worst = max(worst, float(sel[-1] - ckv_rise[k]))
+    return worst
+
+
+def mean_power(t, i_supply, vdd, t0, t1):
+    """Mean power (W) drawn from a supply whose source current is i_supply
+    (ngspice sign: negative when the source delivers) between t0 and t1."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i_supply, dtype=float)
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2 or t1 <= t0:
+        raise BenchError("mean_power: empty window")
+    ts, isel = t[sel], i[sel]
+    q = np.sum(0.5 * (isel[1:] + isel[:-1]) * np.diff(ts))
+    return -vdd * q / (ts[-1] - ts[0])
+
+
+def check_counting(t, ckv, ckr, cnt_msb_first, vdd, t_skip=T_SKIP, min_samples=3):
+    """Edge tally against sampled counts. Returns (errors, intervals,
+    ckv_rise, ckr_rise) with the ckr edges before t_skip dropped."""
+    thr = 0.5 * vdd
+    ckv_rise = crossings(t, ckv, thr)
+    ckr_rise = crossings(t, ckr, thr)
+    ckr_rise = ckr_rise[ckr_rise >= t_skip]
+    if ckr_rise.size < min_samples + 1:
+        raise BenchError("check_counting: %d ckr edges after start-up, need %d"
+                         % (ckr_rise.size, min_samples + 1))
+    # the register holds the count taken at ckr edge k until edge k+1: read it
+    # midway between them
+    mids = 0.5 * (ckr_rise[:-1] + ckr_rise[1:])
+    codes = [sample_code(t, cnt_msb_first, m, vdd) for m in mids]
+    tally = tally_edges(ckv_rise, ckr_rise[:-1])
+    return count_errors(tally, codes), len(tally), ckv_rise, ckr_rise
+
+
+# --------------------------------------------------------------------------
+# deck and simulation
+# --------------------------------------------------------------------------
+DECK = """* counter bench: retime + counter, ckv {fghz:.4f} GHz, {nref} REF cycles
+.include "{header}"
+.include "{netlist}"
+.include "{stdcells}"
+.option method=trap
+
+* supplies: the sources' kit inverters and the blocks under test apart, so that
+* the blocks' power is read alone
+Vsrc vsrc 0 {{vdd}}
+Vdut vdut 0 {{vdd}}
+
+* REF: 50 MHz, 50 % duty, 50 ps edges, through a kit inverter (inverted pulse)
+Vrefs refs 0 PULSE({{vdd}} 0 {tref0} {edge} {edge} {refpw} {refper})
+Xrefd refs 0 0 vsrc vsrc ref sky130_fd_sc_hd__inv_2
+* ckv: pulse at {fghz:.4f} GHz with 50 ps edges through a kit inverter (inv_8:
+* the DCO's restoring stage drives the whole ckv load)
+Vckvs ckvs 0 PULSE({{vdd}} 0 {tckv0} {edge} {edge} {ckvpw} {ckvper})
+Xckvd ckvs 0 0 vsrc vsrc ckv sky130_fd_sc_hd__inv_8
+
+* blocks under test
+Xret ref ckv ckr vdut 0 retime
+Xcnt ckv ckr cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 vdut 0 counter
+
+* loads: the next stages and wires
+Cckv ckv 0 30f    $ equivalent load: tdc and ckbuf ckv inputs (10 fF each) + 10 fF wire estimate (70 um)
+Cref ref 0 5f     $ equivalent load: tdc REF buffer input (3 fF) + wire estimate (15 um)
+Cckr ckr 0 7.5f   $ wire estimate: 50 um, retime to counter
+Cc7 cnt7 0 6f     $ equivalent load: tdc resolve-rank flop input (3 fF) + wire estimate (20 um)
+Cc6 cnt6 0 6f     $ same
+Cc5 cnt5 0 6f     $ same
+Cc4 cnt4 0 6f     $ same
+Cc3 cnt3 0 6f     $ same
+Cc2 cnt2 0 6f     $ same
+Cc1 cnt1 0 6f     $ same
+Cc0 cnt0 0 6f     $ same
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {tstep} {tstop} 0 {tstep}
+wrdata {out} v(ckv) v(ckr) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(xcnt.q7) v(xcnt.q6) v(xcnt.q5) v(xcnt.q4) v(xcnt.q3) v(xcnt.q2) v(xcnt.q1) v(xcnt.q0) v(xcnt.cr) i(vdut)
+quit
+.endc
+.end
+"""
+
+COLUMNS = ["v(ckv)", "v(ckr)"] + ["v(cnt%d)" % i for i in range(7, -1, -1)] + \
+          ["v(xcnt.q%d)" % i for i in range(7, -1, -1)] + ["v(xcnt.cr)", "i(vdut)"]
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError("environment variable %s is not set" % name)
+    return v
+
+
+def write_deck(workdir, tag, f_ckv, nref):
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    stdcells = os.path.join(env("PDK_ROOT"),
+                            "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    for p in (header, netlist, stdcells):
+        if not os.path.isfile(p):
+            raise BenchError("missing input: %s" % p)
+    per = 1.0 / f_ckv
+    tstop = T_REF0 + (nref + 1) / F_REF + 2e-9
+    text = DECK.format(
+        fghz=f_ckv / 1e9, nref=nref, header=header, netlist=netlist, stdcells=stdcells,
+        tref0=T_REF0, edge=EDGE, refpw=0.5 / F_REF - EDGE, refper=1.0 / F_REF,
+        tckv0=1e-9, ckvpw=0.5 * per - EDGE, ckvper=per,
+        tstep=per / 50.0, tstop=tstop, out="counter_%s.txt" % tag)
+    path = os.path.join(workdir, "counter_%s.sp" % tag)
+    with open(path, "w") as fh:
+        fh.write(text)
+    return path, tstop
+
+
+def read_wrdata(path, tstop):
+    """Columns of an ngspice wrdata file (single scale, with names)."""
+    if not os.path.isfile(path):
+        raise BenchError("missing simulation output %s" % path)
+    with open(path) as fh:
+        names = fh.readline().split()
+        try:
+            data = np.loadtxt(fh, ndmin=2)
+        except ValueError as exc:
+            raise BenchError("garbled simulation output %s: %s" % (path, exc))
+    if names[1:] != COLUMNS and names != ["time"] + COLUMNS:
+        raise BenchError("unexpected columns in %s: %s" % (path, names))
+    if data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 100:
+        raise BenchError("short or garbled simulation output %s" % path)
+    if abs(data[-1, 0] - tstop) > 1e-12 + 1e-6 * tstop:
+        raise BenchError("simulation stopped at %g s, not %g s" % (data[-1, 0], tstop))
+    return {n: data[:, i + 1] for i, n in enumerate(COLUMNS)} | {"time": data[:, 0]}
+
+
+def simulate(workdir, tag, f_ckv, nref):
+    deck, tstop = write_deck(workdir, tag, f_ckv, nref)
+    log = os.path.join(workdir, "counter_%s.log" % tag)
+    out = os.path.join(workdir, "counter_%s.txt" % tag)
+    if os.path.exists(out):
+        os.remove(out)
+    with open(log, "w") as fh:
+        rc = subprocess.call(["ngspice", "-b", os.path.basename(deck)], cwd=workdir,
+                             stdout=fh, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read()
+    if rc != 0:
+        raise BenchError("ngspice exited %d on %s (log %s)" % (rc, deck, log))
+    for bad in ("Error", "error:", "could not find", "Timestep too small"):
+        if bad in text:
+            raise BenchError("ngspice reported '%s' on %s (log %s)" % (bad, deck, log))
+    return read_wrdata(out, tstop)
+
+
+def run_point(workdir, tag, f_ckv, nref, vdd):
+    d = simulate(workdir, tag, f_ckv, nref)
+    cnt = [d["v(cnt%d)" % i] for i in range(7, -1, -1)]
+    errors, n, ckv_rise, ckr_rise = check_counting(d["time"], d["v(ckv)"], d["v(ckr)"],
+                                                   cnt, vdd)
+    return d, errors, n, ckv_rise, ckr_rise
+
+
+def fmax_ok(sweep):
+    """Highest frequency of an ascending sweep [(f, errors), ...] up to which
+    every point counts right; 0.0 when the first point fails."""
+    best = 0.0
+    prev = None
+    for f, errors in sweep:
+        if prev is not None and f <= prev:
+            raise BenchError("fmax_ok: sweep is not ascending")
+        prev = f
+        if errors:
+            break
+        best = f
+    return best
+
+
+def sample_margin(t, bits, cr, vdd):
+    """Least time between a rising edge of the register's internal clock cr and
+    any crossing of a count-state bit (either direction)."""
+    thr = 0.5 * vdd
+    cross = np.unique(np.concatenate(
+        [np.concatenate([crossings(t, v, thr, True), crossings(t, v, thr, False)])
+         for v in bits]))
+    return ckr_margin(cross, crossings(t, cr, thr))
+
+
+def run_parallel(jobs):
+    """Run (workdir, tag, f, nref, vdd) jobs, two ngspice processes at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda a: run_point(*a), jobs))
+
+
+def main():
+    t_start = time.time()
+    workdir = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    print("corner: %s, vdd %.3f V" % (corner, vdd))
+
+    # FCW 23 and 24: six comparisons each, REF phase stepping T/6 a cycle
+    nref = 6
+    df = F_REF / nref
+    freqs = [fcw * F_REF + df for fcw in (23, 24)]
+    res = run_parallel([(workdir, "fcw%d" % fcw, f, nref, vdd)
+                        for fcw, f in zip((23, 24), freqs)])
+    total_errors = 0
+    for fcw, f, (_, errors, n, _, _) in zip((23, 24), freqs, res):
+        print("fcw %d: ckv %.4f GHz, %d intervals, %d errors" % (fcw, f / 1e9, n, errors))
+        total_errors += errors
+    d, _, _, ckv_rise, ckr_rise = res[1]
+    f24 = freqs[1]
+    per24 = 1.0 / f24
+    t = d["time"]
+    sel = t >= T_SKIP
+    q = [d["v(xcnt.q%d)" % i][sel] for i in range(7, -1, -1)]
+    margin = ckr_margin(ckv_rise, ckr_rise)
+    settle = settle_time(ckv_rise[ckv_rise >= T_SKIP], t[sel], q, 0.5 * vdd)
+    smargin = sample_margin(t[sel], q, d["v(xcnt.cr)"][sel], vdd)
+    p = mean_power(t, d["i(vdut)"], vdd, ckr_rise[0], ckr_rise[-1])
+    print("count_errors = %d" % total_errors)
+    print("ckr_margin_ps = %.1f" % (margin * 1e12))
+    print("ckr_margin_t = %.3f" % (margin / per24))
+    print("settle_ps = %.1f" % (settle * 1e12))
+    print("sample_margin_ps = %.1f" % (smargin * 1e12))
+    print("info: half period at %.4f GHz: %.1f ps" % (f24 / 1e9, 0.5e12 * per24))
+    print("power_mw = %.3f" % (p * 1e3))
+
+    # top-frequency sweep, two points at a time, stopping after a failure
+    sweep = []
+    nref_sweep = 2
+    for k in range(0, len(SWEEP_GHZ), 2):
+        pts = SWEEP_GHZ[k:k + 2]
+        res = run_parallel([(workdir, "f%.1f" % fg, fg * 1e9 + F_REF / 4, nref_sweep, vdd)
+                            for fg in pts])
+        for fg, (_, errors, n, _, _) in zip(pts, res):
+            print("sweep %.1f GHz: %d intervals, %d errors" % (fg, n, errors))
+            sweep.append((fg, errors))
+        if any(e for _, e in sweep):
+            break
+    else:
+        print("info: every sweep point counts right; fmax_ok_ghz is the sweep's top")
+    fmax = fmax_ok(sweep)
+    print("fmax_ok_ghz = %.2f" % fmax)
+    print("wall_s = %.1f" % (time.time() - t_start))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as exc:
+        print("FAILED: %s" % exc)
+        sys.exit(1)

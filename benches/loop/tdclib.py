@@ -1,0 +1,95 @@
+"""The TDC's stage delay at this corner, as the loop needs it for tau/T: the TDC
+alone (transistors, $SIGNOFF_NETLIST) clocked by REF with ckv at the target
+frequency, its words read after each REF falling edge; T/tau is the sum of two
+successive edge distances in a word (a rising-to-falling and a falling-to-rising
+one: right at any duty, as the architecture's normalisation takes it), averaged
+over the words. ckv runs a little off the target so that the words see
+different phases and the integer positions average out.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+import deck  # noqa: E402
+import tdc   # noqa: E402   (the tdc bench's decoding)
+
+N_WORDS = 6
+F_OFFSET = 0.142      # ckv advances 0.142 of its period a REF cycle: six words span 0.85 period
+READ_AFTER_FALL = 5e-9
+
+
+def periods_in_stages(words_edges):
+    """T/tau from words given as (rising positions, falling positions) lists: every sum of
+    two successive distances between edges of alternate kind. Raises if no word has two."""
+    sums = []
+    for rising, falling in words_edges:
+        edges = sorted([(p, "r") for p in rising] + [(p, "f") for p in falling])
+        for (p0, k0), (p1, k1), (p2, k2) in zip(edges, edges[1:], edges[2:]):
+            if k0 != k1 and k1 != k2:
+                sums.append(p2 - p0)
+    if not sums:
+        raise ValueError("no word holds three alternating edges: the window is shorter than a period")
+    return float(np.mean(sums)), len(sums)
+
+
+def tau_ps(f_target, out, timeout_s=1200):
+    """Stage delay in ps at this corner, from a short transistor run of the TDC."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    out = Path(out)
+    f_ckv = f_target + F_OFFSET / deck.T_REF
+    t_ckv = 1.0 / f_ckv
+    rises = [5e-9 + k * deck.T_REF for k in range(N_WORDS + 1)]
+    reads = [t + deck.T_REF / 2 + READ_AFTER_FALL for t in rises[:N_WORDS]]
+    taps = deck.bus("tdc_r", 32)
+    L = ["tdc stage delay at this corner, for the loop's tau/T", f".include {header}", f".include {netlist}",
+         f".include {deck.kit_cells(out)}", ".option method=trap klu", f"vvdd vdd 0 {vdd}",
+         "vrefsrc refsrc 0 pwl(" + deck.pwl_clock(rises, vdd) + ")",
+         "xrefdrv refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+         f"vcs csrc 0 pulse({vdd} 0 1n 50p 50p {t_ckv / 2 - 50e-12:.6e} {t_ckv:.6e})",
+         "xckdrv csrc 0 0 vdd vdd ckv sky130_fd_sc_hd__inv_4",
+         "cckv ckv 0 40f   $ the other ckv loads of the loop (retime, counter, ckbuf) and wire"]
+    cnt = deck.bus("cnt", 8)
+    for n in cnt:
+        L.append(f"v{n} {n} 0 0")
+    L.append(f"xtdc ref ckv {' '.join(taps)} {' '.join(cnt)} {' '.join(deck.bus('cnt_r', 8))} vdd 0 tdc")
+    for n in taps:
+        L.append(f"c{n} {n} 0 2f")
+    L += [".control", "set num_threads=1", "save " + " ".join(f"v({n})" for n in taps),
+          f"tran 5p {reads[-1] + 1e-9:.6e} 0 10p"]
+    for k, t in enumerate(reads):
+        for i, n in enumerate(taps):
+            L.append(f"meas tran w{k}_{31 - i} find v({n}) at={t:.6e}")
+    L += [".endc", ".end"]
+    cir = out / "tdc_tau.cir"
+    cir.write_text("\n".join(L) + "\n")
+    run = subprocess.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True, timeout=timeout_s)
+    (out / "tdc_tau.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise RuntimeError(f"tdc_tau: ngspice failed (exit {run.returncode})")
+    values = {}
+    for line in run.stdout.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().startswith("w"):
+            try:
+                values[parts[0].strip()] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                pass
+    words = []
+    for k in range(N_WORDS):
+        try:
+            volts = [values[f"w{k}_{i}"] for i in range(32)]
+        except KeyError as missing:
+            raise RuntimeError(f"tdc_tau: measure {missing} failed") from None
+        r, f, _, _ = tdc.decode_word(volts, vdd)
+        words.append((r, f))
+    stages, n = periods_in_stages(words)
+    tau = t_ckv * 1e12 / stages
+    print(f"tdc: T/tau {stages:.2f} stages from {n} pairs, tau {tau:.2f} ps")
+    return tau

@@ -1,0 +1,163 @@
+"""Tests of the counter bench's measuring functions (benches/counter.py) on
+inputs with known answers in tests/cases/counter_* (written by
+tests/cases/counter_make_cases.py)."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import counter as C  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+VDD = 1.8
+TSTOP = 70e-9
+
+
+def load(name):
+    return C.read_wrdata(os.path.join(CASES, name), TSTOP)
+
+
+def cnt(d):
+    return [d["v(cnt%d)" % i] for i in range(7, -1, -1)]
+
+
+def state(d):
+    return [d["v(xcnt.q%d)" % i] for i in range(7, -1, -1)]
+
+
+# ---- edges ---------------------------------------------------------------
+def test_rising_and_falling_crossings_are_not_swapped():
+    d = load("counter_good.txt")
+    r = C.crossings(d["time"], d["v(ckv)"], 0.9, rising=True)
+    f = C.crossings(d["time"], d["v(ckv)"], 0.9, rising=False)
+    assert r[:3] == pytest.approx([1e-9, 3e-9, 5e-9], abs=1e-15)
+    assert f[:3] == pytest.approx([2e-9, 4e-9, 6e-9], abs=1e-15)
+
+
+def test_tally_known_train_and_factor_two():
+    ckv = np.arange(20) * 1e-9 + 0.5e-9           # edges at 0.5, 1.5, ... 19.5 ns
+    ckr = np.array([2.0e-9, 7.0e-9, 17.0e-9])
+    assert list(C.tally_edges(ckv, ckr)) == [5, 10]
+    # an edge exactly on a ckr edge is counted in neither interval
+    assert list(C.tally_edges(np.array([1.0, 2.0, 3.0, 4.0]), np.array([2.0, 4.0]))) == [1]
+
+
+def test_tally_rejects_unordered_edges():
+    with pytest.raises(C.BenchError):
+        C.tally_edges(np.array([1e-9, 3e-9, 2e-9]), np.array([0.0, 5e-9]))
+
+
+# ---- counting check ------------------------------------------------------
+def test_good_case_counts_right():
+    d = load("counter_good.txt")
+    errors, n, ckv, ckr = C.check_counting(d["time"], d["v(ckv)"], d["v(ckr)"], cnt(d), VDD)
+    assert (errors, n) == (0, 2)
+    assert list(C.tally_edges(ckv, ckr)) == [10, 10, 10]
+
+
+def test_count_off_by_one_is_caught():
+    d = load("counter_offbyone.txt")
+    errors, n, _, _ = C.check_counting(d["time"], d["v(ckv)"], d["v(ckr)"], cnt(d), VDD)
+    assert (errors, n) == (2, 2)
+
+
+def test_count_errors_wraps_mod_256_and_flags_invalid_levels():
+    assert C.count_errors([10, 10], [250, 4, 14]) == 0
+    assert C.count_errors([10, 10], [250, 5, 14]) == 2
+    assert C.count_errors([10, 10], [250, None, 14]) == 2
+    assert C.count_errors([10, 20], [0, 10, 20]) == 1     # a factor of 2 is caught
+    with pytest.raises(C.BenchError):
+        C.count_errors([10], [1, 2, 3])
+
+
+def test_sample_code_msb_first_and_mid_rail():
+    t = np.array([0.0, 1.0])
+    bits = [np.full(2, VDD), np.zeros(2), np.zeros(2), np.full(2, VDD)]
+    assert C.sample_code(t, bits, 0.5, VDD) == 0b1001
+    bits[2] = np.full(2, 0.5 * VDD)
+    assert C.sample_code(t, bits, 0.5, VDD) is None
+
+
+# ---- analog figures ------------------------------------------------------
+def test_ckr_margin_known_and_swapped_edge():
+    g = load("counter_good.txt")
+    s = load("counter_swapped.txt")
+    for d, want in ((g, 600e-12), (s, 100e-12)):
+        ckv = C.crossings(d["time"], d["v(ckv)"], 0.9)
+        ckr = C.crossings(d["time"], d["v(ckr)"], 0.9)
+        assert C.ckr_margin(ckv, ckr) == pytest.approx(want, abs=1e-15)
+
+
+def test_ckr_margin_worst_in_both_orders():
+    ckv = np.arange(10) * 1e-9
+    a = 2e-9 + 0.3e-9          # 300 ps after an edge
+    b = 5e-9 + 0.8e-9          # 200 ps before the next edge
+    assert C.ckr_margin(ckv, np.array([a, b])) == pytest.approx(200e-12, abs=1e-15)
+    assert C.ckr_margin(ckv, np.array([b - 3e-9, a + 4e-9])) == pytest.approx(200e-12, abs=1e-15)
+
+
+def test_settle_known_and_worst_in_both_orders():
+    d = load("counter_good.txt")
+    ckv = C.crossings(d["time"], d["v(ckv)"], 0.9)
+    assert C.settle_time(ckv, d["time"], state(d), 0.9) == pytest.approx(150e-12, abs=1e-15)
+    v = np.array([0, 0, VDD, VDD, 0, 0])
+    t = np.array([0, 1.10, 1.12, 2.30, 2.32, 3.5]) * 1e-9   # 110 ps, then 310 ps
+    t2 = np.array([0, 1.29, 1.31, 2.10, 2.12, 3.5]) * 1e-9  # 300 ps, then 110 ps
+    edges = np.array([1.0e-9, 2.0e-9, 3.0e-9])
+    assert C.settle_time(edges, t, [v], 0.9) == pytest.approx(310e-12, abs=1e-14)
+    assert C.settle_time(edges, t2, [v], 0.9) == pytest.approx(300e-12, abs=1e-14)
+
+
+def test_sample_margin_known():
+    d = load("counter_good.txt")
+    assert C.sample_margin(d["time"], state(d), d["v(xcnt.cr)"], VDD) == \
+        pytest.approx(700e-12, abs=1e-15)
+
+
+def test_power_sign_and_value():
+    d = load("counter_good.txt")
+    p = C.mean_power(d["time"], d["i(vdut)"], VDD, 10e-9, 60e-9)
+    assert p == pytest.approx(1.8e-3, rel=1e-9)
+    with pytest.raises(C.BenchError):
+        C.mean_power(d["time"], d["i(vdut)"], VDD, 60e-9, 10e-9)
+
+
+# ---- bad inputs ----------------------------------------------------------
+def test_missing_input_fails():
+    with pytest.raises(C.BenchError):
+        load("counter_does_not_exist.txt")
+
+
+def test_garbled_input_fails():
+    with pytest.raises(C.BenchError):
+        load("counter_garbled.txt")
+
+
+def test_short_run_fails():
+    with pytest.raises(C.BenchError):
+        load("counter_short.txt")
+
+
+def test_too_few_ckr_edges_fails():
+    d = load("counter_good.txt")
+    sel = d["time"] < 30e-9
+    with pytest.raises(C.BenchError):
+        C.check_counting(d["time"][sel], d["v(ckv)"][sel], d["v(ckr)"][sel],
+                         [b[sel] for b in cnt(d)], VDD)
+
+
+def test_non_finite_samples_fail():
+    with pytest.raises(C.BenchError):
+        C.crossings(np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.8]), 0.9)
+
+
+def test_fmax_ok_stops_at_first_failure():
+    assert C.fmax_ok([(1.5, 0), (1.8, 0), (2.1, 1), (2.4, 0)]) == 1.8
+    assert C.fmax_ok([(1.5, 0), (1.8, 2), (2.1, 0), (2.4, 0)]) == 1.5
+    assert C.fmax_ok([(1.5, 1), (1.8, 0)]) == 0.0
+    assert C.fmax_ok([(1.5, 0), (1.8, 0)]) == 1.8
+    with pytest.raises(C.BenchError):
+        C.fmax_ok([(1.8, 0), (1.5, 0)])

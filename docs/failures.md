@@ -1,0 +1,458 @@
+# Design failures
+
+Each note says what was run, what failed, the cause and the fix. Notes that
+record an attempt at a row still unmet are numbered so that `signoff/pending`
+can name them (block, note number). Runs are schematic runs at the corner
+named, unless a note says otherwise.
+
+## Bias and DCO
+
+Each note: what was run, what failed, the cause, the fix.
+
+1. **Standard-Vt ring would not run at a 1.2 V virtual supply.** A ring of
+   nfet_01v8/pfet_01v8 (L = 0.3 um) fed by a 1.8 mA source: vr rose to 1.78 V and the
+   ring ran at 0.3 GHz on 0.4 mA. A DC sweep of one inverter at vr = 1.2 V peaked at
+   49 nA: pfet_01v8 at L = 0.3 um has |Vt| near 0.9 V. Fix: lvt devices in the ring only
+   (nfet_01v8_lvt, pfet_01v8_lvt at its minimum L of 0.35 um); vr now 1.26 to 1.36 V at tt.
+
+2. **Series MIM pair: singular matrix.** The shared plate of the two MIMs of a band
+   unit has no DC path; the operating point failed (gmin and source stepping) with
+   "singular matrix: check node ...mid". Fix: `.option rshunt=1e12` in every deck that
+   holds the DCO. The check's netlist keeps only the subcircuits, so an option in the
+   cell file is dropped: the deck must set it.
+
+3. **`m=` on a nested subcircuit does not multiply its capacitors.** A group written as
+   one pair with m=8 measured 4.6 fF on AC instead of 37 fF (MOSFETs do scale). Fix:
+   groups built by explicit doubling (dco_pair2 ... dco_pair32).
+
+4. **Whole bank on one ring node.** The loaded node swung only 0.43 to 0.83 V and the
+   bank moved f by 1.9x instead of about 4x (band 255 at 1.33 GHz, tt). Cause: the two
+   fast stages flip before the slow node completes its swing. Fix: each bit spread over
+   the three nodes (within one unit of each other at every code).
+
+5. **Carry 127 to 128 stepped 4.5 LSB (2.4 % of f).** Groups of 1 to 43 units had
+   switches and wire not in proportion to their units: the small groups carried more
+   off-state capacitance per unit (0.76 fF against 0.14 fF). Fix: switch W and wire in
+   proportion to the units (see note 7 for the width).
+
+6. **Restorer duty.** A complementary self-biased differential amplifier (n2 against
+   n3) then two inverters gave 37 to 40 % at band 0 (its output swung only to 1.3 V at
+   2.8 GHz) and 56 % at band 255 (slow output slope against the next inverter's
+   threshold); sizing moved one end at the cost of the other. A second, input-swapped
+   amplifier with cross-coupled inverters did not balance (its output swung 0 to 0.7 V).
+   Fix: n1 AC-coupled (0.1 pF MIM) into an inverter self-biased by a 60 kOhm feedback
+   resistor, which slices at the node's mean, then a x2 taper; output stage P/N 2.5,
+   first inverter 1.5/3 um. Settled duty 47.7 to 50.5 % over the three corners at bands 0
+   and 255 (ideal bias currents).
+
+7. **Non-monotonic carries at 7, 15, 47 and 79 (tt), step_over_fine 0.30.** With switch
+   W = 0.105 um a unit, Ron C reached 30 ps in the groups of 5 and 6 units: at 2 GHz they
+   kept only 77 to 80 % of their capacitance, against 98 % for a single unit, so carry
+   15 to 16 raised f by 2.5 %. Fix: W = 0.21 um a unit (Ron C < 10 ps); carry 15 to 16 is
+   now a 1.9 % fall.
+
+8. **ss_hot headroom.** At 1 mA of ring current vr reached 1.51 to 1.56 V against vdd
+   1.71 V; the ring source left saturation and the fine range at band 0 fell to 2.4 to
+   3.5 % of f. Fix: ring current 13.5 x ib_dco (0.68 mA at tt, 54 source units).
+
+9. **ff_cold slowest band too fast.** Band 255 at fine 307 ran at 0.72 to 0.77 GHz
+   (limit 0.55): the MIM corner (2x2 um units, -19 % at cap low) and a steady bias
+   current. Fix: ring devices 8 -> 6 um (less fixed capacitance, larger bank ratio),
+   lower ring current, and a beta-multiplier bias near weak inversion so that its current
+   leans with temperature (+6 % at ss_hot against ff_cold).
+
+10. **Bias start-up device stuck on.** With a standard nfet sensing nb (0.6 V), st sat at
+    1.46 V and the kick device kept pushing current into the core (+30 % error). Fix: an
+    lvt sense device, W/L = 4/0.5.
+
+11. **dco bench over its time.** The first sweep ran at 1.8 s a code (16 min a corner).
+    Cause: long settling windows and 60 steps a guessed period. Fix: settle 4 guessed
+    periods (at least 4 ns, the restorer's coupling) and 3 measured cycles; the ring
+    starts from n1 = 0.7 V, near its mean, so the coupling starts close.
+
+12. **ss_hot: band step 0.255 of the fine range at carry 31 to 32, one non-monotonic
+    step (7 to 8 at fine 1023).** AC on each switched group at ss_hot, 1.2 GHz: with the
+    same switch width per unit, groups of 2 to 5 units kept 5.05 to 5.24 fF a unit when on
+    against 5.34 fF for groups of 21 and more (narrow switches conduct less per um at
+    ss, hot, 1.71 V), and the small groups carry more off-state junction per unit; so each
+    carry to bits 5 to 7 stood 2.1 to 2.7 units tall. Raising the DAC current by 12 %
+    (66 -> 59 diode units) took the ratio from 0.272 to 0.255 only: the ring source is near
+    the edge of saturation at ss_hot. Fix: switches of the 10-unit and larger groups at
+    0.17 um a unit (0.21 below): carry 31 to 32 now 0.6 % of f (ratio 0.04), largest
+    ratio 0.20 (15 to 16), in a 22-code run at ss_hot. A 14-unit switch width
+    (0.14 um a unit) went too far (carry to bit 5 at -0.05 unit).
+    Still open: 7 to 8 at fine 1023 falls 0.2 to 0.3 % at ss_hot (the fine range of band 8
+    is 5 % larger than band 7's); a changed allocation of bits 3 and 4 ([2,3,3], [5,5,6])
+    gave the same and turned 31 to 32 negative at fine 1023, so it was not kept.
+
+13. **dco bench time at ff_cold: 483 s against 480.** The final ff_cold sweep ran while
+    two bias benches and a 52-code table run of this block shared the machine (tt 353 s,
+    ss_hot 332 s in the same session). ff_cold takes more steps a code (sharper edges).
+    Not yet fixed; the next cut: take the settle window per code from the previous
+    code's measured period instead of the generous guess.
+
+## TDC
+
+1. **Bubbles next to every edge with TSPC sampling flops (row tdc_decode_err).**
+   Bench tdc at tt, first cut: a single-ended TSPC flop on each tap; 52 bubbles
+   in 12 words, decode error 1.50 stages (row: at most 1), tau 39.5 ps.
+   Cause: the TSPC aperture depends on the direction of d. A falling d must
+   raise x through two PMOS in series before the clock (late), while a d that
+   rises just after the clock can still pull x down and abort the evaluation of
+   y (early). Adjacent taps move in opposite directions, so their apertures sat
+   more than a stage apart and one tap beside each edge read the wrong side.
+   Fix: a sense-amplifier sampler (StrongARM plus NAND SR latch), notes 2 and 3.
+
+2. **Samplers comparing adjacent taps resolved only pairs of stages.**
+   Bench tdc at tt and ff_cold, second cut: each StrongARM compared t_i with
+   t_i+1 (opposite polarities, so the decision was meant to be their crossing).
+   All rows passed (tt: tau 36.6 ps, decode error 0.73 stages; ff_cold: tau
+   29.5 ps, 0.92 stages), but every rising edge decoded at an even position and
+   almost every falling edge at an odd one: an effective LSB of 2 tau.
+   Cause: at the edge, the pair straddling it holds two EQUAL levels (both
+   high: decided by offset and kick-back; both low: the sense amplifier never
+   fires and the latch keeps the last cycle's value), so that pair reads a
+   fixed value whatever the parity. Fix: see note 3. The bench gained the
+   figure odd_even_min, which this defect reads as 0 (test case
+   tests/cases/tdc_log_tau40_pairs.txt); it is no row, see note 6. The
+   ff_cold tau of 29.5 ps was also too near its 29 ps bound for a fit good to
+   about 2 %.
+
+3. **Samplers comparing each tap with a fixed vref decided late and read 1.**
+   Bench tdc at tt and ss_hot, third cut: each StrongARM compared its tap with
+   vref (a shorted inverter, 0.72 V at tt, on a 15 x 15 um MIM capacitor);
+   line resized to 0.7/1.4 um for the lighter load. Words read 1010... past the
+   first taps: tau fitted 160 ps (tt) and 194 ps (ss_hot), decode error 16.8
+   stages, 281 bubbles. Cause: with a low tap, the only current is vref's side
+   at 0.72 V of gate (near threshold); the sense amplifier had not decided
+   within 150 ps, and the next ckv edge passing the tap overturned it to 1.
+   Fix: each sampler compares its tap with the tap's own complement through a
+   local 0.42/0.84 um inverter, so the inputs are complementary and full swing
+   away from the edge (fast both ways), and their crossing lies a few ps after
+   mid-rail for a rising and a falling tap alike. With that heavier tap load the
+   line went back to 1.0/2.0 um (two-sample check: clean thermometers at tt
+   and ss_hot, about 10 and 8 stages a half period).
+
+4. **Fit bias from evenly spaced offsets (bench).** With the ckv edge stepped
+   by exactly T/10 per REF cycle, the offsets alias with tau (T/10 is about two
+   stages), and the quantised positions biased the tau fit by up to 3.5 % on
+   synthetic words (scan of tau 28 to 62 ps). First fix: a step of 0.1317 T
+   (at most 1.8 % on the same scan); final fix in note 6.
+
+5. **Bench memory and time (bench).** The first run saved every node: 1.4 GB
+   and 12 minutes for 245 ns. Fix: `.save` of only the measured nodes, and 10
+   REF cycles in place of 12.
+
+6. **Parity row tdc_lsb_parity missed at ss_hot; the metric, not the line
+   (bench).** Fourth cut (the cell as it stands), step 0.1317 T: ss_hot read
+   odd_even_min = 0 (every rising edge even). The bench moved to ckv at exactly
+   1.2 GHz with REF edge k delayed by frac(0.5 + 0.618 k) T (PWL REF source; tau
+   fit within 1.7 % on the synthetic scan); the rerun still read 0 at ss_hot
+   (tau 52.1 ps) and ff_cold (tau 32.0 ps). An ideal line with the fitted tau
+   and offset, decoded at the same ten offsets, gives the same positions (ff_cold
+   all ten; ss_hot eight of ten, the other two one stage off): with 50 % duty
+   and T/tau near an integer (16.0 and 26.0 there) ten offsets need not reach
+   both parities. Fix: the row was withdrawn; the figure stays printed. A 2-tau
+   LSB needs a code-density run (hundreds of offsets) to be gated.
+
+## Retime and counter
+
+1. counter, first netlist: ngspice "could not find a valid modelname" on the
+   TSPC flop's stage-1 pull-up. Cause: sky130_fd_pr__pfet_01v8_lvt is modelled
+   only from L = 0.35 um; it was drawn at 0.15 um. Fix: pfet_01v8 at 0.15 um
+   (faster than an lvt pfet at 0.35 um anyway).
+
+2. counter bench, first sweep: no ckr edge at 2.1 GHz, tt. Cause: the bench
+   drove ckv (about 50 fF) through a kit inv_2, whose hvt pull-up reached only
+   1.3 V in a 2.1 GHz half period, so the blocks saw no full-swing clock.
+   Fix: ckv through sky130_fd_sc_hd__inv_8, standing for the DCO's restoring
+   stage (which the plan sizes for the whole ckv load); REF stays on inv_2.
+
+3. counter, first cut: counts right to 2.1 GHz at ss_hot but not at 2.4 GHz
+   (state 15 went to 12: bit 2 and bit 3 missed their set-up while en and
+   q0 & q1 rose). Cause: each toggle condition was computed from the static
+   copies of the flop outputs, two inverters after the TSPC node z (= ~q).
+   Fix: the first gate of each toggle condition (NOR of z0 and z1; NAND of
+   zen and p_i; mux selects) hangs on z directly (gate loads only, no pass
+   gate on a dynamic node), and the TSPC output stage is widened for that load.
+
+4. counter, second cut (z-driven gates): bits 0 to 3 count at 2.4 GHz,
+   ss_hot, but bits 4 to 7 missed their toggles (31 -> 48, 63 -> 112). Cause:
+   ~en came from a static inverter on the en flop's z, loaded by four NOR2
+   gates and a mux (about 22 fF), two stages before the mux select. Fix: a
+   second flop holds ~en (d = den), so en and ~en both come straight from a
+   TSPC z; in each NOR2/NAND2 the en input drives the transistor next to the
+   output.
+
+5. counter, third cut: the count state is right at 2.4 GHz, ss_hot, but the
+   register missed a bit change that came 180 ps before cr rose (captured
+   counts 10, 59, 109 against tallies 48, 49). Cause: the ckr buffer's first
+   inverter (1.3/2 um) drove about 39 fF, so crb fell slowly.
+   Fix tried: ckr buffer at 3/2 and 4.5/3 um: cr now 135 ps after ckr, but the
+   register still missed a change 150 ps before cr (count_errors 1 at 2.4 GHz).
+
+6. counter, fourth cut (same case): node traces of bit 0's register showed
+   m1 reaching only 1.27 V through the 0.42 um pass gate and m2 still at 1.2 V
+   when cr rose; the master's keeper then pulled m1 back. Cause: minimum pass
+   gate and a 0.42/0.84 um master inverter that also drives s1 through the
+   slave's pass gate: a set-up time near 200 ps at ss_hot. Fix: master and
+   slave pass gates 0.65/0.84 um, master inverter 0.84/1.26 um; ckr buffer
+   4.5/3 and 6/4 um for the larger pass-gate load; retime's ckr driver 3.5/1.4 um.
+
+7. counter, fifth cut: set-up now met for rising data, but at 2.4 GHz, ss_hot
+   the register still missed a bit 0 fall 122 ps before cr rose (captured 109,
+   state 108; count_errors 1). Node traces: crb fell about 60 ps before cr
+   rose, closing the master's nmos pass gate, and the pmos alone took m1 only
+   to 0.72 V, so the keeper restored the old value. Cause: the sampling
+   instant (ckr + one inverter for falling data) sat before the count had
+   settled from the previous ckv edge (about 340 ps at ss_hot), since ckr
+   rises only about T/2 + 115 ps after that edge. Fix: four small inverters
+   ahead of the register's clock buffer (about 140 ps at ss_hot, tracking the
+   counter's clock tree over corners), which centre the sampling instant in
+   the window between the count settling and its next change.
+
+8. counter and retime, power budget (the architecture's power table gives
+   counter + retime 0.8 mW at 1.2 GHz): 0.90 mW at tt, 0.84 mW at ss_hot with
+   the cut that counts to 2.4 GHz at ss_hot (first cut: 0.73 mW at tt). Cause:
+   the wider TSPC output and evaluate stages, the tenth flop (~en) and the
+   clock driver sized for them, all on the 1.2 GHz clock. Not yet fixed; the
+   candidates are a smaller clock load in the upper part (it changes only
+   once in eight cycles) and narrower stage-1 devices.
+
+## Clock buffer, divider and output buffers
+
+Each note: what was run, what failed, the cause, the fix.
+
+1. **First I/Q run missed the I/Q duty row** (iq bench, tt, input 46 %): I and Q
+   duty 45.8 to 47.2 % (row 47 to 53), spacing 88.2 to 93.2 deg. Cause: the
+   CKB path (inverter and transmission gate) was 12 to 22 ps slower than the
+   CK path, and the C2MOS latch launches its rising output from CKB falling;
+   its PMOS stack (2 um) was also weak, so I rose 138 ps and fell 76 ps
+   after CK. Fix: CKB path and drivers resized (note 4), latch PMOS 2 to
+   3.2 um (rise and fall within about 3 ps at tt).
+
+2. **Duty loop pinned at the OTA's output limit** (same run): vc sat at
+   0.38 V, CK duty 50.5 % with the loop out of control. Cause: the
+   split-strength stage gave too little duty range, centred far from the
+   OTA's output range (an open-loop sweep gave 46 to 54 % only at vc below
+   0.6 V). Fix: fixed and controlled widths of both sides re-chosen from an
+   open-loop sweep at tt, ss_hot and ff_cold (duty 43 to 60 % over vc 0.4 to
+   1.4 V at tt); settled vc is now 0.74 to 1.30 V over corners and both
+   input duties.
+
+3. **Nothing toggled at ss_hot** (open-loop buffer at vc = 0.9 V): ckv
+   reached only 1.51 V (one inv_2 driving about 50 fF at 1.2 GHz) and the
+   split-strength node n2 only 1.0 V (20 fF of slowing capacitance on weak
+   devices). Fix: the bench driver's second stage is inv_4; n2 carries
+   10 fF and the stage devices were widened (pull-up switch 4 um, pull-down
+   switch 2 um).
+
+4. **CK/CKB skew over 2 ps at the corners** (open-loop sweeps of the
+   transmission-gate and inverter widths, tt, ss_hot, ff_cold): the best of
+   twenty sizings still spread from -3.5 ps (ff_cold) to +10 ps (ss_hot).
+   Cause: the last stages' rise/fall imbalance, which moves with the P/N
+   ratio of each corner, was a large share of a slow (20 ps) driver stage;
+   stronger cross-coupling did not help. Fix: drivers doubled (3/5.4 um)
+   so the last edge is fast, CK-path second inverter 1.26/2.77 um, CKB-path
+   inverter 2.4/5.3 um and gate 1.6/3.52 um; spread now -1.2 to +1.9 ps over
+   corners and input duties.
+
+5. **A mismatch sample failed to parse** (iq bench, tt, input 46 %, sample
+   18): "time does not increase". Cause: wrdata printed times with 10
+   significant digits, and two ngspice time points closer than that printed
+   equal. Fix: `option numdgt=15` in the bench decks.
+
+6. **outbuf delay mismatch over its 4 ps (3 sigma) row** (outbuf bench, tt,
+   20 fixed-seed samples, kit inv_1 standing for the latch output). Row
+   `outbuf_mismatch_rise` not met; five attempts:
+   - a. first stage 0.84/1.84 um, fan-out 2.5: rising-output mismatch sigma
+     3.3 ps (3 sigma about 10 ps).
+   - b. stages 2/4.4, 4/8.8, 8/17.6, 12/28 um: 3 sigma 5.4 ps rising,
+     3.7 ps falling.
+   - c. stages 3/6.6, 6/13.2, 9/20, 10/23 um: worse, 7.1 and 4.1 ps (slower
+     input edge from the same driver, slower output edge).
+   - d. as b with a 14/32 um last stage: 5.7 and 4.0 ps.
+   - e. as b with a stronger latch (1.5/4.8 um stacks; inv_2 in the bench):
+     about 3.9 ps on 12 seeds, but the heavier clock gates moved the CK/CKB
+     skew to -6.8 ps at tt (clock devices moved to the rails: -3.9 to
+     +5.1 ps over corners). Reverted.
+   Cause: the rising output starts with the first stage's NMOS switching on
+   the latch's (PMOS-stack) rising edge; the delay spread is that device's
+   threshold mismatch over the input slew. A bigger first stage lowers the
+   mismatch but slows the edge that drives it, so the spread has a broad
+   minimum near an input load equal to the latch node's own (about 10 fF):
+   where b sits. What is left is the latch's drive, held by the clock load
+   that the CK/CKB skew row tolerates. Kept: b.
+   The locked I/Q rows hold under mismatch (spacing sigma about 0.9 deg at
+   tt). Next: a latch with a separate, stronger output inverter pair, whose
+   load does not fall on CK/CKB.
+
+7. **I/Q duty near its limit at ss_hot** (iq bench, ss_hot, input 46 and
+   54 %, after note 6's resizing): 52.2 to 52.3 % (row 47 to 53), against
+   48.9 % at ff_cold. Cause: the latch's NMOS stack, fighting the keeper,
+   is slower than its PMOS stack at ss_hot (I rises 120 ps and falls 143 ps
+   after CK) and faster at ff_cold (89 and 67 ps). Trimming the output
+   buffers' P/N by 7 % moved nothing (each buffer edge passes two PMOS and
+   two NMOS transitions), and a longer keeper PMOS moved 0.05 %. Fix: latch
+   NMOS 1 to 1.15 um together with note 8's keepers: 48.3 to 50.5 % over
+   the corners.
+
+8. **Divider stuck at ss_hot** (iq bench, ss_hot, input 46 %, latch NMOS
+   1.15 um): "too few I or Q edges"; i sat at 1.1 to 1.6 V and q at 0.04 to
+   0.3 V. Cause: the four clocked inverters form one ring of four
+   inversions over two cycles, which also holds a static state with
+   i = ib high and q = qb low; the keepers (a third of a clocked inverter)
+   could not pull the pairs apart, and the start from the DC operating
+   point landed there. Fix: keepers shortened to 0.25 um (NMOS) and 0.2 um
+   (PMOS), about half a clocked inverter. Started by .ic in that state, the
+   divider now toggles at tt, ss_hot and ff_cold, and it toggles at 1.5 GHz
+   input at ss_hot (a scratch copy of the iq bench at 1.5 GHz).
+
+## Loop logic
+
+Each entry: what failed, on what run, the cause, and the fix (or why it stands).
+Runs: `tests/rtl/run.sh` (Icarus 13, Verilator 5.046 lint, Yosys 0.69 read_slang)
+and `flow/logic_power.sh` (Yosys onto sky130_fd_sc_hd tt, OpenSTA).
+
+1. **Top port `ref` does not parse.** Icarus and Verilator stopped with a syntax
+   error at `input logic ref`. Cause: `ref` is a SystemVerilog keyword (ref
+   arguments). Fix: the port is the escaped identifier `\ref ` in `pll_logic`;
+   its name in netlists and in d_cosim stays `ref`. Benches connect `.\ref (clk)`.
+
+2. **Unit bench: phase_det error read x.** A package constant (`NORM_RST`) on a
+   port of a module instance in the bench was padded as a 1-bit value by
+   Icarus (warning "expects 12 bits, given 1"), so tau/T was x. Cause: Icarus
+   handles a package parameter in that port expression wrongly. Fix: the bench
+   drives the port from a local 12-bit variable.
+
+3. **Loop bench ran the wrong case.** `case (cas)` on a string stopped vvp with
+   "%cmp/u operand width mismatch". Cause: Icarus has no case on strings. Fix:
+   an if/else chain on the case name.
+
+4. **First datapath: far over power and the half-cycle path.** The first cut
+   kept eps from a 31-entry table of p * tau/T (8 bits each, rebuilt by an
+   accumulator) and multiplied the unsaturated new error by RECIP in the path
+   from tdc_r to fine. Synthesis: 5887 cells, 570 flip-flops; at every net
+   0.1 transitions a cycle the flip-flops alone drew 1.24 mW (logic share in
+   the architecture: 0.5 mW); OpenSTA at tt put tdc_r to fine at 25 ns against
+   the 9 ns between the TDC's falling-edge re-register and REF's rising edge.
+   Cause: the table cost 265 flip-flops; the path held decode, table, a
+   four-operand add, saturation, a 21 x 13 multiply, a barrel shift and two
+   clamps in series. Fix: P split by linearity into a registers-only part
+   (e*G, the last word's fraction, the integrator) and this word's parts, each
+   scaled by a constant one multiply deep (pos * k3, dq * G/2, half * G/4);
+   the integrator takes the registered error (one cycle later than P: phase
+   margin 55.0 to 54.5 degrees on the linear loop); eps for e from a 5 x 12
+   product off the fine path; table removed.
+
+5. **Second datapath: 12 345 generic cells and ABC for 3 to 4 minutes.** Cause:
+   two wide products of nearly the same thing (e*G for the integrator and
+   (e + eps_prev)*G for P) and tau/T*G in series with pos*k3. Fix: e*G shared;
+   eps_prev*G taken as pos_prev*k3 (+ G/4 for a falling edge); G and k3 made
+   registers (41 flip-flops) so no product of constants sits in a path.
+
+6. **Register-to-register path of 25.7 ns at tt** (kp_shift -> G -> tau/T*G ->
+   pos_prev*k3 -> sum -> fine). Cause: constants recomputed combinationally
+   every cycle. Fix: as 5 (G and k3 registered).
+
+7. **The latch check passed a latch.** A test module with `always_comb if (a)
+   y = b;` went through `read_slang; synth -run :fine` with no `$dlatch`:
+   read_slang made it a logic loop. Cause: the frontend's handling of an
+   incomplete always_comb. Fix: `check -assert` (fails on the loop) stands
+   beside the latch select in run.sh and in logic_power.sh; Verilator -Wall
+   also flags it.
+
+8. **Power read 109 to 228 mW.** OpenSTA propagated the stated input activity
+   (0.2) through the multipliers' XOR trees to densities of many transitions a
+   cycle on each net. Cause: the probabilistic propagation adds densities
+   through XOR chains. Fix: the stated activity is set on every net (0.1 a
+   cycle, -global) and on the inputs (0.2); the script says so.
+
+9. **Half-cycle path still 10.9 ns at tt after 4 and 5** (tdc_r to fine,
+   synthesised with Booth products and Kogge-Stone carry chains). Cause: the
+   word's terms went through a Booth product and separate adders; the count
+   step went through two 8-bit subtractions and an 8 x 21 product; e took a
+   rounded 5 x 12 product, then three adds and a saturation. Fix: cnt_prev +
+   FCW is kept instead of cnt_prev (one subtraction); dq enters P clipped to
+   -1..1 (all it takes in lock and at the count hand-over; e keeps the whole
+   count, so a larger step reaches P through r one cycle later); e is kept in
+   Q12 with the fraction exact, so both e and fine are one sum each through a
+   hand-written four-level carry-save tree into one carry chain. Result on the
+   mapped netlist (no buffering or sizing, ideal clock): tdc_r to e 9.0 ns,
+   to fine 8.8 ns at tt against 8.8 ns available (slack -0.23 and -0.02 ns).
+
+10. **Listed miss: tb_loop case r3 (sawtooth band steps) loses lock.** Ramp of
+    0.3 fine LSB a cycle down and back, band step 0.2 of the fine range with a
+    +-20 % sawtooth spread (neighbours 5 % apart, a 40 % jump once every nine
+    bands). Fine stays in 298..723, no hunting, but lol rises at the jump:
+    peak |e| 373/256 cycle (first cut), 198 to 386/256 after 4 and 9.
+    Cause: a step that the region's learned value misses by 82 LSB (8.2 MHz at
+    1.2 GHz) is a frequency step of 0.2 cycle a REF cycle; with the 1.5-cycle
+    code delay the phase passes 1/4 cycle before any correction acts, and at
+    alpha 0.2 it settles toward r/alpha = 1 cycle. No per-region step can hold
+    it, and no loop gain that stays stable can. Attempts: (a) learned steps
+    seeded at the nominal step (205), gain 1 as specified: lol; (b) the same
+    ramp on the ring-and-binary-bank pattern (case r3b, +-20 % across the
+    bank, carry errors +10/-6/+4/+-2 %): holds, peak 58/256; the bit-7 carry
+    error was then swept: +12 % fails (peak 70), +15 % (81), +20 % (116),
+    -15 % (93). So the loop holds a step residual of about 20 LSB (2 MHz at
+    1.2 GHz). Fix, not built: the DCO's band steps must not differ from the
+    learned value by more than about 10 % of a 0.2-range step (a DCO-bench
+    row on neighbouring steps within a region and at the carries), or the
+    learned steps gain three carry entries (the steps b -> b+1 with b[4:0] =
+    31 take carry class 5, 6 or 7, which a binary bank's weight errors set
+    whatever the higher bits). The r3 case stays in the list.
+
+11. **Open: the logic does not close at the slow corner.** OpenSTA on the same
+    netlist with sky130_fd_sc_hd__ss_100C_1v60: tdc_r to e 18.3 ns (slack
+    -9.7 ns), register to fine 37.1 ns (slack -17.3 ns; e*G, the saturated
+    sum, the carry-save tree and the clamp in one cycle); ss_n40C_1v76: -6.5
+    and -11.6 ns. The slow library runs about 2x tt. Cause: one multiply and
+    two wide sums inside the 9 ns between the TDC's falling-edge re-register
+    and REF's rising edge is more than sky130_fd_sc_hd does at the slow
+    corner, and the full cycle holds a 20 x 22 product in series with the
+    same sum. Not fixed here. On the linear loop (rho 1/16, code delay of the
+    architecture) the phase margin at +30 % fine gain is 54.2 degrees
+    tracking and 42.4 acquiring now; registering fine on REF's falling edge
+    (the word gets a whole cycle) costs half a cycle: 47.2 and 28.6 degrees
+    (the acquiring floor is 30); a whole cycle more: 40.2 and 14.8. Options
+    for the architecture: fine on the falling edge with the 2x gear eased to
+    about 1.8x, or the TDC word re-registered earlier than REF's falling edge.
+    The register-to-register product can be taken out of the fine path by
+    keeping G e as a register updated from the same sum (a second carry-save
+    output), resynchronised from e whenever dq is clipped or e saturates.
+
+## Closed loop and its benches
+
+1. **Whole-loop operating point did not converge.** `loop` bench, tt, first
+   transistor run: gmin and source stepping failed and the transient operating
+   point had not finished after 6.5 minutes. Cause: a three-stage ring and the
+   TDC's and divider's latches sit at metastable points, and the logic's
+   outputs enter through bridges. Fix: the loop and power decks power up from
+   rest (`uic`, supply ramped in 2 ns), with a 0.7 V kick on the ring node as
+   the DCO's own bench starts it.
+
+2. **First TRACK cycle read a phase error of +7 cycles.** Behavioural loop
+   (`make loop-behav`), first run: the count read at the preset edge was taken
+   one edge earlier, over a cycle at the old codes (band 128), so the first
+   count step was 17 against 24 and the integrator wound up to the rail. Fix:
+   the sequencer holds the loop open one more edge after the preset and the
+   phase detector starts again there (`seq`, output `restart`).
+
+3. **A +0.3-cycle REF step two cycles after the start crossed the TDC wrap.**
+   Behavioural loop, second run: the restart parks e at 1/2 - eps, and with
+   eps at 0.78 the step moved the edge past the wrap, where the TDC's first
+   visible rising edge is a period old while the count already holds the new
+   one: e jumped by -1.2 cycle for one cycle and the loop took 25 cycles to
+   settle; no lock within 1 us. Cause: the bench stepped before the loop had
+   reached its lock point (finding R7 of the design review). Fix: the bench
+   steps REF six cycles after the loop closes, when the edge is near its lock
+   point; the preset sequence was shortened (reset one cycle, writes from the
+   first edge) to leave room.
+
+4. **The loop bench's preset found no band for the coarse loop to act in.**
+   `loop` bench, tt: with band steps of 60 fine LSBs, the band above the
+   window would have landed 7 LSB inside it, under the 8-LSB margin, so the
+   chooser fell back to mid-range and the coarse loop had nothing to do.
+   Fix: the chooser (benches/loop/preset.py) looks on both sides of the
+   window and takes the band with the largest margins.
