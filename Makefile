@@ -36,9 +36,12 @@ test-rtl:
 signoff:
 	signoff run signoff/pll.toml
 
+# The committed plots, from the last `make signoff` run (tt folders of the dco and loop benches).
+RUN ?= build/signoff/pll/spec
 plots:
-	$(PYTHON) benches/plot_tuning.py
-	$(PYTHON) benches/loop/plot_lock.py
+	$(PYTHON) benches/plot_tuning.py $(RUN)/dco/tt docs/dco_tuning_tt.png
+	$(PYTHON) benches/loop/plot_lock.py $(RUN)/loop/tt docs/lock_transient_tt.png \
+	  "lock transient, every analog block as transistors (schematic), tt; run: signoff run signoff/pll.toml, $(RUN)/loop/tt"
 
 clean:
 	rm -rf build

@@ -94,7 +94,7 @@ def main():
     cir = out / "power.cir"
     cir.write_text("\n".join(L) + "\n")
     with open(out / "power.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", str(cir)], cwd=out, stdout=log, stderr=subprocess.STDOUT, timeout=1200)
+        run = subprocess.run(["ngspice", "-b", str(cir)], cwd=out, stdout=log, stderr=subprocess.STDOUT, timeout=2400)
     if run.returncode != 0:
         sys.exit(f"power: ngspice failed (exit {run.returncode}); see {out / 'power.log'}")
     t, w = measure.read_waves(out / "power_waves.txt", ["ckv", "i"])

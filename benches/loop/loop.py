@@ -64,7 +64,7 @@ def transistor_table(f_target, out, tau_ps=None):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behavioural", action="store_true")
-    ap.add_argument("--minutes", type=float, default=40.0, help="ngspice time-out")
+    ap.add_argument("--minutes", type=float, default=85.0, help="ngspice time-out")
     ap.add_argument("--tau-ps", type=float, help="take this TDC stage delay instead of measuring it")
     ap.add_argument("--ref-t0-ns", type=float, default=5.0, help="first REF edge (moves the starting phase)")
     args = ap.parse_args(argv)

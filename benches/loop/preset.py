@@ -11,22 +11,14 @@ of the range), so that the first cycle in TRACK steps the band by one towards th
 window and moves the integrator by the learned step, landing inside it. Where the bank offers no such band, the preset is the band whose
 code lies nearest mid-range and no band step is expected.
 """
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from dcolib import fine_code_for as fine_for  # noqa: E402  (one band's fine code for a frequency)
+
 WINDOW_LO, WINDOW_HI = 307, 716      # 30 % and 70 % of 0..1023 (the architecture, Logic, coarse_loop)
 FINE_MAX = 1023
-
-
-def fine_for(freqs_by_code, f_target):
-    """Fine code giving f_target in one band, by linear interpolation between measured
-    (code, f) points sorted by code; None where the band's range does not hold it."""
-    pts = sorted(freqs_by_code.items())
-    if len(pts) < 2:
-        raise ValueError("a band needs at least two measured fine codes")
-    for (c0, f0), (c1, f1) in zip(pts, pts[1:]):
-        if f1 <= f0:
-            raise ValueError(f"frequency does not rise with the fine code between {c0} and {c1}")
-        if f0 <= f_target <= f1:
-            return c0 + (f_target - f0) * (c1 - c0) / (f1 - f0)
-    return None
 
 
 def choose(table, f_target, margin=12, landing=8):

@@ -456,3 +456,19 @@ and `flow/logic_power.sh` (Yosys onto sky130_fd_sc_hd tt, OpenSTA).
    chooser fell back to mid-range and the coarse loop had nothing to do.
    Fix: the chooser (benches/loop/preset.py) looks on both sides of the
    window and takes the band with the largest margins.
+
+5. **The logic saw no REF edge in the transistor loop.** `loop` bench, tt: the
+   trace stayed empty although REF toggled. Cause: the d_cosim wrapper took
+   its 55 inputs as one vector; a port wider than 32 bits is not passed by
+   Icarus's `ivlng` (a minimal deck with a 55-bit port showed no edge on any
+   bit; the behavioural loop's 16-bit port worked). Fix: three input ports
+   (control 15 bits, TDC word 32, count 8), each vector MSB first.
+
+6. **The behavioural loop did not show lock within 1 us.** `make loop-behav`
+   with the plan's fine gain of 100 ppm a LSB: after the +0.3-cycle step the
+   error undershot to +0.13 cycle (quantised by the 0.046-cycle TDC step, just
+   outside the 1/8 window) and crept back over 20 cycles; lock would have come
+   at cycle 54 of 50. Cause: the transistor DCO's fine gain is 128 to 148 ppm a
+   LSB at tt (dco bench), so the stand-in ran the loop at 70 % of its real
+   gain (alpha 0.2 against 0.29). Fix: the behavioural DCO takes the measured
+   140 ppm; it then locks at cycles 37 to 39 from three starting phases.
