@@ -40,7 +40,57 @@ logic is in `rtl/`, one module a file.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: the sign-off of `.ci/run` on commit
+9bbde0b, 2026-12-20 (`signoff run signoff/pll.toml`; run folders
+`build/signoff/pll/spec/BENCH/CORNER`). All are **schematic** figures: transistor
+subcircuits with estimated wire loads, nothing extracted (no block is drawn yet)
+and nothing from a model (the loop model is not built). Corners: tt (1.8 V,
+27 °C), ss_hot (1.71 V, 125 °C, res and cap high), ff_cold (1.89 V, -40 °C, res
+and cap low).
+
+| row (limit) | tt | ss_hot | ff_cold | state |
+|---|---|---|---|---|
+| lock_typical: closed loop locks, every analog block as transistors (loop.locked = 1) | 1 | | | met |
+| lock_corners: the same at every corner | 1 | 0 | see below | pending |
+| dco_fmin: slowest band, fine 0 (<= 0.6 GHz) | 0.388 | 0.313 | 0.506 | met |
+| dco_fmax: fastest band, fine 1023 (>= 1.2 GHz) | 2.341 | 2.034 | 2.722 | met |
+| dco_band_step: largest band step / fine range (<= 0.5; project row <= 0.25) | 0.152 | 0.197 | 0.139 | met |
+| dco_duty (46 to 54 %), lowest / highest over every band | 49.0 / 52.1 | 49.9 / 51.3 | 48.1 / 50.8 | met |
+| R4 window: band 0 at fine 70 % (>= 1.7 GHz) / band 255 at fine 30 % (<= 0.55 GHz) | 2.260 / 0.407 | 1.985 / 0.327 | 2.617 / 0.533 | met |
+| fine gain, ppm of f per LSB (project row 87.5 to 162.5) / LSB at 1.2 GHz (<= 200 kHz) | 128 to 148 / 172 | 101 to 132 / 158 | 137 to 153 / 181 | met |
+| non-monotonic band steps (project row: 0) | 0 | 1 | 0 | pending (ss_hot) |
+| iq_spacing at 600 MHz, input duty 46 and 54 % (85 to 95°) | 90.07 to 90.46 | 90.10 to 90.59 | 89.81 to 90.31 | met |
+| iq_spacing, 20 mismatch samples x 2 duties, tt | 88.45 to 91.59 | | | met |
+| iq_duty at 600 MHz (47 to 53 %); mismatch samples at tt: 48.47 to 49.21 | 48.80 to 48.91 | 50.40 to 50.53 | 48.33 to 48.42 | met |
+| power_typ: total at 1.2 GHz, four outputs into 200 fF (<= 22 mW): analog 7.63 + logic 1.48 (OpenSTA, stated activity) | 9.12 | | | met |
+| TDC stage delay (project row 29 to 60 ps) / window (>= 917 ps) | 40.6 / 1299 | 52.1 / 1669 | 32.0 / 1025 | met |
+| counter: count errors at FCW 23 and 24 (0) / highest frequency counted right | 0 / 3.3 GHz | 0 / 2.4 GHz | 0 / >= 3.6 GHz | met |
+| ckbuf: CK duty for input 46 / 54 % (49 to 51 %), CK/CKB skew (<= 2 ps) | 50.09 / 50.15, 0.87 ps | 50.03 / 50.15, 1.66 ps | 50.13 / 50.32, 1.69 ps | met |
+| outbuf: 10-90 % edge into 200 fF (<= 150 ps) | 95 | 110 | 81 | met |
+| outbuf: I-to-Q delay mismatch, 3 sigma of 20 samples at tt (<= 4 ps), rising / falling | 5.6 / 3.9 | | | pending (rising) |
+| bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) | 0.133 / 0.151 | 0.133 / 0.153 | 0.130 / 0.161 | met |
+| block power at 1.2 GHz, mW: DCO / TDC / counter+retime | 1.95 / 1.06 / 0.90 | 1.89 / 0.98 / 0.84 | 2.09 / 1.15 / 0.98 | counter+retime over its 0.8 mW share |
+| logic: outputs unknown after the Icarus reset test (0) | 0 | | | met |
+| model rows (lock time, bandwidth, tracking, spur, random jitter, published case), logic bench around the model, flow | not built | | | pending |
+
+The loop at tt (`loop` bench; schematic): the DCO measured at the corner puts
+1.2 GHz at band 51, fine 350, with a band step of 57 fine LSBs and tau = 40.7 ps
+(T/tau 20.3); the bench presets band 50, fine 294 (below the tracking window),
+so the coarse loop steps to band 51 on its first cycle and takes the learned
+step off the integrator; REF is shifted by +0.3 DCO cycle at cycle 16; the
+error peaks at 0.43 cycle, is back inside the 1/8-cycle window 7 cycles later,
+lock is indicated at cycle 39 of 50 and |e| stays within 0.039 cycle to the
+end; the DCO ends at 1.19980 GHz. The run took 58 minutes of ngspice (1 us) and
+63 minutes in all, against the plan's 25 (pending: `loop-time`). At ss_hot the
+loop does not lock (docs/failures.md, closed loop, note 7); see the pending
+list for ff_cold.
+
+![lock transient at tt](docs/lock_transient_tt.png)
+
+![DCO tuning at tt](docs/dco_tuning_tt.png)
+
+CI (`.ci/run`) took about 75 minutes on 8 cores for that run, the three loop
+runs (one core each, about an hour) setting it; the aim is 30 minutes.
 
 ## Sign-off
 

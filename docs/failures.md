@@ -472,3 +472,13 @@ and `flow/logic_power.sh` (Yosys onto sky130_fd_sc_hd tt, OpenSTA).
    LSB at tt (dco bench), so the stand-in ran the loop at 70 % of its real
    gain (alpha 0.2 against 0.29). Fix: the behavioural DCO takes the measured
    140 ppm; it then locks at cycles 37 to 39 from three starting phases.
+
+7. **No lock at ss_hot.** `loop` bench in the sign-off of 2026-12-20, ss_hot
+   (preset band 37, fine 240, tau 52.7 ps, T/tau about 16): after the preset
+   the logic's phase error jumps between about -1.0 and +0.4 cycle from one
+   REF cycle to the next, with no trend, while tt settles. Cause not found
+   yet; the size of the jumps (close to a whole cycle at times) points at the
+   count and the TDC fraction disagreeing, that is at the hand-over between
+   the retimed count and the first rising edge in the TDC word. Not fixed: the
+   row lock_corners stays pending. Next: read the TDC words and counts of that
+   run against the ckv and REF edges of its waveform.
