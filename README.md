@@ -51,7 +51,7 @@ and cap low).
 | row (limit) | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|
 | lock_typical: closed loop locks, every analog block as transistors (loop.locked = 1) | 1 | | | met |
-| lock_corners: the same at every corner | 1 | 0 | see below | pending |
+| lock_corners: the same at every corner | 1 | 0 | 1 (lock at cycle 37) | pending (ss_hot) |
 | dco_fmin: slowest band, fine 0 (<= 0.6 GHz) | 0.388 | 0.313 | 0.506 | met |
 | dco_fmax: fastest band, fine 1023 (>= 1.2 GHz) | 2.341 | 2.034 | 2.722 | met |
 | dco_band_step: largest band step / fine range (<= 0.5; project row <= 0.25) | 0.152 | 0.197 | 0.139 | met |
@@ -82,14 +82,14 @@ error peaks at 0.43 cycle, is back inside the 1/8-cycle window 7 cycles later,
 lock is indicated at cycle 39 of 50 and |e| stays within 0.039 cycle to the
 end; the DCO ends at 1.19980 GHz. The run took 58 minutes of ngspice (1 us) and
 63 minutes in all, against the plan's 25 (pending: `loop-time`). At ss_hot the
-loop does not lock (docs/failures.md, closed loop, note 7); see the pending
-list for ff_cold.
+loop does not lock (docs/failures.md, closed loop, note 7); at ff_cold it locks
+at cycle 37 (72 minutes in all).
 
 ![lock transient at tt](docs/lock_transient_tt.png)
 
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
-CI (`.ci/run`) took about 75 minutes on 8 cores for that run, the three loop
+CI (`.ci/run`) took 75 minutes on 8 cores for that run, ending SIGNOFF OPEN, the three loop
 runs (one core each, about an hour) setting it; the aim is 30 minutes.
 
 ## Sign-off
