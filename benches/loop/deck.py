@@ -200,7 +200,8 @@ def write_deck(path, *, behavioural, header, netlist, vvp, writes, rises, t_stop
     L.append("set num_threads=1")
     # ngspice cuts the time-step tolerance trtol from 7 to 1 once XSPICE devices are in a
     # deck; the analog blocks are the same as in the block benches, which run at 7, and the
-    # logic's events are placed exactly, so keep 7 (the tt loop runs about 25 % faster at power-up)
+    # logic's events are placed exactly, so keep 7 (the first 10 ns of the tt deck, power-up, took
+    # 22 s of analysis against 29 s with trtol 1, in two ngspice runs of that deck side by side)
     L.append("set xtrtol=7")
     L.append(f"save v(ref) v(ckv) v(lock)")
     L.append(f"tran {save_step:g} {t_stop:g} 0 {t_max:g} uic")

@@ -67,7 +67,7 @@ and cap low).
 | counter: count errors at FCW 23 and 24 (0) / highest frequency counted right | 0 / 3.3 GHz | 0 / 2.4 GHz | 0 / >= 3.6 GHz | met |
 | ckbuf: CK duty for input 46 / 54 % (49 to 51 %), CK/CKB skew (<= 2 ps) | 50.09 / 50.15, 0.87 ps | 50.03 / 50.15, 1.66 ps | 50.13 / 50.32, 1.69 ps | met |
 | outbuf: 10-90 % edge into 200 fF (<= 150 ps) | 95 | 110 | 81 | met |
-| outbuf: I-to-Q delay mismatch, 3 sigma of 20 samples at tt (<= 4 ps), rising / falling | 5.6 / 3.9 | | | pending (rising) |
+| outbuf: I-to-Q delay mismatch, 3 x the standard deviation of the 20 samples at tt, read from their run logs (<= 4 ps), rising / falling | 5.6 / 3.9 | | | pending (rising) |
 | bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) | 0.133 / 0.151 | 0.133 / 0.153 | 0.130 / 0.161 | met |
 | block power at 1.2 GHz, mW: DCO / TDC / counter+retime | 1.95 / 1.06 / 0.90 | 1.89 / 0.98 / 0.84 | 2.09 / 1.15 / 0.98 | counter+retime over its 0.8 mW share |
 | logic: outputs unknown after the Icarus reset test (0) | 0 | | | met |
