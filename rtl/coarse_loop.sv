@@ -16,13 +16,22 @@
 // filter's sum sees a registered step amount: the integrator moves by one
 // increment meanwhile, which the window does not feel.
 //
-// Learned steps: one per band region band[7:5] (8 regions of 32 bands, fine
-// LSBs, 9 bits: 0..511, a band step is at most 0.25 of the 1024-LSB range
-// with margin for a low fine gain). The step between bands b and b+1 belongs
-// to the region of b, in both directions. 24 cycles after a step the
-// integrator's settled change since just after the step is added to that
-// region's step in the compensating direction (a step that was too small
-// leaves the integrator still moving the way the step pushed it).
+// Learned steps: the step between bands b and b+1 (it belongs to b, in both
+// directions) is a base step of b's region band[7:5] (8 regions of 32 bands,
+// fine LSBs, 9 bits: 0..511, a band step is at most 0.25 of the 1024-LSB
+// range with margin for a low fine gain) plus the carry excess of b's carry
+// level k, the number of trailing ones of b (k = 1..7; none for k = 0). A
+// binary bank's step b -> b+1 switches bit k on and bits k-1..0 off, so its
+// error against a uniform step is C_k - (C_(k-1) + ... + C_0) - Cu, the
+// same at every b of that level; the base follows the bank's curve (the
+// step grows with f). LEARN_N cycles after a step the integrator's settled
+// change since just after the step is added in the compensating direction
+// (a step that was too small leaves the integrator still moving the way the
+// step pushed it) to the base (k = 0) or to that level's excess (k > 0).
+// LEARN_N: the loop's slow poles (alpha 0.10, rho 1/32) decay as
+// exp(-k/20); at 64 cycles under 5 % of the step's error is left unlearned,
+// while the temperature drift (0.025 LSB a cycle at 15 % in 1 ms) adds
+// under 2 LSB.
 //
 // Seeding from the calibration's band-step measurement s_b at band b: the
 // bank is f = k / C, C = C0 + band Cu, so one band step is
@@ -56,37 +65,68 @@ module coarse_loop
   output logic [7:0] band,
   output logic       adj_en,
   output logic       adj_up,
-  output logic [8:0] adj_amt
+  output logic [8:0] adj_amt,
+  output logic       boost         // a band step was taken within 32 cycles
 );
 
-  logic [8:0] step_q [8];        // learned step per region
+  localparam logic [6:0] LEARN_N = 7'd64;
+  logic [8:0] step_q [8];        // learned base step per region
+  logic signed [8:0] dlt_q [1:7];  // learned carry excess per carry level, LSB
   logic [4:0] holdoff;           // 31 at the step edge, counting down
   logic       learning;          // a step's settled change is awaited
+  logic [6:0] learn_cnt;         // edges since the step
   logic [2:0] learn_rgn;
+  logic [2:0] learn_k;           // carry level of the step
   logic       learn_up;
   logic [9:0] i_after;           // integrator just after the step
 
   logic       up_req, dn_req;
   logic [7:0] band_dn;
-  logic [2:0] rgn;
+  logic [2:0] rgn, ck_u, ck_d;
 
   assign band_dn = band - 8'd1;
   logic       rq_en, rq_up;      // a step requested at the last edge
-  logic [2:0] rq_rgn;
+  logic [2:0] rq_rgn, rq_k;
+  logic [8:0] cand_u, cand_d;    // the step up and down for this band, registered
+  logic [2:0] cand_ku, cand_kd;
   logic [8:0] rq_amt;
   assign up_req  = track && !adj_en && (holdoff == 5'd0) && (integ < WIN_LO) && (band != 8'd255);
   assign dn_req  = track && !adj_en && (holdoff == 5'd0) && (integ > WIN_HI) && (band != 8'd0);
-  assign rgn     = up_req ? band[7:5] : band_dn[7:5];
+  assign rgn     = up_req ? band[7:5] : band_dn[7:5];   // region of the lower band
+  // Both candidate steps, up (lower band: band) and down (band - 1), are
+  // formed from the band and the learned registers alone and registered
+  // (cand_*), and the window's compare selects one at the next edge. A
+  // candidate is a cycle old: a step waits 32 cycles for the next and the
+  // loop runs 3 cycles after a code write, so it is always the band's own; a
+  // learned update lands a cycle later.
+  // carry level: trailing ones of the lower band (0..7; 255 has no step up)
+  always_comb begin
+    ck_u = 3'd7;
+    ck_d = 3'd7;
+    for (int i = 6; i >= 0; i--) begin
+      if (!band[i])    ck_u = 3'(i);
+      if (!band_dn[i]) ck_d = 3'(i);
+    end
+  end
+  // base + excess, clamped 0..511
+  logic signed [10:0] est_u, est_d;
+  logic [8:0]  est_uc, est_dc;   // clamped 0..511
+  assign est_u  = signed'({2'b00, step_q[band[7:5]]}) + ((ck_u == 3'd0) ? 11'sd0 : 11'(dlt_q[ck_u]));
+  assign est_d  = signed'({2'b00, step_q[band_dn[7:5]]}) + ((ck_d == 3'd0) ? 11'sd0 : 11'(dlt_q[ck_d]));
+  assign est_uc = (est_u < 0) ? 9'd0 : (est_u > 11'sd511) ? 9'd511 : 9'(est_u);
+  assign est_dc = (est_d < 0) ? 9'd0 : (est_d > 11'sd511) ? 9'd511 : 9'(est_d);
   // (a preset or a sequencer write at this edge takes band, fine and the
   // integrator with priority, so adj_en need not wait for them)
   assign adj_en  = rq_en && track;
   assign adj_up  = rq_up;
   assign adj_amt = rq_amt;
+  assign boost   = (holdoff != 5'd0) || adj_en;
 
   // learned += settled change, in the compensating direction, clamped 0..511
-  logic signed [11:0] chg, upd;
-  assign chg = signed'({2'b00, integ}) - signed'({2'b00, i_after});
-  assign upd = signed'({3'b000, step_q[learn_rgn]}) + (learn_up ? chg : -chg);
+  logic signed [11:0] chg, upd, dupd;
+  assign chg  = signed'({2'b00, integ}) - signed'({2'b00, i_after});
+  assign upd  = signed'({3'b000, step_q[learn_rgn]}) + (learn_up ? chg : -chg);
+  assign dupd = 12'(dlt_q[(learn_k == 3'd0) ? 3'd1 : learn_k]) + (learn_up ? chg : -chg);
 
   // ---- seeding --------------------------------------------------------------------
   logic        sd_busy, sd_wait;
@@ -122,9 +162,12 @@ module coarse_loop
     if (!rst_n) begin
       band      <= BAND_RST;
       for (int r = 0; r < 8; r++) step_q[r] <= STEP_RST;
+      for (int k = 1; k < 8; k++) dlt_q[k] <= 9'sd0;
       holdoff   <= 5'd0;
       learning  <= 1'b0;
+      learn_cnt <= 7'd0;
       learn_rgn <= 3'd0;
+      learn_k   <= 3'd0;
       learn_up  <= 1'b0;
       i_after   <= 10'd0;
       sd_busy   <= 1'b0;
@@ -138,20 +181,32 @@ module coarse_loop
       rq_en     <= 1'b0;
       rq_up     <= 1'b0;
       rq_rgn    <= 3'd0;
+      cand_u    <= STEP_RST;
+      cand_d    <= STEP_RST;
+      cand_ku   <= 3'd0;
+      cand_kd   <= 3'd0;
+      rq_k      <= 3'd0;
       rq_amt    <= 9'd0;
     end else begin
       rq_en  <= (up_req || dn_req) && !preset && !set_band && !step_wr;
       rq_up  <= up_req;
       rq_rgn <= rgn;
-      rq_amt <= step_q[rgn];
+      rq_k   <= up_req ? cand_ku : cand_kd;
+      cand_u   <= est_uc;
+      cand_d   <= est_dc;
+      cand_ku  <= ck_u;
+      cand_kd  <= ck_d;
+      rq_amt  <= up_req ? cand_u : cand_d;
       sd_sk    <= sd_s * kf;
       sd_den_q <= sd_den;
       // seeding
       if (step_wr) begin
         for (int r = 0; r < 8; r++) step_q[r] <= step_seed;
+        for (int k = 1; k < 8; k++) dlt_q[k] <= 9'sd0;
         sd_busy <= 1'b0;
         sd_wait <= 1'b0;
       end else if (seed_go) begin
+        for (int k = 1; k < 8; k++) dlt_q[k] <= 9'sd0;
         step_q[seed_band[7:5]] <= seed_step;
         sd_s    <= seed_step;
         sd_b    <= seed_band;
@@ -191,20 +246,29 @@ module coarse_loop
         learning <= 1'b0;
       end else begin
         if (holdoff != 5'd0) holdoff <= holdoff - 5'd1;
+        if (learning) learn_cnt <= learn_cnt + 7'd1;
         // the edge after the step sees the integrator just after it ...
-        if (learning && holdoff == 5'd31) i_after <= integ;
-        // ... and the 24th edge after it updates the region's step
-        if (learning && holdoff == 5'd8 && !step_wr) begin
-          if (upd < 0)         step_q[learn_rgn] <= 9'd0;
-          else if (upd > 511)  step_q[learn_rgn] <= 9'd511;
-          else                 step_q[learn_rgn] <= 9'(upd);
+        if (learning && learn_cnt == 7'd0) i_after <= integ;
+        // ... and the LEARN_N-th edge after it updates the base or the excess
+        if (learning && learn_cnt == LEARN_N - 7'd1 && !step_wr) begin
+          if (learn_k == 3'd0) begin
+            if (upd < 0)         step_q[learn_rgn] <= 9'd0;
+            else if (upd > 511)  step_q[learn_rgn] <= 9'd511;
+            else                 step_q[learn_rgn] <= 9'(upd);
+          end else begin
+            if (dupd < -12'sd255)     dlt_q[learn_k] <= -9'sd255;
+            else if (dupd > 12'sd255) dlt_q[learn_k] <= 9'sd255;
+            else                      dlt_q[learn_k] <= 9'(dupd);
+          end
           learning <= 1'b0;
         end
         if (adj_en) begin
           band      <= rq_up ? band + 8'd1 : band_dn;
           holdoff   <= 5'd31;
           learning  <= !step_wr;
+          learn_cnt <= 7'd0;
           learn_rgn <= rq_rgn;
+          learn_k   <= rq_k;
           learn_up  <= rq_up;
         end
       end

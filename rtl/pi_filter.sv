@@ -153,14 +153,70 @@ module pi_filter
     endcase
   end
   assign q_new = q_e + qa + qb;
+  // kq = g kh - g Q = gkh - Q - g' floor(Q/2) (g' = 1 in the 1.5x gear), as one
+  // carry-save sum and one chain after Q's, exactly:
+  //   2 kq = 2 gkh - 2 Q - g' (Q - Q[0]) = 2 gkh + 2 ~Q + 2 + g' (~Q + 1 + Q[0])
+  // (2 floor(Q/2) = Q - Q[0], -Q = ~Q + 1), even, so kq is its half.
+  localparam int KW = SW + 2;
+  typedef logic [KW-1:0] krow_t;
+  krow_t ka, kb, kc, kk, kys, kyc, kzs, kzc;
+  logic signed [KW-1:0] kx;
   logic signed [SW-1:0] kq_new;
-  assign kq_new = signed'(SW'(gkh)) - (gear_q ? (SW'(q_new) + (SW'(q_new) >>> 1)) : SW'(q_new));
+  assign ka  = krow_t'(gkh) << 1;
+  assign kb  = ~krow_t'(signed'(q_new)) << 1;
+  assign kc  = gear_q ? ~krow_t'(signed'(q_new)) : '0;
+  assign kk  = !gear_q ? krow_t'(2) : q_new[0] ? krow_t'(4) : krow_t'(3);
+  assign kys = ka ^ kb ^ kc;
+  assign kyc = ((ka & kb) | (ka & kc) | (kb & kc)) << 1;
+  assign kzs = kys ^ kyc ^ kk;
+  assign kzc = ((kys & kyc) | (kys & kk) | (kyc & kk)) << 1;
+  assign kx  = signed'(kzs + kzc);
+  assign kq_new = SW'(kx >>> 1);
 
   // ---- integrator ------------------------------------------------------------------
-  logic signed [SW-1:0] pp, inc, i_next;
-  assign pp     = s_q - b_q;                               // the last P
-  assign inc    = g_q ? ((pp + (pp >>> 1)) >>> 5) : (pp >>> 5);
-  assign i_next = ia + (run_q ? inc : SW'(0));
+  //   I_k = I + adj + inc,  inc = floor(g P / 32),  g P = P + floor(P/2) (1.5x) or P,
+  //   P = S - B from the registers s_q and b_q (B = I + adj of the last word).
+  // Written as P's subtraction, the gear's sum, the shift and the sum of
+  // three, it is four carry chains in series (1.5 to 1.7 ns of setup slack at
+  // ss_100C_1v60). With six more fraction bits it is one carry-save sum and
+  // one chain, exactly:
+  //   X = 64 (I + adj) + 2 P + g' (P - P[0]),   g' = 1 in the 1.5x gear, else 0
+  //   floor(X / 64) = I + adj + floor((P + g' floor(P/2)) / 32)
+  // (2 floor(P/2) = P - P[0]), with P = s_q + ~b_q + 1 and P[0] = s_q[0] ^ b_q[0],
+  // so every row is a register or its complement, shifted.
+  localparam int XW = SW + 8;
+  typedef logic [XW-1:0] xrow_t;
+  function automatic xrow_t xs(input logic signed [SW-1:0] v);   // sign-extended
+    xs = xrow_t'(signed'(v));
+  endfunction
+  logic                 p0b;          // P[0]
+  xrow_t                xi, xa, xs2, xb2, xgs, xgb, xk;
+  xrow_t                y1, z1, y2, z2, y3, z3, y4, z4, y5, z5;
+  logic signed [XW-1:0] x_sum;
+  logic signed [SW-1:0] i_next;
+  assign p0b  = s_q[0] ^ b_q[0];
+  assign xi   = xrow_t'(i_q) << 6;
+  assign xa   = xs(ra) << 6;
+  assign xs2  = run_q ? xs(s_q) << 1 : '0;
+  assign xb2  = run_q ? ~xs(b_q) << 1 : '0;
+  assign xgs  = (run_q && g_q) ? xs(s_q) : '0;
+  assign xgb  = (run_q && g_q) ? ~xs(b_q) : '0;
+  // the +1s of the two complements (2 and g') and g' (-P[0])
+  assign xk   = !run_q ? '0 : !g_q ? xrow_t'(2) : p0b ? xrow_t'(2) : xrow_t'(3);
+  // seven rows: 7 -> 5 -> 4 -> 3 -> 2
+  function automatic xrow_t xsum(input xrow_t a, input xrow_t b, input xrow_t c);
+    xsum = a ^ b ^ c;
+  endfunction
+  function automatic xrow_t xcar(input xrow_t a, input xrow_t b, input xrow_t c);
+    xcar = ((a & b) | (a & c) | (b & c)) << 1;
+  endfunction
+  assign y1 = xsum(xi, xa, xs2);   assign z1 = xcar(xi, xa, xs2);
+  assign y2 = xsum(xb2, xgs, xgb); assign z2 = xcar(xb2, xgs, xgb);
+  assign y3 = xsum(y1, z1, y2);    assign z3 = xcar(y1, z1, y2);
+  assign y4 = xsum(z2, xk, y3);    assign z4 = xcar(z2, xk, y3);
+  assign y5 = xsum(z3, y4, z4);    assign z5 = xcar(z3, y4, z4);
+  assign x_sum  = signed'(y5 + z5);
+  assign i_next = SW'(x_sum >>> 6);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -44,7 +44,7 @@ module pll_logic
 
   // sequencer
   logic [3:0]  state;
-  logic        run, init, wrap, gear, cal_fail, nrm_clr, nrm_acc;
+  logic        run, init, wrap, ctrack, gear, cal_fail, nrm_clr, nrm_acc;
   logic        set_band, set_fine, set_integ, seed_go;
   logic [7:0]  band_set, seed_band;
   logic [9:0]  fine_set;
@@ -68,6 +68,7 @@ module pll_logic
   logic                 adj_en, adj_up;
   logic [8:0]           adj_amt;
   logic                 e_ok, lol_ev;
+  logic                 boost;      // 32 cycles after a band step
 
   regs u_regs (
     .clk         (\ref ),
@@ -120,6 +121,7 @@ module pll_logic
     .run      (run),
     .init     (init),
     .wrap     (wrap),
+    .ctrack   (ctrack),
     .gear     (gear),
     .cal_fail (cal_fail),
     .nrm_clr  (nrm_clr),
@@ -177,7 +179,11 @@ module pll_logic
     .kf    (kf),
     .fcw   (fcw),
     .tau_t (tau_t),
-    .gear  (gear),
+    // the 1.5x gear also for 32 cycles after a band step (unless overridden):
+    // the learned step's error is taken up faster and the phase excursion
+    // shrinks by about a third (the model's ramp at tt, FCW 24: a 2.6 MHz
+    // residual then keeps lock)
+    .gear  (gear || (boost && !gear_ovr)),
     .kp_ok (kp_ok),
     .gear_q(gear_q),
     .k1    (k1),
@@ -230,7 +236,7 @@ module pll_logic
     .set_band   (set_band),
     .band_set   (band_set),
     .run        (run_q),
-    .track      (run_q && wrap && !init_q && track_en && !freeze),
+    .track      (run_q && ctrack && !init_q && track_en && !freeze),
     .integ      (integ),
     .step_wr    (step_wr),
     .step_seed  (step_seed),
@@ -241,7 +247,8 @@ module pll_logic
     .band       (band),
     .adj_en     (adj_en),
     .adj_up     (adj_up),
-    .adj_amt    (adj_amt)
+    .adj_amt    (adj_amt),
+    .boost      (boost)
   );
 
   // e holds a closed-loop error after an edge that ran the loop

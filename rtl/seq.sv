@@ -20,12 +20,27 @@
 //     band is recounted with fine at the rail towards the target (1023 or
 //     0): missing 4 FCW there by more than one count -> CAL_FAIL.
 //   FCAL: the phase over 8 cycles (count plus fraction) at band b with fine
-//     256 (P1) and 768 (P2), and at band b+1 with fine 768 (P3):
+//     256 (P1) and 768 (P2), and at band b+1 (b even) or b-1 (b odd) with
+//     fine 256 (P3):
 //       KF   = 2^20 (df/f) / dfine = 2^20 (P2 - P1) / (512 (P1 + P2)/2)
 //            = 4096 (P2 - P1) / (P1 + P2)                   -> GAIN register
-//       step = 512 (P2 - P3) / (P2 - P1)   band step in fine LSBs (seeds the
+//       step = 512 |P1 - P3| / (P2 - P1)   band step in fine LSBs (seeds the
 //                                           learned steps, coarse_loop)
 //       ft   = 256 + 512 (8 FCW - P1) / (P2 - P1)   fine code on target in b
+//     The band step is taken at fine 256, in the lower part of the tracking
+//     window where a step up lands (and the code in b + 1 below lies): the
+//     fine DAC's segment errors make the step in LSBs differ by up to 18 %
+//     between the window's two parts (model's bank: 105.8 LSB at 256 against
+//     104.3 needed for a step up from 307 at ss_hot, -40 C; 113.6 at 768).
+//     The step measured is one from an even band to the odd one above (no
+//     carry) where it can be: the base of the learned steps, free of the
+//     carry excess of b's carry level (b = 25 at ss_hot: 112 LSB with the
+//     bit-1 carry against 96 for the base; coarse_loop keeps the excesses
+//     apart). So for an odd b it is b - 1 to b, unless the code will be
+//     written in b + 1 (ft < 512, i.e. 16 FCW < P1 + P2, known when P2 ends):
+//     the code in b + 1 is ft + step and needs the step b to b + 1 itself
+//     (127 to 128 at tt, FCW 14: the base step put the code 40 LSB off and
+//     ACQUIRE took 60 cycles instead of 30).
 //     The band of the two whose code lies nearer mid-range is taken (b + 1
 //     when ft + step/2 < 512, with fine ft + step), and the integrator and
 //     fine are loaded with that code. P2 <= P1 (no fine gain) -> CAL_FAIL.
@@ -62,6 +77,7 @@ module seq
   output logic               run,        // loop closed at this edge
   output logic               init,       // e initialised from this word
   output logic               wrap,       // TRACK: wrapped phase step
+  output logic               ctrack,     // band tracking allowed: TRACK, or ACQUIRE after a lol
   output logic               gear,       // 1.5x gear
   output logic               cal_fail,
   output logic               nrm_clr,
@@ -98,6 +114,7 @@ module seq
   logic signed [24:0] accw; // 8 sref + the wrapped deviations from sref
   logic signed [24:0] p1, p2;
   logic        gear_l;
+  logic        reacq;      // ACQUIRE entered from TRACK by a loss of lock
   logic        kf_rdy, ft_rdy, st_rdy, m3;
 
   // ---- window ------------------------------------------------------------------
@@ -126,6 +143,17 @@ module seq
   // median of three steps skips it and each step is taken within half a cycle
   // of the reference, so the window's ends are read right as well. The DCO
   // runs at fixed codes in the window, so the steps differ by about a TDC step.
+  // Two misread words among the first four (a step's fraction near 1/2 puts
+  // every other word near the wrap) move two of the three first steps by a
+  // cycle the same way, and the median with them: P is then 8 cycles off.
+  // A misread changes a word's phase by a whole cycle only, so the wrapped
+  // deviations stay right and only the reference's whole cycle is in doubt.
+  // The window's count settles it: sum(dC) = P - eps_end + eps_start lies
+  // within 1.5 cycles of the true P, 8 cycles from either wrong value, so a
+  // difference beyond 4 cycles moves P by 8 cycles towards the count. It is
+  // decided at the edge of the last step's sum, against the sum without the
+  // last step's deviation from sref (under half a cycle), and summed with it,
+  // so that P is a register when the window ends.
   logic signed [17:0] st, med;
   logic [11:0]        sd_w;
   logic signed [12:0] wr_st;
@@ -144,6 +172,10 @@ module seq
   assign med   = med3(s1, s2, st);
   assign sd_w  = 12'(st - sref);
   assign wr_st = wrap12(sd_w);
+  logic signed [24:0] cdev, corr;      // the window's count less accw; the move, Q12
+  assign cdev  = signed'({3'b000, acc, 11'h000} << 1) - accw;
+  assign corr  = (cdev >  signed'(25'sd16384)) ?  signed'(25'sd32768) :
+                 (cdev < -signed'(25'sd16384)) ? -signed'(25'sd32768) : '0;
   assign ph    = accw;
   assign fast4     = acc_tot > 11'({fcw, 2'b00});
   assign fast8     = ph > signed'({5'b00000, fcw, 3'b000, 12'h000});
@@ -153,6 +185,7 @@ module seq
   // ---- calibration arithmetic --------------------------------------------------------
   logic signed [24:0] dp, x_t;
   logic [24:0] p_sum;
+  logic        p3_dn, p3_dn_now;   // P3 in band b - 1
   logic [20:0] dp_u;
   logic        kf_go, ft_go, st_go, kf_done, ft_done, st_done;
   logic        kf_busy, ft_busy, st_busy;
@@ -170,7 +203,9 @@ module seq
   assign x_abs = x_neg ? 24'(-x_t) : 24'(x_t);
   assign dp_u  = 21'(p2 - p1);                  // held from the second point on
   assign p3_in = ph;
-  assign d23   = p2 - p3_in;
+  assign d23   = p3_dn ? p3_in - p1 : p1 - p3_in;
+  // P3 in b - 1: b odd, and the code stays in b (or b is 255)
+  assign p3_dn_now = b_cal[0] && (!(p_sum > 25'({fcw, 16'h0000})) || (b_cal == 8'd255));
 
   udiv #(.NW(34), .DW(25), .QW(8)) u_kf (
     .clk(clk), .rst_n(rst_n), .go(kf_go), .num({9'd0, dp[20:0], 4'd0} << 8), .den(p_sum),
@@ -205,6 +240,10 @@ module seq
   assign run      = loop_st && (cyc > D) && !pd && !start && !fcw_wr;
   assign init     = run && (cyc == D + 6'd1);
   assign wrap     = (state == ST_TRACK);
+  // after a lol the band is kept and the fine code is where tracking left it,
+  // so a drift that goes on (the temperature) may need band steps before lock
+  // returns; after the calibration's code write the loop acquires first
+  assign ctrack   = wrap || ((state == ST_ACQUIRE) && reacq);
   assign gear     = (state == ST_ACQUIRE) && !gear_l;
   assign cal_fail = (state == ST_CAL_FAIL);
   assign nrm_acc  = (state == ST_NORM) && !pd && !start;
@@ -212,7 +251,7 @@ module seq
   assign kf_cal_we = kf_done;
   assign kf_cal    = kf_q;
   assign seed_step = st_r;
-  assign seed_band = b_cal;
+  assign seed_band = p3_dn ? b_cal - 8'd1 : b_cal;   // the lower band of the measured step
 
   // code writes of this edge
   always_comb begin
@@ -263,9 +302,8 @@ module seq
               2'd0: begin set_fine = 1'b1; fine_set = FINE_HI; end
               2'd1: if (dp > 0) begin
                       kf_go = 1'b1; ft_go = 1'b1;
-                      if (b_cal != 8'd255) begin
-                        set_band = 1'b1; band_set = b_cal + 8'd1; set_fine = 1'b1; fine_set = FINE_HI;
-                      end
+                      set_band = 1'b1; band_set = p3_dn_now ? b_cal - 8'd1 : b_cal + 8'd1; set_fine = 1'b1;
+                      fine_set = FINE_LO;
                     end
               default: st_go = 1'b1;
             endcase
@@ -308,6 +346,7 @@ module seq
       p1       <= '0;
       p2       <= '0;
       gear_l   <= 1'b0;
+      reacq    <= 1'b0;
       kf_rdy   <= 1'b0;
       ft_rdy   <= 1'b0;
       st_rdy   <= 1'b0;
@@ -315,6 +354,7 @@ module seq
       ft_r     <= 10'd0;
       st_r     <= 9'd0;
       x_neg_r  <= 1'b0;
+      p3_dn    <= 1'b0;
     end else begin
       dc_prev <= dc;
       if (cyc != 6'd63) cyc <= cyc + 6'd1;
@@ -332,7 +372,8 @@ module seq
       if (cyc == D + 6'd5)
         accw <= (25'(sref) <<< 3) + 25'(wrap12(12'(s1 - sref))) + 25'(wrap12(12'(s2 - sref)))
               + 25'(wrap12(12'(s3 - sref))) + 25'(wr_st);
-      if (cyc > D + 6'd5 && cyc <= D + 6'd9) accw <= accw + 25'(wr_st);
+      if (cyc > D + 6'd5 && cyc <= D + 6'd8) accw <= accw + 25'(wr_st);
+      if (cyc == D + 6'd9)                   accw <= accw + 25'(wr_st) + corr;
       // calibration results
       if (kf_done) kf_rdy <= 1'b1;
       if (ft_done) begin ft_rdy <= 1'b1; ft_r <= ft_q; end
@@ -422,10 +463,11 @@ module seq
                 2'd1: begin
                         p2      <= ph;
                         x_neg_r <= x_neg;
+                        p3_dn   <= p3_dn_now;
                         if (dp <= 0) state <= ST_CAL_FAIL;
                         else begin
-                          m3 <= (b_cal != 8'd255);
-                          fc <= (b_cal != 8'd255) ? 2'd2 : 2'd3;
+                          m3 <= 1'b1;
+                          fc <= 2'd2;
                         end
                       end
                 default: fc <= 2'd3;
@@ -434,6 +476,7 @@ module seq
               state  <= ST_ACQUIRE;
               cyc    <= 6'd1;
               gear_l <= gear_ovr;
+              reacq  <= 1'b0;
             end
           end
           ST_ACQUIRE:
@@ -443,6 +486,7 @@ module seq
               state  <= ST_ACQUIRE;
               cyc    <= D + 6'd1;
               gear_l <= gear_ovr;
+              reacq  <= 1'b1;
             end
           default: ;   // CAL_FAIL: left by pd, start or an FCW write
         endcase

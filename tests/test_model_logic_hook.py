@@ -1,6 +1,7 @@
 """Tests of the hook in tests/rtl/run.sh that runs the logic's bench around the loop model
 (model/tb/logic_bench.py): the hook's lines are run with the bench replaced by a stand-in
-script that prints a known output."""
+script that prints a known output. Then the bench's own arithmetic: its linear reference
+loop with the DCO's code-step answer (linear_step) and the rows of gain_tau's steps."""
 import re
 import subprocess
 from pathlib import Path
@@ -52,3 +53,51 @@ def test_counts_added_and_lines_passed_on(tmp_path):
 def test_a_bench_that_cannot_run_breaks_the_script(tmp_path, body):
     st, _ = run_hook(tmp_path, body)
     assert st["broken"] == "1"
+
+
+# ---- the bench's linear reference and the rows of gain_tau's steps (model/tb/logic_bench.py)
+import math  # noqa: E402
+import sys  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "model" / "tb"))
+
+
+def lb():
+    import logic_bench
+    return logic_bench
+
+
+def test_linear_step_is_loop_linear_without_overshoot():
+    import loop_linear
+    for lag in (0, 1):
+        want = loop_linear.closed_loop(0.1, 1 / 32, 3.0, integ_lag=lag).step(80)
+        got = lb().linear_step(0.1, 1 / 32, 3.0, 80, integ_lag=lag)
+        assert max(abs(a - b) for a, b in zip(got, want)) < 1e-12
+
+
+def test_linear_step_proportional_known_answer():
+    # rho 0, the code acting from the sample on (delay 1/2): e_k = (1 - alpha)^k
+    e = lb().linear_step(0.2, 0.0, 0.5, 6)
+    assert all(abs(e[k] - 0.8 ** k) < 1e-12 for k in range(6))
+
+
+def test_linear_step_code_step_answer():
+    # one cycle after the first code: alpha (1 - (1 - k) tau (1 - exp(-1/tau))) gained
+    k, tau, a = 1.59, 0.39, 0.2
+    e = lb().linear_step(a, 0.0, 0.5, 3, k_jump=k, tau_cycles=tau)
+    assert abs(e[1] - (1 - a * (1 - (1 - k) * tau * (1 - math.exp(-1 / tau))))) < 1e-12
+    assert e[1] < 1 - a          # an overshoot gains more than the plain code in its first cycle
+
+
+def test_gt_rows_known_layout():
+    # 8 steps of 200 cycles after 300 rows of start: waits 1, 2, 3 before pairs 1, 2, 3
+    n = 300 + 8 * 201 + 1 + 2 + 3
+    rows = lb().gt_rows(n)
+    assert rows == [300, 501, 703, 904, 1107, 1308, 1512, 1713]
+    assert lb().gt_rows(n, n_steps=2, after=10) == [n - 22, n - 11]
+
+
+def test_gt_rows_short_trace_fails():
+    with pytest.raises(ValueError):
+        lb().gt_rows(8 * 201)

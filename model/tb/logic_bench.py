@@ -30,8 +30,8 @@ never a pass). Cases (the architecture, Logic; the design review's findings in b
   handover                 the count's boundary a quarter period either side of the TDC's
                            zero at FCW 24: lock, and a +0.3-cycle step without a slip (S2)
   gain_tau                 fine gain 87.5 and 162.5 ppm/LSB, tau 29 and 60 ps: after the
-                           calibration the step's undershoot and 1/e decay hold to the linear
-                           loop (model/loop_linear.py) or, without it, to the nominal plant (S14)
+                           calibration the undershoot and 1/e decay of the mean response to
+                           eight +-0.3-cycle steps hold to the linear loop as built (S14)
 """
 import argparse
 import math
@@ -286,25 +286,82 @@ def undershoot_decay(e, s):
     return float(-np.min(d[1:])), response.cycles_to_1e(e, s)
 
 
-def linear_bounds(alpha=0.10, tol=0.10, rho=1 / 32, delays=(2.0, 3.0), n=300):
-    """(undershoot range, 1/e-cycle range) of the linear loop over alpha +-tol and the delays."""
-    import loop_linear
+def linear_step(alpha, rho, delay, n, k_jump=1.0, tau_cycles=0.0, integ_lag=0):
+    """e[k] after a unit REF phase step at k = 0: the linear loop of model/loop_linear.py
+    (PI filter, the code from k + delay - 1/2, the integrator integ_lag cycles behind) with
+    the DCO's measured answer to a code step: a step c of the code moves the frequency at
+    once by k_jump c, then it settles to c with tau (tau_cycles REF cycles), so the phase it
+    gains s cycles after the change is c G(s), G(s) = s - (1 - k_jump) tau (1 - exp(-s/tau)).
+    k_jump 1 (or tau 0) is loop_linear's loop."""
+    d0 = delay - 0.5
+
+    def G(s):
+        s = np.maximum(s, 0.0)
+        if tau_cycles <= 0:
+            return s
+        return s - (1.0 - k_jump) * tau_cycles * (1.0 - np.exp(-s / tau_cycles))
+
+    e, code = np.zeros(n), np.zeros(n)
+    integ = phi = 0.0
+    for k in range(n):
+        if k > 0:
+            dc = np.diff(np.concatenate([[0.0], code[:k]]))        # code changes, at j + d0
+            t = np.arange(k) + d0
+            phi += float(np.sum(dc * (G(k - t) - G(k - 1 - t))))
+        e[k] = 1.0 - phi
+        code[k] = integ + alpha * e[k]
+        j = k - integ_lag
+        integ += alpha * rho * (e[j] if j >= 0 else 0.0)
+    return e
+
+
+# the loop as built: code from REF k + 2 1/2 (the word's pipeline register), the
+# integrator a cycle behind the proportional path (pi_filter)
+DELAY_BUILT, INTEG_LAG_BUILT = 3.0, 1
+
+
+def linear_bounds(alpha=0.10, tol=0.10, rho=1 / 32, delay=DELAY_BUILT, integ_lag=INTEG_LAG_BUILT,
+                  k_jump=1.0, tau_set_s=0.0, n=300):
+    """(undershoot range, 1/e-cycle range) of the linear loop over alpha +-tol, with the DCO's
+    code-step answer (k_jump, tau_set_s)."""
     u, k = [], []
     for a in (alpha * (1 - tol), alpha, alpha * (1 + tol)):
-        for d in delays:
-            e = np.concatenate([[0.0], loop_linear.closed_loop(a, rho, d).step(n)]) * 0.3
-            x = undershoot_decay(e, 0.3)
-            u.append(x[0])
-            k.append(x[1])
+        e = np.concatenate([[0.0], linear_step(a, rho, delay, n, k_jump, tau_set_s * run.F_REF, integ_lag)]) * 0.3
+        x = undershoot_decay(e, 0.3)
+        u.append(x[0])
+        k.append(x[1])
     return (min(u), max(u)), (min(k), max(k))
 
 
+GT_STEPS = 8          # gain_tau: steps averaged (+0.3, -0.3, ...), 200 cycles each
+
+
+def gt_wait(i):
+    """Cycles waited before gain_tau's step i: 0 in a pair, i/2 before pair i/2 (the
+    instants move a cycle from pair to pair)."""
+    return i // 2 if i % 2 == 0 else 0
+
+
+def gt_rows(n_rows, n_steps=GT_STEPS, after=200):
+    """The trace row before each of gain_tau's steps, from the end of a trace of n_rows: each
+    step takes after + 1 rows (the shift's cycle, then after), gt_wait(i) rows before it.
+    Raises when the trace is too short to hold them."""
+    rows, end = [], n_rows
+    for i in reversed(range(n_steps)):
+        rows.append(end - (after + 1))
+        end -= after + 1 + gt_wait(i)
+    if end < 1:
+        raise ValueError(f"a trace of {n_rows} rows cannot hold {n_steps} steps of {after} cycles")
+    return rows[::-1]
+
+
 def c_gain_tau(c):
-    try:
-        (u_lo, u_hi), (k_lo, k_hi) = linear_bounds()
-    except ImportError:
-        c.check(False, "the linear loop (model/loop_linear.py) is not there")
-        return
+    # The RTL loop's response to one step moves with the instant of the step against the
+    # TDC's quantisation (nominal plant: undershoot 0.185 to 0.273 over four instants), so
+    # the mean of GT_STEPS steps at instants a cycle apart is compared, with the linear loop
+    # as built and the plant's DCO code-step answer.
+    p0 = plants.params()
+    (u_lo, u_hi), (k_lo, k_hi) = linear_bounds(k_jump=p0["k_jump"], tau_set_s=p0["tau_set_s"])
     # allowances: one cycle of decay and 0.05 of the step for the TDC's quantisation
     k_lo, k_hi, u_lo, u_hi = k_lo - 1, k_hi + 1, u_lo - 0.05, u_hi + 0.05
     for name, ppm_scale, tau in (("nominal", 1.0, 40.6), ("g87", 87.5 / 130, 40.6), ("g162", 162.5 / 130, 40.6),
@@ -312,18 +369,26 @@ def c_gain_tau(c):
         tab = plants.table()
         mid = tab[:, [fit.KNOTS.index(512)]]
         p = plants.params(table=mid + (tab - mid) * ppm_scale, tau_ps=tau)
-        r = c.sim(cold(24, after=200) + ["shift 0.3", "wait 200"], p, tag=f"gain_tau_{name}")
+        cmds = cold(24, after=200)
+        for i in range(GT_STEPS):
+            cmds += ([f"wait {gt_wait(i)}"] if gt_wait(i) else []) + [f"shift {0.3 if i % 2 == 0 else -0.3}",
+                                                                     "wait 200"]
+        r = c.sim(cmds, p, tag=f"gain_tau_{name}")
         tr = r["trace"]
         if r["lock"][0] < 0:
-            c.check(False, f"{name}: lock before the step")
+            c.check(False, f"{name}: lock before the steps")
             continue
-        n = len(tr)
-        e = run.errors(tr, n - 201)[n - 201:]       # the row before the step, then 200 after it
-        u, k = undershoot_decay(e, 0.3)
+        d = []
+        for i, k0 in enumerate(gt_rows(len(tr))):
+            s = 0.3 if i % 2 == 0 else -0.3
+            e = run.errors(tr, k0)[k0:k0 + 201]      # the row before the step, then 200 after it
+            d.append((e - e[0]) / s)
+        mean = np.mean(d, axis=0) * 0.3
+        u, k = undershoot_decay(mean, 0.3)
         c.check(k is not None and k_lo <= k <= k_hi,
-                f"{name}: 1/e decay in {k} cycles; the linear loop at alpha 0.10 +-10 %, delay 2 to 3: {k_lo}..{k_hi}")
+                f"{name}: 1/e decay of the mean of {GT_STEPS} steps in {k} cycles; the linear loop as built at alpha 0.10 +-10 %: {k_lo}..{k_hi}")
         c.check(u_lo <= u <= u_hi,
-                f"{name}: undershoot {u:.3f} of the step; the linear loop: {u_lo:.3f}..{u_hi:.3f}")
+                f"{name}: undershoot of the mean of {GT_STEPS} steps {u:.3f}; the linear loop as built: {u_lo:.3f}..{u_hi:.3f}")
 
 
 def c_handover(c):

@@ -7,7 +7,10 @@
 //   - udiv: a quotient, a saturated one, a zero denominator
 //   - tdc_norm: 8 words with edges at 5, 15 and 26 (T = 21 stages), 40 edges
 //     a cycle: NORM = 2^19 x 8 / (8 x 21 x 320) = 78; the same with the duty
-//     swapped every other word
+//     swapped every other word; words with six edges at 2, 7, 12, 18, 23, 28
+//     (T = 10.5 stages: 21 over the two whole periods from the second edge to
+//     the last, where one period from the first edge reads 10): NORM =
+//     2^19 x 16 / (8 x 21 x 320) = 156 (one period a word would give 163)
 //   - phase_det: init parks e at 1/2 - eps; one stage later is -tau/T; the
 //     wrapped step across the TDC wrap is +0.1 cycle whether the count took
 //     the new edge or not, while the count mode moves e by a cycle on the
@@ -174,7 +177,7 @@ module tb_units;
                     .band_set(8'd0), .run(1'b0), .track(1'b0), .integ(10'd512), .step_wr(1'b0),
                     .step_seed(9'd0), .seed_go(cl_seed), .seed_step(9'd60), .seed_band(8'd56),
                     .kf(8'd131), .band(cl_band), .adj_en(cl_adj_en), .adj_up(cl_adj_up),
-                    .adj_amt(cl_adj_amt));
+                    .adj_amt(cl_adj_amt), .boost());
 
   // ---------------- lock_det alone ---------------------------------------------------
   logic        ld_ok = 1'b0, ld_restart = 1'b0;
@@ -282,6 +285,19 @@ module tb_units;
     repeat (30) @(posedge clk);
     check(nm_seen && nm_got == 16'd78,
           $sformatf("tdc_norm: the same period with the duty swapped every word: NORM %0d (want 78)", nm_got));
+    nm_seen = 1'b0;
+    @(posedge clk); #2 nm_clr = 1'b1;
+    @(posedge clk); #2 nm_clr = 1'b0; nm_acc = 1'b1;
+    for (int k = 0; k < 8; k++) begin
+      // ones 0..1, 7..11, 18..22, 28..31: edges 2, 7, 12, 18, 23, 28 (T = 10.5 stages)
+      nm_word = 32'hf07c_0f83;
+      @(posedge clk); #2;
+    end
+    nm_acc = 1'b0;
+    repeat (30) @(posedge clk);
+    check(nm_seen && nm_got == 16'd156,
+          $sformatf("tdc_norm: six edges a word, T = 10.5 stages: NORM %0d (want 156 = 2^23 / (168 x 320); one period a word: 163)",
+                    nm_got));
 
     // ======== phase_det =============================================================
     // init parks e at 1/2 - eps: rising at 10, eps = 1970
