@@ -151,12 +151,16 @@ def errors(trace, k0):
 
 # ---- the loop runs -------------------------------------------------------------------
 def phase_step(params, fcw=24, step_cycles=0.3, n_cycles=200, rtl=None, out=None, settle_cycles=150,
-               temp_c=None, band=None, fine=None):
+               temp_c=None, band=None, fine=None, ppm=None, step_lsb=None, f_scale=None):
     """The preset-in-TRACK phase step: preset at the code for FCW x 50 MHz (from the table; or
     at band, fine where given, e.g. the neighbouring band as the loop bench's run A),
     settle_cycles in TRACK, then REF step_cycles DCO cycles later. Returns e (cycles) for
     each REF cycle from the one before the step, n_cycles + 1 values. params: the fit's dict
-    (benches/model.py's fit, or fit.local_params from a few measured bands)."""
+    (benches/model.py's fit, or fit.local_params from a few measured bands). ppm and
+    step_lsb, where given, are the preset's GAIN (fine gain, ppm a LSB) and STEP (band step,
+    LSBs) instead of the table's, as a bench's own preset wrote them. f_scale, where
+    given, scales the DCO's frequency from the preset on (a run that starts off its
+    frequency by that factor)."""
     out = Path(out or ROOT / "build" / "model_step")
     rtl = rtl or ROOT / "rtl"
     p = params if isinstance(params, dict) else None
@@ -166,9 +170,13 @@ def phase_step(params, fcw=24, step_cycles=0.3, n_cycles=200, rtl=None, out=None
     b0, f0, step = fit.code_for(p["table"], fcw * F_REF)
     band = b0 if band is None else band
     fine = f0 if fine is None else fine
-    ppm = fit.fine_gain_ppm(p["table"], band, int(round(fine)))
+    ppm = fit.fine_gain_ppm(p["table"], band, int(round(fine))) if ppm is None else ppm
+    step = abs(step or 0) if step_lsb is None else step_lsb
+    start = preset(fcw, band, fine, p["tau_ps"], ppm, step)
+    if f_scale is not None:
+        start[-2:-2] = [f"set dco.f_scale {f_scale:.9f}"]
     cmds = ([f"temp {temp_c if temp_c is not None else p['t_meas']}"]
-            + preset(fcw, band, fine, p["tau_ps"], ppm, abs(step or 0)) + [f"wait {settle_cycles}", "trace 1",
+            + start + [f"wait {settle_cycles}", "trace 1",
                                                                             "wait 1", f"shift {step_cycles}",
                                                                             f"wait {n_cycles}"])
     res = simulate(vvp, p, cmds, out, f"step_{fcw}_{step_cycles:+.2f}")

@@ -378,3 +378,50 @@ def test_tdc_zero_offset_wraps_both_ways():
     assert tdclib.zero_offset([0.9, 0.8], [0.05, 0.95]) == pytest.approx(-0.15)
     with pytest.raises(ValueError):
         tdclib.zero_offset([], [])
+
+
+def test_secant_code_both_orders_and_a_factor_of_two():
+    # 1 MHz a LSB through (500, 1.2 GHz): 1.21 GHz at code 510, whichever point comes first
+    assert measure.secant_code((500, 452), (1.2e9, 1.152e9), 1.21e9) == 510
+    assert measure.secant_code((452, 500), (1.152e9, 1.2e9), 1.21e9) == 510
+    # half the slope doubles the move
+    assert measure.secant_code((500, 452), (1.2e9, 1.176e9), 1.21e9) == 520
+
+
+@pytest.mark.parametrize("codes,freqs", [((500, 500), (1.2e9, 1.1e9)),      # no secant
+                                         ((500, 452), (1.1e9, 1.2e9)),      # f falls with the code
+                                         ((20, 10), (1.0e9, 0.99e9))])      # the code lands below 0
+def test_secant_code_refuses(codes, freqs):
+    with pytest.raises(ValueError):
+        measure.secant_code(codes, freqs, 0.5e9 if codes == (20, 10) else 1.2e9)
+
+
+def test_step_response_error_known_answers():
+    t = np.arange(12)
+    model = np.r_[0.0, -0.3 * np.exp(-t[1:] / 5.0)]
+    assert measure.step_response_error(model, model, 0.3) == pytest.approx(0.0)
+    # an offset of the whole run (another lock point) does not count; a constant 0.03 after the step does
+    assert measure.step_response_error(model + 0.2, model, 0.3) == pytest.approx(0.0)
+    shifted = model.copy()
+    shifted[1:] += 0.03
+    assert measure.step_response_error(shifted, model, 0.3) == pytest.approx(10.0)
+    assert measure.step_response_error(model, shifted, 0.3) == pytest.approx(10.0)
+    # a step of the other sign in one of them: twice the response's rms
+    flipped = np.r_[0.0, -model[1:]]
+    err = measure.step_response_error(flipped, model, 0.3)
+    assert err == pytest.approx(100 * 2 * np.sqrt(np.mean(model[1:] ** 2)) / 0.3)
+
+
+@pytest.mark.parametrize("a,b,step", [([0.0, 0.1], [0.0], 0.3), ([0.0], [0.0], 0.3),
+                                      ([0.0, float("nan")], [0.0, 0.1], 0.3), ([0.0, 0.1], [0.0, 0.1], 0.0)])
+def test_step_response_error_refuses(a, b, step):
+    with pytest.raises(ValueError):
+        measure.step_response_error(a, b, step)
+
+
+def test_table_f_interpolates_and_refuses_outside():
+    pts = {0: 1.0e9, 512: 1.1e9, 1023: 1.3e9}
+    assert preset.table_f(pts, 256) == pytest.approx(1.05e9)
+    assert preset.table_f(dict(reversed(list(pts.items()))), 767.5) == pytest.approx(1.2e9)
+    with pytest.raises(ValueError):
+        preset.table_f(pts, 1024)

@@ -10,9 +10,10 @@ The analog half comes in four kinds, every other line shared:
          (table_dco, written here), the counter as behavioural Verilog, the TDC and
          retime on transistors, the I/Q path as its fitted load on ckv
   b      ten REF cycles started in lock: cells/pll_analog.spice, every block on
-         transistors; REF held high while it settles at the preset codes, then
-         placed at the lock point
-  full   cells/pll_analog.spice, the whole transistor loop (make loop-full)
+         transistors, from the preset's codes and node voltages (.ic); REF held
+         high until the ring has run 64 edges, then placed at the lock point
+  full   cells/pll_analog.spice, the whole transistor loop (make loop-full),
+         started as b is
 
 Every register write of the benches is made in preset_writes, and every
 hierarchical name of the logic that the trace reads is in TRACE_NAMES: the two
@@ -178,6 +179,8 @@ def build_vvp(out_dir, kind, mapping=None):
     elif kind == "a":
         files.append(str(HERE / "behav_counter.sv"))
         defs.append("-DLOOP_BEHAV_CNT")
+    elif kind in ("b", "full"):
+        defs.append("-DLOOP_PRESET_CODES")
     vvp = Path(out_dir) / f"loop_cosim_{kind}.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(vvp)] + defs + files, check=True)
     return vvp
@@ -217,13 +220,18 @@ def table_dco(path, table, duty):
 
 
 def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k, step_s, vdd,
-               tau_ps=38, align=None, refine=None, fit=None, dco_table=None, save=(), t_max=15e-12):
+               tau_ps=38, align=None, refine=None, fit=None, dco_table=None, save=(), t_max=15e-12,
+               preset_codes=None, ic=None):
     """Write a loop deck. writes: register (addr, data) pairs for the stimulus (regs.txt);
     hold_s: REF held high after the writes; ncyc REF cycles from then, REF delayed by
     step_s from cycle step_k on; align: place the first one this fraction of a ckv period
     after a ckv rising edge (at the nodes; None: where the hold ends).
     fit (kind a): dict of the stand-ins' fitted loads and delays; dco_table (kind a):
     path of the table_dco subcircuit. save: extra node voltages for waves_extra.txt.
+    preset_codes (kinds b and full): (band, fine) that the analog half sees from time 0 until the
+    preset's burst ends (loop_cosim.sv, LOOP_PRESET_CODES); ic (kind b): {node: volts} of
+    the slow nodes, settled at those codes by a pre-run: the supply is then on from time 0
+    and the run starts from the operating point with those nodes held (.ic, no uic).
     refine: dict(f_target, kappa, hold2_s): after the hold the stimulus moves the FINE preset
     to the code for f_target from the DCO's measured frequency and writes the preset again.
     Returns t_stop."""
@@ -251,10 +259,12 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     L.append(".option method=trap klu")
     # the two MIMs of a band unit share a plate with no DC path (the DCO's own note)
     L.append(".option rshunt=1e12")
-    # power-up: the supply ramps in 2 ns and the transient starts from rest (uic), as
+    # started in lock (ic): the supply is on and the operating point is solved with the
+    # slow nodes held at their settled values (as the power bench does); else power-up:
+    # the supply ramps in 2 ns and the transient starts from rest (uic), as
     # at power-on; an operating point of the whole loop does not converge (a ring and
     # latches at their metastable points)
-    L.append(f"vvdd vdd 0 pwl(0 0 2n {vdd:g})")
+    L.append(f"vvdd vdd 0 {vdd:g}" if ic else f"vvdd vdd 0 pwl(0 0 2n {vdd:g})")
     L.append("vvss vss 0 0")
     L.append(f".model a2d adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={A2D_DELAY:g} "
              f"fall_delay={A2D_DELAY:g})")
@@ -286,6 +296,8 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
         plus += [f"+refine{REFINE_PASSES}", f"+f_target_khz{int(round(refine['f_target'] / 1e3))}",
                  f"+kappa_ppb{int(round(refine['kappa'] * 1e9))}", f"+hold2_ps{int(round(refine['hold2_s'] * 1e12))}",
                  f"+fine_l_addr{regs['FINE_L']}", f"+fine_h_addr{regs['FINE_H']}"]
+    if preset_codes:
+        plus += [f"+pre_band{int(preset_codes[0])}", f"+pre_fine{int(preset_codes[1])}"]
     if kind == "a":
         plus.append(f"+cnt_delay_ps{max(0, int(round((fit['cnt_delay_s'] - COSIM_DELAY) * 1e12)))}")
     # plusargs carry no '=' (ngspice would read it as an expression); the trace goes to
@@ -327,7 +339,8 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
                  "ckv clk_i clk_q clk_ib clk_qb vdd vss pll_analog")
         for n in ("clk_i", "clk_q", "clk_ib", "clk_qb"):
             L.append(f"cpad_{n} {n} 0 200f")   # pad and package load of each output, as the specification's 200 fF
-        L.append(".ic v(xpll.xdco.n1)=0.7")   # a kick to the ring as it powers up
+        # a kick to the ring as it powers up (or as the operating point is let go)
+        L.append(".ic v(xpll.xdco.n1)=0.7" + "".join(f" v({n})={v:.5f}" for n, v in (ic or {}).items()))
     if kind != "behav":
         # the analog inputs of the logic: flop input pins of the logic (kit dfrtp D pin about 2 fF)
         for n in tdc_r + cnt_r:
@@ -340,7 +353,7 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     # 22 s of analysis against 29 s with trtol 1, in two ngspice runs of that deck side by side)
     L.append("set xtrtol=7")
     L.append("save v(ref) v(ckv) v(lock) " + " ".join(f"v({n})" for n in save))
-    L.append(f"tran 5p {t_stop:.6e} 0 {t_max:g} uic")
+    L.append(f"tran 5p {t_stop:.6e} 0 {t_max:g}" + ("" if ic else " uic"))
     L.append("wrdata waves.txt v(ref) v(ckv) v(lock)")
     if save:
         L.append("wrdata waves_extra.txt " + " ".join(f"v({n})" for n in save))

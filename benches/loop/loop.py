@@ -11,12 +11,16 @@ loop), the two runs side by side:
      and the frequency barely moves); a +0.3-cycle REF step once the loop has
      parked its edge; run to lock shown and held.
   B  ten REF cycles with every analog block on transistors (cells/pll_analog.spice),
-     started in lock: the preset codes reach the DCO during the register burst, REF
-     is held high (the TDC line gated off) while bias, DCO, restorer and the duty
-     loop of ckbuf settle at them, the fine preset is moved to the DCO's measured
-     frequency (a second burst: the table comes from bias and dco alone), then REF
-     starts at the lock point (the node phase where the TDC reads 1/2: tdclib's
-     zero offset); the same step at cycle 2. A starts at the lock point too.
+     started in lock, codes and node voltages preset: a pre-run of bias, DCO and the
+     I/Q path settles the slow nodes; two pre-runs of every analog block from there,
+     REF running, at the table's code for the target and PRE_DFINE LSBs below it,
+     side by side, give the code for FCW x 50 MHz on their secant (the table comes
+     from bias and dco alone, without the loads on ckv) and the slow nodes' values;
+     B starts from the operating point with those nodes held (.ic), the analog half seeing the preset codes from time 0 while the
+     register burst writes them into the logic (loop_cosim.sv, LOOP_PRESET_CODES);
+     REF is held high (the TDC line gated off) for B_HOLD, then starts at the lock
+     point (the node phase where the TDC reads 1/2: tdclib's zero offset); the same
+     step at cycle 2. A starts at the lock point too.
 
 Independent of the logic, each run tallies ckv edges per REF cycle and the
 REF-to-ckv phase from its waveform (measure.py). Figures name their run (a_, b_).
@@ -26,7 +30,9 @@ phase there) and B shows the right count every cycle and a first correction of
 the right sign. The runs print their progress, one line a REF cycle.
 
   --kind full    the whole transistor loop instead (make loop-full): A's preset and
-                 step, every block on transistors, <= 1 us, the same checks (full_...).
+                 step, every block on transistors, started as B is (a pre-run at the
+                 preset's codes gives the slow nodes and the DCO's ratio to the table),
+                 <= 1 us, the same checks (full_...).
   --kind behav   behavioural DCO, TDC, retime and counter (make loop-behav), the plan's
                  DCO law in place of the measured table (behav_...).
 """
@@ -44,6 +50,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
+import dcolib     # noqa: E402
 import deck       # noqa: E402
 import measure    # noqa: E402
 import preset     # noqa: E402
@@ -58,13 +65,19 @@ A_CYCLES = 40             # REF cycles of run A (lock shown by about cycle 30 at
 FULL_CYCLES = 42          # the whole transistor loop: with its hold, under 1 us
 B_CYCLES = 11             # ten whole REF cycles
 B_STEP_CYCLE = 2
-B_HOLD = 0.2e-6           # REF held high: bias (0.3 us from power-up), restorer and ckbuf's duty loop settle
-B_HOLD2 = 60e-9           # then the fine code is refined to the DCO's measured frequency (the table comes
-                          # from bias and dco alone, at another load), and the DAC settles at it
-FULL_HOLD = 0.1e-6
+B_HOLD = 30e-9            # REF held high after the burst: the ring, kicked as the operating point is let
+                          # go, has given the stimulus the 64 edges it places REF from
+PRE2_S = 60e-9            # the whole pre-runs, REF running from PRE_REF0: the DCO's frequency over
+PRE_REF0 = 10e-9          # their last whole REF cycle (30 to 50 ns)
+PRE_DFINE = 48            # the second pre-run's code below the table's: about 0.7 % of f, the
+                          # whole loop's offset from the table seen at tt (the secant spans it)
+B_TMAX = 30e-12           # run B's largest time step: the truncation-error control places the steps
+                          # at the edges; the cap only bounds the steps between them
+FULL_HOLD = B_HOLD        # started as B is, from the preset's codes and node voltages
 A_HOLD = 60e-9            # the table DCO needs no settling: long enough for the stimulus to take the
                           # ckv period at the preset codes from 64 edges before it places REF
 HOLD_NODES = ("xpll.ib_dco", "xpll.xdco.vr", "xpll.xdco.g", "xpll.xckbuf.vc")
+A_TMAX = 30e-12           # run A's largest time step (as B_TMAX)
 LAST = 16                 # the held stretch that A is judged on
 TIMEOUT_MIN = {"route": 40, "full": 95, "behav": 10}   # safety nets per ngspice run; the runs
                                                           # are limited by cycle count
@@ -82,14 +95,29 @@ def run_ngspice(cir, log):
                             stderr=subprocess.STDOUT)
 
 
-def follow(runs, t0, timeout_min):
+def follow(runs, t0, timeout_min, late=None):
     """Wait for the runs, printing each new trace line as a progress line (REF cycle, e,
-    lock, fine, band, ckv edges in the cycle, as the logic and the stimulus see them)."""
-    seen = {name: 0 for name in runs}
+    lock, fine, band, ckv edges in the cycle, as the logic and the stimulus see them).
+    late: {name: future} of runs still being prepared (run B's pre-runs), each giving
+    (proc, folder) when it starts; a preparation that fails stops every run."""
+    late = dict(late or {})
+    seen = {name: 0 for name in list(runs) + list(late)}
     ended = {}
     deadline = time.time() + timeout_min * 60
     while True:
         alive = False
+        for name, fut in list(late.items()):
+            if fut.done():
+                del late[name]
+                try:
+                    runs[name] = fut.result()
+                except Exception as e:       # no run without its preset
+                    for proc, _ in runs.values():
+                        if proc.poll() is None:
+                            proc.kill()
+                    sys.exit(f"loop: run {name}'s preparation failed: {e}")
+            else:
+                alive = True
         for name, (proc, folder) in runs.items():
             tr = folder / "loop_trace.txt"
             if tr.is_file():
@@ -186,10 +214,10 @@ def judge_settling(p, folder, t_main, ncyc, step_k, tau_t, vdd, pick):
     print(f"{p}_fine_end = {int(tr['fine'][-1])}")
     print(f"{p}_band_end = {int(tr['band'][-1])}")
     print(f"{p}_sim_us = {t[-1] * 1e6:.3f}")
-    return ok, band_steps
+    return ok, band_steps, werr
 
 
-def judge_b(folder, t_main, vdd, tau_t, hold, fine_table):
+def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre):
     """Figures of run B; returns ok 0/1."""
     tr = measure.read_trace(folder / "loop_trace.txt")
     main = tr["k"] >= 0
@@ -229,10 +257,121 @@ def judge_b(folder, t_main, vdd, tau_t, hold, fine_table):
     for n, d in drifts.items():
         print(f"b_hold_drift_{n.split('.')[-1]}_mv = {d * 1e3:.2f}")
     print(f"b_fine_table = {fine_table}")
+    print(f"b_pre_f_ghz = {pre['f'][0] / 1e9:.5f}")
+    print(f"b_pre_fine_secant = {pre['fine']}")
     print(f"b_fine_start = {int(tr['fine'][0])}")
     print(f"b_hold_us = {hold * 1e6:.3f}")
     print(f"b_sim_us = {t[-1] * 1e6:.3f}")
-    return ok
+    return ok, werr, f_start / (FCW * F_REF) - 1
+
+
+def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
+    """Run B's preset, in two steps. First bias, DCO and the I/Q path alone (the power
+    bench's pre-run deck) for its PRE_S at fine0: the slow nodes settle (ckbuf's duty
+    loop within it). Then every analog block (cells/pll_analog.spice, outputs into
+    200 fF) for PRE2_S from the operating point with those nodes held (.ic), REF running
+    as in B's main phase, at fine0 and fine0 - PRE_DFINE, side by side: the DCO with its
+    real loads on ckv. Returns dict codes, f (each whole run's mean frequency over its
+    last whole REF cycle), fine (the secant's code for f_target) and ic ({node: volts}
+    of power.SLOW, the mean over the last 10 ns of the whole run whose code lies
+    nearer). Raises when a run fails or f does not rise with the code. pair=False: the
+    whole run at fine0 alone (no fine)."""
+    import power
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    kit = dcolib.kit_cells(out, names=(dcolib.DRIVER, "sky130_fd_sc_hd__clkbuf_4"))
+    codes = [fine0, max(0, fine0 - PRE_DFINE)] if pair else [fine0]
+    tdc_r, cnt_r = deck.bus("tdc_r", 32), deck.bus("cnt_r", 8)
+
+    def settled(slow):
+        t, cols = dcolib.read_wave(slow, len(power.SLOW))
+        last = t >= t[-1] - 10e-9
+        return {n: float(cols[last, k].mean()) for k, n in enumerate(power.SLOW)}
+
+    slow0 = out / "pre_slow.txt"
+    dcolib.run_ngspice(power.pre_deck(header, netlist, kit, vdd, band, fine0, slow0), out, "pre_slow", 1800)
+    ic_slow = settled(slow0)
+
+    def whole(fine):
+        tag = f"pre_f{fine}"
+        slow, ckv = out / f"{tag}_slow.txt", out / f"{tag}_ckv.txt"
+        L = [f"run B's pre-run: every analog block at band {band} fine {fine}, REF held high",
+             f".include {header}", f".include {netlist}", f".include {deck.ROOT / 'cells/pll_analog.spice'}",
+             f".include {kit}", ".option method=trap", dcolib.RSHUNT, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+        L += power.code_lines(band, fine, vdd)
+        # REF running as in B's main phase (the TDC's gated line, the samplers and the
+        # retime loading ckv as they do there), rising at PRE_REF0 and every T_REF
+        L += [f"vrefsrc refsrc 0 pulse(0 {vdd} {PRE_REF0:g} {deck.T_EDGE:g} {deck.T_EDGE:g} "
+              f"{deck.T_REF / 2 - deck.T_EDGE:g} {deck.T_REF:g})",
+              "xrefdrv refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+              f"xpll ref pd {' '.join(dcolib.BAND_NETS)} {' '.join(dcolib.FINE_NETS)} {' '.join(tdc_r)} "
+              f"{' '.join(cnt_r)} ckv clk_i clk_q clk_ib clk_qb vdd vss pll_analog"]
+        L += [f"cpad_{n} {n} 0 200f" for n in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
+        L += [f"cin_{n} {n} 0 2f" for n in tdc_r + cnt_r]
+        L += [".ic v(xpll.xdco.n1)=0.7" + "".join(f" v({n})={v:.5f}" for n, v in ic_slow.items()),
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              f"tran 150p {PRE2_S:.4g} 0 {B_TMAX:.3g}",
+              f"wrdata {slow} " + " ".join(f"v({n})" for n in power.SLOW), f"wrdata {ckv} v(ckv)",
+              "quit", ".endc", ".end"]
+        dcolib.run_ngspice("\n".join(L) + "\n", out, tag, 1800)
+        tc, wc = dcolib.read_wave(ckv, 1)
+        # the mean period over the last whole REF cycle (the source's edges; the buffer's
+        # delay moves both ends alike)
+        t_end = PRE_REF0 + deck.T_REF * int((PRE2_S - PRE_REF0) / deck.T_REF)
+        per, _, _, _ = dcolib.period_duty(tc, wc[:, 0], vdd / 2, t_from=t_end - deck.T_REF, t_to=t_end,
+                                          min_cycles=10)
+        return 1.0 / per, settled(slow)
+
+    if not pair:
+        f0, ic0 = whole(fine0)
+        return {"codes": codes, "f": (f0,), "fine": None, "ic": ic0}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        (f0, ic0), (f1, ic1) = list(ex.map(whole, codes))
+    fine = measure.secant_code(codes, (f0, f1), f_target)
+    ic = ic0 if abs(fine - codes[0]) <= abs(fine - codes[1]) else ic1
+    return {"codes": codes, "f": (f0, f1), "fine": fine, "ic": ic}
+
+
+def corner_temp(header):
+    """The .temp of the corner's header."""
+    import re
+    m = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), flags=re.M)
+    if not m:
+        raise ValueError(f"{header} has no .temp line")
+    return float(m.group(1))
+
+
+def model_agreement(out, header, table, tau, duty, kappa, pick, runs_w, b_f_err):
+    """The loop model (model/: the RTL around the real-number DCO, TDC, retime and counter
+    in Icarus) on the same phase step as each run, its DCO from this bench's table
+    (fit.local_params) and its preset the run's, with the same GAIN and STEP. A: at the
+    neighbouring band and code, the step after 150 settled cycles (A's loop has settled
+    its coarse step when its step comes). B: at the table's code for the target, its
+    DCO scaled by B's own start-frequency error b_f_err (the pre-runs set B's code to
+    within a few LSBs, and B's numerics differ from theirs by about 500 ppm at tt), the
+    step two cycles after the start, as in B. runs_w: {name: w from the cycle before
+    the step on}. The model's e is the time from the last ckv rise to REF in
+    DCO periods less 1/2; the runs' w is 1/2 less the DCO phase at REF: w = -e.
+    Prints step_err_pct_<run> and step_err_pct, the worst; writes model_step.txt."""
+    sys.path.insert(0, str(HERE.parents[1] / "model"))
+    import fit as model_fit
+    import run as model_run
+    p = model_fit.local_params(table, tau * 1e12, corner_temp(header), duty=duty)
+    presets = {"a": (pick["band"], pick["fine"], 150, None),
+               "b": (pick["target_band"], pick["target_fine"], 0, 1.0 + b_f_err)}
+    errs, lines = {}, []
+    for name, w in runs_w.items():
+        band, fine, settle, scale = presets[name]
+        e = model_run.phase_step(p, fcw=FCW, step_cycles=PHASE_STEP, n_cycles=len(w) - 1,
+                                 out=out / f"model_{name}", band=band, fine=fine, ppm=kappa * 1e6,
+                                 step_lsb=pick["step"], settle_cycles=settle, f_scale=scale)
+        w_model = -np.asarray(e)
+        errs[name] = measure.step_response_error(w, w_model, PHASE_STEP)
+        lines += [f"{name} {j} {w[j]:.5f} {w_model[j]:.5f}" for j in range(len(w))]
+        print(f"step_err_pct_{name} = {errs[name]:.2f}")
+    (out / "model_step.txt").write_text("# run cycle_from_step-1 w_run w_model (DCO cycles)\n"
+                                        + "\n".join(lines) + "\n")
+    print(f"step_err_pct = {max(errs.values()):.2f}")
 
 
 def characterise(out, f_target, kind, tau_given):
@@ -291,6 +430,20 @@ def main(argv=None):
     # margin of whole LSBs on both sides (with band steps of 50 to 100 LSB the better side
     # has at least a few; A's DCO is the table itself)
     pick = preset.choose(table, f_target, margin=2, landing=2)
+    full_pre = None
+    if kind == "full":
+        # started as run B is (codes and node voltages preset): one pre-run of bias, DCO and
+        # the I/Q path at the preset's codes gives the slow nodes, and the ratio of the
+        # whole loop's DCO (loaded by the I/Q path) to the table (bias and dco alone); the
+        # preset is then chosen for the target over that ratio
+        full_pre = prerun_b(out / "full_pre", header, netlist, vdd, pick["band"], pick["fine"], f_target,
+                            pair=False)
+        ratio = full_pre["f"][0] / preset.table_f(table[pick["band"]], pick["fine"])
+        print(f"full: the DCO with its loads runs {(ratio - 1) * 100:+.3f} % off the table at band "
+              f"{pick['band']} fine {pick['fine']}; preset for {f_target / ratio / 1e9:.5f} GHz on the table",
+              flush=True)
+        print(f"full_table_ratio_pct = {(ratio - 1) * 100:.4f}")
+        pick = preset.choose(table, f_target / ratio, margin=2, landing=2)
     codes = {b: preset.fine_for(pts, f_target) for b, pts in sorted(table.items())}
     print("table: code for the target by band: " + ", ".join(
         f"{b}:{c:.0f}" for b, c in codes.items() if c is not None), flush=True)
@@ -318,37 +471,51 @@ def main(argv=None):
     if kind == "route":
         extra["dco_table"] = deck.table_dco(fa / "table_dco.spice", table, duty)
         extra["fit"] = fit
+    if kind == "full":
+        extra.update(preset_codes=(pick["band"], pick["fine"]), ic=full_pre["ic"], t_max=B_TMAX)
     vvp = deck.build_vvp(fa, a_kind, mapping)
     t_stop_a = deck.write_deck(fa / "loop.cir", kind=a_kind, header=header, netlist=netlist, vvp=vvp,
                                writes=w_a, hold_s=a_hold, ncyc=a_cycles, step_k=a_step, step_s=step_s,
-                               vdd=vdd, tau_ps=tau * 1e12, align=lock_frac, **extra)
+                               vdd=vdd, tau_ps=tau * 1e12, align=lock_frac,
+                               **({"t_max": A_TMAX} if kind == "route" else {}), **extra)
     plans[names[kind]] = deck.schedule(w_a, a_hold, a_cycles)[0]
-    if kind == "route":
-        fb = out / "b"
-        fb.mkdir(exist_ok=True)
-        w_b = deck.preset_writes(FCW, pick["target_band"], int(round(pick["target_fine"])), tau,
-                                 pick["step"], kappa, mapping)
-        vvp_b = deck.build_vvp(fb, "b", mapping)
-        deck.write_deck(fb / "loop.cir", kind="b", header=header, netlist=netlist, vvp=vvp_b, writes=w_b,
-                        hold_s=B_HOLD, ncyc=B_CYCLES, step_k=B_STEP_CYCLE, step_s=step_s, vdd=vdd,
-                        tau_ps=tau * 1e12, align=lock_frac, save=HOLD_NODES,
-                        refine={"f_target": f_target, "kappa": kappa, "hold2_s": B_HOLD2})
-        plans["b"] = deck.schedule(w_b, B_HOLD, B_CYCLES, B_HOLD2)[0]
     t_sim = time.time()
-    folders = {names[kind]: fa}
+    runs[names[kind]] = (run_ngspice(fa / "loop.cir", fa / "loop.log"), fa)
+    b_pre, late = {}, {}
     if kind == "route":
-        folders["b"] = out / "b"
-    for name, folder in folders.items():
-        runs[name] = (run_ngspice(folder / "loop.cir", folder / "loop.log"), folder)
-    sim_s = follow(runs, t_sim, TIMEOUT_MIN[kind])
+        # run B's preset (its pre-runs, then its deck) while A runs and prints
+        def start_b():
+            fb = out / "b"
+            fb.mkdir(exist_ok=True)
+            b_pre.update(prerun_b(fb / "pre", header, netlist, vdd, pick["target_band"],
+                                  int(round(pick["target_fine"])), f_target))
+            print("b: pre-runs at fine " + ", ".join(f"{c}: {f / 1e9:.5f} GHz" for c, f in
+                                                      zip(b_pre["codes"], b_pre["f"]))
+                  + f"; B starts at fine {b_pre['fine']}", flush=True)
+            w_b = deck.preset_writes(FCW, pick["target_band"], b_pre["fine"], tau, pick["step"], kappa, mapping)
+            vvp_b = deck.build_vvp(fb, "b", mapping)
+            deck.write_deck(fb / "loop.cir", kind="b", header=header, netlist=netlist, vvp=vvp_b, writes=w_b,
+                            hold_s=B_HOLD, ncyc=B_CYCLES, step_k=B_STEP_CYCLE, step_s=step_s, vdd=vdd,
+                            tau_ps=tau * 1e12, align=lock_frac, save=HOLD_NODES, t_max=B_TMAX,
+                            preset_codes=(pick["target_band"], b_pre["fine"]), ic=b_pre["ic"])
+            plans["b"] = deck.schedule(w_b, B_HOLD, B_CYCLES)[0]
+            return run_ngspice(fb / "loop.cir", fb / "loop.log"), fb
+        late["b"] = ThreadPoolExecutor(max_workers=1).submit(start_b)
+    sim_s = follow(runs, t_sim, TIMEOUT_MIN[kind], late)
     for name, (proc, folder) in runs.items():
         check_run(name, proc, folder)
 
-    ok_a, band_steps = judge_settling(names[kind], fa, plans[names[kind]], a_cycles, a_step, tau_t, vdd, pick)
+    ok_a, band_steps, werr_a = judge_settling(names[kind], fa, plans[names[kind]], a_cycles, a_step, tau_t, vdd, pick)
     locked = ok_a
     if kind == "route":
-        ok_b = judge_b(out / "b", plans["b"], vdd, tau_t, B_HOLD + B_HOLD2, int(round(pick["target_fine"])))
+        ok_b, werr_b, b_f_err = judge_b(out / "b", plans["b"], vdd, tau_t, B_HOLD, int(round(pick["target_fine"])), b_pre)
         locked = int(ok_a and ok_b)
+    if kind == "route":
+        try:
+            model_agreement(out, header, table, tau, duty, kappa, pick,
+                            {"a": werr_a[A_STEP_CYCLE - 1:], "b": werr_b[B_STEP_CYCLE - 1:]}, b_f_err)
+        except Exception as e:     # no figure: the row model_agreement then fails as not measured
+            print(f"FAIL: the model's phase step: {e}")
     for name, (_, folder) in runs.items():
         print(f"{name}_sim_s = {sim_s[name]:.1f}")
     print(f"locked = {locked}")

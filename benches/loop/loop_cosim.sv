@@ -10,6 +10,11 @@
 // Variants (defines): LOOP_BEHAV_TDC puts the behavioural TDC, retime and
 // counter inside (make loop-behav; tdc and cnt are then unused); LOOP_BEHAV_CNT
 // puts the behavioural counter inside (the settling run).
+// LOOP_PRESET_CODES (run B): until the preset's burst has ended, the analog half
+// sees the preset's codes (+pre_bandN, +pre_fineN, pd low) instead of the logic's
+// reset outputs, as it sees the preset's node voltages (.ic): the bench's preset,
+// not the logic's. When the burst ends the logic must be driving those same codes
+// with pd low (the CTRL write has put them on), or the run stops.
 // The logic's outputs leave after the synthesised registers' clock-to-q
 // (+logic_delay_psN); the co-simulation's own output delay is set to 1 ps.
 // With +trace it writes one line a sampling edge of the main phase to
@@ -28,7 +33,7 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
   wire        ref_seen = clk[2];
   wire        ckv_seen = clk[1];
   wire        ckr_seen = clk[0];
-  wire        refo, rst_n, reg_we, main_phase;
+  wire        refo, rst_n, reg_we, main_phase, preset_phase;
   wire [3:0]  reg_addr;
   wire [7:0]  reg_wdata, reg_rdata, band, cnt_beh;
   wire [9:0]  fine;
@@ -39,7 +44,8 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
 
   loop_stim u_stim (.ref_seen(ref_seen), .ckv_seen(ckv_seen), .refo(refo), .rst_n(rst_n),
                     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .k(k),
-                    .edges_last(edges_last), .main_phase(main_phase));
+                    .edges_last(edges_last), .main_phase(main_phase),
+                    .preset_phase(preset_phase));
 
 `ifdef LOOP_BEHAV_TDC
   behav_tdc_counter u_tdc (.ref_clk(ref_seen), .ckv(ckv_seen), .tdc_r(tdc_r), .cnt_r(cnt_r));
@@ -63,7 +69,22 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
   initial void'($value$plusargs("logic_delay_ps%d", logic_delay));
   always @(band, fine, pd, lock, lol, reg_rdata)
     dout_q <= #(logic_delay) {band, fine, pd, lock, lol, reg_rdata};
+`ifdef LOOP_PRESET_CODES
+  integer pre_band = 0, pre_fine = 512;
+  initial begin
+    void'($value$plusargs("pre_band%d", pre_band));
+    void'($value$plusargs("pre_fine%d", pre_fine));
+  end
+  assign dout = preset_phase ? {pre_band[7:0], pre_fine[9:0], 1'b0, dout_q[9:0]} : dout_q;
+  always @(negedge preset_phase)
+    if (dout_q[28:10] !== {pre_band[7:0], pre_fine[9:0], 1'b0}) begin
+      $display("loop_cosim: fatal: at the preset's end the logic drives band %0d fine %0d pd %b, not band %0d fine %0d pd 0",
+               dout_q[28:21], dout_q[20:11], dout_q[10], pre_band, pre_fine);
+      $fatal(1);
+    end
+`else
   assign dout = dout_q;
+`endif
   assign aux  = {refo, cnt_beh};
 
   integer trace = 0, w_pos, w_dq;

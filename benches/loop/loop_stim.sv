@@ -39,7 +39,9 @@ module loop_stim (
   output logic [7:0] reg_wdata,
   output integer     k,            // main-phase REF cycle (-1 before its first rising edge)
   output integer     edges_last,   // ckv rising edges in the last REF cycle, as seen
-  output logic       main_phase
+  output logic       main_phase,
+  output logic       preset_phase  // 1 until the first burst has ended (the preset's codes are
+                                   // then the logic's: loop_cosim's LOOP_PRESET_CODES)
 );
   localparam integer MAXW = 32;
   integer t_rst = 3000, t_burst0 = 4000, burst_ps = 2000, hold_ps = 0;
@@ -91,6 +93,7 @@ module loop_stim (
     end
     present(-1);
     refo = 1'b1;
+    preset_phase = 1'b0;
   endtask
 
   task automatic present(input integer j);
@@ -138,7 +141,7 @@ module loop_stim (
       $fatal(1);
     end
     n_burst = nw + 3;
-    k = -1; edges_last = 0; main_phase = 1'b0; d_sum = 0.0; d_n = 0; t_src_rise = -1.0;
+    k = -1; edges_last = 0; main_phase = 1'b0; preset_phase = 1'b1; d_sum = 0.0; d_n = 0; t_src_rise = -1.0;
     // reset pulse from 100 ps: a fall at time 0 could come before the logic's
     // processes wait on it
     refo = ~SAMPLE_LEVEL; rst_n = 1'b1; present(-1);

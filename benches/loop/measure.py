@@ -225,3 +225,34 @@ def window_mean_drift(t, v, t_end, span, gap):
             raise ValueError(f"no samples between {a:.4g} and {b:.4g} s")
         return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
     return mean(t_end - span, t_end) - mean(t_end - gap - span, t_end - gap)
+
+
+def secant_code(codes, freqs, f_target, lo=0, hi=1023):
+    """The fine code for f_target on the secant through two measured (code, f) points.
+    Raises when the codes are equal, f does not rise with the code, or the code falls
+    outside lo..hi."""
+    (c0, c1), (f0, f1) = codes, freqs
+    if c0 == c1:
+        raise ValueError("two equal codes make no secant")
+    slope = (f0 - f1) / (c0 - c1)
+    if slope <= 0:
+        raise ValueError(f"f does not rise with the code ({c0}: {f0:.6g}, {c1}: {f1:.6g})")
+    code = int(round(c0 + (f_target - f0) / slope))
+    if not lo <= code <= hi:
+        raise ValueError(f"the secant's code {code} lies outside {lo}..{hi}")
+    return code
+
+
+def step_response_error(w_run, w_model, step):
+    """Model against a run on the same phase step, in %: 100 x the rms over the cycles of
+    the difference of the two responses, each taken from its own value at index 0 (the
+    cycle before the step), over the step's size |step| (cycles). Both as the waveform's
+    phase error in DCO cycles, the same length (two or more values). Raises on a length
+    mismatch, too few values, a value that is not finite or a zero step."""
+    a, b = np.asarray(w_run, float), np.asarray(w_model, float)
+    if a.shape != b.shape or a.ndim != 1 or len(a) < 2:
+        raise ValueError(f"responses of {a.shape} and {b.shape} values: need two equal lengths >= 2")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))) or step == 0:
+        raise ValueError("a response holds a value that is not finite, or the step is zero")
+    d = (a - a[0]) - (b - b[0])
+    return float(100.0 * np.sqrt(np.mean(d[1:] ** 2)) / abs(step))

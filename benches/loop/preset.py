@@ -21,6 +21,16 @@ WINDOW_LO, WINDOW_HI = 307, 716      # 30 % and 70 % of 0..1023 (the architectur
 FINE_MAX = 1023
 
 
+def table_f(points, code):
+    """One band's frequency at a fine code, linear between its measured codes {code: f}.
+    Raises outside the measured codes."""
+    pts = sorted(points.items())
+    for (c0, f0), (c1, f1) in zip(pts, pts[1:]):
+        if c0 <= code <= c1:
+            return f0 + (code - c0) * (f1 - f0) / (c1 - c0)
+    raise ValueError(f"code {code} outside the measured codes {pts[0][0]}..{pts[-1][0]}")
+
+
 def choose(table, f_target, margin=12, landing=8):
     """table: {band: {fine_code: f}}. Returns dict(band, fine, step, band_step_expected,
     target_band, target_fine) where step is the band step in fine LSBs next to the preset band.
