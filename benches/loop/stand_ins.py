@@ -28,9 +28,11 @@ import deck      # noqa: E402
 import measure   # noqa: E402
 
 CODES = (0, 192, 320, 448, 576, 704, 832, 1023)   # fine codes of the table: the window 307..716 and beyond
-SPAN = 3                                          # bands each side of the estimate: the target band, the
-                                                  # preset's neighbour and one more each side (band steps of
-                                                  # 50 to 100 LSB; the table DCO holds its end bands beyond)
+SPAN = 4                                          # bands each side of the estimate: the target's band lies
+                                                  # within 2 of it; the preset's neighbour and two more each
+                                                  # side (band steps of 50 to 100 LSB; the whole loop's
+                                                  # preset moves the target by up to 0.3 %; the table DCO
+                                                  # holds its end bands beyond)
 
 
 def fine_gain_at(points, code):
