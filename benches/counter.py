@@ -59,6 +59,10 @@ EDGE = 50e-12           # source edge time (10-90 of the pulse source)
 SWEEP_FLOOR_GHZ = 1.5  # first sweep point (the project's row counter_fmax)
 NEED_OVER_DCO = 1.25   # the count must hold to 1.25 x the DCO's top frequency
 SWEEP_REL = [0.90 + 0.05 * i for i in range(5)]   # 0.90 .. 1.10 x the need
+LAST_READ = 0.5 / F_REF  # the count of the last ckr edge is read this long after it, as
+                         # every other count (midway between ckr edges, where the logic
+                         # re-registers it on REF's fall): a run ends there, not a whole
+                         # REF cycle later at one more ckr edge
 
 
 class BenchError(Exception):
@@ -173,21 +177,36 @@ def mean_power(t, i_supply, vdd, t0, t1):
     return -vdd * q / (ts[-1] - ts[0])
 
 
-def check_counting(t, ckv, ckr, cnt_msb_first, vdd, t_skip=T_SKIP, min_samples=3):
+def check_counting(t, ckv, ckr, cnt_msb_first, vdd, t_skip=T_SKIP, min_samples=3,
+                   last_read=None):
     """Edge tally against sampled counts. Returns (errors, intervals,
-    ckv_rise, ckr_rise) with the ckr edges before t_skip dropped."""
+    ckv_rise, ckr_rise) with the ckr edges before t_skip dropped.
+
+    The register holds the count taken at ckr edge k until edge k+1 and is read
+    midway between them. With last_read (s), the count taken at the last ckr
+    edge is read last_read after it as well, so that edge closes an interval
+    too (the record must reach that time); without, the last edge only bounds
+    the read before it."""
     thr = 0.5 * vdd
     ckv_rise = crossings(t, ckv, thr)
     ckr_rise = crossings(t, ckr, thr)
     ckr_rise = ckr_rise[ckr_rise >= t_skip]
-    if ckr_rise.size < min_samples + 1:
+    need = min_samples + (1 if last_read is None else 0)
+    if ckr_rise.size < max(need, 2):
         raise BenchError("check_counting: %d ckr edges after start-up, need %d"
-                         % (ckr_rise.size, min_samples + 1))
-    # the register holds the count taken at ckr edge k until edge k+1: read it
-    # midway between them
-    mids = 0.5 * (ckr_rise[:-1] + ckr_rise[1:])
-    codes = [sample_code(t, cnt_msb_first, m, vdd) for m in mids]
-    tally = tally_edges(ckv_rise, ckr_rise[:-1])
+                         % (ckr_rise.size, max(need, 2)))
+    reads = list(0.5 * (ckr_rise[:-1] + ckr_rise[1:]))
+    edges = ckr_rise[:-1]
+    if last_read is not None:
+        if not last_read > 0:
+            raise BenchError("check_counting: last_read must be positive")
+        if ckr_rise[-1] + last_read > t[-1]:
+            raise BenchError("check_counting: the record ends %.3g s before the last read"
+                             % (ckr_rise[-1] + last_read - t[-1]))
+        reads.append(ckr_rise[-1] + last_read)
+        edges = ckr_rise
+    codes = [sample_code(t, cnt_msb_first, m, vdd) for m in reads]
+    tally = tally_edges(ckv_rise, edges)
     return count_errors(tally, codes), len(tally), ckv_rise, ckr_rise
 
 
@@ -199,6 +218,9 @@ DECK = """* counter bench: retime + counter, ckv {fghz:.4f} GHz, {nref} REF cycl
 .include "{netlist}"
 .include "{stdcells}"
 .option method=trap
+* KLU: the same steps and node voltages as the default solver (to 0.2 uV, FCW 24 run), a
+* fifth less CPU
+.option klu
 
 * supplies: the sources' kit inverters and the blocks under test apart, so that
 * the blocks' power is read alone
@@ -261,7 +283,7 @@ def write_deck(workdir, tag, f_ckv, nref):
         if not os.path.isfile(p):
             raise BenchError("missing input: %s" % p)
     per = 1.0 / f_ckv
-    tstop = T_REF0 + (nref + 1) / F_REF + 2e-9
+    tstop = T_REF0 + nref / F_REF + LAST_READ + 2e-9   # 2 ns: retime delay and margin
     text = DECK.format(
         fghz=f_ckv / 1e9, nref=nref, header=header, netlist=netlist, stdcells=stdcells,
         tref0=T_REF0, edge=EDGE, refpw=0.5 / F_REF - EDGE, refper=1.0 / F_REF,
@@ -314,7 +336,7 @@ def run_point(workdir, tag, f_ckv, nref, vdd):
     d = simulate(workdir, tag, f_ckv, nref)
     cnt = [d["v(cnt%d)" % i] for i in range(7, -1, -1)]
     errors, n, ckv_rise, ckr_rise = check_counting(d["time"], d["v(ckv)"], d["v(ckr)"],
-                                                   cnt, vdd)
+                                                   cnt, vdd, last_read=LAST_READ)
     return d, errors, n, ckv_rise, ckr_rise
 
 
@@ -402,7 +424,7 @@ def main():
 
     # the DCO's top frequency at this corner, beside the sweep's first point
     with ThreadPoolExecutor(max_workers=2) as pool:
-        dco_job = pool.submit(dcolib.simulate, [(0, dcolib.FINE_MAX)], workdir, "dco_fmax")
+        dco_job = pool.submit(dcolib.simulate, [(0, dcolib.FINE_MAX)], workdir, "dco_fmax", klu=True)
         first = pool.submit(run_point, workdir, "f%.3f" % SWEEP_FLOOR_GHZ,
                             SWEEP_FLOOR_GHZ * 1e9 + F_REF / 4, NREF_SWEEP, vdd)
         try:

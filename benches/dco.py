@@ -38,11 +38,21 @@ Figures (name = value):
   wall_s
 
 The per-band table goes to $SIGNOFF_DIR/dco_table.csv.
+
+Run time (the architecture, Benches and run budget: 8 minutes a corner): the sweep's runs
+go two at a time (WORKERS, the bench's two cores), and the code-step run (at the table's
+band for 1.2 GHz, which code_for keeps) beside the two code_for searches; every run is its
+own deck, so the figures are those of runs one after another. The decks keep ngspice's
+default solver: KLU saved 7 % of a sweep run's CPU, but its round-off moved the slower
+bands' codes by up to 0.13 % (tt). The code-step run keeps its 90 ns from the kick to the
+first write: held 60 ns, its band step settled to one LSB in 15.3 ns, not 11.1 (tt), for
+the bank's off plates creep from the kick on.
 """
 import csv
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -51,6 +61,7 @@ import dcolib  # noqa: E402
 F_REF = 50e6
 F_HI, F_LO = 24 * F_REF, 12 * F_REF
 W30, W70 = 307, 716
+WORKERS = 2                 # ngspice runs side by side (the bench's two cores)
 
 
 def main():
@@ -60,7 +71,7 @@ def main():
     bands = range(dcolib.BANDS)
     points = [(b, f) for b in bands for f in (0, dcolib.FINE_MAX)]
     window = [(0, W30), (0, W70), (255, W30), (255, W70)]
-    res = dcolib.simulate(points + window, out, tag="dco_sweep")
+    res = dcolib.simulate(points + window, out, tag="dco_sweep", workers=WORKERS)
     by = {(r["band"], r["fine"]): r for r in res}
 
     f0 = [by[(b, 0)]["f_hz"] for b in bands]
@@ -75,16 +86,21 @@ def main():
     duties = [100 * r["duty"] for r in res]
     table = {b: {0: f0[b], dcolib.FINE_MAX: f1[b]} for b in bands}
 
-    # the table's codes for the two ends of the FCW range, each checked by its own run
-    hi = dcolib.code_for(F_HI, out, table, tag="dco_code_hi")
-    lo = dcolib.code_for(F_LO, out, table, tag="dco_code_lo")
+    # the table's codes for the two ends of the FCW range, each checked by its own run, and
+    # the settling after writes at the 1.2 GHz band (the table's band for it, which code_for
+    # keeps), side by side
+    b_step = min(dcolib.table_code(F_HI, table)[0], dcolib.BANDS - 2)
+    with ThreadPoolExecutor(max_workers=WORKERS - 1) as pool:   # and this thread
+        step_job = pool.submit(dcolib.code_step, out, b_step)
+        hi = dcolib.code_for(F_HI, out, table, tag="dco_code_hi")
+        lo = dcolib.code_for(F_LO, out, table, tag="dco_code_lo")
+        st = step_job.result()
+    if min(hi["band"], dcolib.BANDS - 2) != b_step:
+        raise RuntimeError(f"code_for chose band {hi['band']}, the code-step run band {b_step}")
     err = max((hi, lo), key=lambda r: abs(r["err_ppm"]))
     err_lsb = max(abs(r["f_hz"] - t) / r["lsb_hz"] for r, t in ((hi, F_HI), (lo, F_LO)))
     lsb_khz = (f1[hi["band"]] - f0[hi["band"]]) / dcolib.FINE_MAX / 1e3
 
-    # settling after writes at the 1.2 GHz band
-    b_step = min(hi["band"], dcolib.BANDS - 2)
-    st = dcolib.code_step(out, b_step)
     settled = int(st["settle_band_table_ns"] <= dcolib.BAND_SETTLE_S * 1e9
                   and st["settle_fine_table_ns"] <= dcolib.FINE_SETTLE_S * 1e9)
 

@@ -46,7 +46,9 @@ For the loop model (stable interface):
 import os
 import re
 import subprocess
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -78,6 +80,14 @@ RSHUNT = ".option rshunt=1e12"
 # did so at a band change (band 1 to 2, 10 ps largest step) and ran with trtol 1; trtol
 # 1 costs a third more steps at ff_cold, so it is the second attempt, not the first
 TRTOL = ".option trtol=1"
+# KLU in place of ngspice's default SPARSE solver, for a deck given klu=True: 7 % less CPU
+# on a sweep run (21 % on the counter's deck, 23 % on the TDC's). The same time steps and
+# voltages to round-off (a 0.45 us sweep run, tt: the same 36 123 points, 5.7 uV largest
+# difference on ckv); in runs of 1 to 1.7 us the round-off moves a few steps, and the
+# slower bands' codes (3-cycle windows) then moved by 0 to 0.13 % (median 0.02 %, bands
+# 120 to 255, tt): the scatter of those windows' edge times, which the code-step and
+# check runs measure more finely. No deck here runs .noise, which KLU breaks.
+KLU = ".option klu"
 FINE_MAX = 1023
 BANDS = 256
 GROUP_RATIO = 1.25      # a sweep run spans bands whose period guesses differ by at most this
@@ -341,7 +351,11 @@ def kit_cells(out, names=(DRIVER,), filename="dco_kit_cells.spice"):
             raise ValueError(f"kit cell {name} not in {KIT_SC}")
         parts.append(m.group(0))
     path = Path(out) / filename
-    path.write_text(f"* copied at run time from {KIT_SC}\n" + "\n".join(parts) + "\n")
+    # written whole under a name of this thread's own, then renamed: runs of one bench
+    # side by side may copy it at once, and none reads a half-written file
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(f"* copied at run time from {KIT_SC}\n" + "\n".join(parts) + "\n")
+    os.replace(tmp, path)
     return path
 
 
@@ -358,7 +372,7 @@ def bit_pwl(changes, bit, vdd, edge=CODE_EDGE_S):
 
 
 def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, meters=False, drivers=True,
-         tight=False, title="dco bench"):
+         tight=False, title="dco bench", klu=False):
     """An ngspice deck of bias + dco. bands, fines: (t, code) changes; pd: (t, level)
     changes of the power-down input (level 0/1); tran: (tstep, tstop, tmax); save: the
     wrdata file and its vectors. With meters, the bias outputs reach the DCO through
@@ -367,10 +381,11 @@ def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, met
     the source reaches the input through CODE_R (half the cost of a run: the 19
     buffers hold as many transistors as the DCO). kick starts the ring from 0.7 V on
     its first node (a run with pd low from the start); a pd release needs none. tight
-    adds TRTOL."""
+    adds TRTOL; klu adds KLU."""
     L = [f"* {title}: bias and dco on transistors, codes through kit buffers",
          f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
          ".option method=trap", TRTOL if tight else "* trtol: the default", RSHUNT,
+         KLU if klu else "* solver: the default",
          f"Vdd vdd 0 {vdd}", f"Vddb vddb 0 {vdd} $ bias supply, apart from the DCO's",
          f"Vdrv vdrv 0 {vdd} $ the code drivers' supply, apart from the DCO's"]
     pd_pts = [(0.0, pd[0][1])]
@@ -443,10 +458,12 @@ def run_tran(make, tmax, out, tag, timeout_s):
 # ---------------------------------------------------------------- simulation
 def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
              fine_settle_s=FINE_SETTLE_S, cycles=MIN_CYCLES,
-             steps=STEPS_PER_CYCLE, timeout_s=1800):
+             steps=STEPS_PER_CYCLE, timeout_s=1800, klu=False, workers=1):
     """Simulates every (band, fine) in points at this corner (at temp where given), in runs
     of neighbouring codes (sweep_schedule). Returns, in the order of points, dicts: band,
-    fine, f_hz, duty (0..1), p_w (DCO supply only, over the measured cycles)."""
+    fine, f_hz, duty (0..1), p_w (DCO supply only, over the measured cycles). klu: the decks
+    use KLU; workers: this many runs side by side (each run is its own deck and files, so
+    the results do not depend on it)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd = corner_env(temp, out)
@@ -457,14 +474,15 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
     kit = kit_cells(out)
     t0 = time.time()
     res = [None] * len(points)
-    for n, run in enumerate(sweep_schedule(points, band_settle_s, fine_settle_s, cycles)):
+
+    def one(n, run):
         changes_b = [(row[3], row[1]) for row in run]
         changes_f = [(row[3], row[2]) for row in run]
         tmax = min(period_guess(row[1]) for row in run) / steps
         wave = wdir / f"run{n:02d}.txt"
         make = lambda tm, tight: deck(header, netlist, kit, vdd, changes_b, changes_f, [(0.0, 0)],  # noqa: E731
                                       (tm * 5, run[-1][5], tm), (str(wave), ["v(ckv)", "i(vdd)"]),
-                                      drivers=False, tight=tight)
+                                      drivers=False, tight=tight, klu=klu)
         run_tran(make, tmax, out, f"{tag}_run{n:02d}", timeout_s)
         t, cols = read_wave(wave, 2)
         for j, b, f, _, tm, tn in run:
@@ -474,6 +492,15 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
                 raise RuntimeError(f"band {b} fine {f}: {e}") from None
             p = mean_power(t, cols[:, 1], vdd, ta, tb)
             res[j] = {"band": b, "fine": f, "f_hz": float(1.0 / per), "duty": float(duty), "p_w": float(p)}
+
+    runs = list(enumerate(sweep_schedule(points, band_settle_s, fine_settle_s, cycles)))
+    if workers <= 1:
+        for n, run in runs:
+            one(n, run)
+    else:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            for fut in [pool.submit(one, n, run) for n, run in runs]:
+                fut.result()            # a failed run raises here
     print(f"ngspice: {len(points)} codes in {time.time() - t0:.0f} s ({tag})")
     return res
 
@@ -520,7 +547,19 @@ def locate(f_target, out):
     return {"band": band, "fine": int(round(codes[band])), "step_lsb": step, "table": table}
 
 
-def code_for(f_target, out, table, tag="dco_code"):
+def table_code(f_target, table):
+    """(band, fine) of a table {band: {fine: f_hz}} for f_target: the band whose
+    piecewise-linear line through its points holds f_target nearest mid-code, and that
+    (unrounded) code. code_for refines around it; raises when no band holds f_target."""
+    codes = {b: fine_code_for(pts, f_target) for b, pts in table.items()}
+    held = [b for b, c in codes.items() if c is not None]
+    if not held:
+        raise ValueError(f"no band of the table holds {f_target / 1e9:.4g} GHz")
+    band = min(held, key=lambda b: abs(codes[b] - FINE_MAX / 2))
+    return band, codes[band]
+
+
+def code_for(f_target, out, table, tag="dco_code", klu=False):
     """The table's code for f_target, and a check of it.
 
     table: {band: {fine: f_hz}} of a sweep (fine 0 and 1023 at least). The band whose
@@ -530,30 +569,26 @@ def code_for(f_target, out, table, tag="dco_code"):
     interpolation between the two of those that bracket f_target. check_code then runs
     that code alone. Returns dict band, fine, f_hz and p_w (the check's late window),
     err_ppm ((f - f_target) / f_target), drift_ppm (the check's), lsb_hz (the local
-    fine step over the last refinement) and near (its points, {fine: f_hz})."""
-    codes = {b: fine_code_for(pts, f_target) for b, pts in table.items()}
-    held = [b for b, c in codes.items() if c is not None]
-    if not held:
-        raise ValueError(f"no band of the table holds {f_target / 1e9:.4g} GHz")
-    band = min(held, key=lambda b: abs(codes[b] - FINE_MAX / 2))
-    c = codes[band]
+    fine step over the last refinement) and near (its points, {fine: f_hz}). klu: the
+    decks use KLU."""
+    band, c = table_code(f_target, table)
     for n, (span, cycles, steps) in enumerate(((64, 8, STEPS_PER_CYCLE), (8, 24, STEPS_PER_CYCLE))):
         c0 = int(round(c))
         fines = sorted({min(max(c0 + k * span, 0), FINE_MAX) for k in (-2, -1, 0, 1, 2)})
         near = simulate([(band, x) for x in fines], out, tag=f"{tag}_near{n}", cycles=cycles, steps=steps,
-                        fine_settle_s=REFINE_SETTLE_S)
+                        fine_settle_s=REFINE_SETTLE_S, klu=klu)
         pts = {r["fine"]: r["f_hz"] for r in near}
         c = fine_code_for(pts, f_target)
         if c is None:
             raise ValueError(f"band {band}: {f_target / 1e9:.4g} GHz lies outside fine {fines[0]} to {fines[-1]}")
     fine = int(round(c))
     lsb = (pts[fines[-1]] - pts[fines[0]]) / (fines[-1] - fines[0])
-    chk = check_code(band, fine, out, tag=f"{tag}_check")
+    chk = check_code(band, fine, out, tag=f"{tag}_check", klu=klu)
     return {"band": band, "fine": fine, "f_hz": chk["f_hz"], "p_w": chk["p_w"], "lsb_hz": float(lsb),
             "err_ppm": 1e6 * (chk["f_hz"] - f_target) / f_target, "drift_ppm": chk["drift_ppm"], "near": pts}
 
 
-def check_code(band, fine, out, tag="dco_check", temp=None, timeout_s=900):
+def check_code(band, fine, out, tag="dco_check", temp=None, timeout_s=900, klu=False):
     """One code alone, from the ring's kick: the frequency over CHECK_CYCLES cycles from
     CHECK_LATE_S (as a loop holds the code) and its drift from the same count of cycles
     after START_S. Returns dict f_hz, duty, p_w (late window), f_early_hz, drift_ppm."""
@@ -566,7 +601,7 @@ def check_code(band, fine, out, tag="dco_check", temp=None, timeout_s=900):
     wave = out / f"{tag}_wave.txt"
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(0.0, band)], [(0.0, fine)], [(0.0, 0)],  # noqa: E731
                                   (tm * 5, t_stop, tm), (str(wave), ["v(ckv)", "i(vdd)"]), drivers=False,
-                                  tight=tight, title="code check")
+                                  tight=tight, title="code check", klu=klu)
     run_tran(make, g / STEPS_PER_CYCLE, out, tag, timeout_s)
     t, cols = read_wave(wave, 2)
     v = cols[:, 0]
@@ -578,7 +613,7 @@ def check_code(band, fine, out, tag="dco_check", temp=None, timeout_s=900):
 
 
 def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smooth=8,
-              final_s=15e-9, tag="dco_step", timeout_s=900):
+              final_s=15e-9, tag="dco_step", timeout_s=900, klu=False):
     """Settling after code writes, through the code buffers, in one run: the ring starts
     (kick) at (band, fine) and holds START_S + seg_s; then fine bit `bit` rises (fine ->
     fine + 2^bit) and falls back, band steps to band + 1 and back, each held seg_s.
@@ -586,7 +621,7 @@ def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smo
     Returns code_step_figures' dict (settle_fine_ns, settle_band_ns: the later of the
     two directions, to one LSB; the same to TABLE_TOL; each step's settling; lsb_hz;
     f_before) and the up step of fine as traces for a fit: t (s from the step, the
-    start of each whole cycle after it) and f (Hz, per cycle)."""
+    start of each whole cycle after it) and f (Hz, per cycle). klu: the deck uses KLU."""
     if fine >> bit & 1:
         raise ValueError(f"fine bit {bit} is already set in {fine}")
     if not 0 <= band < BANDS - 1:
@@ -604,7 +639,7 @@ def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smo
     wave = out / f"{tag}_wave.txt"
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(t, b) for t, b, _ in seq],  # noqa: E731
                                   [(t, f) for t, _, f in seq], [(0.0, 0)], (tm * 5, t_end, tm),
-                                  (str(wave), ["v(ckv)"]), tight=tight, title="code step")
+                                  (str(wave), ["v(ckv)"]), tight=tight, title="code step", klu=klu)
     run_tran(make, tmax, out, tag, timeout_s)
     t, cols = read_wave(wave, 1)
     s, p = per_cycle(t, cols[:, 0], vdd / 2)
@@ -652,10 +687,10 @@ def code_step_figures(start, period, bounds, fine_delta, final_s=15e-9, smooth=8
 
 
 def startup_run(out, band, fine, t_rel=5e-9, t_stop=400e-9, temp=None, tmax=None, tag="dco_startup",
-                timeout_s=900):
+                timeout_s=900, klu=False):
     """bias + dco with pd high through the operating point, falling (through its buffer)
     at t_rel. Returns (t, cols, vdd): cols are v(ckv), the ib_dco and ib_dac currents
-    (into the bias) and the bias supply's current."""
+    (into the bias) and the bias supply's current. klu: the deck uses KLU."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd = corner_env(temp, out)
@@ -665,7 +700,7 @@ def startup_run(out, band, fine, t_rel=5e-9, t_stop=400e-9, temp=None, tmax=None
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(0.0, band)], [(0.0, fine)],  # noqa: E731
                                   [(0.0, 1), (t_rel, 0)], (tm * 5, t_stop, tm),
                                   (str(wave), ["v(ckv)", "i(vmdco)", "i(vmdac)", "i(vddb)"]),
-                                  kick=False, meters=True, tight=tight, title="pd release")
+                                  kick=False, meters=True, tight=tight, title="pd release", klu=klu)
     run_tran(make, tmax, out, tag, timeout_s)
     t, cols = read_wave(wave, 4)
     return t, cols, vdd

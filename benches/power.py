@@ -20,6 +20,10 @@ Runs:
 The blocks draw from vdd; the kit buffers in front of the codes and REF draw from
 supplies of their own, so analog_mw is the analog half's alone.
 
+Every deck uses KLU (dcolib.KLU): the main run, the whole analog half, took 72 s in place
+of 128 (tt); its round-off moved the pre-run's end values by up to 1.2 mV (vc) and
+analog_mw from 7.593 to 7.590 mW, f_ghz from 1.1935 to 1.1934 (tt).
+
 Prints f_ghz (the DCO over the averaged cycle), analog_mw, logic_mw, total_mw and wall_s.
 """
 import os
@@ -114,11 +118,12 @@ def code_lines(band, fine, vdd):
     return L
 
 
-def pre_deck(header, netlist, kit, vdd, band, fine, wave):
-    """bias + DCO + ckbuf + div2iq + four outbufs into their pads, from the kick."""
+def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False):
+    """bias + DCO + ckbuf + div2iq + four outbufs into their pads, from the kick; klu: with
+    dcolib.KLU (this bench's run; the loop bench's preset runs this deck without)."""
     L = ["* power pre-run: bias, DCO and the I/Q path at the 1.2 GHz codes", f'.include "{header}"',
          f'.include "{netlist}"', f'.include "{kit}"', ".option method=trap", dcolib.RSHUNT,
-         f"vvdd vdd 0 {vdd}"] + code_lines(band, fine, vdd)
+         dcolib.KLU if klu else "* solver: the default", f"vvdd vdd 0 {vdd}"] + code_lines(band, fine, vdd)
     # the same instances and wire loads as cells/pll_analog.spice, under the same names
     L += ["xbias pd ib_dco ib_dac vdd 0 bias", "cw_ibdco ib_dco 0 6f", "cw_ibdac ib_dac 0 6f",
           f"xdco pd ib_dco ib_dac {' '.join(dcolib.BAND_NETS)} {' '.join(dcolib.FINE_NETS)} ckv vdd 0 dco",
@@ -144,7 +149,7 @@ def main_deck(header, netlist, kit, vdd, band, fine, ic, t_stop, wave):
     cnt_r = [f"cnt_r{k}" for k in range(7, -1, -1)]
     L = ["* power: every analog block at the 1.2 GHz codes", f'.include "{header}"', f'.include "{netlist}"',
          f'.include "{ROOT / "cells/pll_analog.spice"}"', f'.include "{kit}"', ".option method=trap",
-         dcolib.RSHUNT, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"] + code_lines(band, fine, vdd)
+         dcolib.RSHUNT, dcolib.KLU, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"] + code_lines(band, fine, vdd)
     n_ref = int(np.ceil((t_stop - T_FIRST) / T_REF)) + 1
     L += [f"vrefsrc refsrc 0 pwl({ref_pwl(n_ref, vdd)})", f"vvref vref 0 {vdd} $ REF driver's own supply",
           "xrefdrv refsrc 0 0 vref vref ref sky130_fd_sc_hd__clkbuf_4",
@@ -172,17 +177,18 @@ def main():
     header, netlist, vdd = dcolib.corner_env()
     f_target = FCW * F_REF
     coarse_b = list(range(0, dcolib.BANDS, 32)) + [dcolib.BANDS - 1]
-    coarse = [(r["band"], r["f_hz"]) for r in dcolib.simulate([(b, 512) for b in coarse_b], out, tag="pw_coarse")]
+    coarse = [(r["band"], r["f_hz"]) for r in dcolib.simulate([(b, 512) for b in coarse_b], out, tag="pw_coarse",
+                                                                   klu=True)]
     per = np.array([1.0 / f for _, f in coarse])
     b_est = int(round(np.interp(1.0 / f_target, per, coarse_b)))
     near_b = [b for b in range(b_est - 3, b_est + 4) if 0 <= b < dcolib.BANDS]
-    near = [(r["band"], r["f_hz"]) for r in dcolib.simulate([(b, 512) for b in near_b], out, tag="pw_near")]
+    near = [(r["band"], r["f_hz"]) for r in dcolib.simulate([(b, 512) for b in near_b], out, tag="pw_near", klu=True)]
     band, fine = choose_band(coarse, near, f_target), 512
     print(f"codes: band {band} fine {fine}")
 
     kit = dcolib.kit_cells(out, names=(dcolib.DRIVER, "sky130_fd_sc_hd__clkbuf_4"))
     pre_wave = out / "power_pre.txt"
-    dcolib.run_ngspice(pre_deck(header, netlist, kit, vdd, band, fine, pre_wave), out, "power_pre", 1200)
+    dcolib.run_ngspice(pre_deck(header, netlist, kit, vdd, band, fine, pre_wave, klu=True), out, "power_pre", 1200)
     t, cols = dcolib.read_wave(pre_wave, len(SLOW))
     # end values: the mean over the last 10 ns (the DCO's ripple on vr, g and h averaged out)
     last = t >= t[-1] - 10e-9

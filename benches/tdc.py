@@ -348,6 +348,8 @@ def build_deck(header, netlist, stdcells, vdd, run=0):
         f'.include "{netlist}"',
         f'.include "{stdcells}"',
         ".option method=trap",
+        "* KLU: the same steps and voltages as the default solver (every figure alike at tt), less CPU",
+        ".option klu",
         "Vdd vdd 0 {vdd}",
         "Vdt vdt 0 {vdd}",
         "* REF: edge k delayed by a known offset; the kit inverter inverts",

@@ -64,6 +64,27 @@ def test_count_off_by_one_is_caught():
     assert (errors, n) == (2, 2)
 
 
+def test_last_read_closes_one_more_interval():
+    # ckr edges at 6.4, 26.4, 46.4 and 66.4 ns, record to 70 ns: the count of the
+    # last edge read 3 ns after it closes a third interval of 10 edges
+    d = load("counter_good.txt")
+    errors, n, _, _ = C.check_counting(d["time"], d["v(ckv)"], d["v(ckr)"], cnt(d), VDD,
+                                       last_read=3e-9)
+    assert (errors, n) == (0, 3)
+    b = load("counter_offbyone.txt")       # the second edge's count one high: both its intervals
+    errors, n, _, _ = C.check_counting(b["time"], b["v(ckv)"], b["v(ckr)"], cnt(b), VDD,
+                                       last_read=3e-9)
+    assert (errors, n) == (2, 3)
+
+
+def test_last_read_past_the_record_fails():
+    d = load("counter_good.txt")          # 66.4 + 10 ns lies beyond the 70 ns record
+    with pytest.raises(C.BenchError):
+        C.check_counting(d["time"], d["v(ckv)"], d["v(ckr)"], cnt(d), VDD, last_read=10e-9)
+    with pytest.raises(C.BenchError):
+        C.check_counting(d["time"], d["v(ckv)"], d["v(ckr)"], cnt(d), VDD, last_read=0.0)
+
+
 def test_count_errors_wraps_mod_256_and_flags_invalid_levels():
     assert C.count_errors([10, 10], [250, 4, 14]) == 0
     assert C.count_errors([10, 10], [250, 5, 14]) == 2
