@@ -6,10 +6,20 @@ A REF step of s cycles at cycle 1 is the input x_k = s u(k - 1); e jumps by s an
 DCO's phase o_k = x_k - (e_k - e_0) follows it. The closed-loop phase transfer is
     H(f) = sum_k h_k exp(-j 2 pi f k / f_ref),   h_k = (o_k - o_(k-1)) / s,
 and the bandwidth is the lowest f where |H| falls to 1/sqrt(2) (-3 dB).
+
+That sum over a few hundred cycles also sums the locked loop's own wander (the fine
+code's LSB toggles against the TDC's steps, a few hundredths of a cycle over tens of
+cycles), which moves |H| near the crossing by tens of per cent from one run to the
+next. bandwidth_fitted instead fits the linear loop (model/loop_linear.py: PI filter,
+the delay as built) to the mean normalised step response by least squares over alpha
+and rho, and takes the -3 dB point of the fitted closed loop: the same transfer, read
+through a model that has no wander.
 """
 import math
 
 import numpy as np
+
+import loop_linear
 
 FINE_MID = 511.5
 FINE_RANGE = 1023.0
@@ -62,6 +72,45 @@ def bandwidth_from_steps(e, s, starts, n, f_ref, settled_tol=0.1):
     # linear between the two grid points around the crossing
     m0, m1 = mag[i - 1], mag[i]
     return float(f[i - 1] + (m0 - 1 / math.sqrt(2)) / (m0 - m1) * (f[i] - f[i - 1]))
+
+
+ALPHA_GRID = np.arange(0.02, 0.40, 0.002)
+RHO_GRID = np.geomspace(1 / 128, 1 / 8, 25)
+
+
+def mean_step(e, s, starts, n):
+    """The mean of the normalised step responses (e_k - e_before) / s_i over n cycles from
+    each start (the first cycle after a step; the steps alternate s, -s, s, ...)."""
+    e = np.asarray(e, float)
+    if not np.all(np.isfinite(e)) or s == 0:
+        raise ValueError("e holds a non-finite value, or the step is zero")
+    ys = []
+    for i, k0 in enumerate(starts):
+        if k0 < 1 or k0 + n > len(e):
+            raise ValueError(f"the step at {k0} has fewer than {n} cycles after it")
+        ys.append((e[k0:k0 + n] - e[k0 - 1]) / (s if i % 2 == 0 else -s))
+    if not ys:
+        raise ValueError("no step")
+    return np.mean(ys, axis=0)
+
+
+def bandwidth_fitted(e, s, starts, n, delay, integ_lag, f_ref, alphas=ALPHA_GRID, rhos=RHO_GRID):
+    """-3 dB bandwidth (Hz) of the linear loop (delay in REF cycles, the integrator
+    integ_lag cycles behind) whose step response fits the mean normalised step response
+    best (least squares over n cycles, alpha and rho on their grids). Returns (bandwidth,
+    alpha, rho, rms residual). Raises when the best fit lies on a grid's edge."""
+    y = mean_step(e, s, starts, n)
+    best = None
+    for rho in rhos:
+        for a in alphas:
+            c = float(np.sum((loop_linear.closed_loop(a, rho, delay, integ_lag=integ_lag).step(n) - y) ** 2))
+            if best is None or c < best[0]:
+                best = (c, a, rho)
+    c, a, rho = best
+    if a in (alphas[0], alphas[-1]) or rho in (rhos[0], rhos[-1]):
+        raise ValueError(f"the fit lies on its grid's edge (alpha {a:.3f}, rho {rho:.4f})")
+    bw = loop_linear.closed_loop(a, rho, delay, integ_lag=integ_lag).bandwidth_mhz(f_ref) * 1e6
+    return bw, float(a), float(rho), math.sqrt(c / n)
 
 
 def cycles_to_1e(e, s):

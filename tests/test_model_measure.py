@@ -89,3 +89,55 @@ def test_errors_unwrap_and_lock_point():
     tr[:, 1] = [-7.5, -7.4, -6.6, -6.5]
     e = run.errors(tr, 0)
     assert e == pytest.approx([0.0, 0.1, 0.9, 1.0])
+
+
+def _linear_run(alpha, rho, n=200):
+    """e of a run with a +0.3 step at row 1 and a -0.3 step at row n + 2, each answered by
+    the linear loop as built (delay 3, integrator a cycle behind)."""
+    import loop_linear
+    y = loop_linear.closed_loop(alpha, rho, 3.0, integ_lag=1).step(n + 1)
+    return np.r_[0.0, 0.3 * y, 0.3 * y[-1] - 0.3 * y]
+
+
+def test_bandwidth_fitted_finds_alpha_and_rho():
+    import loop_linear
+    e = _linear_run(0.12, 1 / 32)
+    bw, a, rho, rms = response.bandwidth_fitted(e, 0.3, [1, 202], 200, 3.0, 1, 50e6)
+    assert a == pytest.approx(0.12, abs=0.003)
+    assert rho == pytest.approx(1 / 32, rel=0.1)
+    assert bw == pytest.approx(loop_linear.closed_loop(0.12, 1 / 32, 3.0, integ_lag=1).bandwidth_mhz() * 1e6, rel=0.03)
+    assert rms < 1e-3
+    # twice the gain: a clearly wider loop
+    bw2, a2, _, _ = response.bandwidth_fitted(_linear_run(0.24, 1 / 32), 0.3, [1, 202], 200, 3.0, 1, 50e6)
+    assert a2 == pytest.approx(0.24, abs=0.005) and bw2 > 1.6 * bw
+
+
+def test_bandwidth_fitted_sign_of_the_steps_matters():
+    # the second step read with the wrong sign: the mean response is no step response
+    e = _linear_run(0.12, 1 / 32)
+    e_bad = np.r_[e[:202], 2 * e[201] - e[202:]]
+    with pytest.raises(ValueError):
+        response.bandwidth_fitted(e_bad, 0.3, [1, 202], 200, 3.0, 1, 50e6)
+
+
+@pytest.mark.parametrize("e,starts", [([0.0, 0.3, float("nan")] * 80, [1]), ([0.0, 0.3, 0.2], [1]), ([0.0] * 300, [])])
+def test_bandwidth_fitted_refuses_bad_input(e, starts):
+    with pytest.raises(ValueError):
+        response.bandwidth_fitted(np.array(e), 0.3, starts, 200, 3.0, 1, 50e6)
+
+
+@pytest.mark.parametrize("amp", [0.02, 0.03])
+def test_bandwidth_fitted_holds_through_a_wander(amp):
+    # a locked loop's slow wander (a 60-cycle period, a tenth of the step or less) on top
+    # of the steps: the fit stays within 20 % of the loop's bandwidth, the sum of the
+    # impulse response does worse or finds no crossing
+    import loop_linear
+    ref = loop_linear.closed_loop(0.12, 1 / 32, 3.0, integ_lag=1).bandwidth_mhz() * 1e6
+    e = _linear_run(0.12, 1 / 32) + amp * np.sin(2 * np.pi * np.arange(403) / 60.0)
+    bw, _, _, _ = response.bandwidth_fitted(e, 0.3, [1, 202], 200, 3.0, 1, 50e6)
+    assert bw == pytest.approx(ref, rel=0.20)
+    try:
+        dft = response.bandwidth_from_steps(e, 0.3, [1, 202], 200, 50e6)
+    except ValueError:
+        return
+    assert abs(dft - ref) > abs(bw - ref)

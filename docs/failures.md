@@ -646,6 +646,40 @@ ss_100C_1v60 and ff_n40C_1v95, OpenSTA with a 5 % derate).
     holds 60 ns after every fine change (note 14 onwards of bias and DCO). Open
     (`ci-time`): the route's table needs only the codes it interpolates between.
 
+20. **Run B took 25 minutes of its own at tt** (loop route, commit a378b03:
+    B's 0.26 us of holds ended at 600 s, its ten cycles at 1 536 s, with A and
+    the other corners beside it; 41 to 43 minutes a corner in CI). Cause: B
+    started from rest, so REF was held while the bias started (0.3 us from
+    power-up) and the fine code was refined in the run; every block on
+    transistors costs about 3 s of one core a nanosecond. Fix: B starts from
+    its preset's codes and node voltages, as the architecture's loop row says:
+    a pre-run of bias, DCO and the I/Q path settles the slow nodes (ckbuf's
+    duty loop, the restorer, the bias), B's operating point is solved with
+    them held (.ic) and the analog half sees the preset codes from time 0 while
+    the register burst writes them into the logic (the bench's preset, checked
+    against the logic's outputs when the burst ends); REF is held 30 ns, not
+    260; the step cap of both runs is 30 ps, not 15 (the truncation-error
+    control places the steps at the edges; at tt the words of the first three
+    cycles moved by at most one TDC step between 15 and 100 ps); the route's
+    DCO table holds the 9 bands around the target, not 13. At tt, with eight
+    other runs on the machine: B's run 868 s, A's 1 006 s, the bench 1 206 s
+    (locked = 1, A's lock at cycle 35 as before).
+
+21. **Run B started 1 810 ppm slow** after note 20's fix (tt): its pre-run of
+    bias, DCO and the I/Q path put fine 358 at 1.19977 GHz, but with the TDC,
+    retime and counter on ckv the DCO ran at 1.1976 to 1.1978 GHz through the
+    hold. Cause: the pre-run's lumped ckv load (40 fF for the TDC, retime and
+    counter) is lighter than theirs. Fix: two more pre-runs of every analog
+    block from the first one's slow nodes, REF held high, at the table's code
+    and 48 LSBs below it: fine 358 gives 1.19716 GHz there, and B starts at the
+    secant's code, 374.
+
+22. **Model against run B: 46 % on the phase step** (first step_err_pct, tt,
+    the run of note 21's cause; run A: 4.7 %). Cause: B's DCO started off its
+    frequency (note 21), so its phase drifted by 0.042 cycle a REF cycle
+    before and after the step, while the model's loop starts settled. Fix:
+    note 21.
+
 ## Hand-over of count and fraction
 
 Runs of the `handover` bench (TDC, retime and counter on transistors, REF
@@ -727,23 +761,38 @@ model fitted to schematic block runs at tt.
    DCO's settling after every code, TDC runs at three temperatures and the
    hand-over sweep, at one process. Fix: see the next note.
 
-3. **duty46 case: NORM 2.2 % high** (limit 2 %, design review R8). Open.
+3. **duty46 case: NORM 2.2 % high** (limit 2 %, design review R8). Cause: NORM
+   took one period a word (the first two edges of alternate kind), so the
+   duty's share of the stage rounding stayed in it. Fix: NORM spans every whole
+   period in a word (first or second edge to the last); duty46 then reads
+   0.0 % (plant ratio 1.0010). Met.
 
 4. **gain_tau case: undershoot 0.282 at 162 ppm and 0.309 at tau 60 ps**
-   against the linear loop's 0.132 to 0.276. The model's measured DCO code-step
-   overshoot (a share 1.56 of the step at once) and the TDC's quantisation are
-   not in the linear loop. Open.
+   against the linear loop's 0.132 to 0.276. Cause: one step's undershoot
+   moves from 0.185 to 0.273 on the nominal plant with the step's instant
+   alone (where the TDC's steps fall); the linear loop as designed also left
+   out the integrator's cycle of lag and the DCO's code-step overshoot. Fix:
+   the case takes the mean of 8 steps (+-0.3 cycle, a cycle apart in instant)
+   against the linear loop as built (delay 3, the integrator a cycle behind,
+   the plant's code-step overshoot); the bound was not widened. All five
+   cases then hold (mean undershoot 0.194 to 0.215 against 0.159 to 0.278).
+   Met.
 
 5. **steps20_rand at FCW 24:** band steps drawn at random within +-20 % give a
    2.98 MHz residual and lock falls. It stays in as a miss.
 
 6. **Cold start at FCW 14 ends in CAL_FAIL at ss_hot** (model bench, ss_hot,
    after note 7's fix; row lock_time: 12 us counted for the 600-cycle run,
-   STATUS 0x84). Every other FCW 12 to 24 locks within 4 us at the three
-   corners. Cause not found yet: the sequencer raises CAL_FAIL when the search
-   ends at an end of the bank and the rail recount misses, or when the
-   calibration finds no fine gain; the run's trace must be read. Open
-   (pending).
+   STATUS 0x84). The trace: the calibration's phase at fine 768 read 107.7
+   cycles against 108.3 at fine 256, so "no fine gain". Cause: the step's
+   fraction at fine 768 is 0.455 cycle, so every other word sits near the
+   TDC's wrap; two words of the window read their first-stage edge wrong, the
+   median of the first three steps took a wrong reference and the window's
+   phase came out 8 cycles low. Fix: each calibration window's phase is
+   checked against the window's own count (it lies within 1.5 cycles of the
+   truth, 8 from either wrong value) and moved by 8 cycles towards it. FCW 14
+   then locks in 172 cycles; lock_time 3.80 / 3.84 / 3.86 us at tt / ss_hot /
+   ff_cold (model on the stored block runs of each corner). Met there.
 
 7. **The model bench stopped at ss_hot** (CI sign-off of commit 91d1c38): the
    code-step fit put the DCO's settling time at the end of its range (50 ps).
@@ -753,3 +802,62 @@ model fitted to schematic block runs at tt.
    left out (tests/test_model_fit.py has the case); ss_hot then fits 12.1 ns
    and an overshoot of 1.29 of the step, and the bench runs through.
 
+8. **Tracking ramp, learned steps per carry level** (attempt at track_lock and
+   the ramp residual, tt and ss_hot, FCW 24): the learned step is a base per
+   band region plus an excess per carry level (the trailing ones of the lower
+   band, 1 to 7), learned 64 cycles after each step instead of 24. tt's
+   falling leg then holds every residual within 1.45 MHz (was up to 9.15);
+   the rising leg's first steps at carry levels 3 and 4 still miss by 2.8 and
+   8.3 MHz; lock falls tt 5 -> 3, ss_hot 14 -> 10. Kept; not met.
+
+9. **A direction offset learned from every step down** (attempt, ss_hot, FCW
+   24): the falling leg got worse (5.3 and 5.1 MHz): the carry-5 error was
+   learned as the offset. Dropped.
+
+10. **The 1.5x gear for 32 cycles after a band step** (attempt at track_lock):
+    lock then survives residuals up to 2.6 MHz (tt, band 55 -> 56); lock falls
+    tt FCW 24 3 -> 2, ss_hot 10 -> 6. Kept; not met.
+
+11. **The calibration's band step taken at fine 256, from an even band where
+    it can be** (attempt): the first step after lock at ss_hot went 6.03 ->
+    3.99 -> 0.32 MHz. The base step for an odd band first put FCW 14's code 40
+    LSB off at tt (127 -> 128 is a carry-7 step); the step b -> b+1 itself is
+    now measured whenever the code will be written in b + 1. Kept.
+
+12. **A down/up step ratio learned from carry-0 steps down** (attempt, ss_hot):
+    falling-leg residuals 2.5 -> 1.5 to 1.9 MHz, but the logic bench's steps20
+    case broke (2.36 MHz at FCW 24): on a ramp that starts downward the bank
+    curve's drift was learned as a ratio. Dropped.
+
+13. **Band tracking in ACQUIRE after a loss of lock** (attempt): the plant cases
+    r3 and r3b (fine kept in 256..767) now pass; ff_cold FCW 12 lock falls 2
+    -> 1. Kept.
+
+14. **Why track_lock stays out of reach with this bank** (analysis of notes 1
+    and 8 to 13, not built): at ss_hot the carry levels 1 to 5 miss the base
+    step by 15 to 75 LSB (band 31 -> 32 is 15 LSB against about 90), and a
+    level's first crossing on the ramp cannot have been learned: ss_hot band 31
+    -> 32 gives 12.2 MHz, tt 47 -> 48 8 MHz. Measuring the carry levels in the
+    calibration needs about 10 windows of 12 cycles, 2.4 us, which puts
+    lock_time near 6.2 us against 5. The fix is a bank with smaller carry
+    errors (segmented or thermometer-coded MSBs), with the drawn DCO. Lock
+    falls after notes 8 to 13 (FCW 12 / 24): tt 1 / 2, ss_hot 1 / 6, ff_cold
+    1 / 5; ramp residual 7.2 (tt), 10.9 (ss_hot), 6.8 MHz (ff_cold).
+
+15. **track_fine at ff_cold is the bank's range, not the logic** (notes 8, 10
+    and 13 left it at 44.3 %): at FCW 12 the band reaches 255 and fine falls
+    to 58; on the ff_cold table at 125 C band 255 at fine 307 runs 624.9 MHz,
+    above 600 (533 MHz at -40 C): the slowest band at ff and 125 C is too
+    fast by 4 %. Design review R4's range rule was set at the corners'
+    temperatures only. Open, with the drawn DCO's bank.
+
+16. **The model's bandwidth at ff_cold, FCW 24 read 0.953 MHz** after notes 8
+    to 13, on a step response within 0.012 cycle of the one that read 1.669:
+    the -3 dB point came from the sum of the impulse response over 400 cycles
+    of two steps, which also sums the locked loop's wander (|H| swung between
+    0.21 and 1.55 between neighbouring frequencies). Fix: the linear loop as
+    built (delay 3, the integrator a cycle behind) fitted to the mean step
+    response over 200 cycles by least squares in alpha and rho, and its -3 dB
+    point taken (model/response.py, bandwidth_fitted): 2.41 MHz there (alpha
+    0.148, rms residual 0.034 of the step), tt 1.70 and 1.42, ss_hot 1.83 and
+    1.74, ff_cold 1.39 and 2.41 MHz (FCW 12 and 24, the same stored runs).
