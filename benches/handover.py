@@ -26,9 +26,10 @@ Stimulus
        REF falls and the TDC's resolve rank takes it; a count read wrong
        fails the run), and
        the delays that set the two boundaries are those of single edges.
-  The sweep runs as two ngspice processes, each half a period, with one
-  warm-up REF cycle before its first read (the counter and the resolve rank
-  start from an operating point, not from a count).
+  The sweep runs as three ngspice processes side by side, each a third of the
+  period (22, 21 and 21 of the 64 steps, each part read once more at the next
+  part's first step), with one warm-up REF cycle before its first read (the
+  counter and the resolve rank start from an operating point, not from a count).
   Outputs: tdc_r and cnt_r each load a logic flop input (2 fF, as the loop
   deck); ckr and cnt carry the analog top's wire estimates.
 
@@ -88,7 +89,7 @@ T_START_S = 2e-9           # first REF rise at the source
 WARMUP = 1                 # REF cycles before the first read
 READ_AFTER_FALL_S = 1e-9   # tdc_r and cnt_r read this long after REF falls at the source
 STEPS_PER_CKV = 50         # largest time step T/50 (the project's rule for frequency)
-N_PROC = 2                 # ngspice processes (the bench's core budget)
+N_PROC = 3                 # ngspice processes side by side (the bench's core budget)
 TIMEOUT_S = 1800           # safety net for one ngspice run
 KIT_USED = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_8")
 
@@ -232,7 +233,7 @@ def evaluate(runs, period_s, steps_per_ref):
 # --------------------------------------------------------------------------
 def timing(fcw, n_steps):
     """ckv period T, whole periods M in a bench REF cycle, REF cycle M T + T/N."""
-    if not (12 <= fcw <= 24) or n_steps < 4 or n_steps % N_PROC:
+    if not (12 <= fcw <= 24) or n_steps < max(4, 2 * N_PROC):
         raise BenchError(f"timing: fcw {fcw} or steps {n_steps} out of range")
     period = 1.0 / (fcw * F_REF)
     m = int(math.ceil((REF_HIGH_S + REF_LOW_MIN_S) / period))
@@ -273,7 +274,7 @@ def build_deck(header, netlist, kit, vdd, rises, p_ref, period, wave):
     t_stop = rises[-1] + REF_HIGH_S + READ_AFTER_FALL_S + 0.2e-9
     L = ["* handover bench: TDC, retime and counter, REF swept against ckv",
          f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
-         ".option method=trap",
+         ".option method=trap klu  $ KLU: a fifth less CPU than ngspice's default solver on a TDC deck",
          "Vdd vdd 0 {vdd}",
          "* REF: PWL edges through a kit clock buffer (as the loop decks)",
          f"Vrs rsrc 0 pwl({pwl_ref(rises, p_ref, vdd)})",
@@ -353,7 +354,17 @@ def read_wave(path, t_stop):
     return data
 
 
-def run_half(out_dir, tag, first_step, n_reads, fcw, n_steps):
+def parts(n_steps, n_proc):
+    """(first step, steps) of each part: n_steps split as evenly as it goes, the longer
+    parts first."""
+    if n_proc < 1 or n_steps < n_proc:
+        raise BenchError(f"parts: {n_steps} steps in {n_proc} parts")
+    base, extra = divmod(n_steps, n_proc)
+    sizes = [base + (j < extra) for j in range(n_proc)]
+    return [(sum(sizes[:j]), sizes[j]) for j in range(n_proc)]
+
+
+def run_part(out_dir, tag, first_step, n_reads, fcw, n_steps):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     vdd_s = os.environ.get("SIGNOFF_VDD")
     for name, val in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
@@ -401,15 +412,16 @@ def read_run(log_text, wave_path, n_reads, n_rises, vdd, t_stop):
 
 
 def sweep(out_dir, n_steps=64, fcw=24):
-    """REF swept over one ckv period in n_steps steps (N_PROC ngspice runs, one
-    part each); returns offset_ps, offset_t, tau_ps, max_step_err_stages, steps."""
+    """REF swept over one ckv period in n_steps steps (N_PROC ngspice runs side by
+    side, one part each, read once more at the next part's first step); returns
+    offset_ps, offset_t, tau_ps, max_step_err_stages, steps."""
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     period, m, _ = timing(fcw, n_steps)
-    part = n_steps // N_PROC
-    jobs = [(out, f"part{j}", j * part, part + 1, fcw, n_steps) for j in range(N_PROC)]
+    jobs = [(out, f"part{j}", first, size + 1, fcw, n_steps)
+            for j, (first, size) in enumerate(parts(n_steps, N_PROC))]
     with ThreadPoolExecutor(max_workers=N_PROC) as pool:
-        runs = list(pool.map(lambda a: run_half(*a), jobs))
+        runs = list(pool.map(lambda a: run_part(*a), jobs))
     fig = evaluate(runs, period, m)
     fig["period_ps"] = period * 1e12
     fig["runs"] = runs

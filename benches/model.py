@@ -3,18 +3,23 @@
 block models in Icarus, and the locked model rows.
 
 1. Block runs (bias, DCO, TDC, retime, counter on transistors through $SIGNOFF_HEADER and
-   $SIGNOFF_NETLIST; up to MODEL_JOBS ngspice processes at once, default 2):
-   every band at fine 0 and 1023; every 8th band at fine 512; one band at every
-   segment boundary of the fine DAC; five bands at fine 512 at the two other temperatures
-   of -40, 27 and 125 C; the TDC's stage delay at the three temperatures; the start-up
-   after pd falls and a code step (model/blockruns.py); the hand-over offset from a sweep
-   of 16 steps (resolution 1/16 of a ckv period, 52 ps at FCW 24). Each run's seconds are
+   $SIGNOFF_NETLIST; up to MODEL_JOBS ngspice processes at once, default 2, the longest
+   runs first): every band at fine 0 and 1023 (four runs of neighbouring bands, the dco
+   sweep's own order); every 8th band at fine 512; one band at every segment boundary of
+   the fine DAC (each code 20 ns after its 16-LSB write); five bands at fine 512 at the
+   two other temperatures of -40, 27 and 125 C (these sweeps without dcolib's KLU: the
+   ends then read the dco bench's table, 122 ppm rms at tt, 255 with it);
+   the TDC's stage delay at the three temperatures (six words in REF cycles of 7 + 0.142
+   ckv periods, which read the ckv phases of the loop's 20 ns cycle); the start-up after
+   pd falls and a code step (model/blockruns.py); the hand-over offset from a sweep of 16
+   steps (resolution 1/16 of a ckv period, 52 ps at FCW 24). Each run's seconds are
    printed as an info line; block_s is the wall time of the block runs.
 2. model/fit.py turns them into the models' parameter file.
 3. The RTL (rtl/, or --rtl DIR) with the models in Icarus (model/run.py):
    cold start at every FCW 12 to 24 (lock_time_us, the worst); the phase-step response
-   after a cold start at FCW 12 and 24 (+0.3 then -0.3 cycle), whose closed-loop phase
-   transfer gives the -3 dB bandwidth (bandwidth_mhz, printed for FCW 12 and for 24);
+   after a cold start at FCW 12 and 24 (+0.3 then -0.3 cycle), to which the linear loop
+   as built is fitted: its closed-loop phase transfer gives the -3 dB bandwidth
+   (bandwidth_mhz, printed for FCW 12 and for 24; model/response.py);
    temperature ramps -40 -> 125 -> -40 C in 2 ms (100 000 REF cycles) at FCW 12 and 24,
    tracking on (track_lock_held, track_fine_dev_pct) and with the band frozen
    (frozen_fine_dev_pct); the preset-in-TRACK phase steps at FCW 12 and 24. Each run's
@@ -32,6 +37,7 @@ Every figure here comes from the model fitted at this corner. Exits non-zero whe
 simulation fails.
 """
 import argparse
+import itertools
 import os
 import pickle
 import sys
@@ -45,6 +51,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import blockruns  # noqa: E402
+import dcolib     # noqa: E402  (benches/, on the path through blockruns)
 import fit        # noqa: E402
 import response   # noqa: E402
 import run        # noqa: E402
@@ -55,7 +62,20 @@ MID_BANDS = list(range(0, 256, 8)) + [255]
 # the ring; the band sets only the span, which every band's ends give.
 DENSE_BANDS = (110,)                  # the middle third of the bank
 TEMP_BANDS = (0, 64, 128, 192, 255)
-ENDS_CHUNKS = 4
+ENDS_CHUNKS = 4                       # the ends in this many runs of neighbouring bands
+DENSE_SETTLE_S = 20e-9                # a dense band's code follows a 16-LSB write: dcolib's hold
+                                      # after a fine change of 8 to 64 LSB (REFINE_SETTLE_S); the
+                                      # overshoot (k_jump - 1 of the write, tau_set 7.6 to 12 ns) is
+                                      # under one LSB by then. Against 60 ns the shape moved 2.9 LSB
+                                      # rms at tt, as far as the 60 ns sweep moves with a step cap
+                                      # of T/41 in place of T/40 (3.2 LSB rms)
+TAU_REF_PERIODS = 7                   # tdclib's bench REF cycle: 7 + 0.142 ckv periods (5.9 ns at
+                                      # FCW 24), the same ckv phases as the 20 ns cycle in a third
+                                      # of the time; a pair sum near a half stage may read one
+                                      # stage apart from the 20 ns cycle's (tt: -40 C 39.83 ->
+                                      # 39.45 ps, 27 C equal, 125 C 42.02 -> 42.33 ps)
+STEP_STEPS = 50                       # the code step: time steps a guessed period at most (100
+                                      # before: tau_set within one step of the fit's grid, 1.7 %)
 COLD_CYCLES = 600                     # cold start: lock within this many REF cycles or not at all
 RAMP_CYCLES = 50_000                  # 1 ms each way: -40 -> 125 -> -40 C in 2 ms
 STEP_1E_CYCLES = 25                   # a step's error inside 1/e of its size within this many cycles
@@ -64,6 +84,8 @@ POLE_MAX = 0.95
 ALPHA_NOM, ALPHA_TOL = 0.10, 0.10     # alpha within +-10 % of nominal (the architecture, pi_filter)
 RHO = 1.0 / 32
 DELAY = 3.0                           # loop delay in REF cycles as built: code from REF k + 2 1/2
+INTEG_LAG = 1                         # the integrator a cycle behind the proportional path, as built
+BW_FIT_CYCLES = 200                   # cycles of each step response that the bandwidth's fit takes
 DELAY_UNREG = 2.0                     # without the word's second register (printed as info)
 HANDOVER_STEPS = 16                   # hand-over sweep: offset resolution 1/16 of a ckv period
 GEAR = 1.5
@@ -73,12 +95,31 @@ def _ends(bands, out, tag):
     return blockruns.dco_points([(b, c) for b in bands for c in (0, fit.FINE_MAX)], out, tag)
 
 
-def _points(points, out, tag, temp=None):
-    return blockruns.dco_points(points, out, tag, temp)
+def ends_chunks(n=ENDS_CHUNKS):
+    """The bands in n runs of neighbouring bands: whole sweep runs of dcolib's schedule of
+    every band at fine 0 and 1023 (so each chunk's runs are the schedule's own, each code
+    following its neighbour as in the dco bench), split where the largest chunk's time
+    steps are fewest. Returns n lists of bands."""
+    runs = dcolib.sweep_schedule([(b, c) for b in range(fit.BANDS) for c in (0, fit.FINE_MAX)])
+    if len(runs) < n:
+        raise ValueError(f"{len(runs)} sweep runs for {n} chunks")
+    cost = [sum((r[5] - r[3]) for r in run) / min(dcolib.period_guess(r[1]) for r in run) for run in runs]
+    best = None
+    for cut in itertools.combinations(range(1, len(runs)), n - 1):
+        edges = (0,) + cut + (len(runs),)
+        worst = max(sum(cost[a:b]) for a, b in zip(edges, edges[1:]))
+        if best is None or worst < best[0]:
+            best = (worst, edges)
+    edges = best[1]
+    return [sorted({r[1] for run in runs[a:b] for r in run}) for a, b in zip(edges, edges[1:])]
+
+
+def _points(points, out, tag, temp=None, **kw):
+    return blockruns.dco_points(points, out, tag, temp, **kw)
 
 
 def _tau(out, temp):
-    return blockruns.tdc_tau(1.2e9, out, temp)
+    return blockruns.tdc_tau(1.2e9, out, temp, ref_periods=TAU_REF_PERIODS)
 
 
 def _startup(out):
@@ -86,39 +127,41 @@ def _startup(out):
 
 
 def _step(out):
-    return blockruns.code_step_run(out, 64, 256)
+    return blockruns.code_step_run(out, 64, 256, steps=STEP_STEPS)
 
 
 def _handover(out):
     return blockruns.handover_offset(out, n_steps=HANDOVER_STEPS)
 
 
-def _timed(fn, *args):
-    """fn(*args) and its seconds."""
+def _timed(fn, *args, **kw):
+    """fn(*args, **kw) and its seconds."""
     t0 = time.time()
-    r = fn(*args)
+    r = fn(*args, **kw)
     return r, time.time() - t0
 
 
 def block_runs(out, jobs, t_m):
-    """Runs every block simulation; returns the raw results."""
+    """Runs every block simulation, the longest first (the hand-over sweep, the ends, the
+    TDC's stage delay, the dense band); returns the raw results."""
     temps = [t for t in blockruns.TEMPS if abs(t - t_m) > 1]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {}
-        sub = lambda k, fn, *a: futs.__setitem__(k, ex.submit(_timed, fn, *a))  # noqa: E731
-        for b in DENSE_BANDS:                                  # the longest runs first
-            sub(f"dense{b}", _points, [(b, c) for c in fit.KNOTS], out / "dco", f"dense{b}")
+        sub = lambda k, fn, *a, **kw: futs.__setitem__(k, ex.submit(_timed, fn, *a, **kw))  # noqa: E731
         sub("handover", _handover, out / "handover")
-        for i in range(ENDS_CHUNKS):
-            sub(f"ends{i}", _ends, list(range(i, 256, ENDS_CHUNKS)), out / "dco", f"ends{i}")
+        for i, bands in enumerate(ends_chunks()):
+            sub(f"ends{i}", _ends, bands, out / "dco", f"ends{i}")
         sub("tau_m", _tau, out / "tdc_Tm", None)
         for t in temps:
             sub(f"tau_{t:g}", _tau, out / f"tdc_T{t:g}", t)
+        for b in DENSE_BANDS:
+            sub(f"dense{b}", _points, [(b, c) for c in fit.KNOTS], out / "dco", f"dense{b}",
+                fine_settle_s=DENSE_SETTLE_S)
+        sub("startup", _startup, out / "startup")
+        sub("step", _step, out / "code_step")
         sub("mids", _points, [(b, 512) for b in sorted(set(MID_BANDS) | set(TEMP_BANDS))], out / "dco", "mids")
         for t in temps:
             sub(f"temp_{t:g}", _points, [(b, 512) for b in TEMP_BANDS], out / "dco", f"temp{t:g}", t)
-        sub("startup", _startup, out / "startup")
-        sub("step", _step, out / "code_step")
         raw, failed = {}, {}
         for k, f in futs.items():
             try:
@@ -192,8 +235,10 @@ def loop_runs(p, vvp, out, jobs):
         r = run.simulate(vvp, out / "params.txt", cmds, out / "runs", name)
         return name, r, time.time() - t0
 
-    # the four ramps (100 000 REF cycles each) first: they are the longest runs
-    order = sorted(jobs_list.items(), key=lambda kv: not kv[0].startswith(("track", "frozen")))
+    # the four ramps (100 000 REF cycles each) first: they are the longest runs, the frozen
+    # ones (out of lock for much of the ramp) the longest of them
+    rank = lambda kv: 0 if kv[0].startswith("frozen") else 1 if kv[0].startswith("track") else 2  # noqa: E731
+    order = sorted(jobs_list.items(), key=rank)
     res = {}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         for name, r, sec in ex.map(one, order):
@@ -287,12 +332,23 @@ def report(p, raw, out, jobs, rtl, wall0):
             print(f"note: FCW {fcw}: no lock before the bandwidth steps; bandwidth not measured")
             continue
         e = run.errors(r["trace"], 0)
+        starts = [run.STEP_ROW, run.STEP_ROW + 401]
         try:
-            bw = response.bandwidth_from_steps(e, 0.3, [run.STEP_ROW, run.STEP_ROW + 401], 400, run.F_REF)
+            bw, a_fit, rho_fit, rms = response.bandwidth_fitted(e, 0.3, starts, BW_FIT_CYCLES, DELAY, INTEG_LAG,
+                                                                run.F_REF)
             say("bandwidth_mhz", bw / 1e6)
-            print(f"note: bandwidth_mhz at FCW {fcw} (the RTL loop's +-0.3-cycle steps after a cold start)")
+            say(f"bandwidth_fit_alpha_fcw{fcw}", a_fit)
+            say(f"bandwidth_fit_rho_fcw{fcw}", rho_fit, "{:.5f}")
+            say(f"bandwidth_fit_rms_fcw{fcw}", rms)
+            print(f"note: bandwidth_mhz at FCW {fcw}: the -3 dB point of the linear loop as built fitted to the "
+                  f"RTL loop's +-0.3-cycle steps after a cold start (model/response.py, bandwidth_fitted)")
         except ValueError as err:
             print(f"note: FCW {fcw}: bandwidth not measured: {err}")
+        try:       # the sum of the measured impulse response, beside it (it also sums the loop's wander)
+            print(f"info: FCW {fcw}: -3 dB of the summed impulse response "
+                  f"{response.bandwidth_from_steps(e, 0.3, starts, 400, run.F_REF) / 1e6:.3f} MHz")
+        except ValueError as err:
+            print(f"info: FCW {fcw}: no -3 dB point from the summed impulse response: {err}")
         # the linear loop at the gain the RTL calibrated against the DCO's gain at the locked code
         try:
             import loop_linear

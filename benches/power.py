@@ -118,12 +118,16 @@ def code_lines(band, fine, vdd):
     return L
 
 
-def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False):
+def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False, t_stop=PRE_S, from_rest=False):
     """bias + DCO + ckbuf + div2iq + four outbufs into their pads, from the kick; klu: with
-    dcolib.KLU (this bench's run; the loop bench's preset runs this deck without)."""
+    dcolib.KLU (this bench's run; the loop bench's preset runs this deck without).
+    from_rest: the supply ramps in 2 ns and the run starts from rest (uic) instead of
+    from the operating point (which does not converge at ff_cold with the I/Q path);
+    t_stop then has to hold the bias's start (0.13 us) as well."""
+    supply = f"vvdd vdd 0 pwl(0 0 2n {vdd})" if from_rest else f"vvdd vdd 0 {vdd}"
     L = ["* power pre-run: bias, DCO and the I/Q path at the 1.2 GHz codes", f'.include "{header}"',
          f'.include "{netlist}"', f'.include "{kit}"', ".option method=trap", dcolib.RSHUNT,
-         dcolib.KLU if klu else "* solver: the default", f"vvdd vdd 0 {vdd}"] + code_lines(band, fine, vdd)
+         dcolib.KLU if klu else "* solver: the default", supply] + code_lines(band, fine, vdd)
     # the same instances and wire loads as cells/pll_analog.spice, under the same names
     L += ["xbias pd ib_dco ib_dac vdd 0 bias", "cw_ibdco ib_dco 0 6f", "cw_ibdac ib_dac 0 6f",
           f"xdco pd ib_dco ib_dac {' '.join(dcolib.BAND_NETS)} {' '.join(dcolib.FINE_NETS)} ckv vdd 0 dco",
@@ -137,7 +141,7 @@ def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False):
     L.append(".ic v(xdco.n1)=0.7")
     nodes = [n.replace("xpll.", "") for n in SLOW]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-          f"tran {TMAX * 5:.3g} {PRE_S:.4g} 0 {TMAX:.3g}",
+          f"tran {TMAX * 5:.3g} {t_stop:.4g} 0 {TMAX:.3g}" + (" uic" if from_rest else ""),
           f"wrdata {wave} " + " ".join(f"v({n})" for n in nodes), "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
 

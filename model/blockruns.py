@@ -2,9 +2,9 @@
 the blocks' own measuring functions:
 
   benches/dcolib.py        simulate(points, out, tag, temp)  the DCO's static codes
-                           code_step(out, band, fine, bit)   settling after a fine write
+                           code_step(out, band, fine, bit, steps)  settling after a fine write
                            startup(out, band, fine)          the ramp after pd falls
-  benches/loop/tdclib.py   tau_ps(f_target, out)       the TDC's stage delay
+  benches/loop/tdclib.py   tau_ps(f_target, out, ...)  the TDC's stage delay
   benches/handover.py      sweep(out_dir, n_steps, fcw) the hand-over offset
 
 A run at another temperature takes the corner's header with its .temp line
@@ -45,23 +45,24 @@ def corner_temp():
     return float(m.group(1))
 
 
-def dco_points(points, out, tag, temp=None):
-    """dcolib.simulate at this corner, at temp where given."""
+def dco_points(points, out, tag, temp=None, **kw):
+    """dcolib.simulate at this corner, at temp where given (kw: its settling times)."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    return dcolib.simulate(points, out, tag, temp=temp)
+    return dcolib.simulate(points, out, tag, temp=temp, **kw)
 
 
-def tdc_tau(f_target, out, temp=None):
+def tdc_tau(f_target, out, temp=None, **kw):
+    """tdclib.tau_ps at this corner, at temp where given (kw: its words and REF cycle)."""
     import tdclib
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     if temp is None:
-        return tdclib.tau_ps(f_target, out)
+        return tdclib.tau_ps(f_target, out, **kw)
     old = os.environ["SIGNOFF_HEADER"]
     os.environ["SIGNOFF_HEADER"] = str(header_at(temp, out))
     try:
-        return tdclib.tau_ps(f_target, out)
+        return tdclib.tau_ps(f_target, out, **kw)
     finally:
         os.environ["SIGNOFF_HEADER"] = old
 
@@ -91,8 +92,8 @@ def startup_run(out, band, fine):
     return np.concatenate([[0.0], t]), np.concatenate([[0.0], f])
 
 
-def code_step_run(out, band, fine=256, bit=9):
-    """Per-cycle ckv frequency after fine bit `bit` rises (dcolib.code_step): (t from the
-    step, f, the frequency before it)."""
-    r = dcolib.code_step(out, band, fine, bit)
+def code_step_run(out, band, fine=256, bit=9, steps=100):
+    """Per-cycle ckv frequency after fine bit `bit` rises (dcolib.code_step, `steps` time
+    steps a guessed period at most): (t from the step, f, the frequency before it)."""
+    r = dcolib.code_step(out, band, fine, bit, steps=steps)
     return np.asarray(r["t"], float), np.asarray(r["f"], float), float(r["f_before"])

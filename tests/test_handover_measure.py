@@ -149,4 +149,24 @@ def test_bad_timing_arguments_fail():
     with pytest.raises(H.BenchError):
         H.timing(25, 64)
     with pytest.raises(H.BenchError):
-        H.timing(24, 63)
+        H.timing(24, 3)
+
+
+def test_parts_cover_every_step_once():
+    # 64 steps in three parts: 22 + 21 + 21, the longer first; each part starts where the
+    # last one ended (its extra read is the next part's first)
+    assert H.parts(64, 3) == [(0, 22), (22, 21), (43, 21)]
+    assert H.parts(16, 1) == [(0, 16)]
+    assert H.parts(32, 2) == [(0, 16), (16, 16)]
+    for n, k in ((64, 3), (65, 3), (17, 2)):
+        p = H.parts(n, k)
+        assert sum(size for _, size in p) == n
+        assert all(a + sa == b for (a, sa), (b, _) in zip(p, p[1:]))
+        assert max(size for _, size in p) - min(size for _, size in p) <= 1
+
+
+def test_parts_fewer_steps_than_runs_fail():
+    with pytest.raises(H.BenchError):
+        H.parts(2, 3)
+    with pytest.raises(H.BenchError):
+        H.parts(16, 0)

@@ -1,6 +1,7 @@
 """Tests of the model bench's choices (benches/model.py): the fine DAC's shape from one dense
-band carried to every band, the loop delay as built in the pole-radius assertion, and the
-hand-over sweep's steps."""
+band carried to every band, the loop delay as built in the pole-radius assertion, the
+hand-over sweep's steps, the ends in runs of neighbouring bands, and the TDC's stage delay
+from a bench REF cycle (benches/loop/tdclib.py)."""
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
 import fit  # noqa: E402
 import loop_linear  # noqa: E402
 
@@ -68,3 +70,81 @@ def test_pole_radius_grows_with_the_delay():
         r3 = loop_linear.closed_loop(a, 1 / 32, 3.0).pole_radius()
         assert 0 < r2 < 1 and 0 < r3 < 1
         assert abs(r3 - r2) > 1e-4
+
+
+def test_ends_chunks_are_the_sweeps_own_runs():
+    # every band once, in runs of neighbouring bands, and each chunk scheduled alone gives
+    # the very runs (codes, order and holds) of the schedule of every band at once
+    import dcolib
+    import model as bench
+    chunks = bench.ends_chunks()
+    assert len(chunks) == bench.ENDS_CHUNKS
+    assert sum(chunks, []) == list(range(fit.BANDS))
+    assert all(c == list(range(c[0], c[-1] + 1)) for c in chunks)
+    ends = [(b, c) for b in range(fit.BANDS) for c in (0, fit.FINE_MAX)]
+    key = lambda runs: [[(r[1], r[2], round(r[3] * 1e15), round(r[5] * 1e15)) for r in run] for run in runs]  # noqa: E731
+    alone = sum((dcolib.sweep_schedule([(b, c) for b in ch for c in (0, fit.FINE_MAX)]) for ch in chunks), [])
+    assert key(alone) == key(dcolib.sweep_schedule(ends))
+
+
+def test_ends_chunks_balanced():
+    # the largest chunk's time steps: no split of the schedule's runs does better, and it is
+    # well under twice the mean (a split of 4 chunks by band count would put 88 bands in one)
+    import itertools
+    import dcolib
+    import model as bench
+    runs = dcolib.sweep_schedule([(b, c) for b in range(fit.BANDS) for c in (0, fit.FINE_MAX)])
+    cost = lambda bands: sum(sum(r[5] - r[3] for r in run) / min(dcolib.period_guess(r[1]) for r in run)  # noqa: E731
+                             for run in dcolib.sweep_schedule([(b, c) for b in bands for c in (0, fit.FINE_MAX)]))
+    got = max(cost(ch) for ch in bench.ends_chunks())
+    total = cost(list(range(fit.BANDS)))
+    assert got < 1.3 * total / bench.ENDS_CHUNKS
+    one = [sum(r[5] - r[3] for r in run) / min(dcolib.period_guess(r[1]) for r in run) for run in runs]
+    for cut in itertools.combinations(range(1, len(runs)), bench.ENDS_CHUNKS - 1):
+        e = (0,) + cut + (len(runs),)
+        assert max(sum(one[a:b]) for a, b in zip(e, e[1:])) >= got * (1 - 1e-9)
+
+
+def test_ends_chunks_more_than_runs_fail():
+    import model as bench
+    with pytest.raises(ValueError):
+        bench.ends_chunks(50)
+
+
+def test_tau_short_cycle_keeps_the_phases():
+    # tdclib's bench REF cycle of M + F_OFFSET ckv periods moves REF against ckv by the same
+    # F_OFFSET a cycle as the 20 ns cycle (24 + F_OFFSET periods at 1.2 GHz + F_OFFSET / 20 ns)
+    import tdclib
+    f_ckv = 1.2e9 + tdclib.F_OFFSET / 20e-9
+    t = 1 / f_ckv
+    assert 20e-9 / t == pytest.approx(24 + tdclib.F_OFFSET, abs=1e-9)
+    import model as bench
+    m = bench.TAU_REF_PERIODS
+    assert m == int(m)
+    t_ref = (m + tdclib.F_OFFSET) * t
+    for k in range(6):
+        assert (k * t_ref / t) % 1 == pytest.approx((k * 20e-9 / t) % 1, abs=1e-9)
+    assert t_ref / 2 >= tdclib.SHORT_LOW_MIN_S
+
+
+def test_tau_ref_pwl_high_time():
+    import tdclib
+    pts = [float(x) for x in tdclib.pwl_ref([5e-9, 11e-9], 2.5e-9, 1.8).split()]
+    t, v = pts[0::2], pts[1::2]
+    assert t == sorted(t)
+    # rises at 5 and 11 ns, falls 2.5 ns after each (not 10 ns: the 20 ns cycle's half)
+    assert t[1:5] == pytest.approx([5e-9, 5.1e-9, 7.5e-9, 7.6e-9])
+    assert v[1:5] == [0.0, 1.8, 1.8, 0.0]
+    assert t[5:9] == pytest.approx([11e-9, 11.1e-9, 13.5e-9, 13.6e-9])
+
+
+@pytest.mark.parametrize("kw", [dict(ref_periods=6), dict(ref_periods=6.5), dict(ref_periods=0),
+                                dict(n_words=1)])
+def test_tau_bad_cycle_fails(kw, monkeypatch, tmp_path):
+    # 6 periods at 1.2 GHz leave REF low 2.54 ns, under the line's fill time
+    import tdclib
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(k, str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(ValueError):
+        tdclib.tau_ps(1.2e9, tmp_path, **kw)

@@ -67,6 +67,8 @@ B_CYCLES = 11             # ten whole REF cycles
 B_STEP_CYCLE = 2
 B_HOLD = 30e-9            # REF held high after the burst: the ring, kicked as the operating point is let
                           # go, has given the stimulus the 64 edges it places REF from
+PRE_REST_S = 300e-9       # the first pre-run from rest: the bias starts (0.13 us), the DCO runs within
+                          # 1 % (0.13 us), ckbuf's duty loop settles (0.09 us)
 PRE2_S = 60e-9            # the whole pre-runs, REF running from PRE_REF0: the DCO's frequency over
 PRE_REF0 = 10e-9          # their last whole REF cycle (30 to 50 ns)
 PRE_DFINE = 48            # the second pre-run's code below the table's: about 0.7 % of f, the
@@ -267,8 +269,8 @@ def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre):
 
 def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
     """Run B's preset, in two steps. First bias, DCO and the I/Q path alone (the power
-    bench's pre-run deck) for its PRE_S at fine0: the slow nodes settle (ckbuf's duty
-    loop within it). Then every analog block (cells/pll_analog.spice, outputs into
+    bench's pre-run deck) from rest for PRE_REST_S at fine0: the slow nodes settle (the
+    operating point of that deck does not converge at ff_cold). Then every analog block (cells/pll_analog.spice, outputs into
     200 fF) for PRE2_S from the operating point with those nodes held (.ic), REF running
     as in B's main phase, at fine0 and fine0 - PRE_DFINE, side by side: the DCO with its
     real loads on ckv. Returns dict codes, f (each whole run's mean frequency over its
@@ -289,7 +291,8 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
         return {n: float(cols[last, k].mean()) for k, n in enumerate(power.SLOW)}
 
     slow0 = out / "pre_slow.txt"
-    dcolib.run_ngspice(power.pre_deck(header, netlist, kit, vdd, band, fine0, slow0), out, "pre_slow", 1800)
+    dcolib.run_ngspice(power.pre_deck(header, netlist, kit, vdd, band, fine0, slow0, t_stop=PRE_REST_S,
+                                      from_rest=True), out, "pre_slow", 1800)
     ic_slow = settled(slow0)
 
     def whole(fine):
