@@ -335,6 +335,24 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
     return {"codes": codes, "f": (f0, f1), "fine": fine, "ic": ic}
 
 
+def pick_preset(table, f_target, out, kind):
+    """preset.choose on the table, which is extended by two bands on each side (at most
+    twice) while no band holds the target outside the tracking window with its neighbour
+    inside (the band step in LSBs shrinks at ff_cold: the window then spans more bands)."""
+    pick = preset.choose(table, f_target, margin=2, landing=2)
+    for n in range(2):
+        if pick["band_step_expected"] or kind == "behav":
+            break
+        lo, hi = min(table), max(table)
+        import stand_ins
+        added = stand_ins.extend_table(table, [lo - 2, lo - 1, hi + 1, hi + 2], out / "char_dco", f"dco_more{n}")
+        print(f"table: no band outside the window with its neighbour inside; bands {added} added", flush=True)
+        if not added:
+            break
+        pick = preset.choose(table, f_target, margin=2, landing=2)
+    return pick
+
+
 def corner_temp(header):
     """The .temp of the corner's header."""
     import re
@@ -432,7 +450,7 @@ def main(argv=None):
     # the band next to the target band whose code lies outside the tracking window: any
     # margin of whole LSBs on both sides (with band steps of 50 to 100 LSB the better side
     # has at least a few; A's DCO is the table itself)
-    pick = preset.choose(table, f_target, margin=2, landing=2)
+    pick = pick_preset(table, f_target, out, kind)
     full_pre = None
     if kind == "full":
         # started as run B is (codes and node voltages preset): one pre-run of bias, DCO and
@@ -446,7 +464,7 @@ def main(argv=None):
               f"{pick['band']} fine {pick['fine']}; preset for {f_target / ratio / 1e9:.5f} GHz on the table",
               flush=True)
         print(f"full_table_ratio_pct = {(ratio - 1) * 100:.4f}")
-        pick = preset.choose(table, f_target / ratio, margin=2, landing=2)
+        pick = pick_preset(table, f_target / ratio, out, kind)
     codes = {b: preset.fine_for(pts, f_target) for b, pts in sorted(table.items())}
     print("table: code for the target by band: " + ", ".join(
         f"{b}:{c:.0f}" for b, c in codes.items() if c is not None), flush=True)

@@ -67,6 +67,16 @@ def dco_table(f_target, out, codes=CODES, span=SPAN):
     return table, float(np.mean(duties))
 
 
+def extend_table(table, bands, out, tag, codes=CODES):
+    """Adds the bands given (those not in the table yet, inside the bank) to a table from
+    dco_table, at the same codes; one ngspice run (dcolib). Returns the bands added."""
+    new = [b for b in bands if 0 <= b < dcolib.BANDS and b not in table]
+    if new:
+        for r in dcolib.simulate([(b, c) for b in new for c in codes], out, tag=tag):
+            table.setdefault(r["band"], {})[r["fine"]] = r["f_hz"]
+    return new
+
+
 def rise_charge_capacitance(t, i_src, rises, window, vdd):
     """Mean charge delivered by a driving source over `window` seconds from each rising
     edge, over vdd: the effective capacitance of the pin it drives. ngspice's source
