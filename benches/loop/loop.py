@@ -13,7 +13,7 @@ loop), the two runs side by side:
   B  ten REF cycles with every analog block on transistors (cells/pll_analog.spice),
      started in lock, codes and node voltages preset: a pre-run of bias, DCO and the
      I/Q path settles the slow nodes; two pre-runs of every analog block from there,
-     REF running, at the table's code for the target and PRE_DFINE LSBs below it,
+     REF held high, at the table's code for the target and PRE_DFINE LSBs below it,
      side by side, give the code for FCW x 50 MHz on their secant (the table comes
      from bias and dco alone, without the loads on ckv) and the slow nodes' values;
      B starts from the operating point with those nodes held (.ic), the analog half seeing the preset codes from time 0 while the
@@ -69,8 +69,8 @@ B_HOLD = 30e-9            # REF held high after the burst: the ring, kicked as t
                           # go, has given the stimulus the 64 edges it places REF from
 PRE_REST_S = 300e-9       # the first pre-run from rest: the bias starts (0.13 us), the DCO runs within
                           # 1 % (0.13 us), ckbuf's duty loop settles (0.09 us)
-PRE2_S = 60e-9            # the whole pre-runs, REF running from PRE_REF0: the DCO's frequency over
-PRE_REF0 = 10e-9          # their last whole REF cycle (30 to 50 ns)
+PRE2_S = 40e-9            # the whole pre-runs (REF held high): the DCO's frequency over their last
+PRE2_MEAS_S = 30e-9       # 30 ns (about 36 cycles)
 PRE_DFINE = 48            # the second pre-run's code below the table's: about 0.7 % of f, the
                           # whole loop's offset from the table seen at tt (the secant spans it)
 B_TMAX = 30e-12           # run B's largest time step: the truncation-error control places the steps
@@ -270,14 +270,14 @@ def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre):
 def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
     """Run B's preset, in two steps. First bias, DCO and the I/Q path alone (the power
     bench's pre-run deck) from rest for PRE_REST_S at fine0: the slow nodes settle (the
-    operating point of that deck does not converge at ff_cold). Then every analog block (cells/pll_analog.spice, outputs into
-    200 fF) for PRE2_S from the operating point with those nodes held (.ic), REF running
-    as in B's main phase, at fine0 and fine0 - PRE_DFINE, side by side: the DCO with its
-    real loads on ckv. Returns dict codes, f (each whole run's mean frequency over its
-    last whole REF cycle), fine (the secant's code for f_target) and ic ({node: volts}
-    of power.SLOW, the mean over the last 10 ns of the whole run whose code lies
-    nearer). Raises when a run fails or f does not rise with the code. pair=False: the
-    whole run at fine0 alone (no fine)."""
+    operating point of that deck does not converge at ff_cold). Then every analog block
+    (cells/pll_analog.spice, outputs into 200 fF) for PRE2_S from the operating point
+    with those nodes held (.ic), REF held high as in B's hold, at fine0 and fine0 -
+    PRE_DFINE, side by side: the DCO with its real loads on ckv. Returns dict codes, f
+    (each whole run's mean frequency over its last PRE2_MEAS_S), fine (the secant's code
+    for f_target) and ic ({node: volts} of power.SLOW, the mean over the last 10 ns of
+    the whole run whose code lies nearer). Raises when a run fails or f does not rise
+    with the code. pair=False: the whole run at fine0 alone (no fine)."""
     import power
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -302,11 +302,9 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
              f".include {header}", f".include {netlist}", f".include {deck.ROOT / 'cells/pll_analog.spice'}",
              f".include {kit}", ".option method=trap", dcolib.RSHUNT, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
         L += power.code_lines(band, fine, vdd)
-        # REF running as in B's main phase (the TDC's gated line, the samplers and the
-        # retime loading ckv as they do there), rising at PRE_REF0 and every T_REF
-        L += [f"vrefsrc refsrc 0 pulse(0 {vdd} {PRE_REF0:g} {deck.T_EDGE:g} {deck.T_EDGE:g} "
-              f"{deck.T_REF / 2 - deck.T_EDGE:g} {deck.T_REF:g})",
-              "xrefdrv refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+        # REF held high, as in B's hold (the TDC's line gated off: cheaper to simulate; at
+        # tt the frequency at fine 358 was 1.19716 GHz so, 1.19704 with REF running)
+        L += [f"vrefsrc refsrc 0 {vdd}", "xrefdrv refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
               f"xpll ref pd {' '.join(dcolib.BAND_NETS)} {' '.join(dcolib.FINE_NETS)} {' '.join(tdc_r)} "
               f"{' '.join(cnt_r)} ckv clk_i clk_q clk_ib clk_qb vdd vss pll_analog"]
         L += [f"cpad_{n} {n} 0 200f" for n in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
@@ -318,11 +316,7 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
               "quit", ".endc", ".end"]
         dcolib.run_ngspice("\n".join(L) + "\n", out, tag, 1800)
         tc, wc = dcolib.read_wave(ckv, 1)
-        # the mean period over the last whole REF cycle (the source's edges; the buffer's
-        # delay moves both ends alike)
-        t_end = PRE_REF0 + deck.T_REF * int((PRE2_S - PRE_REF0) / deck.T_REF)
-        per, _, _, _ = dcolib.period_duty(tc, wc[:, 0], vdd / 2, t_from=t_end - deck.T_REF, t_to=t_end,
-                                          min_cycles=10)
+        per, _, _, _ = dcolib.period_duty(tc, wc[:, 0], vdd / 2, t_from=tc[-1] - PRE2_MEAS_S, min_cycles=20)
         return 1.0 / per, settled(slow)
 
     if not pair:
@@ -366,8 +360,9 @@ def model_agreement(out, header, table, tau, duty, kappa, pick, runs_w, b_f_err)
     """The loop model (model/: the RTL around the real-number DCO, TDC, retime and counter
     in Icarus) on the same phase step as each run, its DCO from this bench's table
     (fit.local_params) and its preset the run's, with the same GAIN and STEP. A: at the
-    neighbouring band and code, the step after 150 settled cycles (A's loop has settled
-    its coarse step when its step comes). B: at the table's code for the target, its
+    neighbouring band and code, the step after 150 settled cycles (in run A the step
+    comes three cycles after the coarse step, inside the 1.5x gear that follows it:
+    docs/failures.md, closed loop, note 27). B: at the table's code for the target, its
     DCO scaled by B's own start-frequency error b_f_err (the pre-runs set B's code to
     within a few LSBs, and B's numerics differ from theirs by about 500 ppm at tt), the
     step two cycles after the start, as in B. runs_w: {name: w from the cycle before
@@ -378,6 +373,7 @@ def model_agreement(out, header, table, tau, duty, kappa, pick, runs_w, b_f_err)
     import fit as model_fit
     import run as model_run
     p = model_fit.local_params(table, tau * 1e12, corner_temp(header), duty=duty)
+    # A's model run steps from a settled loop; B's two cycles after its start, as B does
     presets = {"a": (pick["band"], pick["fine"], 150, None),
                "b": (pick["target_band"], pick["target_fine"], 0, 1.0 + b_f_err)}
     errs, lines = {}, []

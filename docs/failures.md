@@ -136,6 +136,16 @@ Each note: what was run, what failed, the cause, the fix.
     table must share their step settings for a preset to land within an LSB.
     Open.
 
+20. **dco bench run time, cuts tried and undone** (tt and ss_hot, under a
+   load of 6 to 9 runs on 8 cores): 50 steps a cycle in the code-step run put
+   the frequencies 700 ppm lower and the band settling past its 5 ns hold;
+   a 60 ns first hold of the code-step run moved settle_band_ns 11.1 -> 15.3
+   (the off plates creep from the kick); KLU in the sweep moved bands 120 to
+   255 by up to 0.13 % (the 3-cycle windows' numerical scatter at slow bands).
+   Kept: the sweep two runs at a time and the code-step run beside the code
+   searches (9.0 -> 4.5 minutes at tt, the same CPU; every figure and the
+   table byte-identical).
+
 ## TDC
 
 1. **Bubbles next to every edge with TSPC sampling flops (row tdc_decode_err).**
@@ -200,6 +210,10 @@ Each note: what was run, what failed, the cause, the fix.
    both parities. Fix: the row was withdrawn; the figure stays printed. A 2-tau
    LSB needs a code-density run (hundreds of offsets) to be gated.
 
+7. **tdc bench run time** (tt, under load): KLU 2.6 -> 2.1 minutes, every
+   figure identical. Runs split 6 + 4 words (1.4 minutes) moved tau 40.44 ->
+   40.63 ps, the decode error 0.78 -> 0.82 and the word of tcq_res: undone.
+
 ## Retime and counter
 
 1. counter, first netlist: ngspice "could not find a valid modelname" on the
@@ -263,6 +277,12 @@ Each note: what was run, what failed, the cause, the fix.
    clock driver sized for them, all on the 1.2 GHz clock. Not yet fixed; the
    candidates are a smaller clock load in the upper part (it changes only
    once in eight cycles) and narrower stage-1 devices.
+
+9. **counter bench run time** (tt, under load): KLU and the last count read
+   half a REF cycle after its edge like every other (each run a REF cycle
+   shorter) took 6.4 -> 3.4 minutes, power_mw 0.906 -> 0.909 (6 REF cycles
+   averaged, not 7). A step cap of a period over 25 cut 40 % more but moved
+   ckr_margin_ps 337.4 -> 336.2 and settle_ps 263.4 -> 269.4: undone.
 
 ## Clock buffer, divider and output buffers
 
@@ -352,6 +372,13 @@ Each note: what was run, what failed, the cause, the fix.
    (PMOS), about half a clocked inverter. Started by .ic in that state, the
    divider now toggles at tt, ss_hot and ff_cold, and it toggles at 1.5 GHz
    input at ss_hot (a scratch copy of the iq bench at 1.5 GHz).
+
+9. **iq bench run time, cuts tried and undone** (tt): a step cap of T/25
+   failed the bench's own ckv duty check (46.138 % against 46.0 +- 0.1); KLU
+   gave no speed and moved the spacing at 46 % by 0.02 deg; starting ckbuf's
+   vc preset at 1.10 V moved the output duty at 54 % by 0.12 % (the divider
+   likely starts in its other phase). The bench is unchanged (about 20 s a
+   sample).
 
 ## Loop logic
 
@@ -678,7 +705,70 @@ ss_100C_1v60 and ff_n40C_1v95, OpenSTA with a 5 % derate).
     the run of note 21's cause; run A: 4.7 %). Cause: B's DCO started off its
     frequency (note 21), so its phase drifted by 0.042 cycle a REF cycle
     before and after the step, while the model's loop starts settled. Fix:
-    note 21.
+    note 21's pre-runs, and the model's run for B starts as B does: its DCO
+    scaled by B's measured start-frequency error, the step two cycles after
+    the start. B still starts about 500 ppm fast at tt and ss_hot (fine 374 at
+    tt: the pre-runs, REF running, gave 1.19997 GHz there; B's deck, with the
+    logic in d_cosim, 1.20063): the two decks' time steps differ (note 19 of
+    bias and DCO). With the scaled model: 13.3 % (tt) and 13.8 % (ss_hot) for
+    B, 16.5 % for A at ss_hot.
+
+23. **Run B's pre-run of bias, DCO and the I/Q path did not start at ff_cold**
+    (`make loop-full CORNER=ff_cold`, commit cae9649): its operating point
+    failed gmin and source stepping, and ngspice's transient operating point
+    ran past the 30-minute safety net. Fix: that pre-run starts from rest (the
+    supply ramped in 2 ns, uic) and runs 300 ns (the bias's start, the DCO
+    within 1 % and ckbuf's duty loop in it); the whole pre-runs then solve
+    their operating point from its slow nodes (about 8 minutes for the two at
+    ff_cold under load: gmin stepping). A try with uic for the whole pre-runs
+    as well ran the DCO at 0.57 GHz at ff_cold: undone.
+
+24. **Run A had no coarse step at ff_cold** (loop route, ff_cold, the table
+    over 9 bands): no band of the table held the target outside the tracking
+    window with its neighbour inside (the band step is about 41 LSB at
+    ff_cold against 55 at tt, so the window spans more bands), and the preset
+    fell back to the band nearest mid-range. Fix: the table gains two bands on
+    each side, at most twice, until one does (ff_cold: bands 75 to 87, band 86
+    at fine 730 preset, target band 85).
+
+25. **The whole transistor loop at the three corners** (`make loop-full`,
+    started as B is, commit cae9649 with the block benches of 854a86c;
+    schematic; 42 REF cycles, 0.91 us): tt locked at cycle 40 (lock shown and
+    held, edges 24 over the last 16 cycles, phase drift 0.040 cycle, one band
+    step; 1 496 s of ngspice). ss_hot: no lock shown within the run (1 138 s):
+    after the coarse step 37 -> 38 and the +0.3-cycle step the phase error
+    reached -0.75 cycle and was pulled back to -0.137 cycle, where it stayed
+    from cycle 32 (|e| above the window of 0.126 cycle); the fine code sat at
+    297 to 301, below the window, and a second band step came at cycle 38;
+    edges 24 over the last 16 cycles, phase drift 0.080 cycle, 1.20003 GHz at
+    the end. The learned step from the table (bias and DCO alone) misses the
+    whole loop's step; the type-2 loop at rho 1/32 then takes over 30 cycles
+    to null the phase. ff_cold: note 23 (rerun after its fix).
+
+26. **A planted fault aimed at the model's bandwidth row stopped the model
+    bench instead** (fine DAC bits 8 and 9 swapped in the DCO, model bench at
+    tt): the calibration's two points (fine 256 and 768) would then span 256
+    units of DAC current, not 512, and the loop gain set from them double; but
+    the bench's code-step block run (fine 256 -> 768) did not settle inside
+    its record (81 ppm off at 149 ns) and the bench stopped before the loop
+    runs ("a block run for the fit failed"): a bench that stops is no catch.
+    Open (`fault-model-row`).
+
+27. **Model against run A at tt: 20.5 % on the phase step** (row
+    model_agreement, limit 20 %; loop route at tt, commit 3a7c754 with the
+    logic of 1cc55f7, schematic; ss_hot 16.5 %, ff_cold 15.0 %; B 4.4, 13.8
+    and 1.8 %). Run A recovers from the +0.3-cycle step faster than the model
+    (0.03 cycle left at cycle 9 against 0.13): in A the step comes three
+    cycles after the coarse step, inside the 1.5x gear that the logic holds for
+    32 cycles after a band step, while the model's run steps from a settled
+    loop. Attempts: (1) B's start frequency (note 21): B 46 -> 13 %; (2) B's
+    model scaled by B's own start error and stepped two cycles after its start:
+    B 13 -> 4.4 % at tt; (3) A's model stepped six cycles after its start, as
+    A's step follows A's start: A 46.8 % at tt, 20.6 % at ff_cold, 81 % at
+    ss_hot (the model's coarse step and gear fall on other cycles than A's:
+    its register writes take a cycle each): undone. Open: A's step after the
+    gear (about 30 more REF cycles of A, some 8 minutes a corner), or the
+    model's start cycle for cycle aligned with A's.
 
 ## Hand-over of count and fraction
 
@@ -714,6 +804,13 @@ over one ckv period in 64 steps), schematic.
 4. **Counter bench at ff_cold took 431 s** with the first sweep of 0.8 to 1.2
    x the need. Fix: 0.9 to 1.1 x in 5 % steps, stopping at the first point
    that miscounts (341 s).
+
+5. **Hand-over bench in CI's tail** (the retime fault reruns it at every
+   corner after the spec check). Fix: the 64 steps in three ngspice runs at
+   once (22/21/21) with KLU: 306 -> 189 s at tt under the same load, every
+   figure identical to 12 digits (tt 187 s, ss_hot 138 s, ff_cold 207 s). A
+   step cap of T/25 moved the model's 16-step offset by one step and tau by
+   0.7 ps: kept T/50.
 
 ## Linear loop, noise budget and reference spur
 
@@ -759,7 +856,19 @@ model fitted to schematic block runs at tt.
 2. **Model bench 53 minutes against 8.** The reference-spur transistor run
    (over 5 minutes alone), three dense fine sweeps of 65 codes each with the
    DCO's settling after every code, TDC runs at three temperatures and the
-   hand-over sweep, at one process. Fix: see the next note.
+   hand-over sweep, at one process. Fixes: the spur run moved to `make spur`;
+   one dense band; then (about 18 minutes at tt under a load of 6 to 8 runs
+   -> 7.7 to 9.1): the ends in four runs of neighbouring bands in the dco
+   bench's own sweep order, the dense band at a 20 ns hold (dcolib's hold for
+   8 to 64 LSB), the TDC's stage delay in a REF cycle of 7.142 ckv periods,
+   the code step at 50 steps a cycle, the longest runs first; block runs
+   1 895 -> 762 s of one core at tt under load. The fitted parameters moved
+   within the method's own scatter: the table by up to 1 951 ppm at band 158
+   (rms 522 ppm; the new ends match the dco bench's table to 122 ppm rms
+   against 739 before), tau's temperature coefficient b1 by +35 % (a word's
+   pair sums are whole stages: one flipped sum moves it that much; tau at the
+   corner unchanged), the code step's overshoot by 1e-4. Not shown quiet;
+   over the plan's 8 minutes under CI's load (pending `model`).
 
 3. **duty46 case: NORM 2.2 % high** (limit 2 %, design review R8). Cause: NORM
    took one period a word (the first two edges of alternate kind), so the
