@@ -74,8 +74,9 @@ TAU_REF_PERIODS = 7                   # tdclib's bench REF cycle: 7 + 0.142 ckv 
                                       # of the time; a pair sum near a half stage may read one
                                       # stage apart from the 20 ns cycle's (tt: -40 C 39.83 ->
                                       # 39.45 ps, 27 C equal, 125 C 42.02 -> 42.33 ps)
-STEP_STEPS = 50                       # the code step: time steps a guessed period at most (100
-                                      # before: tau_set within one step of the fit's grid, 1.7 %)
+STEP_STEPS = 100                      # the code step: time steps a guessed period at most (50 left
+                                      # the record 151 ppm off its settled value at ff_cold, and
+                                      # stopped the bench)
 COLD_CYCLES = 600                     # cold start: lock within this many REF cycles or not at all
 RAMP_CYCLES = 50_000                  # 1 ms each way: -40 -> 125 -> -40 C in 2 ms
 STEP_1E_CYCLES = 25                   # a step's error inside 1/e of its size within this many cycles

@@ -103,15 +103,20 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
 **The whole transistor loop** (`make loop-full`, every block on transistors,
-0.98 us, the same checks; logic and blocks of commit cea6f6e; schematic): no
-lock at any corner within the run. After the coarse step the phase error ran
-to -1.34 cycle (tt), -1.14 (ss_hot) and -0.97 (ff_cold) and was pulled back to
--0.48, -0.63 and -0.58 cycle by the end; the DCO ended at 1.1984, 1.1987 and
-1.1989 GHz; ngspice took 36, 33 and 40 minutes of one core. The preset's code,
-from the DCO table of bias and DCO alone, ran the DCO about 0.8 % fast in the
-whole loop, and the loop (alpha 0.10, rho 1/32, delay 3 cycles) pulls a phase
-error of over a cycle in over 50 cycles (docs/failures.md, closed loop, note 18;
-pending `loop-full-lock`).
+42 REF cycles (0.91 us), started as run B is: codes and slow node voltages
+preset from a pre-run, the preset chosen on the table over the DCO's measured
+ratio to it with its loads; the same checks; commit cae9649 with the block
+benches of 854a86c; schematic): **tt locked** at cycle 40 (one band step, 24
+edges in each of the last 16 cycles, phase drift 0.040 cycle; 1 496 s of one
+core). **ss_hot: no lock shown** within the run (1 138 s): after the coarse step
+and the +0.3-cycle step the phase error reached -0.75 cycle and was pulled back
+to -0.137 cycle by cycle 32, where it stayed, just above the 0.126-cycle lock
+window, while the fine code sat below the tracking window (a second band step
+at cycle 38); 24 edges in each of the last 16 cycles, phase drift 0.080 cycle,
+1.20003 GHz at the end. **ff_cold**: the first attempt stopped in its pre-run
+(the operating point of bias, DCO and I/Q path did not converge; fixed by a
+start from rest); the rerun is recorded below when it has ended
+(docs/failures.md, closed loop, notes 23 and 25; pending `loop-full-lock`).
 
 **CI's time.** `.ci/run` of that commit ran its sign-off for 61 minutes on 8
 cores (the spec check 49 minutes, the two faults' reruns 10), over the bound of

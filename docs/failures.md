@@ -748,11 +748,13 @@ ss_100C_1v60 and ff_n40C_1v95, OpenSTA with a 5 % derate).
 26. **A planted fault aimed at the model's bandwidth row stopped the model
     bench instead** (fine DAC bits 8 and 9 swapped in the DCO, model bench at
     tt): the calibration's two points (fine 256 and 768) would then span 256
-    units of DAC current, not 512, and the loop gain set from them double; but
-    the bench's code-step block run (fine 256 -> 768) did not settle inside
-    its record (81 ppm off at 149 ns) and the bench stopped before the loop
-    runs ("a block run for the fit failed"): a bench that stops is no catch.
-    Open (`fault-model-row`).
+    units of DAC current, not 512, and the loop gain set from them double. With
+    the code step at 50 steps a cycle the bench's code-step block run (fine 256
+    -> 768) did not settle inside its record (81 ppm off at 149 ns); at 100
+    steps (as the clean bench now runs, since 50 also stopped it at ff_cold:
+    151 ppm off) the block runs pass and the fit refuses the DAC ("frequency
+    does not rise with the fine code"). Either way the bench stops before its
+    loop runs, which is no catch of the row. Open (`fault-model-row`).
 
 27. **Model against run A at tt: 20.5 % on the phase step** (row
     model_agreement, limit 20 %; loop route at tt, commit 3a7c754 with the
