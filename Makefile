@@ -29,7 +29,7 @@ loop: deps
 	@$(MAKE) --no-print-directory table
 
 # The whole transistor loop (every block on transistors, <= 1 us, the loop bench's
-# checks; about an hour and a half of one core a corner; outside CI).
+# checks, started as run B is; 20 to 45 minutes of one core a corner; outside CI).
 loop-full: deps
 	signoff sim signoff/pll.toml loop -D loop_kind=full --corner $(CORNER) --out build/loop-full/$(CORNER)
 
@@ -78,8 +78,8 @@ signoff: deps
 RUN ?= build/signoff/pll/spec
 plots: deps
 	$(PYTHON) benches/plot_tuning.py $(RUN)/dco/tt docs/dco_tuning_tt.png
-	$(PYTHON) benches/loop/plot_lock.py $(RUN)/loop/tt docs/lock_transient_tt.png \
-	  "lock transient, every analog block as transistors (schematic), tt; run: signoff run signoff/pll.toml, $(RUN)/loop/tt"
+	$(PYTHON) benches/loop/plot_lock.py build/loop-full/tt/spec/loop/tt docs/lock_transient_tt.png \
+	  "lock transient of the whole transistor loop (make loop-full), tt, schematic"
 
 clean:
 	rm -rf build

@@ -51,34 +51,32 @@ logic is in `rtl/`, one module a file.
 ## Results
 
 Unless a row says otherwise, every figure below comes from one run: the
-sign-off of `.ci/run` on a clean clone of commit 91d1c38, 2026-12-20
+sign-off of `.ci/run` on a clean clone of commit aadfd28, 2026-12-20/21
 (`signoff run signoff/pll.toml`; run folders `build/signoff/pll/spec/BENCH/CORNER`).
 Block figures are **schematic** (transistor subcircuits with estimated wire
 loads; nothing is extracted, no block is drawn yet); the rows marked *model*
 come from the loop model fitted to schematic block runs at the same corner; the
 closed-loop rows come from the two-run route (run A: the DCO as the corner's
 measured table and the counter fitted to its bench, TDC and retime on
-transistors; run B: every analog block on transistors). In that run the model
-bench stopped at ss_hot on a fit error, since mended; every *model* figure below
-comes from `signoff sim signoff/pll.toml model --corner CORNER` at each corner on
-commit 50b632f (the mended fit, otherwise the same design), schematic block runs.
+transistors; run B: every analog block on transistors, started from its
+preset's codes and node voltages).
 Corners: tt (1.8 V, 27 °C), ss_hot
 (1.71 V, 125 °C, res and cap high), ff_cold (1.89 V, -40 °C, res and cap low).
 
 | row (limit) | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|
 | lock_typical and lock_corners: loop.locked (= 1: A locks and holds, B counts right every cycle with a first correction of the right sign) | 1 | 1 | 1 | met |
-| run A: lock cycle (REF step +0.3 cycle at cycle 8) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) | 35 / 1 / 0.063 / 0.037 (0.049) | 37 / 1 / 0.078 / 0.052 (0.063) | 34 / 1 | met |
-| run B: count errors / first correction right / start frequency error, ppm | 0 / 1 / -1355 | 0 / 1 / -2811 | 0 / 1 / -404 | met |
-| lock_time, *model*: cold start to lock, worst FCW 12 to 24 (<= 5 us) | 3.88 (FCW 13) | 12 (FCW 14 ends in CAL_FAIL) | 4.0 (FCW 21) | pending (ss_hot) |
-| bandwidth, *model*: -3 dB of the closed-loop phase transfer, FCW 12 and 24 (1 to 3 MHz) | 1.598 to 1.909 | 1.784 to 2.056 | 1.354 to 1.669 | met |
+| run A: lock cycle (REF step +0.3 cycle at cycle 8) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) | 32 / 1 / 0.087 / 0.037 (0.049) | 33 / 1 / 0.071 / 0.048 (0.063) | 33 / 1 / 0.053 / 0.035 (0.039) | met |
+| run B: count errors / first correction right / start frequency error after the pre-runs, ppm | 0 / 1 / +839 | 0 / 1 / +955 | 0 / 1 / +211 | met |
+| lock_time, *model*: cold start to lock, worst FCW 12 to 24 (<= 5 us) | 3.82 (FCW 13) | 3.94 (FCW 16) | 4.28 (FCW 23) | met |
+| bandwidth, *model*: -3 dB of the closed-loop phase transfer (the linear loop as built fitted to the RTL loop's steps), FCW 12 and 24 (1 to 3 MHz) | 1.772, 1.436 | 1.662, 2.269 | 1.868, 1.814 | met |
 | track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 0 | 0 | 0 | pending |
-| track_fine, *model*: fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 23.0; frozen 50 | 44.3; frozen 50 | pending (ff_cold) |
-| model assertions (project row): pole radius (<= 0.95, delay 3 cycles as built) / step inside 1/e within 25 cycles / ramp residual at band steps (<= 1.5 MHz) | 0.9455 / 10 to 11 / 7.7 MHz | 0.9455 / 10 to 11 / 11.9 MHz | 0.9455 / 9 to 10 / 6.2 MHz | pending (residual) |
+| track_fine, *model*: fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 22.6; frozen 50 | 43.7; frozen 50 | pending (ff_cold) |
+| model assertions (project row): pole radius (<= 0.95, delay 3 cycles as built) / step inside 1/e within 25 cycles / ramp residual at band steps (<= 1.5 MHz) | 0.9455 / 10 to 11 / 7.4 MHz | 0.9455 / 9 to 11 / 10.6 MHz | 0.9455 / 10 to 11 / 6.8 MHz | pending (residual) |
 | noise_budget_case, *model*: published case (3.15 to 3.17 MHz) | 3.162 | | | met |
 | ref_spur, *model* from a transistor run (`make spur`, outside CI; run `benches/spur/spur.toml` at tt on commit a5ff33f) (<= -35 dBc) | -19.1 (f_ref/2 tone -43.9) | | | pending |
 | random_jitter | not printed: the DCO's device noise comes with the drawn DCO | | | pending |
-| model_agreement | not yet compared | | | pending |
+| model_agreement: the model against runs A and B on the same +0.3-cycle step, rms difference over the step (<= 20 %) | 20.47 (A; B 4.2) | 25.53 (B; A 22.3) | 15.02 (A; B 2.6) | pending (tt, ss_hot) |
 | dco_fmin / dco_fmax (<= 0.6 / >= 1.2 GHz) | 0.388 / 2.349 | 0.313 / 2.055 | 0.506 / 2.714 | met |
 | dco_band_step (<= 0.5; project row <= 0.25) / non-monotonic steps (project row 0) | 0.146 / 0 | 0.185 / 2 | 0.136 / 0 | pending (ss_hot monotonic) |
 | dco_duty (46 to 54 %), settled sweep | 48.7 to 49.8 | 49.7 to 50.8 | 47.6 to 48.7 | met |
@@ -87,18 +85,18 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | fine gain, ppm/LSB (87.5 to 162.5) / LSB at 1.2 GHz (<= 200 kHz) | 134 to 148 / 175 | 109 to 139 / 167 | 138 to 151 / 178 | met |
 | iq_spacing at 600 MHz, input duty 46 and 54 % (85 to 95 deg); 40 mismatch runs at tt: 88.45 to 91.59 | 90.07 to 90.46 | 90.10 to 90.59 | 89.81 to 90.31 | met |
 | iq_duty (47 to 53 %); mismatch runs at tt: 48.47 to 49.21 | 48.80 to 48.91 | 50.40 to 50.53 | 48.33 to 48.42 | met |
-| power_typ at 1.2 GHz, outputs into 200 fF (<= 22 mW): analog 7.59 + logic 4.31 (OpenSTA, stated activity) | 11.91 | | | met |
+| power_typ at 1.2 GHz, outputs into 200 fF (<= 22 mW): analog 7.59 + logic 4.68 (OpenSTA, stated activity) | 12.27 | | | met |
 | TDC stage delay (29 to 60 ps) / decode error (<= 1 stage) / power (<= 1.5 mW) | 40.4 / 0.78 / 1.00 | 52.1 / 0.51 / 0.95 | 32.3 / 0.58 / 1.08 | met |
 | hand-over: count boundary less the TDC's zero (project row within 0.25 T) / largest step error of count + fraction (project row <= 1.5 stages) | +0.016 T / 21.3 | -0.016 T / 15.6 | +0.015 T / 26.2 | pending (step) |
 | counter: count errors / highest frequency counted right over 1.25 x the corner's DCO top (>= 1) | 0 / 1.10 | 0 / 1.05 | 0 / 1.10 | met |
 | ckbuf: CK duty for input 46 / 54 % (49 to 51 %), skew (<= 2 ps) | 50.09 / 50.15, 0.87 | 50.03 / 50.15, 1.66 | 50.13 / 50.32, 1.69 | met |
 | outbuf: edge into 200 fF (<= 150 ps); I-to-Q mismatch 3 sigma of 20 samples, rising / falling (<= 4 ps) | 95; 5.44 / 3.72 | 110 | 81 | pending (rising) |
 | bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) / DCO start to 1 % | 0.133 / 0.151 / 130 ns | 0.133 / 0.153 / 134 ns | 0.130 / 0.161 / 124 ns | met |
-| logic: unknown outputs after the reset test (0) / plant-bench failures not listed (0) / bench around the model, failures (0) | 0 / 0 / 5 | | | pending (bench around the model) |
-| logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.337 / 0.128 | | | met |
+| logic: unknown outputs after the reset test (0) / plant-bench failures not listed (0) / bench around the model, failures (0) | 0 / 0 / 2 | | | pending (bench around the model) |
+| logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.361 / 0.128 | | | met |
 | flow rows (routed logic) | not built | | | pending |
 
-![lock transient of run A at tt](docs/lock_transient_tt.png)
+![lock transient of the whole transistor loop at tt (make loop-full, schematic)](docs/lock_transient_tt.png)
 
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
@@ -113,18 +111,20 @@ and the +0.3-cycle step the phase error reached -0.75 cycle and was pulled back
 to -0.137 cycle by cycle 32, where it stayed, just above the 0.126-cycle lock
 window, while the fine code sat below the tracking window (a second band step
 at cycle 38); 24 edges in each of the last 16 cycles, phase drift 0.080 cycle,
-1.20003 GHz at the end. **ff_cold**: the first attempt stopped in its pre-run
-(the operating point of bias, DCO and I/Q path did not converge; fixed by a
-start from rest); the rerun is recorded below when it has ended
-(docs/failures.md, closed loop, notes 23 and 25; pending `loop-full-lock`).
+1.20003 GHz at the end. **ff_cold locked** at cycle 34 (rerun on commit
+3a7c754 after the first stopped in its pre-run, whose operating point did not
+converge; one band step, |e| after lock within 0.004 cycle, phase drift 0.044
+cycle, 1.20025 GHz at the end; 2 530 s of one core, shared with other runs) (docs/failures.md, closed loop, notes 23 and 25; pending `loop-full-lock`).
 
-**CI's time.** `.ci/run` of that commit ran its sign-off for 61 minutes on 8
-cores (the spec check 49 minutes, the two faults' reruns 10), over the bound of
-45 and the aim of 30; it stopped there on the model bench's fit error, before
-`make test` (about 3 minutes). The loop route took 41 to 43 minutes a corner on
-the loaded machine (the corner's DCO table 10 minutes, then A and B side by
-side, 28 to 31 minutes each), the model bench 25 minutes a corner, the dco bench
-16 to 20. Pending as `ci-time`.
+**CI's time.** `.ci/run` on a clean clone of aadfd28 (shared/ beside it, an
+empty HOME) took 45 min 51 s on 8 cores (it printed "45 min": whole minutes;
+it now prints seconds too): the sign-off 44.2 minutes (the spec check 39.8,
+the two faults' reruns 4.4), then `make test`. That is just over the bound of
+45 and well over the aim of 30 (pending `ci-time`). Under CI's load the loop
+route took 29 to 35 minutes a corner (the corner's DCO table 7 to 9 minutes,
+then run A, 42 REF cycles at about 30 s each, beside run B's pre-runs and ten
+cycles), the model bench 19 to 22, the dco bench 7 to 11, the hand-over bench 7
+to 9; before this round the sign-off had taken 61 minutes (commit 91d1c38).
 
 ## Sign-off
 
@@ -133,11 +133,10 @@ of `signoff/pll.toml` at the corners tt, ss_hot and ff_cold and holds each
 figure to the locked limits of the specification (`signoff/pll.limits.toml`,
 an exact copy of the locked file) and to the project's own rows. Its last line
 is the verdict: only **SIGNOFF PASS** is signed off. The project is not
-signed off. The last whole run (CI, commit 91d1c38) ended SIGNOFF FAIL on the
-model bench's fit error at ss_hot, since mended; every other miss of that run
-is on the pending list, `signoff/pending`, which also holds the rows that the
-model bench misses once it runs through at ss_hot (lock_time). The whole
-sign-off has not been run again since the mend.
+signed off: the last whole run (CI, commit aadfd28) ended **SIGNOFF OPEN**,
+48 of 62 spec items passed and every failure on the pending list,
+`signoff/pending`, which also holds every part not built yet; both planted
+faults that CI runs were caught.
 
 ## Commands
 
@@ -148,9 +147,10 @@ The main job, the closed loop at the typical corner on the specification's
 two-run route (run A, the settling run: the DCO as the corner's measured table,
 the counter fitted to its bench, TDC and retime on transistors, the logic in
 ngspice's `d_cosim`; run B, ten REF cycles with every analog block on
-transistors, started in lock), with a line a REF cycle as it runs, then the
-result table and the pending list (about 25 minutes; `CORNER=ss_hot` or
-`ff_cold` for the others):
+transistors, started in lock from its preset's codes and node voltages; then
+the model on the same phase step), with a line a REF cycle as it runs, then
+the result table and the pending list (12 to 25 minutes on a machine shared
+with a few other runs; `CORNER=ss_hot` or `ff_cold` for the others):
 
     make loop
 
@@ -160,7 +160,7 @@ the reset test and the mapped logic's timing):
 
     make test
 
-Also: `make loop-full CORNER=...` (the whole transistor loop, about 40 minutes
+Also: `make loop-full CORNER=...` (the whole transistor loop, 20 to 45 minutes
 of one core a corner; outside CI), `make loop-behav` (every block behavioural, a
 minute), `make signoff` (the whole sign-off, as CI runs it), `make rtl-check`
 (Icarus, Verilator lint, Yosys synthesis with no latch), `make sta` (setup and

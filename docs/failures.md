@@ -743,7 +743,8 @@ ss_100C_1v60 and ff_n40C_1v95, OpenSTA with a 5 % derate).
     edges 24 over the last 16 cycles, phase drift 0.080 cycle, 1.20003 GHz at
     the end. The learned step from the table (bias and DCO alone) misses the
     whole loop's step; the type-2 loop at rho 1/32 then takes over 30 cycles
-    to null the phase. ff_cold: note 23 (rerun after its fix).
+    to null the phase. ff_cold (rerun on commit 3a7c754 after note 23's fix):
+    locked at cycle 34, one band step, phase drift 0.044 cycle (2 530 s).
 
 26. **A planted fault aimed at the model's bandwidth row stopped the model
     bench instead** (fine DAC bits 8 and 9 swapped in the DCO, model bench at

@@ -38,7 +38,7 @@ what still lacks it. Rows of `signoff/pending` are named by key. Runs named
 | S10 pd and loss of lock leave the loop dead | pd -> IDLE, pd falling -> BIAS; lol -> ACQUIRE with the band kept; CTRL clears err and lol | plant sequencer case; model logic bench `pd_locked`, `slip` | built |
 | S11 an FCW write leaves the loop idle; NORM follows FCW | FCW write -> SEARCH; NORM = tau/T_ref | plant case FCW 24 -> 16; model logic bench `fcw_change` (12 -> 24 -> 17), `refused` | built |
 | S12 counts that span a code write | two discarded words after every write; FCW 16 with the target just below band 128 | RTL `seq`; plant case s12; model logic bench cold starts at FCW 12, 16, 17, 24 | built |
-| S13 the whole transistor loop takes an hour a corner | the two-run route in CI; the whole loop as `make loop-full`, recorded at every corner | loop bench (route: A on the corner's DCO table, B started from its preset's codes and node voltages after pre-runs, the model on the same step: `step_err_pct`), `make loop-full` (started as B is); CI's time printed | built; the loop bench takes 12 to 17 minutes a corner under load (was 41 to 43 in CI); `make loop-full` at tt, ss_hot, ff_cold recorded in the README (tt locks at cycle 40; ss_hot shows no lock in 42 cycles: failure notes of the closed loop, 25) |
+| S13 the whole transistor loop takes an hour a corner | the two-run route in CI; the whole loop as `make loop-full`, recorded at every corner | loop bench (route: A on the corner's DCO table, B started from its preset's codes and node voltages after pre-runs, the model on the same step: `step_err_pct`), `make loop-full` (started as B is); CI's time printed | built; the loop bench took 29 to 35 minutes a corner in the CI of aadfd28 (41 to 43 in that of 91d1c38), which took 45 min 51 s in all against 45 (`ci-time`); `make loop-full` at tt, ss_hot, ff_cold recorded in the README (tt and ff_cold lock, at cycles 40 and 34; ss_hot shows no lock in 42 cycles: failure notes of the closed loop, 25) |
 | S14 benches that cannot fail | sweep fine gain and tau, hold undershoot and decay to the linear loop; the reset test presets, starts and forces a coarse step | plant case gain sweep (within 0.016 cycle of the linear loop); model logic bench `gain_tau` (the mean of 8 steps, 0.194 to 0.215, against the linear loop as built with the DCO's code-step overshoot, 0.159 to 0.278); reset test (`logic_reset`); the logic [[fault]] | built (failure notes of the loop model, 4) |
 | S15 top-frequency target against the extraction factor | extract ring and bank first; schematic target 1.3 GHz / factor | not built | open: the drawn DCO's part (`cell-dco-layout`) |
 | case 1 (doc/design_review.rst) start check passes while the bias rises | count check only 16 cycles after pd falls; the model's start-up from a pd-release run | as R9 | built |
