@@ -149,7 +149,7 @@ the counter fitted to its bench, TDC and retime on transistors, the logic in
 ngspice's `d_cosim`; run B, ten REF cycles with every analog block on
 transistors, started in lock from its preset's codes and node voltages; then
 the model on the same phase step), with a line a REF cycle as it runs, then
-the result table and the pending list (12 to 25 minutes on a machine shared
+the result table and the pending list (12 to 26 minutes on a machine shared
 with a few other runs; `CORNER=ss_hot` or `ff_cold` for the others):
 
     make loop
