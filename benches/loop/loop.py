@@ -416,6 +416,8 @@ def main(argv=None):
     ap.add_argument("--kind", choices=("route", "full", "behav"), default="route")
     ap.add_argument("--behavioural", action="store_true", help="the same as --kind behav")
     ap.add_argument("--tau-ps", type=float, help="take this TDC stage delay instead of measuring it")
+    ap.add_argument("--full-cycles", type=int, default=FULL_CYCLES,
+                    help=f"REF cycles of the whole transistor loop (--kind full; default {FULL_CYCLES})")
     args = ap.parse_args(argv)
     kind = "behav" if args.behavioural else args.kind
     wall0 = time.time()
@@ -477,7 +479,7 @@ def main(argv=None):
 
     runs, plans = {}, {}
     a_kind = {"route": "a", "full": "full", "behav": "behav"}[kind]
-    a_cycles = FULL_CYCLES if kind == "full" else A_CYCLES
+    a_cycles = args.full_cycles if kind == "full" else A_CYCLES
     a_hold = FULL_HOLD if kind == "full" else A_HOLD
     a_step = A_STEP_CYCLE
     names = {"route": "a", "full": "full", "behav": "behav"}

@@ -160,8 +160,8 @@ the reset test and the mapped logic's timing):
 
     make test
 
-Also: `make loop-full CORNER=...` (the whole transistor loop, 20 to 45 minutes
-of one core a corner; outside CI), `make loop-behav` (every block behavioural, a
+Also: `make loop-full CORNER=... [FULL_CYCLES=42]` (the whole transistor loop,
+42 REF cycles unless told, 20 to 45 minutes of one core a corner; outside CI), `make loop-behav` (every block behavioural, a
 minute), `make signoff` (the whole sign-off, as CI runs it), `make rtl-check`
 (Icarus, Verilator lint, Yosys synthesis with no latch), `make sta` (setup and
 hold of the mapped logic), `make loop-linear` and `make noise` (the linear loop
