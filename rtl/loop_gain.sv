@@ -30,6 +30,8 @@ module loop_gain
   input  logic               gear,     // 1.5x gear (ACQUIRE, no override)
   output logic               kp_ok,    // kp is that of the KF and FCW in place
   output logic               gear_q,   // the gear of the g constants below
+  output logic               gear_n,   // the gear of the set in place from the next edge
+  output logic [19:0]        gkh_n,    // gkh of that set (the filter forms kq with it)
   output logic [19:0]        k1,       // 1x, F12 per cycle
   output logic [21:0]        k1x3,
   output logic [20:0]        gk1,      // F12 per cycle
@@ -81,6 +83,10 @@ module loop_gain
   logic [20:0] gk3;
   assign k3w = kpg * tau_t;
   assign gk3 = 21'(k3w >> 8);
+  // the set that the next edge puts in place, for registers formed one edge
+  // ahead of their use (the filter's kq): wires from kpg and gear_d
+  assign gear_n = gear_d;
+  assign gkh_n  = 20'(kpg) << 3;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin

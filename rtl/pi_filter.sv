@@ -13,8 +13,12 @@
 // registers (loop_gain), each as radix-4 rows of register multiples; with
 // I, kq and the coarse step that makes nine rows, summed in a carry-save
 // tree of four levels into one carry chain. No generic multiplier is on the
-// path. Q is kept in 1x units and scaled by g (x1 or x1.5), so a gear change
-// moves no state.
+// path. Q is kept in 1x units and scaled by g (x1 or x1.5); kq is formed at
+// each edge with the gear and gkh that the next edge puts in place (gear_n,
+// gkh_n), so it always agrees with the word's rows: a gear change then moves
+// no state and puts no one-cycle step on fine (formed with the gear in place,
+// kq lagged the rows by one edge at every change and stepped fine by
+// (g' - g) Kp psi for a cycle: 9 LSB in the whole transistor loop at ss_hot, FCW 24).
 //   I_k    = I_(k-1) + adj_k + Ki e_(k-1)           (clamped to 0..1023 LSB)
 //   Ki e   = (Kp e)/32 = P/32 in TRACK (rho = 1/32); in ACQUIRE P = 1.5 Kp e
 //            and Ki e = 2.25 Kp e/32 = 1.5 P/32
@@ -41,6 +45,8 @@ module pi_filter
   input  logic [9:0]         integ_set,
   // constants (loop_gain)
   input  logic               gear_q,    // 1.5x gear of the g constants
+  input  logic               gear_n,    // the gear from the next edge (kq is formed with it)
+  input  logic [19:0]        gkh_n,     // gkh from the next edge
   input  logic [19:0]        k1,
   input  logic [21:0]        k1x3,
   input  logic [20:0]        gk1,
@@ -162,10 +168,10 @@ module pi_filter
   krow_t ka, kb, kc, kk, kys, kyc, kzs, kzc;
   logic signed [KW-1:0] kx;
   logic signed [SW-1:0] kq_new;
-  assign ka  = krow_t'(gkh) << 1;
+  assign ka  = krow_t'(gkh_n) << 1;
   assign kb  = ~krow_t'(signed'(q_new)) << 1;
-  assign kc  = gear_q ? ~krow_t'(signed'(q_new)) : '0;
-  assign kk  = !gear_q ? krow_t'(2) : q_new[0] ? krow_t'(4) : krow_t'(3);
+  assign kc  = gear_n ? ~krow_t'(signed'(q_new)) : '0;
+  assign kk  = !gear_n ? krow_t'(2) : q_new[0] ? krow_t'(4) : krow_t'(3);
   assign kys = ka ^ kb ^ kc;
   assign kyc = ((ka & kb) | (ka & kc) | (kb & kc)) << 1;
   assign kzs = kys ^ kyc ^ kk;
@@ -232,14 +238,14 @@ module pi_filter
       i_q   <= 22'(fine_preset) << 12;
       fine  <= fine_preset;
       q_q   <= '0;
-      kq_q  <= signed'(SW'(gkh));
+      kq_q  <= signed'(SW'(gkh_n));
       run_q <= 1'b0;
     end else if (set_fine || set_integ) begin
       // the sequencer writes codes: the loop is open from this edge
       if (set_fine)  fine <= fine_set;
       if (set_integ) i_q  <= 22'(integ_set) << 12;
       q_q   <= '0;
-      kq_q  <= signed'(SW'(gkh));
+      kq_q  <= signed'(SW'(gkh_n));
       run_q <= 1'b0;
     end else begin
       run_q <= run;
@@ -257,7 +263,7 @@ module pi_filter
         else                       i_q <= 22'(i_next);
       end else begin
         q_q  <= '0;      // open: N is 0 when the loop next closes (init)
-        kq_q <= signed'(SW'(gkh));
+        kq_q <= signed'(SW'(gkh_n));
       end
     end
   end

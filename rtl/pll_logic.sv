@@ -59,7 +59,8 @@ module pll_logic
   logic [7:0]           dc;
   logic [16:0]          eps_cq;
   logic signed [EW-1:0] e;          // phase error, Q12 cycles
-  logic                 kp_ok, gear_q;
+  logic                 kp_ok, gear_q, gear_n;
+  logic [19:0]          gkh_n;
   logic [19:0]          k1, gkh;
   logic [21:0]          k1x3;
   logic [20:0]          gk1;
@@ -186,6 +187,8 @@ module pll_logic
     .gear  (gear || (boost && !gear_ovr)),
     .kp_ok (kp_ok),
     .gear_q(gear_q),
+    .gear_n(gear_n),
+    .gkh_n (gkh_n),
     .k1    (k1),
     .k1x3  (k1x3),
     .gk1   (gk1),
@@ -209,6 +212,8 @@ module pll_logic
     .set_integ  (set_integ),
     .integ_set  (fine_set),
     .gear_q     (gear_q),
+    .gear_n     (gear_n),
+    .gkh_n      (gkh_n),
     .k1         (k1),
     .k1x3       (k1x3),
     .gk1        (gk1),

@@ -16,6 +16,10 @@
 //     the new edge or not, while the count mode moves e by a cycle on the
 //     misread count
 //   - pi_filter: saturation at 1023 and 0 with no wind-up
+//   - pi_filter with loop_gain: a gear change (1x -> 1.5x and back) with the
+//     word held (pos 4, e = 1/2 - 4 x 197/4096 = 0.308 cycle, KF 131, FCW 24)
+//     moves fine once, by the change of g Kp e (+-5 LSB), and between the
+//     integrator's ramp of 0.3 to 0.7 LSB a cycle: no step against the change
 //   - coarse_loop: the learned steps seeded from s_b = 60 at band 56, KF 131
 //   - lock_det: lock window max(1/8 cycle, 2 tau/T), loss after 4 cycles
 //   - CTRL: start wins over pd written in the same byte
@@ -163,10 +167,30 @@ module tb_units;
   logic [9:0] pi_fine, pi_integ;
   pi_filter u_pi (.clk(clk), .rst_n(rst_n), .run(pi_run), .init(pi_init), .preset(pi_preset),
                   .fine_preset(10'd512), .set_fine(1'b0), .fine_set(10'd0), .set_integ(1'b0),
-                  .integ_set(10'd0), .gear_q(1'b0), .k1(20'(K1)), .k1x3(22'(3 * K1)), .gk1(21'(K1)),
+                  .integ_set(10'd0), .gear_q(1'b0), .gear_n(1'b0), .gkh_n(20'(K1 / 2)), .k1(20'(K1)), .k1x3(22'(3 * K1)), .gk1(21'(K1)),
                   .ngk1(-24'(K1)), .ngk1x3(-24'(3 * K1)), .gkh(20'(K1 / 2)), .ngkh(-24'(K1 / 2)),
                   .ngk3(-24'(K3)), .ngk3x3(-24'(3 * K3)), .pos(5'd0), .half(1'b0), .d_use(pi_d),
                   .adj_en(1'b0), .adj_up(1'b0), .adj_amt(9'd0), .fine(pi_fine), .integ(pi_integ));
+
+  // ---------------- pi_filter with loop_gain: the gear change -----------------------
+  logic        lg_gear = 1'b0, pg_run = 1'b0, pg_init = 1'b0, pg_preset = 1'b0;
+  logic        lg_ok, lg_gq, lg_gn;
+  logic [19:0] lg_k1, lg_gkh, lg_gkhn;
+  logic [21:0] lg_k1x3;
+  logic [20:0] lg_gk1;
+  logic signed [23:0] lg_ngk1, lg_ngk1x3, lg_ngkh, lg_ngk3, lg_ngk3x3;
+  logic [9:0]  pg_fine, pg_integ;
+  loop_gain u_lg (.clk(clk), .rst_n(rst_n), .kf(8'd131), .fcw(5'd24), .tau_t(12'd197), .gear(lg_gear),
+                  .kp_ok(lg_ok), .gear_q(lg_gq), .gear_n(lg_gn), .gkh_n(lg_gkhn), .k1(lg_k1), .k1x3(lg_k1x3),
+                  .gk1(lg_gk1), .ngk1(lg_ngk1), .ngk1x3(lg_ngk1x3), .gkh(lg_gkh), .ngkh(lg_ngkh),
+                  .ngk3(lg_ngk3), .ngk3x3(lg_ngk3x3));
+  pi_filter u_pg (.clk(clk), .rst_n(rst_n), .run(pg_run), .init(pg_init), .preset(pg_preset),
+                  .fine_preset(10'd400), .set_fine(1'b0), .fine_set(10'd0), .set_integ(1'b0),
+                  .integ_set(10'd0), .gear_q(lg_gq), .gear_n(lg_gn), .gkh_n(lg_gkhn), .k1(lg_k1),
+                  .k1x3(lg_k1x3), .gk1(lg_gk1), .ngk1(lg_ngk1), .ngk1x3(lg_ngk1x3), .gkh(lg_gkh),
+                  .ngkh(lg_ngkh), .ngk3(lg_ngk3), .ngk3x3(lg_ngk3x3), .pos(5'd4), .half(1'b0),
+                  .d_use(4'sd0), .adj_en(1'b0), .adj_up(1'b0), .adj_amt(9'd0), .fine(pg_fine),
+                  .integ(pg_integ));
 
   // ---------------- coarse_loop alone ----------------------------------------------
   logic       cl_seed = 1'b0;
@@ -361,6 +385,41 @@ module tb_units;
     check(pi_fine > 10'd0 && u_pi.i_q > 22'd0,
           $sformatf("no wind-up at 0: fine %0d, integrator raw %0d right after e turned positive", pi_fine, u_pi.i_q));
     pi_run = 1'b0;
+
+    // ======== pi_filter with loop_gain: the gear change ===============================
+    begin
+      int f_prev, dmin_on, dmax_on, dmin_off, dmax_off, jump_on, jump_off;
+      wait (lg_ok);
+      @(posedge clk); #2 pg_preset = 1'b1;
+      @(posedge clk); #2 pg_preset = 1'b0; pg_run = 1'b1; pg_init = 1'b1;
+      @(posedge clk); #2 pg_init = 1'b0;
+      repeat (8) @(posedge clk);
+      f_prev = pg_fine; dmin_on = 99; dmax_on = -99; jump_on = 0;
+      #2 lg_gear = 1'b1;
+      repeat (10) begin
+        @(posedge clk); #2;
+        if (int'(pg_fine) - f_prev < dmin_on) dmin_on = int'(pg_fine) - f_prev;
+        if (int'(pg_fine) - f_prev > dmax_on) dmax_on = int'(pg_fine) - f_prev;
+        jump_on += int'(pg_fine) - f_prev;
+        f_prev = pg_fine;
+      end
+      dmin_off = 99; dmax_off = -99; jump_off = 0;
+      lg_gear = 1'b0;
+      repeat (10) begin
+        @(posedge clk); #2;
+        if (int'(pg_fine) - f_prev < dmin_off) dmin_off = int'(pg_fine) - f_prev;
+        if (int'(pg_fine) - f_prev > dmax_off) dmax_off = int'(pg_fine) - f_prev;
+        jump_off += int'(pg_fine) - f_prev;
+        f_prev = pg_fine;
+      end
+      pg_run = 1'b0;
+      check(dmin_on >= 0 && dmax_on >= 4 && dmax_on <= 7,
+            $sformatf("gear 1x -> 1.5x, word held: fine steps %0d .. %0d LSB a cycle (want 0 .. 7, one of 4 .. 7)",
+                      dmin_on, dmax_on));
+      check(dmax_off <= 1 && dmin_off <= -4 && dmin_off >= -7,
+            $sformatf("gear 1.5x -> 1x, word held: fine steps %0d .. %0d LSB a cycle (want -7 .. 1, one of -7 .. -4)",
+                      dmin_off, dmax_off));
+    end
 
     // ======== coarse_loop: seeding =====================================================
     // s_r = s_b 2^20 / (2^20 + (c_r - b) s_b KF), c_r = 32 r + 16, s_b 60, b 56, KF 131
