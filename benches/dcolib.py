@@ -413,7 +413,7 @@ def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, met
     if kick:
         L.append(".ic v(xdco.n1)=0.7 $ near the ring's mean level, so the restorer's coupling starts close")
     tstep, tstop, tmax = tran
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           f"tran {tstep:.4g} {tstop:.6g} 0 {tmax:.4g}",
           f"wrdata {save[0]} {' '.join(save[1])}", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"

@@ -140,7 +140,7 @@ def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False, t_stop=PRE_
         L += [f"xout_{n} {n} clk_{n} vdd 0 outbuf", f"cpad_{n} clk_{n} 0 {PAD_F:g}"]
     L.append(".ic v(xdco.n1)=0.7")
     nodes = [n.replace("xpll.", "") for n in SLOW]
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           f"tran {TMAX * 5:.3g} {t_stop:.4g} 0 {TMAX:.3g}" + (" uic" if from_rest else ""),
           f"wrdata {wave} " + " ".join(f"v({n})" for n in nodes), "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -168,7 +168,7 @@ def main_deck(header, netlist, kit, vdd, band, fine, ic, t_stop, wave):
     # other node at 0 V), the bias was knocked off and the DCO ran at 0.3 to 0.8 GHz for
     # the whole run
     L.append(".ic v(xpll.xdco.n1)=0.7 " + " ".join(f"v({n})={v:.5f}" for n, v in ic.items()))
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
           f"tran {TMAX * 5:.3g} {t_stop:.4g} 0 {TMAX:.3g}",
           f"wrdata {wave} v(ckv) i(vvdd)", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n"

@@ -310,7 +310,7 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
         L += [f"cpad_{n} {n} 0 200f" for n in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
         L += [f"cin_{n} {n} 0 2f" for n in tdc_r + cnt_r]
         L += [".ic v(xpll.xdco.n1)=0.7" + "".join(f" v({n})={v:.5f}" for n, v in ic_slow.items()),
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran 150p {PRE2_S:.4g} 0 {B_TMAX:.3g}",
               f"wrdata {slow} " + " ".join(f"v({n})" for n in power.SLOW), f"wrdata {ckv} v(ckv)",
               "quit", ".endc", ".end"]
