@@ -773,6 +773,26 @@ ss_100C_1v60 and ff_n40C_1v95, OpenSTA with a 5 % derate).
     gear (about 30 more REF cycles of A, some 8 minutes a corner), or the
     model's start cycle for cycle aligned with A's.
 
+28. **The whole transistor loop at ss_hot over 90 REF cycles fell out of its
+    window after lock** (`make loop-full CORNER=ss_hot FULL_CYCLES=90`, commit
+    7015416, schematic, 2 862 s of ngspice): the second band step (cycle 38)
+    and the phase's slow return brought e within one TDC step (0.063 cycle) by
+    cycle 53 and lock at cycle 66; at cycles 71 to 73, 32 cycles after the band
+    step, fine read 376, 385, 377 with the word unchanged, and e then sat at
+    -0.137 cycle (two TDC steps, 0.011 beyond the window) to the end: lock bit
+    held, the bench's check of e after lock failed (locked 0; edges right,
+    phase drift 0.067 cycle over the last 16). Cause: the end of the 1.5x gear
+    after the band step. The filter formed its register kq = g Kp psi with the
+    gear in place at the edge before its use, so at every gear change the
+    word's rows and kq disagreed for one cycle and fine stepped by
+    (g' - g) Kp psi (about 9 LSB there). Fix (commit 1b45988): kq formed with
+    the gear and gkh that the next edge puts in place. A unit case of the
+    filter with its constants (gear 1x -> 1.5x and back, word held) reads fine
+    steps of -3 .. 8 LSB a cycle before the fix and 0 .. 5 and -4 .. 1 after.
+    Logic bench: the same cases pass and fail as before; lock after pd 169 ->
+    195 cycles, steps20_rand lock falls 6 -> 5; STA setup slack 2.361 ->
+    2.247 ns at ss_100C_1v60.
+
 ## Hand-over of count and fraction
 
 Runs of the `handover` bench (TDC, retime and counter on transistors, REF
@@ -815,6 +835,46 @@ over one ckv period in 64 steps), schematic.
    step cap of T/25 moved the model's 16-step offset by one step and tau by
    0.7 ps: kept T/50.
 
+6. **Attempt at the misread zone: a second count instant half a period from
+   the TDC's zero** (scratch copies of tdc, retime, counter and the logic's
+   decode; handover bench, 64 steps, schematic). A second pair of retime
+   flops takes REF on ckv's falling edge and raises ckr2; the counter
+   registers its LSB on ckr2 and the TDC re-registers that bit on REF's fall.
+   The decode reads two taps of the TDC word a quarter period apart (q from
+   tau/T, in a register): where REF lies just after a ckv rise and the two
+   LSBs differ the count is raised by one, and where it lies in the last
+   quarter period and they agree it is lowered by one. First cut, REF to the
+   new flops through two more inverters and the flops clocked from their own
+   inverter on ckv: handover_step met at the three corners (largest step
+   error 0.70, 0.76 and 0.61 stages at tt, ss_hot and ff_cold; no misread),
+   but the second boundary landed 0.30 to 0.39 T after the TDC's zero, only
+   0.05 T from the end of the decode's first window.
+
+7. **Second cut: the new flop reads the same REF node as flop A** (in place
+   of its dummy load): the second boundary at 0.41 to 0.45 T, handover_step
+   met at the three corners (0.697, 0.759, 0.615 stages), handover_offset as
+   before (+-0.016 T). Cost: 63 transistors, six new ports, 3.2 fF more on
+   ckv, retime 118 -> 211 uW at tt. The logic's windows on the edge positions
+   missed setup by 2.03 ns at ss_100C_1v60 (1.10 ns with the sums formed
+   first); the two-tap rule with the q register meets it by 2.365 ns.
+
+8. **FCW 12 on the second cut** (tt): the bench stopped at a word with no
+   rising ckv edge; the scratch bench of these attempts then read a falling
+   edge plus half a period there, as the logic does. Re-read from the same
+   run: 1.42 stages, one 2-stage jump of the edge's position in one sweep step
+   (the TDC's own nonlinearity). The committed bench runs at 1.2 GHz and
+   keeps its rising-edge reading.
+
+9. **The second count instant costs the counter its margin at ss_hot** (counter
+   bench, ss_hot; row counter_fmax_need 0.9998 against >= 1, 1.0498 without
+   it): with either cut, and with q0 buffered, the new flops clocked from ckvi
+   or from their own inverter, the count register samples an upper bit while
+   it moves at 2.69 GHz: flop A resolves in T/2 = 186 ps there and any load
+   added on ckv, ckvi or REF's node tips it. Not in place; handover_step stays
+   open. Left: flop A's nodes and ckv kept exactly as they are (the new flop's
+   REF from its own inverter, its clock from a separate ckv tap budgeted at
+   the top), or more margin in flop A.
+
 ## Linear loop, noise budget and reference spur
 
 Runs of model/loop_linear.py, model/noise_budget.py and benches/spurlib.py
@@ -842,6 +902,37 @@ Runs of model/loop_linear.py, model/noise_budget.py and benches/spurlib.py
    the -3 dB bandwidth at alpha 0.10 is 1.28 MHz rather than the plan's 1.5 MHz
    (the plan's figure came from a crossover estimate). Open: rho or alpha to be
    set again with the DCO's simulated noise.
+
+5. **Attempt 2 at the reference spur: the fine DAC steered, its dump node held
+   by an amplifier with standard-Vt PMOS loads** (scratch DCO; `make spur` at
+   tt: -55.7 dBc; dco bench at tt: rows as before). Each bit's current goes to
+   vr or to a dump node held at vr, so an off bit's drain no longer floats up
+   to vdd and has no charge to dump into vr at a carry. The figure was not
+   sound: an operating-point check at vr 1.55 V put the dump node at 1.79 V
+   with the amplifier collapsed (a standard-Vt PMOS load needs 1.1 to 1.25 V
+   of gate drive at 2.9 uA and leaves its drain below the tail); at tt the node
+   sat 10 mV from vr by chance. Fix: attempt 3.
+
+6. **Attempt 3: the same steering with an amplifier inside its headroom**
+   (lvt PMOS loads, a long pair, a sink of W/L 5 with a 0.2 pF MIM across it,
+   128 keep-alive units; 42 devices, +0.2 mW: dco_power 1.95 -> 2.18 mW at tt).
+   DC check with vr forced over 1.0 to 1.4 V and the dump current over 0 to
+   190 uA: dump node within -18 to +3 mV of vr at every corner. `make spur`
+   (schematic): -43.8 dBc at tt, -38.2 at ss_hot, -43.7 at ff_cold (the binary
+   DAC gave -19.1 and -23.8 at tt and ss_hot): met. dco bench at the three
+   corners: every figure as before within rounding, fine settling 45.1 ->
+   41.6 ns at tt; dco_table_code 1.73 -> 2.61 LSB at tt (the off band plates'
+   creep, note 15 of bias and DCO; the code now rounds the other way), 4.52 ->
+   4.45 at ss_hot, 1.17 -> 0.75 at ff_cold. In place. Left: 3.2 dB of margin at
+   ss_hot, where bit 9's current reaches vr later than bits 1 to 8 leave it
+   (-6.8 ps at 511 -> 513, +2.4 ps back); the segmented DAC of design review
+   S3 comes with the drawn DCO.
+
+7. **Local inverters sized per bit** (scratch, the code update alone at
+   ss_hot): both stages scaled with the bit, 1.50 ps of update kick against
+   0.96 ps; the second stage alone, 1.25 ps with a -30.9 dBc tone at f_ref/2;
+   a x16 first stage loads the fine9 line. Dropped. Left: a delay-matched
+   complement for each bit's two switch gates.
 
 ## Loop model
 
@@ -973,3 +1064,25 @@ model fitted to schematic block runs at tt.
     point taken (model/response.py, bandwidth_fitted): 2.41 MHz there (alpha
     0.148, rms residual 0.034 of the step), tt 1.70 and 1.42, ss_hot 1.83 and
     1.74, ff_cold 1.39 and 2.41 MHz (FCW 12 and 24, the same stored runs).
+
+17. **A measured correction after each tracking band step** (attempt at the
+    logic bench's case steps20_rand, FCW 24, band steps drawn within +-20 %;
+    scratch copies of the logic, `bash tests/rtl/run.sh`, model): the frequency
+    error that the step made, taken from the words W1 to W3 after it (null code
+    I* = mean fine code + (Kp/alpha) de/2, Kp de from the filter's proportional
+    terms), applied to the integrator and fine seven cycles after the step, in
+    TRACK only, and learned with the step. Lock then holds through the ramp
+    (falls 6 -> 0, loss of lock 1 -> 0) and every other case keeps its figures
+    but r3s (peak |e| 513 -> 669/4096, a pass: the correction's own +-1.2 MHz
+    quantisation over two words). The residual check stays at 3.16 MHz: it
+    reads the jump at the band change itself, and on this seed's path a step's
+    own random part at its first crossing reaches 1.89, 1.85, 1.64 and 1.62 MHz
+    (4 of 14 steps) against the bank's mean curve, which no logic that learns a
+    step after crossing it can predict (a running mean of the steps seen misses
+    by up to 2.78 MHz; a trial step is itself a band change with an unknown
+    jump). Mapped, the correction's path (filter state to the adjust register
+    through a 32-bit difference and a carry-save tree) meets setup at
+    ss_100C_1v60 by 1.80 ns, under the 2 ns row; a one-cycle form missed by
+    4.5 ns and a pipelined form lost lock three times (the extra cycle). Not in
+    place; steps20_rand stays a listed miss. A halved learner gave 3.62 MHz and
+    two lock falls: dropped.

@@ -27,7 +27,7 @@ what still lacks it. Rows of `signoff/pending` are named by key. Runs named
 | minor: fine-code toggling tones at f_ref/2 | spur estimate from the per-cycle disturbance | `benches/spurlib.py` (update run), `model/spur.py`, `tests/test_spur.py` | built: -43.5 dBc measured at tt (schematic), -46.3 dBc from the LSB; the spur at f_ref is open (S3, `pll:spec:ref_spur`) |
 | minor: register preset | BAND, FINE and start state through the registers | RTL `regs` (CTRL.start); the loop bench writes them | built |
 | S1 lock graded by the logic itself | edges per REF cycle and the REF-to-ckv phase from the waveform; e within one TDC step of it; the coarse loop steps at every corner | loop bench, runs A and B: `a_edge_errors_last16`, `a_phase_drift_cycles`, `a_e_vs_wave_max_cycles`, `b_count_errors`, `b_first_corr_ok`; row `loop_a_band_steps`; `tests/test_loop_measure.py` | built |
-| S2 the loop parks at the TDC wrap at ss_hot | TRACK's phase step wrapped into (-1/2, 1/2]; two discarded words and the DCO's settling after a write; hand-over offset under a quarter period; the model takes the offset | RTL `phase_det`, `seq`; `handover` bench (`handover_offset`, `handover_step`), every corner; loop route at ss_hot (`lock_corners`); model fit of the offset | wrap, discards and matched paths built (offset +-0.016 T); count + fraction still misreads a cycle in a 13 ps zone (`pll:spec:handover_step`, failure notes of the hand-over, 3) |
+| S2 the loop parks at the TDC wrap at ss_hot | TRACK's phase step wrapped into (-1/2, 1/2]; two discarded words and the DCO's settling after a write; hand-over offset under a quarter period; the model takes the offset | RTL `phase_det`, `seq`; `handover` bench (`handover_offset`, `handover_step`), every corner; loop route at ss_hot (`lock_corners`); model fit of the offset | wrap, discards and matched paths built (offset +-0.016 T); count + fraction still misreads a cycle in a 13 ps zone (`pll:spec:handover_step`, failure notes of the hand-over, 3); a second count instant meets handover_step in schematic at the three corners but is not in place: it costs the counter its 1.05 x point at ss_hot (notes 6 to 9) |
 | S3 fine DAC non-monotonic under mismatch | segmented DAC, units for sigma <= 5 %, DNL <= 0.5 LSB in 20 samples | `dac` bench (not built) | open: the drawn DCO's part; the binary DAC's 512 carry also sets the reference spur (`pll:spec:ref_spur`) |
 | S4 fine gain compresses at ss_hot | headroom >= 0.35 V at ss_hot; incremental gain within +-7 %; pushing printed | dco bench rows (not built) | open: the drawn DCO's part |
 | S5 counter row weaker than the plan | counts right to 1.25 x the corner's DCO top frequency | `counter` bench measures the DCO's top itself (`counter_fmax_need`, margin 1.05 to 1.10) | built |
