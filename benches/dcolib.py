@@ -458,12 +458,15 @@ def run_tran(make, tmax, out, tag, timeout_s):
 # ---------------------------------------------------------------- simulation
 def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
              fine_settle_s=FINE_SETTLE_S, cycles=MIN_CYCLES,
-             steps=STEPS_PER_CYCLE, timeout_s=1800, klu=False, workers=1):
+             steps=STEPS_PER_CYCLE, timeout_s=1800, klu=False, workers=1, window_cycles=None):
     """Simulates every (band, fine) in points at this corner (at temp where given), in runs
     of neighbouring codes (sweep_schedule). Returns, in the order of points, dicts: band,
     fine, f_hz, duty (0..1), p_w (DCO supply only, over the measured cycles). klu: the decks
     use KLU; workers: this many runs side by side (each run is its own deck and files, so
-    the results do not depend on it)."""
+    the results do not depend on it); window_cycles: the window that sweep_schedule sizes
+    (WINDOW_MARGIN x window_cycles + 2 guessed periods), larger where a ring may run well
+    below the guess; cycles stays the fewest whole cycles accepted (default: the window
+    of cycles)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd = corner_env(temp, out)
@@ -493,7 +496,7 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
             p = mean_power(t, cols[:, 1], vdd, ta, tb)
             res[j] = {"band": b, "fine": f, "f_hz": float(1.0 / per), "duty": float(duty), "p_w": float(p)}
 
-    runs = list(enumerate(sweep_schedule(points, band_settle_s, fine_settle_s, cycles)))
+    runs = list(enumerate(sweep_schedule(points, band_settle_s, fine_settle_s, window_cycles or cycles)))
     if workers <= 1:
         for n, run in runs:
             one(n, run)

@@ -14,7 +14,9 @@ block models in Icarus, and the locked model rows.
    pd falls and a code step (model/blockruns.py); the hand-over offset from a sweep of 16
    steps (resolution 1/16 of a ckv period, 52 ps at FCW 24). Each run's seconds are
    printed as an info line; block_s is the wall time of the block runs.
-2. model/fit.py turns them into the models' parameter file.
+2. model/fit.py turns them into the models' parameter file. The fine DAC's shape is taken as
+   measured, a fall included; dac_nonmonotonic_steps counts the knots (every 16th code)
+   where the dense band's frequency falls (printed, not a row: 0 on the clean design).
 3. The RTL (rtl/, or --rtl DIR) with the models in Icarus (model/run.py):
    cold start at every FCW 12 to 24 (lock_time_us, the worst); the phase-step response
    after a cold start at FCW 12 and 24 (+0.3 then -0.3 cycle), to which the linear loop
@@ -77,6 +79,10 @@ TAU_REF_PERIODS = 7                   # tdclib's bench REF cycle: 7 + 0.142 ckv 
 STEP_STEPS = 100                      # the code step: time steps a guessed period at most (50 left
                                       # the record 151 ppm off its settled value at ff_cold, and
                                       # stopped the bench)
+TEMP_WINDOW_CYCLES = 5                # the other temperatures' windows: 7.75 guessed periods, at
+                                      # least 4 whole cycles of a ring 1.5 x slower than the guess
+                                      # (ss_hot at -40 C: 1.14 to 1.44 x, 3 whole cycles in the
+                                      # sweep's own window of 5.45)
 COLD_CYCLES = 600                     # cold start: lock within this many REF cycles or not at all
 RAMP_CYCLES = 50_000                  # 1 ms each way: -40 -> 125 -> -40 C in 2 ms
 STEP_1E_CYCLES = 25                   # a step's error inside 1/e of its size within this many cycles
@@ -162,7 +168,8 @@ def block_runs(out, jobs, t_m):
         sub("step", _step, out / "code_step")
         sub("mids", _points, [(b, 512) for b in sorted(set(MID_BANDS) | set(TEMP_BANDS))], out / "dco", "mids")
         for t in temps:
-            sub(f"temp_{t:g}", _points, [(b, 512) for b in TEMP_BANDS], out / "dco", f"temp{t:g}", t)
+            sub(f"temp_{t:g}", _points, [(b, 512) for b in TEMP_BANDS], out / "dco", f"temp{t:g}", t,
+                window_cycles=TEMP_WINDOW_CYCLES)
         raw, failed = {}, {}
         for k, f in futs.items():
             try:
@@ -196,7 +203,9 @@ def fit_all(raw, temps, t_m):
     t_cs, f_cs, f0_cs = raw["step"]
     tau_set, k_jump = fit.code_step(t_cs, f_cs, f0_cs)
     ho_ps, ho = raw["handover"]
-    p = dict(table=table, a1=a1, a2=a2, t_meas=t_m, duty=float(np.mean(duty)),
+    # the DAC as measured, a fall included: the knots where the dense band's shape falls
+    falls = max(fit.shape_falls(fit.dac_shape(pts)) for pts in shapes.values())
+    p = dict(table=table, dac_falls=falls, a1=a1, a2=a2, t_meas=t_m, duty=float(np.mean(duty)),
              duty_min=float(np.min(duty)), duty_max=float(np.max(duty)),
              tau_set_s=tau_set, k_jump=k_jump, t_start_s=t_start, tau_start_s=tau_start,
              tau_ps=taus[t_m], b1=b1, b2=b2, offset_ps=ho_ps, handover=ho)
@@ -289,6 +298,7 @@ def report(p, raw, out, jobs, rtl, wall0):
     n_ho = p["handover"].get("steps")
     print(f"note: hand-over offset from benches/handover.py, a sweep of {n_ho} steps "
           f"(resolution 1/{n_ho} of a ckv period at FCW 24)")
+    say("dac_nonmonotonic_steps", p["dac_falls"], "{:d}")
     say("tau_ps", p["tau_ps"])
     say("tau_b1_per_c", p["b1"], "{:.4e}")
     say("dco_duty_pct", 100 * p["duty"])

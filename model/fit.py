@@ -5,7 +5,8 @@ DCO table (band b = 0 fastest .. 255, fine code c = 0 .. 1023):
   u_b(c)  the fine DAC's normalised transfer, measured at every segment
           boundary (c = 0, 16, .., 1008, 1023) on a few bands and taken
           between them by band: u(0) = 0, u(1023) = 1, with the segment
-          errors of the DAC in it;
+          errors of the DAC in it (a fall too: the model's DAC is the one
+          measured);
   h(c)    the hat c/512 up to 512, (1023 - c)/511 above;
   d_b     the bow at mid code, F_b(512) - [F_b(0) + (F_b(1023) - F_b(0)) u_b(512)],
           measured on some bands, taken between them in units of the band's range.
@@ -22,6 +23,9 @@ share k_jump = (f1 + A - f0) / (f1 - f0) of the step seen at once, fitted to the
 per-cycle frequency after the step. Start-up after pd falls:
 f(t) = f1 (1 - exp(-(t - t_start) / tau_start)), fitted to the per-cycle
 frequency of the first cycles.
+
+code_for() inverts a row on its rising stretches only (where a loop can hold a code);
+on a rising row that is np.interp's code.
 
 write_params() writes the file that the SystemVerilog models read.
 """
@@ -44,15 +48,48 @@ def hat(c):
 
 def dac_shape(points):
     """u(c) at KNOTS from one band's measured {code: f}: (f(c) - f(0)) / (f(1023) - f(0)),
-    linear between measured codes. Raises if 0 or 1023 is missing or f does not rise."""
+    linear between measured codes. The shape is the DAC's as measured, a fall included (a
+    DAC whose bits are out of order falls at a carry, and the model then falls there too).
+    Raises if 0 or 1023 is missing, no code lies between them, a frequency is not finite
+    or f(1023) is not above f(0)."""
     if 0 not in points or FINE_MAX not in points:
         raise ValueError("a DAC shape needs the band at fine 0 and 1023")
+    if len(points) < 3:
+        raise ValueError("a DAC shape needs codes between fine 0 and 1023")
     codes = np.array(sorted(points), float)
     f = np.array([points[c] for c in sorted(points)], float)
-    if np.any(np.diff(f) <= 0):
-        raise ValueError("frequency does not rise with the fine code")
+    if codes[0] < 0 or codes[-1] > FINE_MAX:
+        raise ValueError("a fine code outside 0..1023")
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("a DAC shape holds a non-positive or non-finite frequency")
+    if f[-1] <= f[0]:
+        raise ValueError("the frequency at fine 1023 is not above fine 0")
     u = (f - f[0]) / (f[-1] - f[0])
     return np.interp(KNOTS, codes, u)
+
+
+def shape_falls(u):
+    """The knots where a shape (or a table row) at KNOTS falls from the knot before."""
+    return int(np.sum(np.diff(np.asarray(u, float)) < 0))
+
+
+def codes_at(row, f_target):
+    """Every fractional fine code on a rising stretch of a table row (linear between KNOTS)
+    where the row equals f_target, rising. A rising row gives its one code (as np.interp);
+    a row that falls somewhere may give more. A falling stretch gives none: a loop cannot
+    hold a code where the DCO's gain has the wrong sign."""
+    row = np.asarray(row, float)
+    if np.all(np.diff(row) > 0):
+        if not row[0] <= f_target <= row[-1]:
+            return []
+        return [float(np.interp(f_target, row, KNOTS))]
+    k = np.array(KNOTS, float)
+    out = []
+    for j in range(len(k) - 1):
+        a, b = row[j], row[j + 1]
+        if a < b and a <= f_target <= b:
+            out.append(float(k[j] + (f_target - a) / (b - a) * (k[j + 1] - k[j])))
+    return sorted(set(out))
 
 
 def interp_bands(values_by_band):
@@ -175,13 +212,14 @@ def startup(t, f):
 
 def code_for(table, f_target):
     """(band, fine, step_lsb) for f_target: the band whose code lies nearest mid-range, the
-    fractional code there, and the step to the neighbouring band in fine LSBs (the code for
+    fractional code there (in a band whose DAC falls somewhere, of its codes for f_target
+    the one nearest mid-range), and the step to the neighbouring band in fine LSBs (the code for
     the same f one band faster, or slower where that band does not hold it)."""
     codes = {}
     for b in range(BANDS):
-        lo, hi = table[b][0], table[b][-1]
-        if lo <= f_target <= hi:
-            codes[b] = float(np.interp(f_target, table[b], KNOTS))
+        cs = codes_at(table[b], f_target)
+        if cs:
+            codes[b] = min(cs, key=lambda c: abs(c - FINE_MAX / 2))
     if not codes:
         raise ValueError(f"no band holds {f_target / 1e9:.4g} GHz")
     band = min(codes, key=lambda b: abs(codes[b] - FINE_MAX / 2))

@@ -1,7 +1,8 @@
 """Tests of the model bench's choices (benches/model.py): the fine DAC's shape from one dense
-band carried to every band, the loop delay as built in the pole-radius assertion, the
-hand-over sweep's steps, the ends in runs of neighbouring bands, and the TDC's stage delay
-from a bench REF cycle (benches/loop/tdclib.py)."""
+band carried to every band, a measured fall of that shape kept and counted, the loop delay
+as built in the pole-radius assertion, the hand-over sweep's steps, the ends in runs of
+neighbouring bands, and the TDC's stage delay from a bench REF cycle
+(benches/loop/tdclib.py)."""
 import sys
 from pathlib import Path
 
@@ -148,3 +149,52 @@ def test_tau_bad_cycle_fails(kw, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(ValueError):
         tdclib.tau_ps(1.2e9, tmp_path, **kw)
+
+
+def _raw(units):
+    """Block-run records as benches/model.py's block_runs returns them, at 27 C: every band's
+    ends, the mids (on the DAC's shape: no bow), one dense band whose DAC switches units(c)
+    of 1023, three temperatures, the code step and start-up of tests/cases."""
+    import model as bench   # benches/model.py
+    ends = _ends()
+    chunks = [list(range(i, fit.BANDS, bench.ENDS_CHUNKS)) for i in range(bench.ENDS_CHUNKS)]
+    raw = {f"ends{i}": [dict(band=b, fine=c, f_hz=ends[b][c > 0], duty=0.49) for b in bands for c in (0, fit.FINE_MAX)]
+           for i, bands in enumerate(chunks)}
+    mid = lambda b: ends[b][0] + units(512) / 1023 * (ends[b][1] - ends[b][0])   # noqa: E731  (no bow)
+    raw["mids"] = [dict(band=b, fine=512, f_hz=mid(b)) for b in sorted(set(bench.MID_BANDS) | set(bench.TEMP_BANDS))]
+    for b in bench.DENSE_BANDS:
+        f0, f1 = ends[b]
+        raw[f"dense{b}"] = [dict(band=b, fine=c, f_hz=f0 + (f1 - f0) * units(c) / 1023) for c in fit.KNOTS]
+    for t in (-40, 125):
+        raw[f"temp_{t:g}"] = [dict(band=b, fine=512, f_hz=mid(b) * (1 - 5e-4 * (t - 27))) for b in bench.TEMP_BANDS]
+        raw[f"tau_{t:g}"] = 40.0 * (1 + 4e-4 * (t - 27) + 1e-6 * (t - 27) ** 2)
+    raw["tau_m"] = 40.0
+    a = np.loadtxt(ROOT / "tests" / "cases" / "model_startup.txt")
+    raw["startup"] = (a[:, 0], a[:, 1])
+    a = np.loadtxt(ROOT / "tests" / "cases" / "model_code_step.txt")
+    raw["step"] = (a[:, 0], a[:, 1], 1.18e9)
+    raw["handover"] = (-50.0, dict(steps=16, tau_ps=40.0))
+    return raw
+
+
+def _swapped(c):
+    return (c & 0xFF) + 512 * ((c >> 8) & 1) + 256 * ((c >> 9) & 1)
+
+
+def test_fit_takes_a_falling_dac_and_counts_its_falls():
+    import model as bench   # benches/model.py
+    p = bench.fit_all(_raw(_swapped), [-40, 125], 27.0)
+    assert p["dac_falls"] == 1
+    f0, f1 = _ends()[200]
+    assert fit.table_f(p["table"], 200, 496) == pytest.approx(f0 + (f1 - f0) * 752 / 1023, rel=1e-12)
+    p = bench.fit_all(_raw(lambda c: c), [-40, 125], 27.0)
+    assert p["dac_falls"] == 0
+
+
+def test_fit_without_the_dense_bands_top_code_fails():
+    import model as bench   # benches/model.py
+    raw = _raw(lambda c: c)
+    b = bench.DENSE_BANDS[0]
+    raw[f"dense{b}"] = [r for r in raw[f"dense{b}"] if r["fine"] != fit.FINE_MAX]
+    with pytest.raises(ValueError):
+        bench.fit_all(raw, [-40, 125], 27.0)

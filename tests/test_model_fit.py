@@ -185,3 +185,100 @@ def test_local_params_bad_input():
     near[51] = {0: 0.95e9, 512: 0.9e9, 1023: 1.0e9}         # falls with the code
     with pytest.raises(ValueError):
         fit.local_params(near, 40.0, 27.0)
+
+
+def _swapped_units(c):
+    """DAC units switched at code c with bits 8 and 9 exchanged (bit 8 switches 512, bit 9 256)."""
+    c = int(c)
+    return (c & 0xFF) + 512 * ((c >> 8) & 1) + 256 * ((c >> 9) & 1)
+
+
+def test_dac_shape_keeps_a_measured_fall():
+    # a DAC whose bits 8 and 9 are exchanged: 752 units at 496, 256 at 512, 768 at 768
+    pts = {c: 1.0e9 + 1.5e5 * _swapped_units(c) for c in fit.KNOTS}
+    u = fit.dac_shape(pts)
+    k = fit.KNOTS
+    assert u[k.index(256)] == pytest.approx(512 / 1023, rel=1e-12)
+    assert u[k.index(496)] == pytest.approx(752 / 1023, rel=1e-12)
+    assert u[k.index(512)] == pytest.approx(256 / 1023, rel=1e-12)
+    assert u[k.index(768)] == pytest.approx(768 / 1023, rel=1e-12)
+    assert fit.shape_falls(u) == 1
+    # the design's order: no fall
+    assert fit.shape_falls(fit.dac_shape({c: 1.0e9 + 1.5e5 * c for c in k})) == 0
+
+
+def test_shape_falls_counts_each_fall():
+    assert fit.shape_falls([0.0, 0.5, 0.4, 0.6, 0.3, 1.0]) == 2
+    assert fit.shape_falls([0.0, 0.5, 0.5, 1.0]) == 0           # a flat step is no fall
+    assert fit.shape_falls([1.0, 0.0]) == 1
+
+
+def test_dac_shape_bad_input_fails():
+    good = {c: 1.0e9 + 1.5e5 * c for c in fit.KNOTS}
+    for drop in (0, fit.FINE_MAX):
+        bad = dict(good)
+        del bad[drop]
+        with pytest.raises(ValueError):
+            fit.dac_shape(bad)
+    with pytest.raises(ValueError):                               # too few points
+        fit.dac_shape({0: 1.0e9, fit.FINE_MAX: 1.15e9})
+    bad = dict(good)
+    bad[512] = math.nan
+    with pytest.raises(ValueError):
+        fit.dac_shape(bad)
+    bad = dict(good)
+    bad[fit.FINE_MAX] = good[0] - 1.0                             # 1023 below 0
+    with pytest.raises(ValueError):
+        fit.dac_shape(bad)
+
+
+def test_band_table_carries_a_measured_fall_to_every_band():
+    ends = _ends()
+    dense = {c: ends[110][0] + (ends[110][1] - ends[110][0]) * _swapped_units(c) / 1023 for c in fit.KNOTS}
+    tab = fit.band_table(ends, {}, {110: dense})
+    for b in (0, 110, 255):
+        f0, f1 = ends[b]
+        assert fit.table_f(tab, b, 512) == pytest.approx(f0 + (f1 - f0) * 256 / 1023, rel=1e-12)
+        assert fit.table_f(tab, b, 256) == pytest.approx(f0 + (f1 - f0) * 512 / 1023, rel=1e-12)
+        assert fit.shape_falls(tab[b]) == 1
+
+
+def test_codes_at_a_rising_row_is_interp():
+    row = 1e9 + 1e5 * np.array(fit.KNOTS, float) ** 1.1
+    for f in (row[0], 1e9 + 1e5 * 300.0 ** 1.1, row[-1]):
+        assert fit.codes_at(row, f) == [float(np.interp(f, row, fit.KNOTS))]
+    assert fit.codes_at(row, row[0] - 1) == []
+    assert fit.codes_at(row, row[-1] + 1) == []
+
+
+def test_codes_at_a_falling_row_keeps_the_rising_stretches():
+    k = np.array(fit.KNOTS, float)
+    row = 1e9 + 1.5e5 * np.array([_swapped_units(c) for c in fit.KNOTS], float)
+    # 600 units: code 344 (256 + 88) on the stretch 256..496, and on the knots' segment
+    # 752..768 (496 to 768 units, the DAC's rise of 257 units at the carry 767 to 768 between
+    # them); the fall 496..512 gives none
+    assert fit.codes_at(row, 1e9 + 1.5e5 * 600) == pytest.approx([344.0, 752 + 16 * 104 / 272], abs=1e-9)
+    # 300 units: on the segment 240..256 (240 to 512 units) and code 556 (512 + 44)
+    assert fit.codes_at(row, 1e9 + 1.5e5 * 300) == pytest.approx([240 + 16 * 60 / 272, 556.0], abs=1e-9)
+    # a row that falls and rises twice over the same frequencies: two codes, rising
+    two = 1e9 + 1e5 * np.where(k < 400, k, k - 300)
+    assert fit.codes_at(two, 1e9 + 1e5 * 200) == pytest.approx([200.0, 500.0], abs=1e-9)
+
+
+def _fall_table(first, second):
+    """Band 7 holds 1 GHz at two codes on its rising stretches (first, second: one below and
+    one above the fall at 400..416); every other band far above."""
+    k = np.array(fit.KNOTS, float)
+    tab = np.array([5e9 + b + k for b in range(256)])
+    drop = second - first                     # the row falls by this many LSBs of frequency
+    tab[7] = 1e9 + 1e5 * np.where(k <= 400, k - first, k - first - drop)
+    return tab
+
+
+def test_code_for_takes_the_code_nearest_mid_in_a_falling_band_either_order():
+    # codes 300 and 560: 560 nearer mid; codes 180 and 470: 470 nearer mid; 360 and 760: 360
+    for first, second, want in ((300, 560, 560), (180, 470, 470), (360, 760, 360)):
+        tab = _fall_table(first, second)
+        assert fit.codes_at(tab[7], 1e9) == pytest.approx([first, second], abs=1e-6)
+        b, c, s = fit.code_for(tab, 1e9)
+        assert (b, round(c)) == (7, want)

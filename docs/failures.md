@@ -755,7 +755,13 @@ ss_100C_1v60 and ff_n40C_1v95, OpenSTA with a 5 % derate).
     steps (as the clean bench now runs, since 50 also stopped it at ff_cold:
     151 ppm off) the block runs pass and the fit refuses the DAC ("frequency
     does not rise with the fine code"). Either way the bench stops before its
-    loop runs, which is no catch of the row. Open (`fault-model-row`).
+    loop runs, which is no catch of the row. The fit now takes the DAC as measured
+    (`model.dac_nonmonotonic_steps` 1 patched): lock_time 12 us at tt and
+    ff_cold (no cold start locks: the calibrated fine gain reads half); at
+    ss_hot a temperature block run then held 2 whole cycles (6 of 10 hold
+    the minimum 3 on the clean design) until those runs' windows were widened
+    to 7.75 guessed periods, after which it reads 12 us too. The fault is a
+    release-time [[fault]] (model bench, lock_time).
 
 27. **Model against run A at tt: 20.5 % on the phase step** (row
     model_agreement, limit 20 %; loop route at tt, commit 3a7c754 with the

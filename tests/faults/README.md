@@ -11,6 +11,7 @@ patch; a bench that crashes is no catch.
 | `retime_flop_a_ckvb.patch` | retime: flop A clocked from `ckvb` (the ckv falling edge) in place of `ckvi` | `handover_offset` (handover bench) |
 | `seq_one_discard.patch` | sequencer: one discarded word after a code write in place of two (`D = 1 + SETTLE_EXTRA`) | `logic_plant_bench` (logic bench) |
 | `dco_band4_group_on_band5.patch` | DCO: the 6-unit band group of bit 4 on node n1 switched by `band5` | `dco_band_step_plan` (dco bench; `dco_band_monotonic` fails too, but misses one step at ss_hot on the clean design) |
+| `dco_fine_bits_8_9_swapped.patch` | DCO: the local inverters of fine DAC bits 8 and 9 on each other's input (`fine9` switches the 256 units, `fine8` the 512) | `lock_time` (model bench; `bandwidth` then has no figure) |
 
 ## What was run
 
@@ -44,3 +45,26 @@ run), clean and patched.
   about 1.5 times slower than the sweep's guessed period, with too few cycles
   in its window: a crash, which is no catch. The group of bit 4 moves at
   most 6 units, within the sweep's window at every corner.
+- `dco_fine_bits_8_9_swapped.patch` (run at a release only), model bench
+  (`MODEL_JOBS=1`), schematic of bias, dco, tdc, retime and counter with the
+  fine DAC as it was before its bits were steered (before commit 1b45988;
+  not rerun on the steered DAC),
+  the fit taking the fine DAC's shape as measured
+  (`model.dac_nonmonotonic_steps` 1 patched, the knot at fine 512; 0 clean).
+  `model.lock_time_us` (limit 5 us): clean 3.82 at tt, 3.94 at ss_hot and
+  4.28 at ff_cold (sign-off of aadfd28); patched 12 at tt (no cold start at FCW 12 to 24 locks
+  within 600 REF cycles: the sequencer stays in ACQUIRE) and 12 at ff_cold
+  (only FCW 17 locks, at cycle 200). The calibrated fine gain reads 73 to 77
+  against 154 to 156 clean (2^-20 units), so the loop runs at about twice its
+  gain; `bandwidth` has no figure (no lock before its steps). At ss_hot the
+  patched bench stopped in a block run before its fit: the run at -40 C of
+  band 192, fine 512 held 2 whole cycles in its window, fewer than the
+  sweep's 3 (fine 512 switches 256 units, the ring 5 % slower than clean).
+  On the clean design 6 of the 10 runs at -40 and 27 C at ss_hot hold
+  exactly 3 whole cycles (their rings 1.07 to 1.44 times the sweep's guessed
+  period): a crash, which is no catch. With those runs' windows widened to
+  7.75 guessed periods (the sweep scheduled for 5 cycles, at least 3
+  measured) the patched bench at ss_hot ran through: 4 to 6 whole cycles in
+  each of those runs, no cold start locks (calibrated fine gain 63 to 68
+  against 135 to 147 clean) and `model.lock_time_us` reads 12. The model
+  bench now schedules those windows so (`TEMP_WINDOW_CYCLES`).
