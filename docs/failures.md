@@ -146,6 +146,42 @@ Each note: what was run, what failed, the cause, the fix.
    searches (9.0 -> 4.5 minutes at tt, the same CPU; every figure and the
    table byte-identical).
 
+21. **Attempt 2 at the table's code: a switched path from each off band plate
+    to vdd** (scratch DCO; dco bench, schematic, binary fine DAC): per group a
+    res_xhigh_po (150 kOhm over n units) from the plate to a PMOS on the
+    group's control, on only while the group is off, at the vdd end so that
+    its junction is not on the plate. At tt: table code 0.33 LSB (drift 36 ppm
+    against 843), but band 61 -> 62 settled to 300 ppm in 6.0 ns against the
+    sweep's 5 ns hold (table_settled 0), and the band step over the fine range
+    grew 0.146 -> 0.211: every switch-off drives the plate 0 -> 1.8 V through
+    the path, and one unit's 20 um resistor adds about 0.33 fF to its plate
+    while a 43-unit group's adds almost nothing, so the small groups' steps
+    shrank. Code steps at band 55 with 1.5 M, 500 k, 150 k and 50 kOhm a unit
+    settled in 23.7, 13.0, 7.1 and 6.1 ns. Not kept.
+
+22. **Attempt 3: the path to vss, the resistor widened with its group**
+    (scratch DCO; 150 kOhm a unit, n times wider for n units, so that R/n and
+    its own capacitance scale with the group): at tt every row met but
+    table_settled (carry 47 -> 48: 300 ppm in 5.4 ns: a group that switches
+    off keeps the charge the ring's phase left on its plate and gives it back
+    with RC about 0.9 ns); with the sweep's hold at the measured 8 ns every row
+    met at tt and ff_cold, and the table code read 0.16 LSB at tt. On the DCO
+    with the steered fine DAC: table code 0.38, 0.31 and 0.45 LSB at tt, ss_hot
+    and ff_cold, band steps monotonic at all three, but the top window at
+    ss_hot fell to 1.673 GHz against 1.7 (2.002 without the paths). Not in
+    place.
+
+23. **The off-plate path costs the top at ss_hot** (band 0 at fine 716,
+    ss_hot, paths of 200, 150, 125, 100 and 75 kOhm a unit: 1.53, 1.67, 1.78,
+    1.92 and 2.18 GHz; 50 kOhm stopped the ring at tt), and lower resistance
+    raises the largest fine gain at ff_cold (161.5 ppm/LSB at 150 kOhm, 168.1
+    at 125 kOhm against 162.5): the window that meets both rows, about 143 to
+    145 kOhm, leaves no margin. A precharge pulse on a second PMOS settled in
+    6.4 ns against 6.7; 450 kOhm a unit took 18 % of the bank's range at band
+    47. Left: a path with less capacitance for its resistance (none found in
+    the kit: xhigh_po at its narrowest is the best ratio) together with the
+    ring's and the fine DAC's currents, with the drawn DCO.
+
 ## TDC
 
 1. **Bubbles next to every edge with TSPC sampling flops (row tdc_decode_err).**
