@@ -48,6 +48,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dcolib  # noqa: E402  (the DCO's own measurement at this corner)
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 F_REF = 50e6
 NBITS = 8
@@ -321,8 +322,8 @@ def simulate(workdir, tag, f_ckv, nref):
     if os.path.exists(out):
         os.remove(out)
     with open(log, "w") as fh:
-        rc = subprocess.call(["ngspice", "-b", os.path.basename(deck)], cwd=workdir,
-                             stdout=fh, stderr=subprocess.STDOUT)
+        rc = simgate.call(["ngspice", "-b", os.path.basename(deck)], cwd=workdir,
+                          stdout=fh, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
     if rc != 0:
         raise BenchError("ngspice exited %d on %s (log %s)" % (rc, deck, log))

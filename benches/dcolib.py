@@ -52,6 +52,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 START_S = 30e-9         # after the kick at a run's start: vr and the restorer's coupling
                         # (period within 300 ppm, duty within 0.1 % by 20 ns at tt)
@@ -431,8 +432,8 @@ def run_ngspice(text, out, tag, timeout_s):
     sp.write_text(text)
     log = out / f"{tag}.log"
     with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
-                           timeout=timeout_s, cwd=out)
+        r = simgate.run(["ngspice", "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
+                        timeout=timeout_s, cwd=out)
     text = log.read_text(errors="replace")
     low = text.lower()
     if "timestep too small" in low:

@@ -96,6 +96,7 @@ KIT_USED = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_8")
 
 # The counter bench's error class and edge finder: one definition for both benches.
 from counter import BenchError, crossings  # noqa: E402,F401
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 
 # --------------------------------------------------------------------------
@@ -384,8 +385,8 @@ def run_part(out_dir, tag, first_step, n_reads, fcw, n_steps):
     deck.write_text(text)
     log = out / f"handover_{tag}.log"
     try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=out, capture_output=True,
-                             text=True, timeout=TIMEOUT_S)
+        run = simgate.run(["ngspice", "-b", deck.name], cwd=out, capture_output=True,
+                          text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice timed out on {deck}") from None
     log.write_text(run.stdout + run.stderr)

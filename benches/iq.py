@@ -30,6 +30,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import iqmeas  # noqa: E402
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 F_IN = 1.2e9                # DCO frequency of the I/Q rows (600 MHz out)
 T_IN = 1.0 / F_IN
@@ -82,8 +83,8 @@ def run_ngspice(deck_text, name, workdir):
     log = os.path.join(workdir, name + ".log")
     with open(deck, "w") as f:
         f.write(deck_text)
-    proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir,
-                          capture_output=True, text=True)
+    proc = simgate.run(["ngspice", "-b", deck], cwd=workdir,
+                       capture_output=True, text=True)
     with open(log, "w") as f:
         f.write(proc.stdout + proc.stderr)
     text = (proc.stdout + proc.stderr).lower()

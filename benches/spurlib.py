@@ -43,6 +43,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import dcolib  # noqa: E402
 import deck as loopdeck  # noqa: E402  (kit cells, buses, REF waveform)
 import spur  # noqa: E402
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 F_TARGET = 1.2e9
 F_REF = 50e6
@@ -199,8 +200,8 @@ def _ngspice(cir, out, timeout_s):
     log = Path(out) / (Path(cir).stem + ".log")
     t0 = time.time()
     with open(log, "w") as fh:
-        r = subprocess.run(["ngspice", "-b", str(cir)], cwd=out, stdout=fh, stderr=subprocess.STDOUT,
-                           timeout=timeout_s)
+        r = simgate.run(["ngspice", "-b", str(cir)], cwd=out, stdout=fh, stderr=subprocess.STDOUT,
+                        timeout=timeout_s)
     if r.returncode != 0:
         raise RuntimeError(f"ngspice exited {r.returncode}; see {log}")
     text = log.read_text()

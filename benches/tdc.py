@@ -47,6 +47,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 N_TAPS = 32
 F_REF = 50e6
@@ -484,8 +485,8 @@ def main():
         with open(deck, "w") as fh:
             fh.write(build_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], stdcells, vdd, run))
         try:
-            proc = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
-                                  cwd=env["SIGNOFF_DIR"], timeout=TIMEOUT_S)
+            proc = simgate.run(["ngspice", "-b", deck], capture_output=True, text=True,
+                               cwd=env["SIGNOFF_DIR"], timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
             return None, f"ngspice timed out on {deck}"
         text = proc.stdout + proc.stderr

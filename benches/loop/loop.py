@@ -54,6 +54,7 @@ import dcolib     # noqa: E402
 import deck       # noqa: E402
 import measure    # noqa: E402
 import preset     # noqa: E402
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 FCW = 24
 F_REF = 50e6
@@ -93,8 +94,8 @@ def behavioural_table():
 
 
 def run_ngspice(cir, log):
-    return subprocess.Popen(["ngspice", "-b", str(cir)], cwd=Path(cir).parent, stdout=open(log, "w"),
-                            stderr=subprocess.STDOUT)
+    return simgate.popen(["ngspice", "-b", str(cir)], cwd=Path(cir).parent, stdout=open(log, "w"),
+                         stderr=subprocess.STDOUT)
 
 
 def follow(runs, t0, timeout_min, late=None):

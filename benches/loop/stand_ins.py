@@ -26,6 +26,7 @@ sys.path.insert(0, str(HERE))
 import dcolib    # noqa: E402
 import deck      # noqa: E402
 import measure   # noqa: E402
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 CODES = (0, 192, 320, 448, 576, 704, 832, 1023)   # fine codes of the table: the window 307..716 and beyond
 SPAN = 4                                          # bands each side of the estimate: the target's band lies
@@ -144,7 +145,7 @@ def loads_fit(f_target, out, timeout_s=900):
           ".endc", ".end"]
     cir = out / "fit.cir"
     cir.write_text("\n".join(L) + "\n")
-    run = subprocess.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True, timeout=timeout_s)
+    run = simgate.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True, timeout=timeout_s)
     (out / "fit.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise RuntimeError(f"stand-in fit: ngspice failed (exit {run.returncode}); see {out / 'fit.log'}")

@@ -25,6 +25,7 @@ sys.path.insert(0, str(HERE.parent))
 
 import deck  # noqa: E402
 import tdc   # noqa: E402   (the tdc bench's decoding)
+import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 N_WORDS = 6
 F_OFFSET = 0.142      # ckv advances 0.142 of its period a REF cycle: six words span 0.85 period
@@ -117,7 +118,7 @@ def tau_ps(f_target, out, timeout_s=1200, offset=None, n_words=N_WORDS, ref_peri
     L += [".endc", ".end"]
     cir = out / "tdc_tau.cir"
     cir.write_text("\n".join(L) + "\n")
-    run = subprocess.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True, timeout=timeout_s)
+    run = simgate.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True, timeout=timeout_s)
     (out / "tdc_tau.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise RuntimeError(f"tdc_tau: ngspice failed (exit {run.returncode})")

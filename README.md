@@ -96,25 +96,26 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.361 / 0.128 | | | met |
 | flow rows (routed logic) | not built | | | pending |
 
-![lock transient of the whole transistor loop at tt (make loop-full, schematic)](docs/lock_transient_tt.png)
+![lock transient of the whole transistor loop at tt (make loop-full, schematic, commit 1b45988)](docs/lock_transient_tt.png)
 
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
 **The whole transistor loop** (`make loop-full`, every block on transistors,
-42 REF cycles (0.91 us), started as run B is: codes and slow node voltages
-preset from a pre-run, the preset chosen on the table over the DCO's measured
-ratio to it with its loads; the same checks; commit cae9649 with the block
-benches of 854a86c; schematic): **tt locked** at cycle 40 (one band step, 24
-edges in each of the last 16 cycles, phase drift 0.040 cycle; 1 496 s of one
-core). **ss_hot: no lock shown** within the run (1 138 s): after the coarse step
-and the +0.3-cycle step the phase error reached -0.75 cycle and was pulled back
-to -0.137 cycle by cycle 32, where it stayed, just above the 0.126-cycle lock
-window, while the fine code sat below the tracking window (a second band step
-at cycle 38); 24 edges in each of the last 16 cycles, phase drift 0.080 cycle,
-1.20003 GHz at the end. **ff_cold locked** at cycle 34 (rerun on commit
-3a7c754 after the first stopped in its pre-run, whose operating point did not
-converge; one band step, |e| after lock within 0.004 cycle, phase drift 0.044
-cycle, 1.20025 GHz at the end; 2 530 s of one core, shared with other runs) (docs/failures.md, closed loop, notes 23 and 25; pending `loop-full-lock`).
+started as run B is: codes and slow node voltages preset from a pre-run, the
+preset chosen on the table over the DCO's measured ratio to it with its loads;
+the same checks; commit 1b45988, the steered fine DAC and the filter's gear
+fix; schematic; three corners at once on a shared machine): **tt locked** at
+cycle 40 of 42 (one band step, e after lock within 0.090 cycle, 24 edges in
+each of the last 16 cycles, phase drift 0.033 cycle; 2 089 s of ngspice).
+**ff_cold locked** at cycle 35 of 42 (one band step, e after lock within 0.043
+cycle, phase drift 0.031 cycle, 1.19992 GHz at the end; 4 808 s of ngspice
+under load). **ss_hot: no lock shown** (`FULL_CYCLES=90`): the lock bit rose at
+cycle 62; e then read -0.008 cycle at cycles 73 to 78 and -0.137 cycle (two TDC
+steps, 0.011 beyond the window) at cycles 82 to 88, and the run met the bench's
+100-minute time-out at cycle 89 under a CI run's load, printing no figures. The
+same 90 cycles before the gear fix (commit 7015416, 2 862 s of ngspice): lock
+at cycle 66, e at -0.137 from cycle 75, locked 0 (docs/failures.md, closed
+loop, notes 25, 28 and 29; pending `loop-full-lock`).
 
 **CI's time.** `.ci/run` on a clean clone of aadfd28 (shared/ beside it, an
 empty HOME) took 45 min 51 s on 8 cores (it printed "45 min": whole minutes;

@@ -835,6 +835,30 @@ ss_100C_1v60 and ff_n40C_1v95, OpenSTA with a 5 % derate).
     195 cycles, steps20_rand lock falls 6 -> 5; STA setup slack 2.361 ->
     2.247 ns at ss_100C_1v60.
 
+29. **The whole transistor loop at the three corners on the steered fine DAC
+    and the gear fix** (`make loop-full`, commit 1b45988, the table
+    characterisation's waveforms at 12 digits for ff_cold (6d73fbf);
+    schematic; three loops at once beside other runs, then beside a CI run):
+    tt locked at cycle 40 (one band step, e after lock within 0.090 cycle,
+    phase drift 0.033 cycle over the last 16, 24 edges a cycle; 2 089 s of
+    ngspice). ff_cold locked at cycle 35 (one band step, e after lock within
+    0.043, drift 0.031; 4 808 s of ngspice under load, 5 771 s in all, near
+    the bench's 100-minute time-out); its first start stopped in the table's
+    characterisation, two time points of a 1.2 us run printed equal at 8
+    digits (now 12). ss_hot over 90 cycles: the lock bit rose at cycle 62
+    with e at -0.074 cycle; e read -0.008 at cycles 73 to 78 and -0.137 (two
+    TDC steps, 0.011 beyond the window 2 tau/T = 0.126) at cycles 82 to 88,
+    with fine moving smoothly (377 -> 374, no gear step); the run then met the
+    bench's 100-minute time-out at cycle 89 under the CI run's load (5 023 s
+    at cycle 87) and printed no figures: no lock shown. Cause, from the
+    per-cycle log (analysis, not run): the loop's slow mode (omega_n about
+    sqrt(alpha rho) = 0.056 rad a cycle, a period of about 110 cycles) wanders
+    by one or two TDC steps (0.063 cycle at ss_hot) about the lock point, and
+    the word's levels lie at -0.008 + k 0.065 cycle, so the second level below
+    zero lies outside the window while the second above lies inside it. Open
+    (`loop-full-lock`): a window set on the word's levels, or the
+    quantisation dithered.
+
 ## Hand-over of count and fraction
 
 Runs of the `handover` bench (TDC, retime and counter on transistors, REF
