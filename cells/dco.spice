@@ -7,8 +7,7 @@
 * adds current (higher fine = faster).
 *   ring current  13.5 x ib_dco = 0.68 mA (tt)
 *   fine DAC      1023 LSB x ib_dac/59 = 0.18 mA full scale, about 27 % of the ring
-*                 current (each bit steered to vr or to a dump node held at vr, see the
-*                 DAC): f rises only about half as fast as I (vr rises with I), so
+*                 current: f rises only about half as fast as I (vr rises with I), so
 *                 this gives a fine range of 11 to 16 % of f (105 to 155 ppm of f per
 *                 LSB over corners and bands); less current would make a band step
 *                 more than a quarter of the fine range at carries
@@ -17,14 +16,12 @@
 *                 three nodes within one unit of each other and every carry is a net step
 *                 of about one unit
 * Speed: lvt ring devices at Lmin (vr is only about 1.3 V: standard-Vt PMOS would
-* need vr > 1.5 V, above the source's headroom at 1.71 V); everything else is standard Vt
-* but the dump amplifier's PMOS loads (the same headroom, see the DAC).
+* need vr > 1.5 V, above the source's headroom at 1.71 V); everything else is standard Vt.
 * Restorer: n1 couples through Cc into an inverter held at its own threshold by Rf, so
 * it slices n1 at its mean (duty follows the ring node, not a fixed threshold), then two
 * tapered inverters drive ckv (about 50 fF).
 * pd high: ring source and DAC gates to vdd, vr discharged, n1 held low, restorer input
-* held low with its pull-up path open, the dump amplifier's bias and sink gates low, so
-* ckv is low and no static current flows.
+* held low with its pull-up path open, so ckv is low and no static current flows.
 *
 * Junction geometry: ad/as in um^2, pd/ps in um (the kit sets scale=1u); W, L in um.
 * Decks that hold this cell need .option rshunt (set below): the two MIMs of a unit
@@ -95,14 +92,8 @@ Xb7_n2 n2 band7 vss dco_g43
 Xb7_n3 n3 band7 vss dco_g43
 
 * fine DAC: unit 0.42/0.5 um PMOS, 0.18 uA (ib_dac / 59, deep in weak inversion, so
-* Vdsat < 0.1 V next to the ring source); bit k = 2^k units, steered by two PMOS switches
-* to vr (gate fb = not fine k) or to the dump node dmp (gate fbb = not fb); switch W
-* grows above bit 5 to keep its drop small. Steering keeps every unit's drain duK at vr
-* or dmp, which an amplifier holds at vr: an off bit's drain no longer floats up to vdd,
-* so it has no charge to dump into vr when its bit turns on (a binary carry of 512 units
-* kicked the ring's phase by about 85 ps that way), and no drain swing couples through
-* the units' gate-drain overlap into ib_dac. The second inverter turns the vr switch on
-* before the dump switch off, and off before the dump switch on.
+* Vdsat < 0.1 V next to the ring source); bit k = 2^k units through a PMOS switch
+* (gate = not fine k); switch W grows above bit 5 to keep its drop below 10 mV
 XMfd ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=59 $ diode, 59 units
 XMfpu ib_dac pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pd: DAC off
 * bit 0
@@ -157,66 +148,6 @@ XMfu9 du9 ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.121
 XMfs9 vr fb9 du9 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16  $ switch
 Cw_fine vr vss 5f $ wire estimate, DAC bus 30 um
 Cw_ibdac ib_dac vss 5f $ wire estimate, 30 um along the DAC
-
-* dump side of the steering: per bit a second local inverter (fbb) and a switch to dmp of
-* the vr switch's size, so an off bit's drain sits at dmp + the same drop as at vr + drop
-XMfj_n0 fbb0 fb0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 0: fbb = not fb
-XMfj_p0 fbb0 fb0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd0 dmp fbb0 du0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, as the vr switch
-XMfj_n1 fbb1 fb1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 1: fbb = not fb
-XMfj_p1 fbb1 fb1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd1 dmp fbb1 du1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, as the vr switch
-XMfj_n2 fbb2 fb2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 2: fbb = not fb
-XMfj_p2 fbb2 fb2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd2 dmp fbb2 du2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, as the vr switch
-XMfj_n3 fbb3 fb3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 3: fbb = not fb
-XMfj_p3 fbb3 fb3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd3 dmp fbb3 du3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, as the vr switch
-XMfj_n4 fbb4 fb4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 4: fbb = not fb
-XMfj_p4 fbb4 fb4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd4 dmp fbb4 du4 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, as the vr switch
-XMfj_n5 fbb5 fb5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 5: fbb = not fb
-XMfj_p5 fbb5 fb5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd5 dmp fbb5 du5 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ dump switch, as the vr switch
-XMfj_n6 fbb6 fb6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 6: fbb = not fb
-XMfj_p6 fbb6 fb6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd6 dmp fbb6 du6 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2   $ dump switch, as the vr switch
-XMfj_n7 fbb7 fb7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 7: fbb = not fb
-XMfj_p7 fbb7 fb7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd7 dmp fbb7 du7 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4   $ dump switch, as the vr switch
-XMfj_n8 fbb8 fb8 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 8: fbb = not fb
-XMfj_p8 fbb8 fb8 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd8 dmp fbb8 du8 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8   $ dump switch, as the vr switch
-XMfj_n9 fbb9 fb9 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ bit 9: fbb = not fb
-XMfj_p9 fbb9 fb9 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfd9 dmp fbb9 du9 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16   $ dump switch, as the vr switch
-Cw_dmp dmp vss 5f $ wire estimate, dump bus 30 um beside the DAC bus
-
-* dump-node amplifier: holds dmp at vr. Five-transistor OTA, NMOS pair with dmp on the
-* mirror-diode side and vr on the output side, driving the sink Msk from dmp to vss: dmp up
-* -> og up -> Msk sinks more -> dmp down. Headroom sets the devices: the pair's tail sits
-* about 0.8 V below vr, the loads are lvt PMOS (|Vgs| about 0.6 V; a standard-Vt PMOS
-* load needs 1.1 to 1.25 V at 2.9 uA and leaves its drain below the tail), and Msk is long
-* (W/L 5) so that the dump current's range, 23 to 210 uA, asks og for 0.75 to 1.3 V,
-* inside the OTA's output range (tail + 0.1 V to vdd - 0.2 V) up to vr = 1.4 V.
-* dmp - vr (DC, dump current 0 to 190 uA, vr 1.0 to 1.4 V): -18 to +3 mV over corners.
-* Cm across Msk splits the poles (og dominant): unity gain about 60 MHz, settled within a
-* few ns of a code update; 128 keep-alive units (23 uA at tt) hold Msk's gm near full code.
-* Cost: the DAC's full scale now always flows (to vr or to vss through Msk), up to
-* 0.18 mA, plus 2 x 5.8 uA of amplifier bias and 23 uA keep-alive (tt).
-XMob nbo ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32   $ 32 units: 5.8 uA bias
-XMnb nbo nbo vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ bias diode
-XMtl tl nbo vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ tail 5.8 uA
-XMa1 pm dmp tl vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ pair: gm about 80 uS, Vgs about 0.8 V
-XMa2 og vr tl vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMa3 pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ lvt mirror load
-XMa4 og pm vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsk dmp og vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58                 $ sink
-XCm og dmp sky130_fd_pr__cap_mim_m3_1 W=10 L=10                                                       $ Cm 0.2 pF
-XMka dmp ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128  $ keep-alive, 128 units
-XMogpd og pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ pd: sink off
-XMnbpd nbo pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ pd: bias off
-Cw_og og vss 2f $ wire estimate, 10 um
 
 * restorer: Cc (7 x 7 um MIM, 0.1 pF) from n1; Rf (xhigh_po 10/0.35 um, about 60 kOhm)
 * holds the first inverter at its threshold; the coupling settles within about 3 ns
