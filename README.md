@@ -96,15 +96,16 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.361 / 0.128 | | | met |
 | flow rows (routed logic) | not built | | | pending |
 
-![lock transient of the whole transistor loop at tt (make loop-full, schematic, commit 1b45988)](docs/lock_transient_tt.png)
+![lock transient of the whole transistor loop at tt (make loop-full, schematic, commit 1b45988 with its steered fine DAC, since undone)](docs/lock_transient_tt.png)
 
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
 **The whole transistor loop** (`make loop-full`, every block on transistors,
 started as run B is: codes and slow node voltages preset from a pre-run, the
 preset chosen on the table over the DCO's measured ratio to it with its loads;
-the same checks; commit 1b45988, the steered fine DAC and the filter's gear
-fix; schematic; three corners at once on a shared machine): **tt locked** at
+the same checks; commit 1b45988: the filter's gear fix with a steered fine
+DAC that has since been undone, so the tree's DCO with the gear fix has not
+run as the whole loop; schematic; three corners at once on a shared machine): **tt locked** at
 cycle 40 of 42 (one band step, e after lock within 0.090 cycle, 24 edges in
 each of the last 16 cycles, phase drift 0.033 cycle; 2 089 s of ngspice).
 **ff_cold locked** at cycle 35 of 42 (one band step, e after lock within 0.043

@@ -989,7 +989,8 @@ Runs of model/loop_linear.py, model/noise_budget.py and benches/spurlib.py
    corners: every figure as before within rounding, fine settling 45.1 ->
    41.6 ns at tt; dco_table_code 1.73 -> 2.61 LSB at tt (the off band plates'
    creep, note 15 of bias and DCO; the code now rounds the other way), 4.52 ->
-   4.45 at ss_hot, 1.17 -> 0.75 at ff_cold. In place. Left: 3.2 dB of margin at
+   4.45 at ss_hot, 1.17 -> 0.75 at ff_cold. Put in place (commit 1b45988) and
+   undone (note 8). Left: 3.2 dB of margin at
    ss_hot, where bit 9's current reaches vr later than bits 1 to 8 leave it
    (-6.8 ps at 511 -> 513, +2.4 ps back); the segmented DAC of design review
    S3 comes with the drawn DCO.
@@ -999,6 +1000,18 @@ Runs of model/loop_linear.py, model/noise_budget.py and benches/spurlib.py
    0.96 ps; the second stage alone, 1.25 ps with a -30.9 dBc tone at f_ref/2;
    a x16 first stage loads the fine9 line. Dropped. Left: a delay-matched
    complement for each bit's two switch gates.
+
+8. **The steered DAC undone: run B's first correction at ss_hot** (CI of
+   4545c93, loop route, ss_hot, schematic): run A locked (cycle 34, one band
+   step), but in run B the first correction, fine down 10 LSB, moved the
+   measured frequency up by 0.166 MHz (about -1.7 MHz expected; at tt -1.795
+   MHz for the same step): b_first_corr_ok 0, loop.locked 0, lock_corners
+   failed; B started 962 ppm fast, its held ckbuf node drifted 14.9 mV over
+   the hold (2.6 at tt). Not diagnosed within the time: a slow node of the
+   steering's amplifier (its sink gate and 0.2 pF, not held by B's preset) is
+   the first suspect. The fine DAC is back to the binary DAC without steering
+   (commit 42810e5); ref_spur stays open with the segmented DAC of design
+   review S3.
 
 ## Loop model
 

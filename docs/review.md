@@ -24,11 +24,11 @@ what still lacks it. Rows of `signoff/pending` are named by key. Runs named
 | R10 calibration-failure test | recount the end band with the fine code at its rail before CAL_FAIL | plant case r10 (rail: locks; short: CAL_FAIL, lock low); model logic bench `rail_ok`, `rail_fail` | built |
 | minor: DCO duty | row 46 to 54 %, design target +-3 % | `dco` bench `dco.duty_pct` | built |
 | minor: fine LSB at the +30 % gain corner | <= 200 kHz at 1.2 GHz | `dco` bench `dco_fine_lsb` | built |
-| minor: fine-code toggling tones at f_ref/2 | spur estimate from the per-cycle disturbance | `benches/spurlib.py` (update run), `model/spur.py`, `tests/test_spur.py` | built: -43.5 dBc measured at tt (schematic, binary DAC), -46.3 dBc from the LSB; the spur at f_ref with the steered fine DAC -43.8 / -38.2 / -43.7 dBc at tt / ss_hot / ff_cold (`make spur`, schematic, outside CI: `pll:spec:ref_spur`) |
+| minor: fine-code toggling tones at f_ref/2 | spur estimate from the per-cycle disturbance | `benches/spurlib.py` (update run), `model/spur.py`, `tests/test_spur.py` | built: -43.5 dBc measured at tt (schematic, binary DAC), -46.3 dBc from the LSB; the spur at f_ref is open (-19.1 dBc at tt with the binary DAC; a steered DAC met it at the three corners but was undone: `pll:spec:ref_spur`, failure notes of the linear loop, noise budget and reference spur, 5 to 8) |
 | minor: register preset | BAND, FINE and start state through the registers | RTL `regs` (CTRL.start); the loop bench writes them | built |
 | S1 lock graded by the logic itself | edges per REF cycle and the REF-to-ckv phase from the waveform; e within one TDC step of it; the coarse loop steps at every corner | loop bench, runs A and B: `a_edge_errors_last16`, `a_phase_drift_cycles`, `a_e_vs_wave_max_cycles`, `b_count_errors`, `b_first_corr_ok`; row `loop_a_band_steps`; `tests/test_loop_measure.py` | built |
 | S2 the loop parks at the TDC wrap at ss_hot | TRACK's phase step wrapped into (-1/2, 1/2]; two discarded words and the DCO's settling after a write; hand-over offset under a quarter period; the model takes the offset | RTL `phase_det`, `seq`; `handover` bench (`handover_offset`, `handover_step`), every corner; loop route at ss_hot (`lock_corners`); model fit of the offset | wrap, discards and matched paths built (offset +-0.016 T); count + fraction still misreads a cycle in a 13 ps zone (`pll:spec:handover_step`, failure notes of the hand-over, 3); a second count instant meets handover_step in schematic at the three corners but is not in place: it costs the counter its 1.05 x point at ss_hot (notes 6 to 9) |
-| S3 fine DAC non-monotonic under mismatch | segmented DAC, units for sigma <= 5 %, DNL <= 0.5 LSB in 20 samples | `dac` bench (not built) | open: the drawn DCO's part. The reference spur no longer rests on it: the binary DAC's bits are now steered to vr or to a dump node held at vr, so a carry dumps no charge into the ring (failure notes of the linear loop, noise budget and reference spur, 5 and 6) |
+| S3 fine DAC non-monotonic under mismatch | segmented DAC, units for sigma <= 5 %, DNL <= 0.5 LSB in 20 samples | `dac` bench (not built) | open: the drawn DCO's part; the binary DAC's 512 carry also sets the reference spur (`pll:spec:ref_spur`; a steered DAC met the spur but was undone, failure notes of the linear loop, noise budget and reference spur, 5 to 8) |
 | S4 fine gain compresses at ss_hot | headroom >= 0.35 V at ss_hot; incremental gain within +-7 %; pushing printed | dco bench rows (not built) | open: the drawn DCO's part |
 | S5 counter row weaker than the plan | counts right to 1.25 x the corner's DCO top frequency | `counter` bench measures the DCO's top itself (`counter_fmax_need`, margin 1.05 to 1.10) | built |
 | S6 DCO table biased by short settling | table settled from the measured settling; its code reproduces FCW x 50 MHz | `dco` bench `dco_table_settled`, `dco_table_code`, `code_drift_ppm`, the code-step figures | settling built; the code misses by 1.2 to 4.5 LSB because the bank's off plates float (`pll:spec:dco_table_code`, failure notes of bias and DCO, 15) |

@@ -47,8 +47,8 @@ run), clean and patched.
   most 6 units, within the sweep's window at every corner.
 - `dco_fine_bits_8_9_swapped.patch` (run at a release only), model bench
   (`MODEL_JOBS=1`), schematic of bias, dco, tdc, retime and counter with the
-  fine DAC as it was before its bits were steered (before commit 1b45988;
-  not rerun on the steered DAC),
+  binary fine DAC of the tree (the logic before the gear fix of commit
+  1b45988; not rerun since),
   the fit taking the fine DAC's shape as measured
   (`model.dac_nonmonotonic_steps` 1 patched, the knot at fine 512; 0 clean).
   `model.lock_time_us` (limit 5 us): clean 3.82 at tt, 3.94 at ss_hot and
