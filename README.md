@@ -51,7 +51,7 @@ logic is in `rtl/`, one module a file.
 ## Results
 
 Unless a row says otherwise, every figure below comes from one run: the
-sign-off of `.ci/run` on a clean clone of commit aadfd28, 2026-12-20/21
+sign-off of `.ci/run` on a clean clone of commit 42810e5, 2026-12-21
 (`signoff run signoff/pll.toml`; run folders `build/signoff/pll/spec/BENCH/CORNER`).
 Block figures are **schematic** (transistor subcircuits with estimated wire
 loads; nothing is extracted, no block is drawn yet); the rows marked *model*
@@ -66,17 +66,17 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | row (limit) | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|
 | lock_typical and lock_corners: loop.locked (= 1: A locks and holds, B counts right every cycle with a first correction of the right sign) | 1 | 1 | 1 | met |
-| run A: lock cycle (REF step +0.3 cycle at cycle 8) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) | 32 / 1 / 0.087 / 0.037 (0.049) | 33 / 1 / 0.071 / 0.048 (0.063) | 33 / 1 / 0.053 / 0.035 (0.039) | met |
+| run A: lock cycle (REF step +0.3 cycle at cycle 8) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) | 33 / 1 / 0.078 / 0.036 (0.049) | 33 / 1 / 0.088 / 0.046 (0.063) | 33 / 1 / 0.052 / 0.029 (0.039) | met |
 | run B: count errors / first correction right / start frequency error after the pre-runs, ppm | 0 / 1 / +839 | 0 / 1 / +955 | 0 / 1 / +211 | met |
 | lock_time, *model*: cold start to lock, worst FCW 12 to 24 (<= 5 us) | 3.82 (FCW 13) | 3.94 (FCW 16) | 4.28 (FCW 23) | met |
-| bandwidth, *model*: -3 dB of the closed-loop phase transfer (the linear loop as built fitted to the RTL loop's steps), FCW 12 and 24 (1 to 3 MHz) | 1.772, 1.436 | 1.662, 2.269 | 1.868, 1.814 | met |
+| bandwidth, *model*: -3 dB of the closed-loop phase transfer (the linear loop as built fitted to the RTL loop's steps), FCW 12 and 24 (1 to 3 MHz) | 1.784, 1.531 | 1.623, 2.036 | 1.911, 1.814 | met |
 | track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 0 | 0 | 0 | pending |
-| track_fine, *model*: fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 22.6; frozen 50 | 43.7; frozen 50 | pending (ff_cold) |
-| model assertions (project row): pole radius (<= 0.95, delay 3 cycles as built) / step inside 1/e within 25 cycles / ramp residual at band steps (<= 1.5 MHz) | 0.9455 / 10 to 11 / 7.4 MHz | 0.9455 / 9 to 11 / 10.6 MHz | 0.9455 / 10 to 11 / 6.8 MHz | pending (residual) |
+| track_fine, *model*: fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 22.8; frozen 50 | 44.1; frozen 50 | pending (ff_cold) |
+| model assertions (project row): pole radius (<= 0.95, delay 3 cycles as built) / step inside 1/e within 25 cycles / ramp residual at band steps (<= 1.5 MHz) | 0.9455 / 10 to 11 / 7.2 MHz | 0.9455 / 9 to 11 / 10.6 MHz | 0.9455 / 10 to 11 / 6.8 MHz | pending (residual) |
 | noise_budget_case, *model*: published case (3.15 to 3.17 MHz) | 3.162 | | | met |
 | ref_spur, *model* from a transistor run (`make spur`, outside CI; run `benches/spur/spur.toml` at tt on commit a5ff33f) (<= -35 dBc) | -19.1 (f_ref/2 tone -43.9) | | | pending |
 | random_jitter | not printed: the DCO's device noise comes with the drawn DCO | | | pending |
-| model_agreement: the model against runs A and B on the same +0.3-cycle step, rms difference over the step (<= 20 %) | 20.47 (A; B 4.2) | 25.53 (B; A 22.3) | 15.02 (A; B 2.6) | pending (tt, ss_hot) |
+| model_agreement: the model against runs A and B on the same +0.3-cycle step, rms difference over the step (<= 20 %) | 20.91 (A; B 3.2) | 29.59 (B; A 21.5) | 16.71 (A; B 2.5) | pending (tt, ss_hot) |
 | dco_fmin / dco_fmax (<= 0.6 / >= 1.2 GHz) | 0.388 / 2.349 | 0.313 / 2.055 | 0.506 / 2.714 | met |
 | dco_band_step (<= 0.5; project row <= 0.25) / non-monotonic steps (project row 0) | 0.146 / 0 | 0.185 / 2 | 0.136 / 0 | pending (ss_hot monotonic) |
 | dco_duty (46 to 54 %), settled sweep | 48.7 to 49.8 | 49.7 to 50.8 | 47.6 to 48.7 | met |
@@ -93,7 +93,7 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | outbuf: edge into 200 fF (<= 150 ps); I-to-Q mismatch 3 sigma of 20 samples, rising / falling (<= 4 ps) | 95; 5.44 / 3.72 | 110 | 81 | pending (rising) |
 | bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) / DCO start to 1 % | 0.133 / 0.151 / 130 ns | 0.133 / 0.153 / 134 ns | 0.130 / 0.161 / 124 ns | met |
 | logic: unknown outputs after the reset test (0) / plant-bench failures not listed (0) / bench around the model, failures (0) | 0 / 0 / 2 | | | pending (bench around the model) |
-| logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.361 / 0.128 | | | met |
+| logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.247 / 0.142 | | | met |
 | flow rows (routed logic) | not built | | | pending |
 
 ![lock transient of the whole transistor loop at tt (make loop-full, schematic, commit 1b45988 with its steered fine DAC, since undone)](docs/lock_transient_tt.png)
@@ -118,15 +118,17 @@ same 90 cycles before the gear fix (commit 7015416, 2 862 s of ngspice): lock
 at cycle 66, e at -0.137 from cycle 75, locked 0 (docs/failures.md, closed
 loop, notes 25, 28 and 29; pending `loop-full-lock`).
 
-**CI's time.** `.ci/run` on a clean clone of aadfd28 (shared/ beside it, an
-empty HOME) took 45 min 51 s on 8 cores (it printed "45 min": whole minutes;
-it now prints seconds too): the sign-off 44.2 minutes (the spec check 39.8,
-the two faults' reruns 4.4), then `make test`. That is just over the bound of
-45 and well over the aim of 30 (pending `ci-time`). Under CI's load the loop
-route took 29 to 35 minutes a corner (the corner's DCO table 7 to 9 minutes,
-then run A, 42 REF cycles at about 30 s each, beside run B's pre-runs and ten
-cycles), the model bench 19 to 22, the dco bench 7 to 11, the hand-over bench 7
-to 9; before this round the sign-off had taken 61 minutes (commit 91d1c38).
+**CI's time.** `.ci/run` on a clean clone of 42810e5 (shared/ beside it, an
+empty HOME, nothing else running) took 28 min 0 s on 8 cores, inside the aim of
+30 minutes and the bound of 45: the spec check 23.2 minutes, the two faults'
+reruns 3.5, then `make test`. The loop route took 13.6 to 20.3 minutes a corner
+(the corner's DCO table, then run A, 42 REF cycles, beside run B's pre-runs and
+ten cycles), the model bench 14.1 to 14.5, the hand-over bench 3.9 to 4.9. The
+benches now start every ngspice run through `benches/simgate.py`, which waits
+while the machine's memory would not hold another run: a CI run of an earlier
+commit (dac8b51) lost two of run B's pre-runs to the kernel's out-of-memory
+killer with up to 16 runs at once (1.3 to 1.7 GB each). The CI of aadfd28 had
+taken 45 min 51 s.
 
 ## Sign-off
 
@@ -135,7 +137,7 @@ of `signoff/pll.toml` at the corners tt, ss_hot and ff_cold and holds each
 figure to the locked limits of the specification (`signoff/pll.limits.toml`,
 an exact copy of the locked file) and to the project's own rows. Its last line
 is the verdict: only **SIGNOFF PASS** is signed off. The project is not
-signed off: the last whole run (CI, commit aadfd28) ended **SIGNOFF OPEN**,
+signed off: the last whole run (CI, commit 42810e5) ended **SIGNOFF OPEN**,
 48 of 62 spec items passed and every failure on the pending list,
 `signoff/pending`, which also holds every part not built yet; both planted
 faults that CI runs were caught.
