@@ -192,6 +192,19 @@ module tb_units;
                   .d_use(4'sd0), .adj_en(1'b0), .adj_up(1'b0), .adj_amt(9'd0), .fine(pg_fine),
                   .integ(pg_integ));
 
+  // sets loop_gain's gear to g, then the smallest and largest step of pg_fine over the
+  // 10 REF cycles that follow (f_prev: the code before; left at the last code)
+  task automatic gear_steps(input bit g, inout int f_prev, output int dmin, output int dmax);
+    dmin = 99; dmax = -99;
+    lg_gear = g;
+    repeat (10) begin
+      @(posedge clk); #2;
+      if (int'(pg_fine) - f_prev < dmin) dmin = int'(pg_fine) - f_prev;
+      if (int'(pg_fine) - f_prev > dmax) dmax = int'(pg_fine) - f_prev;
+      f_prev = pg_fine;
+    end
+  endtask
+
   // ---------------- coarse_loop alone ----------------------------------------------
   logic       cl_seed = 1'b0;
   logic [7:0] cl_band;
@@ -388,30 +401,15 @@ module tb_units;
 
     // ======== pi_filter with loop_gain: the gear change ===============================
     begin
-      int f_prev, dmin_on, dmax_on, dmin_off, dmax_off, jump_on, jump_off;
+      int f_prev, dmin_on, dmax_on, dmin_off, dmax_off;
       wait (lg_ok);
       @(posedge clk); #2 pg_preset = 1'b1;
       @(posedge clk); #2 pg_preset = 1'b0; pg_run = 1'b1; pg_init = 1'b1;
       @(posedge clk); #2 pg_init = 1'b0;
       repeat (8) @(posedge clk);
-      f_prev = pg_fine; dmin_on = 99; dmax_on = -99; jump_on = 0;
-      #2 lg_gear = 1'b1;
-      repeat (10) begin
-        @(posedge clk); #2;
-        if (int'(pg_fine) - f_prev < dmin_on) dmin_on = int'(pg_fine) - f_prev;
-        if (int'(pg_fine) - f_prev > dmax_on) dmax_on = int'(pg_fine) - f_prev;
-        jump_on += int'(pg_fine) - f_prev;
-        f_prev = pg_fine;
-      end
-      dmin_off = 99; dmax_off = -99; jump_off = 0;
-      lg_gear = 1'b0;
-      repeat (10) begin
-        @(posedge clk); #2;
-        if (int'(pg_fine) - f_prev < dmin_off) dmin_off = int'(pg_fine) - f_prev;
-        if (int'(pg_fine) - f_prev > dmax_off) dmax_off = int'(pg_fine) - f_prev;
-        jump_off += int'(pg_fine) - f_prev;
-        f_prev = pg_fine;
-      end
+      f_prev = pg_fine;
+      #2 gear_steps(1'b1, f_prev, dmin_on, dmax_on);
+      gear_steps(1'b0, f_prev, dmin_off, dmax_off);
       pg_run = 1'b0;
       check(dmin_on >= 0 && dmax_on >= 4 && dmax_on <= 7,
             $sformatf("gear 1x -> 1.5x, word held: fine steps %0d .. %0d LSB a cycle (want 0 .. 7, one of 4 .. 7)",
