@@ -25,6 +25,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dcolib  # noqa: E402
+import simgate  # noqa: E402
 
 T_REL = 20e-9        # pd falls here
 T_STOP = 520e-9
@@ -113,6 +114,7 @@ def main():
     print(f"power_mw = {p * 1e3:.4f}")
     print(f"startup_to_1pct_ns = {f_settle:.1f}")
     print(f"wall_s = {time.time() - wall0:.0f}")
+    simgate.say_cpu()
 
 
 if __name__ == "__main__":

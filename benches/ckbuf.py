@@ -22,6 +22,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import iq      # noqa: E402  (source, driver, deck and run helpers)
 import iqmeas  # noqa: E402
+import simgate  # noqa: E402
 
 T_START = 0.2e-9    # first input edge of the pulse source
 
@@ -76,6 +77,7 @@ def main():
         raise iq.BenchError(f"settle time: {e}") from e
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"wall_s = {time.time() - t_wall:.1f}")
+    simgate.say_cpu()
 
 
 if __name__ == "__main__":

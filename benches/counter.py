@@ -459,6 +459,7 @@ def main():
     print("fmax_need_ghz = %.4f" % need)
     print("fmax_margin = %.4f" % fmax_margin(fmax, need))
     print("wall_s = %.1f" % (time.time() - t_start))
+    simgate.say_cpu()
     return 0
 
 

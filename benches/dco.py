@@ -57,6 +57,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dcolib  # noqa: E402
+import simgate  # noqa: E402
 
 F_REF = 50e6
 F_HI, F_LO = 24 * F_REF, 12 * F_REF
@@ -140,6 +141,7 @@ def main():
     print(f"settle_band_ns = {st['settle_band_ns']:.1f}")
     print(f"table_settled = {settled}")
     print(f"wall_s = {time.time() - wall0:.0f}")
+    simgate.say_cpu()
 
 
 if __name__ == "__main__":

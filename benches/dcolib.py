@@ -424,7 +424,7 @@ class StepTooSmall(RuntimeError):
     """ngspice stopped on 'timestep too small'."""
 
 
-def run_ngspice(text, out, tag, timeout_s):
+def run_ngspice(text, out, tag):
     """Writes and runs one deck in out; raises when ngspice fails or reports an error
     (StepTooSmall when it stopped on a time step too small)."""
     out = Path(out).resolve()
@@ -432,8 +432,7 @@ def run_ngspice(text, out, tag, timeout_s):
     sp.write_text(text)
     log = out / f"{tag}.log"
     with open(log, "w") as fh:
-        r = simgate.run(["ngspice", "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT,
-                        timeout=timeout_s, cwd=out)
+        r = simgate.run(["ngspice", "-b", str(sp)], stdout=fh, stderr=subprocess.STDOUT, cwd=out)
     text = log.read_text(errors="replace")
     low = text.lower()
     if "timestep too small" in low:
@@ -445,21 +444,21 @@ def run_ngspice(text, out, tag, timeout_s):
             raise RuntimeError(f"ngspice reported '{bad}'; see {log}")
 
 
-def run_tran(make, tmax, out, tag, timeout_s):
+def run_tran(make, tmax, out, tag):
     """Runs the deck make(tmax, tight) returns, first with ngspice's default trtol; where
     trapezoidal integration stops on a time step too small, runs it again with TRTOL
     (tight=True) and says so."""
     try:
-        run_ngspice(make(tmax, False), out, tag, timeout_s)
+        run_ngspice(make(tmax, False), out, tag)
     except StepTooSmall as e:
         print(f"note: {tag}: {e}; again with {TRTOL}")
-        run_ngspice(make(tmax, True), out, tag, timeout_s)
+        run_ngspice(make(tmax, True), out, tag)
 
 
 # ---------------------------------------------------------------- simulation
 def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
              fine_settle_s=FINE_SETTLE_S, cycles=MIN_CYCLES,
-             steps=STEPS_PER_CYCLE, timeout_s=1800, klu=False, workers=1, window_cycles=None):
+             steps=STEPS_PER_CYCLE, klu=False, workers=1, window_cycles=None):
     """Simulates every (band, fine) in points at this corner (at temp where given), in runs
     of neighbouring codes (sweep_schedule). Returns, in the order of points, dicts: band,
     fine, f_hz, duty (0..1), p_w (DCO supply only, over the measured cycles). klu: the decks
@@ -487,7 +486,7 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
         make = lambda tm, tight: deck(header, netlist, kit, vdd, changes_b, changes_f, [(0.0, 0)],  # noqa: E731
                                       (tm * 5, run[-1][5], tm), (str(wave), ["v(ckv)", "i(vdd)"]),
                                       drivers=False, tight=tight, klu=klu)
-        run_tran(make, tmax, out, f"{tag}_run{n:02d}", timeout_s)
+        run_tran(make, tmax, out, f"{tag}_run{n:02d}")
         t, cols = read_wave(wave, 2)
         for j, b, f, _, tm, tn in run:
             try:
@@ -592,7 +591,7 @@ def code_for(f_target, out, table, tag="dco_code", klu=False):
             "err_ppm": 1e6 * (chk["f_hz"] - f_target) / f_target, "drift_ppm": chk["drift_ppm"], "near": pts}
 
 
-def check_code(band, fine, out, tag="dco_check", temp=None, timeout_s=900, klu=False):
+def check_code(band, fine, out, tag="dco_check", temp=None, klu=False):
     """One code alone, from the ring's kick: the frequency over CHECK_CYCLES cycles from
     CHECK_LATE_S (as a loop holds the code) and its drift from the same count of cycles
     after START_S. Returns dict f_hz, duty, p_w (late window), f_early_hz, drift_ppm."""
@@ -606,7 +605,7 @@ def check_code(band, fine, out, tag="dco_check", temp=None, timeout_s=900, klu=F
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(0.0, band)], [(0.0, fine)], [(0.0, 0)],  # noqa: E731
                                   (tm * 5, t_stop, tm), (str(wave), ["v(ckv)", "i(vdd)"]), drivers=False,
                                   tight=tight, title="code check", klu=klu)
-    run_tran(make, g / STEPS_PER_CYCLE, out, tag, timeout_s)
+    run_tran(make, g / STEPS_PER_CYCLE, out, tag)
     t, cols = read_wave(wave, 2)
     v = cols[:, 0]
     pe, _, _, _ = period_duty(t, v, vdd / 2, t_from=START_S, t_to=START_S + (CHECK_CYCLES + 1.5) * g,
@@ -617,7 +616,7 @@ def check_code(band, fine, out, tag="dco_check", temp=None, timeout_s=900, klu=F
 
 
 def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smooth=8,
-              final_s=15e-9, tag="dco_step", timeout_s=900, klu=False):
+              final_s=15e-9, tag="dco_step", klu=False):
     """Settling after code writes, through the code buffers, in one run: the ring starts
     (kick) at (band, fine) and holds START_S + seg_s; then fine bit `bit` rises (fine ->
     fine + 2^bit) and falls back, band steps to band + 1 and back, each held seg_s.
@@ -644,7 +643,7 @@ def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smo
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(t, b) for t, b, _ in seq],  # noqa: E731
                                   [(t, f) for t, _, f in seq], [(0.0, 0)], (tm * 5, t_end, tm),
                                   (str(wave), ["v(ckv)"]), tight=tight, title="code step", klu=klu)
-    run_tran(make, tmax, out, tag, timeout_s)
+    run_tran(make, tmax, out, tag)
     t, cols = read_wave(wave, 1)
     s, p = per_cycle(t, cols[:, 0], vdd / 2)
     r = code_step_figures(s, p, [row[0] for row in seq[1:]] + [t_end], hi - fine, final_s, smooth)
@@ -691,7 +690,7 @@ def code_step_figures(start, period, bounds, fine_delta, final_s=15e-9, smooth=8
 
 
 def startup_run(out, band, fine, t_rel=5e-9, t_stop=400e-9, temp=None, tmax=None, tag="dco_startup",
-                timeout_s=900, klu=False):
+                klu=False):
     """bias + dco with pd high through the operating point, falling (through its buffer)
     at t_rel. Returns (t, cols, vdd): cols are v(ckv), the ib_dco and ib_dac currents
     (into the bias) and the bias supply's current. klu: the deck uses KLU."""
@@ -705,7 +704,7 @@ def startup_run(out, band, fine, t_rel=5e-9, t_stop=400e-9, temp=None, tmax=None
                                   [(0.0, 1), (t_rel, 0)], (tm * 5, t_stop, tm),
                                   (str(wave), ["v(ckv)", "i(vmdco)", "i(vmdac)", "i(vddb)"]),
                                   kick=False, meters=True, tight=tight, title="pd release", klu=klu)
-    run_tran(make, tmax, out, tag, timeout_s)
+    run_tran(make, tmax, out, tag)
     t, cols = read_wave(wave, 4)
     return t, cols, vdd
 

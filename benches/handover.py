@@ -65,7 +65,6 @@ $SIGNOFF_VDD, $PDK_ROOT); it returns the same figures as a dict.
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -90,7 +89,6 @@ WARMUP = 1                 # REF cycles before the first read
 READ_AFTER_FALL_S = 1e-9   # tdc_r and cnt_r read this long after REF falls at the source
 STEPS_PER_CKV = 50         # largest time step T/50 (the project's rule for frequency)
 N_PROC = 3                 # ngspice processes side by side (the bench's core budget)
-TIMEOUT_S = 1800           # safety net for one ngspice run
 KIT_USED = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_8")
 
 
@@ -384,11 +382,7 @@ def run_part(out_dir, tag, first_step, n_reads, fcw, n_steps):
     deck = out / f"handover_{tag}.sp"
     deck.write_text(text)
     log = out / f"handover_{tag}.log"
-    try:
-        run = simgate.run(["ngspice", "-b", deck.name], cwd=out, capture_output=True,
-                          text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out on {deck}") from None
+    run = simgate.run(["ngspice", "-b", deck.name], cwd=out, capture_output=True, text=True)
     log.write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"simulation interrupted|timestep too small|"
                                         r"no simulations run|could not find|error",
@@ -448,6 +442,7 @@ def main():
     print(f"misread_steps = {fig['misread_steps']}")
     print(f"steps = {fig['steps']}")
     print(f"wall_s = {time.time() - t0:.0f}")
+    simgate.say_cpu()
     return 0
 
 

@@ -192,6 +192,7 @@ def main():
     print(f"duty_pct = {duty.min():.3f}")
     print(f"duty_pct = {duty.max():.3f}")
     print(f"wall_s = {time.time() - t_wall:.1f}")
+    simgate.say_cpu()
 
 
 if __name__ == "__main__":

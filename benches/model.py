@@ -54,6 +54,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import blockruns  # noqa: E402
 import dcolib     # noqa: E402  (benches/, on the path through blockruns)
+import simgate  # noqa: E402
 import fit        # noqa: E402
 import response   # noqa: E402
 import run        # noqa: E402
@@ -449,6 +450,7 @@ def report(p, raw, out, jobs, rtl, wall0):
         print(f"FAIL: {f}")
     say("assert_failures", len(fails), "{:d}")
     say("wall_s", time.time() - wall0, "{:.0f}")
+    simgate.say_cpu()
     return 0
 
 

@@ -24,6 +24,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import iq      # noqa: E402  (deck and run helpers)
 import iqmeas  # noqa: E402
+import simgate  # noqa: E402
 
 F_OUT = 600e6
 T_OUT = 1.0 / F_OUT
@@ -96,6 +97,7 @@ def main():
     print(f"mismatch_rise_ps = {mm['rise']:.3f}")
     print(f"mismatch_fall_ps = {mm['fall']:.3f}")
     print(f"wall_s = {time.time() - t_wall:.1f}")
+    simgate.say_cpu()
 
 
 if __name__ == "__main__":

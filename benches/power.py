@@ -40,6 +40,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import dcolib  # noqa: E402
+import simgate  # noqa: E402
 
 FCW, F_REF = 24, 50e6
 T_REF = 1.0 / F_REF
@@ -64,7 +65,7 @@ SLOW = ["xpll.xckbuf.vc", "xpll.xckbuf.fa", "xpll.xckbuf.fb", "xpll.xckbuf.od", 
 def logic_power_mw(out):
     """The logic's power from the flow's OpenSTA script; any failure raises."""
     run = subprocess.run(["bash", str(ROOT / "flow/logic_power.sh")], cwd=ROOT, capture_output=True, text=True,
-                         env=os.environ | {"LOGIC_POWER_DIR": str(Path(out) / "logic_power")}, timeout=900)
+                         env=os.environ | {"LOGIC_POWER_DIR": str(Path(out) / "logic_power")})
     (Path(out) / "logic_power.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise RuntimeError(f"flow/logic_power.sh failed (exit {run.returncode})")
@@ -192,7 +193,7 @@ def main():
 
     kit = dcolib.kit_cells(out, names=(dcolib.DRIVER, "sky130_fd_sc_hd__clkbuf_4"))
     pre_wave = out / "power_pre.txt"
-    dcolib.run_ngspice(pre_deck(header, netlist, kit, vdd, band, fine, pre_wave, klu=True), out, "power_pre", 1200)
+    dcolib.run_ngspice(pre_deck(header, netlist, kit, vdd, band, fine, pre_wave, klu=True), out, "power_pre")
     t, cols = dcolib.read_wave(pre_wave, len(SLOW))
     # end values: the mean over the last 10 ns (the DCO's ripple on vr, g and h averaged out)
     last = t >= t[-1] - 10e-9
@@ -202,7 +203,7 @@ def main():
     t_avg = WARM_S
     t_stop = t_avg + T_REF
     wave = out / "power_waves.txt"
-    dcolib.run_ngspice(main_deck(header, netlist, kit, vdd, band, fine, ic, t_stop, wave), out, "power", 2400)
+    dcolib.run_ngspice(main_deck(header, netlist, kit, vdd, band, fine, ic, t_stop, wave), out, "power")
     t, w = dcolib.read_wave(wave, 2)
     analog = window_power(t, w[:, 1], vdd, t_avg, t_stop) * 1e3
     per, _, _, _ = dcolib.period_duty(t, w[:, 0], vdd / 2, t_from=t_avg, min_cycles=10)
@@ -212,6 +213,7 @@ def main():
     print(f"logic_mw = {logic:.3f}")
     print(f"total_mw = {analog + logic:.3f}")
     print(f"wall_s = {time.time() - wall0:.1f}")
+    simgate.say_cpu()
 
 
 if __name__ == "__main__":

@@ -1,18 +1,25 @@
-"""Starts ngspice processes only while the machine has memory for them.
+"""Starts ngspice processes only while the machine has a core and the memory for them,
+and keeps the CPU seconds of every run it started.
 
 Each ngspice run of the kit holds about 1.3 to 1.8 GB (the corner's model library
 alone takes most of it), and the sign-off runs several benches at once, some with
 two or three ngspice runs each: more runs than the memory holds get killed by the
-kernel, which stops their bench. So every bench starts its ngspice runs here: under
-one lock shared by every bench on the machine, a run starts only when
+kernel, and more runs than cores only thrash. So every bench starts its ngspice runs
+here: under one lock shared by every bench on the machine, a run starts only when
+fewer ngspice processes run than the machine has cores and
 
     headroom = MemAvailable - sum over running ngspice of max(0, FULL_KB - VmRSS)
 
 is at least FULL_KB + MARGIN_KB (a run that is still loading its models is counted at
-its full size); otherwise it waits, polling every POLL_S, for at most MAX_POLLS polls
-(then it fails). The lock is held only from the check to the start, so that the next
-check sees the new process. run() and popen() take subprocess.run's and Popen's
-arguments.
+its full size); otherwise it waits, polling every POLL_S, as long as it must: the
+bench's own time-out in the sign-off bounds the wait. The lock is held only from the
+check to the start, so that the next check sees the new process. run() and popen()
+take subprocess.run's and Popen's arguments (no time-out: runs are limited by their
+cycles and codes).
+
+Every run's user and system CPU seconds (from wait4) go into a ledger in the bench's
+folder ($SIGNOFF_DIR, shared by the bench's worker processes); cpu_seconds() adds them
+up and say_cpu() prints the bench's figure ngspice_cpu_s.
 """
 import fcntl
 import os
@@ -23,8 +30,16 @@ from pathlib import Path
 FULL_KB = 1_900_000       # an ngspice run of the kit at its largest (1.7 GB seen in the loop decks)
 MARGIN_KB = 1_000_000     # left free besides it
 POLL_S = 0.5
-MAX_POLLS = 14_400        # two hours of waiting, as a safety net: then the bench fails
 LOCK = Path(os.environ.get("TMPDIR", "/tmp")) / "mosstrobeclock-ngspice.lock"
+LEDGER = "ngspice_cpu.txt"
+
+
+def cores():
+    """The cores this process may run on."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def mem_available_kb(meminfo_text):
@@ -44,6 +59,13 @@ def headroom_kb(avail_kb, rss_kb):
     if avail_kb < 0 or any(r < 0 for r in rss_kb):
         raise ValueError("negative memory figure")
     return avail_kb - sum(max(0, FULL_KB - r) for r in rss_kb)
+
+
+def room_for_one(avail_kb, rss_kb, n_cores):
+    """True when one more ngspice run may start: a free core and the memory for it."""
+    if n_cores < 1:
+        raise ValueError("no cores")
+    return len(rss_kb) < n_cores and headroom_kb(avail_kb, rss_kb) >= FULL_KB + MARGIN_KB
 
 
 def ngspice_rss_kb(proc=Path("/proc")):
@@ -66,45 +88,92 @@ def ngspice_rss_kb(proc=Path("/proc")):
 
 
 def _wait_for_room():
-    for _ in range(MAX_POLLS):
-        room = headroom_kb(mem_available_kb(Path("/proc/meminfo").read_text()), ngspice_rss_kb())
-        if room >= FULL_KB + MARGIN_KB:
-            return
+    n = cores()
+    while not room_for_one(mem_available_kb(Path("/proc/meminfo").read_text()), ngspice_rss_kb(), n):
         time.sleep(POLL_S)
-    raise RuntimeError(f"no memory for another ngspice run after {MAX_POLLS} polls")
+
+
+def _ledger():
+    d = os.environ.get("SIGNOFF_DIR")
+    return Path(d) / LEDGER if d else None
+
+
+def _book(cpu_s, cmd):
+    path = _ledger()
+    if path is None:
+        return
+    with open(path, "a") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        fh.write(f"{cpu_s:.3f} {Path(str(cmd[0])).name}\n")
+        fcntl.flock(fh, fcntl.LOCK_UN)
+
+
+class _Run(subprocess.Popen):
+    """Popen that reaps its process with wait4 and books its CPU seconds (wait and poll)."""
+
+    def _reap(self, pid, flags):
+        got, sts, ru = os.wait4(pid, flags)
+        if got == pid:
+            _book(ru.ru_utime + ru.ru_stime, self.args)
+        return got, sts
+
+    def _try_wait(self, wait_flags):
+        try:
+            return self._reap(self.pid, wait_flags)
+        except ChildProcessError:
+            return self.pid, 0
+
+    def _internal_poll(self, _deadstate=None, **kw):
+        return super()._internal_poll(_deadstate, _waitpid=self._reap)
 
 
 def popen(cmd, **kw):
-    """subprocess.Popen, started when there is memory for it."""
+    """subprocess.Popen, started when there is a core and the memory for it."""
     with open(LOCK, "a") as fh:
         fcntl.flock(fh, fcntl.LOCK_EX)
         try:
             _wait_for_room()
-            return subprocess.Popen(cmd, **kw)
+            return _Run(cmd, **kw)
         finally:
             fcntl.flock(fh, fcntl.LOCK_UN)
 
 
-def run(cmd, timeout=None, check=False, capture_output=False, input=None, **kw):
-    """subprocess.run, started when there is memory for it."""
+def run(cmd, check=False, capture_output=False, input=None, **kw):
+    """subprocess.run, started when there is a core and the memory for it."""
     if capture_output:
         kw["stdout"] = subprocess.PIPE
         kw["stderr"] = subprocess.PIPE
     if input is not None:
         kw["stdin"] = subprocess.PIPE
     p = popen(cmd, **kw)
-    try:
-        out, err = p.communicate(input=input, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        p.kill()
-        p.communicate()
-        raise
+    out, err = p.communicate(input=input)
     res = subprocess.CompletedProcess(cmd, p.returncode, out, err)
     if check:
         res.check_returncode()
     return res
 
 
-def call(cmd, timeout=None, **kw):
-    """subprocess.call, started when there is memory for it."""
-    return run(cmd, timeout=timeout, **kw).returncode
+def call(cmd, **kw):
+    """subprocess.call, started when there is a core and the memory for it."""
+    return run(cmd, **kw).returncode
+
+
+def cpu_seconds(path=None):
+    """The CPU seconds booked in a ledger (default: this bench's); raises on a garbled line."""
+    path = Path(path) if path else _ledger()
+    if path is None:
+        raise ValueError("no $SIGNOFF_DIR: no ledger")
+    if not path.is_file():
+        return 0.0
+    total = 0.0
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        w = line.split()
+        if len(w) != 2:
+            raise ValueError(f"{path}:{n}: garbled ledger line {line!r}")
+        total += float(w[0])
+    return total
+
+
+def say_cpu():
+    """Prints ngspice_cpu_s, the CPU seconds of the bench's ngspice runs."""
+    print(f"ngspice_cpu_s = {cpu_seconds():.0f}", flush=True)

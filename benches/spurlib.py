@@ -196,12 +196,11 @@ def write_deck(path, header, netlist, vdd, band, c_lo, c_hi, t_stop, full=True, 
     Path(path).write_text("\n".join(L) + "\n")
 
 
-def _ngspice(cir, out, timeout_s):
+def _ngspice(cir, out):
     log = Path(out) / (Path(cir).stem + ".log")
     t0 = time.time()
     with open(log, "w") as fh:
-        r = simgate.run(["ngspice", "-b", str(cir)], cwd=out, stdout=fh, stderr=subprocess.STDOUT,
-                        timeout=timeout_s)
+        r = simgate.run(["ngspice", "-b", str(cir)], cwd=out, stdout=fh, stderr=subprocess.STDOUT)
     if r.returncode != 0:
         raise RuntimeError(f"ngspice exited {r.returncode}; see {log}")
     text = log.read_text()
@@ -227,18 +226,18 @@ def parse_op(text):
     return v
 
 
-def dco_op(out, header, netlist, vdd, band, fine, timeout_s=300):
+def dco_op(out, header, netlist, vdd, band, fine):
     """Operating point of the bias and DCO alone at (band, fine)."""
     wdir = Path(out) / "op"
     wdir.mkdir(parents=True, exist_ok=True)
     cir = wdir / "spur_op.cir"
     write_deck(cir, header, netlist, vdd, band, fine, fine, 2 * T_REF, full=False, supply="ideal",
                op_only=True)
-    _ngspice(cir, wdir, timeout_s)
+    _ngspice(cir, wdir)
     return parse_op((wdir / "spur_op.log").read_text())
 
 
-def run(out, timeout_s=900):
+def run(out):
     """Both transients at this corner; returns a dict of figures:
     update.*  bias + DCO, fine toggling +-1 about the carry (code-update kick, f_ref/2)
     blocks.*  every analog block, static code (TDC gate, samplers, supply step)
@@ -262,7 +261,7 @@ def run(out, timeout_s=900):
         ics = dco_op(out, header, netlist, vdd, code["band"], code["fine"]) if full else None
         write_deck(cir, header, netlist, vdd, code["band"], lo, hi, t_stop, full=full, supply="package",
                    max_step=step, ics=ics)
-        sim_s = _ngspice(cir, wdir, timeout_s)
+        sim_s = _ngspice(cir, wdir)
         t, cols = dcolib.read_wave(wdir / "spur_waves.txt", 3)
         fig = measure(t, cols[:, 0], cols[:, 1], cols[:, 2], vdd, code["lsb_hz"], N_SETTLE, n_meas)
         fig["sim_s"] = sim_s
@@ -327,6 +326,7 @@ def main():
     print(f"half_fref_measured_dbc = {r['half_measured_dbc']:.2f}")
     print(f"half_fref_toggle_dbc = {r['half_toggle_dbc']:.2f}")
     print(f"wall_s = {r['wall_s']:.0f}")
+    simgate.say_cpu()
 
 
 if __name__ == "__main__":

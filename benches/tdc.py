@@ -41,7 +41,6 @@ odd_even_min bubbles bad_levels power_mw cnt_ok tcq_res_ps wall_s.
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -71,7 +70,6 @@ CNT_SEED = 90
 CNT_STEP = 37         # odd, so bit 0 toggles every cycle
 LEVEL_LO = 0.2        # share of vdd: a level between LEVEL_LO and LEVEL_HI is bad
 LEVEL_HI = 0.8
-TIMEOUT_S = 1800      # safety net for one ngspice run
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -484,11 +482,7 @@ def main():
         log = os.path.join(env["SIGNOFF_DIR"], f"tdc_bench_{run}.log")
         with open(deck, "w") as fh:
             fh.write(build_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], stdcells, vdd, run))
-        try:
-            proc = simgate.run(["ngspice", "-b", deck], capture_output=True, text=True,
-                               cwd=env["SIGNOFF_DIR"], timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            return None, f"ngspice timed out on {deck}"
+        proc = simgate.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=env["SIGNOFF_DIR"])
         text = proc.stdout + proc.stderr
         with open(log, "w") as fh:
             fh.write(text)
@@ -519,6 +513,7 @@ def main():
         v = fig[name]
         print(f"{name} = {v:.4g}" if isinstance(v, float) else f"{name} = {v}")
     print(f"wall_s = {time.time() - t0:.0f}")
+    simgate.say_cpu()
     return 0
 
 

@@ -60,7 +60,7 @@ for corner in ss ff; do
   lib=$slow; [ "$corner" = ff ] && lib=$fast
   log=$out/sta_$corner.log
   LIB="$lib" NETLIST="$out/pll_logic_ss.v" INPUT_MAX="$INPUT_MAX_NS" \
-    timeout 600 sta -no_init -no_splash -exit flow/logic_sta.tcl > "$log" 2>&1 \
+    sta -no_init -no_splash -exit flow/logic_sta.tcl > "$log" 2>&1 \
     || { echo "error: OpenSTA failed at $corner (see $log)"; exit 1; }
   if grep -qiE '^Warning: .*(not found|unknown|unconstrained)' "$log"; then
     echo "error: OpenSTA warned of a missing object at $corner (see $log)"; exit 1

@@ -102,14 +102,14 @@ def parse(text):
     return res
 
 
-def simulate(vvp, params, commands, out, tag, timeout_s=1800):
+def simulate(vvp, params, commands, out, tag):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     pf = params_file(params, out, tag)
     cmd = out / f"{tag}.cmd"
     cmd.write_text("\n".join(commands) + "\nend\n")
     r = subprocess.run(["vvp", "-n", str(vvp), f"+params={pf}", f"+cmd={cmd}"],
-                       capture_output=True, text=True, timeout=timeout_s)
+                       capture_output=True, text=True)
     (out / f"{tag}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise RuntimeError(f"vvp exited {r.returncode} on {tag}; see {out / (tag + '.log')}")

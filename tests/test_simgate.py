@@ -1,5 +1,4 @@
 """benches/simgate.py: the memory check before an ngspice run starts."""
-import subprocess
 import sys
 from pathlib import Path
 
@@ -43,10 +42,43 @@ def test_ngspice_rss_from_a_proc_tree(tmp_path):
     assert sorted(simgate.ngspice_rss_kb(tmp_path)) == [0, 1_500_000]
 
 
-def test_run_and_its_timeout():
-    assert simgate.run(["true"]).returncode == 0
+def test_room_needs_a_free_core_and_the_memory():
+    full = simgate.FULL_KB
+    enough = 2 * full + simgate.MARGIN_KB - 1
+    # two full runs on two cores: no core left, whatever the memory
+    assert not simgate.room_for_one(10 * full, [full, full], 2)
+    assert simgate.room_for_one(10 * full, [full, full], 3)
+    # a free core but a loading run counted at its full size leaves too little memory
+    assert simgate.room_for_one(enough, [full], 8)
+    assert not simgate.room_for_one(enough, [0], 8)
+    with pytest.raises(ValueError):
+        simgate.room_for_one(enough, [], 0)
+
+
+def test_run_books_its_cpu_seconds(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(simgate, "_wait_for_room", lambda: None)     # the machine's load aside
+    spin = "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"
+    assert simgate.run([sys.executable, "-c", spin]).returncode == 0
+    p = simgate.popen([sys.executable, "-c", spin])
+    while p.poll() is None:
+        pass
     assert simgate.call(["false"]) == 1
     r = simgate.run([sys.executable, "-c", "print(6 * 7)"], capture_output=True, text=True)
     assert r.stdout.strip() == "42"
-    with pytest.raises(subprocess.TimeoutExpired):
-        simgate.run(["sleep", "5"], timeout=0.2)
+    lines = (tmp_path / simgate.LEDGER).read_text().splitlines()
+    assert len(lines) == 4
+    # two runs of at least 0.3 s each, reaped by wait and by poll; well under a factor of 2 above
+    assert 0.6 <= simgate.cpu_seconds() < 3.0
+
+
+def test_ledger_garbled_or_missing_dir_fails(tmp_path, monkeypatch):
+    (tmp_path / "l.txt").write_text("1.5 ngspice\nlots ngspice\n")
+    with pytest.raises(ValueError):
+        simgate.cpu_seconds(tmp_path / "l.txt")
+    (tmp_path / "m.txt").write_text("1.5\n")
+    with pytest.raises(ValueError):
+        simgate.cpu_seconds(tmp_path / "m.txt")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(ValueError):
+        simgate.cpu_seconds()

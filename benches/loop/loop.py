@@ -82,8 +82,6 @@ A_HOLD = 60e-9            # the table DCO needs no settling: long enough for the
 HOLD_NODES = ("xpll.ib_dco", "xpll.xdco.vr", "xpll.xdco.g", "xpll.xckbuf.vc")
 A_TMAX = 30e-12           # run A's largest time step (as B_TMAX)
 LAST = 16                 # the held stretch that A is judged on
-TIMEOUT_MIN = {"route": 40, "full": 95, "behav": 10}   # safety nets per ngspice run; the runs
-                                                          # are limited by cycle count
 
 
 def behavioural_table():
@@ -98,7 +96,7 @@ def run_ngspice(cir, log):
                          stderr=subprocess.STDOUT)
 
 
-def follow(runs, t0, timeout_min, late=None):
+def follow(runs, t0, late=None):
     """Wait for the runs, printing each new trace line as a progress line (REF cycle, e,
     lock, fine, band, ckv edges in the cycle, as the logic and the stimulus see them).
     late: {name: future} of runs still being prepared (run B's pre-runs), each giving
@@ -106,7 +104,6 @@ def follow(runs, t0, timeout_min, late=None):
     late = dict(late or {})
     seen = {name: 0 for name in list(runs) + list(late)}
     ended = {}
-    deadline = time.time() + timeout_min * 60
     while True:
         alive = False
         for name, fut in list(late.items()):
@@ -141,11 +138,6 @@ def follow(runs, t0, timeout_min, late=None):
                 ended[name] = time.time() - t0
         if not alive:
             return ended
-        if time.time() > deadline:
-            for proc, _ in runs.values():
-                if proc.poll() is None:
-                    proc.kill()
-            sys.exit(f"loop: a run passed its {timeout_min}-minute safety net")
         time.sleep(2)
 
 
@@ -293,7 +285,7 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
 
     slow0 = out / "pre_slow.txt"
     dcolib.run_ngspice(power.pre_deck(header, netlist, kit, vdd, band, fine0, slow0, t_stop=PRE_REST_S,
-                                      from_rest=True), out, "pre_slow", 1800)
+                                      from_rest=True), out, "pre_slow")
     ic_slow = settled(slow0)
 
     def whole(fine):
@@ -315,7 +307,7 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
               f"tran 150p {PRE2_S:.4g} 0 {B_TMAX:.3g}",
               f"wrdata {slow} " + " ".join(f"v({n})" for n in power.SLOW), f"wrdata {ckv} v(ckv)",
               "quit", ".endc", ".end"]
-        dcolib.run_ngspice("\n".join(L) + "\n", out, tag, 1800)
+        dcolib.run_ngspice("\n".join(L) + "\n", out, tag)
         tc, wc = dcolib.read_wave(ckv, 1)
         per, _, _, _ = dcolib.period_duty(tc, wc[:, 0], vdd / 2, t_from=tc[-1] - PRE2_MEAS_S, min_cycles=20)
         return 1.0 / per, settled(slow)
@@ -521,7 +513,7 @@ def main(argv=None):
             plans["b"] = deck.schedule(w_b, B_HOLD, B_CYCLES)[0]
             return run_ngspice(fb / "loop.cir", fb / "loop.log"), fb
         late["b"] = ThreadPoolExecutor(max_workers=1).submit(start_b)
-    sim_s = follow(runs, t_sim, TIMEOUT_MIN[kind], late)
+    sim_s = follow(runs, t_sim, late)
     for name, (proc, folder) in runs.items():
         check_run(name, proc, folder)
 
@@ -541,6 +533,7 @@ def main(argv=None):
     print(f"locked = {locked}")
     print(f"char_s = {char_s:.1f}")
     print(f"wall_s = {time.time() - wall0:.1f}")
+    simgate.say_cpu()
     return 0
 
 

@@ -109,7 +109,7 @@ def ckr_to_cnt_delay(ckr_rises, bit_crossings, span):
     return float(max(worst))
 
 
-def loads_fit(f_target, out, timeout_s=900):
+def loads_fit(f_target, out):
     """Loads of the counter's pins and the I/Q path on ckv, and the counter's ckr-to-cnt
     delay, from one transistor run at this corner: ckv and ckr from kit-free ramps
     (measuring sources), the counter loaded as in the loop (wire and the TDC's resolve
@@ -145,7 +145,7 @@ def loads_fit(f_target, out, timeout_s=900):
           ".endc", ".end"]
     cir = out / "fit.cir"
     cir.write_text("\n".join(L) + "\n")
-    run = simgate.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True, timeout=timeout_s)
+    run = simgate.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True)
     (out / "fit.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise RuntimeError(f"stand-in fit: ngspice failed (exit {run.returncode}); see {out / 'fit.log'}")

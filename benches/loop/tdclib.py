@@ -67,7 +67,7 @@ def zero_offset(phases, fractions):
     return float(np.mean(d))
 
 
-def tau_ps(f_target, out, timeout_s=1200, offset=None, n_words=N_WORDS, ref_periods=None):
+def tau_ps(f_target, out, offset=None, n_words=N_WORDS, ref_periods=None):
     """Stage delay in ps at this corner, from a short transistor run of the TDC. With a
     dict as offset, also puts the TDC's zero offset (cycles) there as offset['cycles'].
     n_words: words read (each a REF cycle). ref_periods: None for the loop's REF cycle
@@ -118,7 +118,7 @@ def tau_ps(f_target, out, timeout_s=1200, offset=None, n_words=N_WORDS, ref_peri
     L += [".endc", ".end"]
     cir = out / "tdc_tau.cir"
     cir.write_text("\n".join(L) + "\n")
-    run = simgate.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True, timeout=timeout_s)
+    run = simgate.run(["ngspice", "-b", str(cir)], cwd=out, capture_output=True, text=True)
     (out / "tdc_tau.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise RuntimeError(f"tdc_tau: ngspice failed (exit {run.returncode})")

@@ -116,7 +116,7 @@ fi
 # one Icarus process; its checks are not the plant's, so they stay out of
 # plant_failures and its listed misses (failures = F, PASS/FAIL lines as printed)
 lb_fail=""
-lb_text=$(timeout 1800 python3 model/tb/logic_bench.py --rtl rtl --out "$out/logic_model" --jobs 1 2>&1)
+lb_text=$(python3 model/tb/logic_bench.py --rtl rtl --out "$out/logic_model" --jobs 1 2>&1)
 lb_rc=$?
 printf '%s\n' "$lb_text" >> "$log"
 printf '%s\n' "$lb_text" | grep -E '^(PASS|FAIL|info):' || true
@@ -137,7 +137,7 @@ fi
 n_pass=$((n_pass + lb_p)); n_fail_all=$((n_fail + lb_f))
 
 # ---- timing of the mapped netlist ---------------------------------------------------
-sta_text=$(OUT="$out/sta" timeout 900 bash flow/logic_sta.sh 2>&1) || { echo "error: flow/logic_sta.sh failed"; broken=1; }
+sta_text=$(OUT="$out/sta" bash flow/logic_sta.sh 2>&1) || { echo "error: flow/logic_sta.sh failed"; broken=1; }
 printf '%s\n' "$sta_text" >> "$log"
 printf '%s\n' "$sta_text" | grep -E '^(info|error):' || true
 sta_setup=$(printf '%s\n' "$sta_text" | sed -n 's/^sta_setup_slack_ns = \(-\{0,1\}[0-9.]*\)$/\1/p')
