@@ -29,10 +29,11 @@ loop: deps
 	@$(MAKE) --no-print-directory table
 
 # The whole transistor loop (every block on transistors, <= 1 us, the loop bench's
-# checks, started as run B is; 20 to 45 minutes of one core a corner; outside CI).
+# checks, started as run B is; 20 to 45 minutes of one core a corner quiet, up to
+# 80 under load; outside CI: benches/loopfull/full.toml).
 FULL_CYCLES ?= 42
 loop-full: deps
-	signoff sim signoff/pll.toml loop -D loop_kind=full -D loop_full_cycles=$(FULL_CYCLES) --corner $(CORNER) \
+	signoff sim benches/loopfull/full.toml loop -D loop_full_cycles=$(FULL_CYCLES) --corner $(CORNER) \
 	  --out build/loop-full/$(CORNER)
 
 # The same loop on behavioural DCO, TDC, retime and counter (fast; no signoff).
