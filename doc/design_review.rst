@@ -1,72 +1,299 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Three cases found by reading the plan and the specification, without
-simulation. Each is entered here as it holds for the plan, in the project's
-words, with the rule that answers it and where it stands. The first review's
-findings (R1 to R10) and their tests are in the review table, docs/review.md.
+Every finding of the three rounds of the design review of the plan (R1 to R10,
+S1 to S15, T1 to T11 and the minor ones) and every case of the plan's second
+reading (cases 1 to 3, read without simulation), with its severity for lock, a
+locked row or the sign-off, the test or run that covers it, and its state. CI
+is the sign-off of commit 42810e5 (schematic; *model* where the model fitted to
+schematic block runs gives the figure), plant is the logic's bench around a
+behavioural plant, model bench is the logic's bench around the loop model,
+pending keys are those of ``signoff/pending``, and failure notes are cited by
+section and number.
 
-1. Start check passes while the bias still rises
-------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 7 20 18 21
 
-*Where:* the sequencer's BIAS state; the model's start-up delay.
-
-Two one-cycle counts that are non-zero and agree within one can come early on
-a DCO whose bias current (and so frequency) is still ramping. The search's
-first four-cycle count then reads a band as too slow, keeps the faster half,
-and ends in mid-bank with no calibration failure; tracking must then walk many
-bands at one step per 32 cycles, past the lock-time row. A model with a plain
-start-up delay would not show it.
-
-*Rule:* the count check may pass only 0.3 us (16 REF cycles) after ``pd``
-falls; the DCO model takes the measured start-up frequency ramp of a
-pd-release bench (bias, DCO, retime, counter), not a delay.
-
-*State:* built. The sequencer's BIAS state lets the count check pass only
-16 REF cycles after ``pd`` falls, then on two consecutive non-zero one-cycle
-counts within one (``rtl/seq.sv``); the model's DCO starts after a delay and
-a ramp fitted to a pd-release run of bias and DCO at the corner. Run: the
-plant case ``late`` and the model's logic bench case ``late_start`` lock.
-
-2. At low control words the TDC window cannot measure the period in acquisition
--------------------------------------------------------------------------------
-
-*Where:* ``tdc_norm``; the TDC.
-
-At FCW 12, ff_cold, half a DCO period is close to the 32-tap window, so a word
-holds both kinds of edge only at a few phases, and none near the lock point;
-an average over acquisition then depends on the starting phase, or is empty.
-
-*Rule:* measure tau during the search, in a band fast enough that 1.5 T fits
-in 32 tau, with that band's edge count; scale it to the FCW and freeze it
-before ACQUIRE.
-
-*State:* built. ``tdc_norm`` measures NORM = tau/T_ref in band 0 at the
-start of the search (three edges a word, eight words) and registers
-tau/T = FCW x NORM; a register write overrides it. Run: the plant cases at
-duty 46 and 54 % read 1.0071 and 0.9949 of the true value.
-
-3. The first band step after a cold start has no learned compensation
----------------------------------------------------------------------
-
-*Where:* ``coarse_loop``, learned band step.
-
-The step size of a region is learned only after a step. Just after lock the
-search can leave the fine code near the window's edge, so a step follows soon;
-if the seed is 20 % off a large step, the frequency jumps by a fifth of it and
-the phase error stays above a quarter cycle for several cycles: lock is lost
-right after it was shown, which a lock-time figure that stops at the first
-indication does not see.
-
-*Rule:* before lock may be indicated, make one trial band step and return,
-and learn its size; seed each new region from its neighbour's value, scaled
-for the bank's curve.
-
-*State:* built by measurement rather than by a trial step. The calibration
-(FCAL) counts band b at fine 256 and 768 and band b+1 at 768, which gives the
-band step there; every region's learned step is seeded from it by the bank's
-curve (f = k/C), and the learned steps update from the integrator's settled
-change. Run: the plant's learned step is within 10 % of the true one at FCW 12
-and 24. A separate trial step is not built (listed as ``coarse-trial-step``);
-on the measured bank the model's temperature ramps still lose lock at band
-steps (residual up to 8 MHz at tt), which the learned steps do not yet follow.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - R1 acquisition gear and loop delay
+     - A 4x gear at the +30 % gain corner puts the pole radius near 0.99; at 3 MHz x 4 the loop is unstable.
+     - high
+     - Gear 1.5x, calibrated gains as registers, rho 1/32; loop delay 3 cycles as built.
+     - model_assertions (pole radius, both gears); bandwidth; tests/test_loop_linear.py.
+     - Met: pole radius 0.9455 at every corner, bandwidth 1.531 to 2.036 MHz (CI, *model*). Phase margin at the delay as built: not shown.
+   * - R2 lock window under one TDC step
+     - At ss_hot, FCW 24 one TDC step (0.068 to 0.072 cycle) exceeds a 1/16-cycle window: lock never holds.
+     - high
+     - Lock when ``|e|`` < max(1/8, 2 tau/T) for 16 cycles; loss at ``|e|`` > 1/4 for 4 cycles.
+     - Plant case tau/T = 0.072; model bench case wrap; loop bench run A.
+     - Met (CI: plant bench, lock_corners). The window against the loop's wander at ss_hot: T11.
+   * - R3 band step against the tracking window
+     - One learned step cannot match the binary carries within the 2.5 MHz that loss of lock allows.
+     - high
+     - 8-bit bank, band step <= 0.25 of the fine range, monotonic; learned step per band region.
+     - dco_band_step_plan, dco_band_monotonic; plant r3s, r3, r3b; model bench steps20, steps20_rand; track_lock.
+     - Band step met (0.146 / 0.185 / 0.136, CI). Open: 2 non-monotonic steps at ss_hot (dco_band_monotonic); r3 and r3b listed misses; steps20_rand fails (logic_bench); track_lock 0 (T1).
+   * - R4 DCO top frequency against extraction
+     - 1.35 GHz schematic x 0.8 extraction = 1.08 GHz, under 1.2.
+     - high
+     - Schematic >= 1.7 GHz at ss_hot (fine 70 %), <= 0.55 GHz at ff_cold (fine 30 %); then >= 1.3 GHz extracted.
+     - dco_top_window, dco_bottom_window; the extracted DCO rows.
+     - Met on the schematic (CI; dco_fmax 2.055 GHz at ss_hot). Extracted: not built (cell-dco-layout). Range over temperature: T2.
+   * - R5 simulation budget
+     - 120 I/Q runs and a whole transistor loop of 40 to 110 minutes a corner.
+     - medium
+     - Mismatch at tt only, short runs, the two-run route; every bench prints its time.
+     - Each bench's wall_s; CI's time.
+     - CI 28 min 0 s (42810e5). Open: the model bench 14.1 to 14.5 minutes a corner against 8 (model).
+   * - R6 counter sampled on its own edge
+     - At odd FCW the count is 2 short every other cycle.
+     - high
+     - CKR from a rising then a falling ckv flop; count settled within T/2.
+     - counter_count_errors, counter_ckr_margin.
+     - Met (CI: 0 count errors at every corner).
+   * - R7 lock point near the TDC wrap
+     - The 0.3-cycle step crosses the hand-over at FCW 24; at ss_hot the held edge drifts onto it.
+     - high
+     - Rising edge parked half a DCO period after REF.
+     - Loop bench +0.3-cycle step (runs A and B); model +-0.3-cycle steps; plant case preset.
+     - Met (CI: A locks at cycle 33 at every corner; model step inside 1/e in 9 to 11 cycles). Plant case preset a listed miss (lol for 5 cycles; failure notes, loop logic, 17).
+   * - R8 period normalisation measures the high time
+     - At 46 or 54 % duty T/tau is 8 % off: bandwidth fails at the low-gain corner.
+     - medium
+     - Mean of both edge distances; NORM over every whole period of a word.
+     - Plant and model bench cases duty46, duty54.
+     - Met (CI: plant bench). duty46 read 0.0 % after the fix (failure notes, loop model, 3).
+   * - R9 cold start trusts the first counts
+     - A count while the bias still rises makes a wrong search decision; lock_time fails unflagged.
+     - high
+     - BIAS passes 16 cycles after pd falls, then on two counts within +-1; time-out to CAL_FAIL.
+     - Plant case late; model bench late_start; bias_settle; lock_time.
+     - Met (CI: bias settles in 0.133 / 0.133 / 0.130 us; lock_time 3.82 to 4.28 us, *model*).
+   * - R10 calibration-failure test
+     - A DCO that reaches 1.2 GHz only at the rail raises CAL_FAIL wrongly.
+     - medium
+     - Recount the end band with fine at its rail before CAL_FAIL.
+     - Plant case r10; model bench rail_ok, rail_fail.
+     - Met (CI: plant bench; not among logic_bench's failures).
+   * - R minor: DCO duty
+     - Written as +-4 % and +-3 %.
+     - low
+     - Row 46 to 54 %, design target +-3 %.
+     - dco_duty.
+     - Met (CI: 47.6 to 50.8 % over the corners).
+   * - R minor: fine LSB
+     - LSB at the +30 % gain corner.
+     - low
+     - <= 200 kHz at 1.2 GHz.
+     - dco_fine_lsb.
+     - Met (CI: 175 / 167 / 178 kHz).
+   * - R minor: fine-code toggling
+     - Tones fall at f_ref/2, not f_ref.
+     - low
+     - The f_ref/2 tone printed beside the spur.
+     - make spur (outside CI).
+     - Printed: -43.9 dBc at tt (commit a5ff33f, *model* from a transistor run).
+   * - R minor: register preset
+     - The loop bench needs BAND, FINE and the start state.
+     - low
+     - Preset through the registers (CTRL start).
+     - Loop bench run B.
+     - Met (CI).
+   * - S1 lock graded by the logic itself
+     - A count path that dropped an edge a cycle would lock at 1.25 GHz and pass; at ff_cold the coarse loop never stepped.
+     - high
+     - Edges per REF cycle and the REF-to-ckv phase from the waveform; every preset makes the coarse loop step.
+     - Loop bench figures; loop_a_band_steps; tests/test_loop_measure.py.
+     - Met (CI: one band step in run A, 0 count errors in run B, at every corner).
+   * - S2 the loop parks at the TDC wrap at ss_hot
+     - The count's boundary lay at least 0.23 T after the TDC's zero: a limit cycle about the wrap.
+     - high
+     - Wrapped phase step in TRACK, two discarded words, matched REF paths.
+     - Hand-over bench (handover_offset, handover_step); lock_corners at ss_hot.
+     - handover_offset and lock_corners met (CI). Open: handover_step 21.3 / 15.6 / 26.2 stages; attempts not in place (failure notes, hand-over, 3 and 6 to 9).
+   * - S3 fine DAC non-monotonic under mismatch
+     - Unit sigma 17 %: the 511 to 512 carry falls with probability 0.43.
+     - medium
+     - Segmented DAC (sizing revised by T5).
+     - dac bench, DNL <= 0.5 LSB in 20 samples.
+     - Not built (the drawn DCO's part; no dac bench).
+   * - S4 fine gain compresses at ss_hot
+     - Band 38: -22 % gain bottom to top, vr 1.41 V of 1.71 V.
+     - medium
+     - Headroom >= 0.35 V at ss_hot; incremental gain within +-7 %; pushing printed.
+     - dco bench rows (not built).
+     - Not built. dco_fine_gain met (109 to 139 ppm/LSB at ss_hot, CI); headroom and incremental gain not shown.
+   * - S5 counter row weaker than the plan
+     - The row asked 1.5 GHz; the search visits band 0 (2.54 GHz at ss_hot).
+     - medium
+     - Row at 1.25 x the corner's DCO top.
+     - counter_fmax_need.
+     - Met (CI: 1.10 / 1.05 / 1.10).
+   * - S6 DCO table biased by short settling
+     - At ss_hot the loop held phase at fine 271 to 276 where the table put 1.2 GHz at 326.
+     - medium
+     - Holds from the measured settling; the table's code must reproduce FCW x 50 MHz.
+     - dco_table_settled, dco_table_code.
+     - dco_table_settled met (CI). Open: dco_table_code 1.73 / 4.52 / 1.17 LSB (off plates: T3).
+   * - S7 logic misses setup at the slow corner
+     - ss_100C_1v60: tdc_r to e -12.5 ns, register to fine -18.2 ns.
+     - high
+     - Logic on REF's falling edge, carry-save products, one pipeline register (rho 1/32).
+     - logic_sta_setup, logic_sta_hold; flow rows.
+     - Met on the mapped netlist (CI: 2.247 / 0.142 ns). Routed flow not built (flow_setup, flow_hold, flow_violations).
+   * - S8 bandwidth outside its row
+     - Measured gains give alpha 0.20 to 0.31 and 2.7 to 4.85 MHz (row 1 to 3).
+     - high
+     - Fine-gain calibration sets Kp and Ki; alpha about 0.10, rho 1/32, gear 1.5x.
+     - bandwidth at FCW 12 and 24.
+     - Met (CI: 1.531 to 2.036 MHz, *model*).
+   * - S9 pole-radius bound unreachable
+     - rho 1/16: 0.956 at alpha - 10 %, against <= 0.85 planned.
+     - medium
+     - rho 1/32; bound <= 0.95 at the alpha extremes.
+     - model_assertions; tests/test_loop_linear.py.
+     - Met at the delay as built (0.9455, CI); 0.9505 at delay 2.0 (failure notes, linear loop, 4).
+   * - S10 pd and loss of lock leave the loop dead
+     - pd while locked: after it clears, 0.97 to 1.68 GHz swings for about 2000 cycles; lock never returns.
+     - high
+     - pd to IDLE, pd falling to BIAS; lol to ACQUIRE with the band kept; CTRL clears err and lol.
+     - Plant sequencer case; model bench pd_locked, slip.
+     - Met (CI: plant bench; not among logic_bench's failures).
+   * - S11 an FCW write leaves the loop idle
+     - FCW 23 written while locked: IDLE for 500 cycles; lock falls, lol does not.
+     - high
+     - FCW write to SEARCH; NORM = tau/T_ref, tau/T = FCW x NORM.
+     - Plant FCW 24 to 16; model bench fcw_change, refused.
+     - Met (CI: plant bench; not among logic_bench's failures).
+   * - S12 counts that span a code write
+     - FCW 16: the word spanning a write reads 70.7 against 55.7; the search ends 13 % off.
+     - high
+     - Two discarded words and the DCO's settling after every write.
+     - Plant case s12; model cold starts FCW 12 to 24; fault-logic-discard.
+     - Met (CI: lock_time 3.82 / 3.94 / 4.28 us, *model*; the fault caught).
+   * - S13 the whole transistor loop takes an hour a corner
+     - CI took 75 minutes.
+     - medium
+     - Two-run route in CI; make loop-full recorded at every corner.
+     - Loop bench (route); make loop-full; CI's time.
+     - Met for CI (28 min 0 s; route 13.6 to 20.3 minutes a corner). make loop-full (1b45988): tt, ff_cold lock; ss_hot no lock shown (loop-full-lock).
+   * - S14 benches that cannot fail
+     - Lock checks pass for a fine gain of 1.0e-4 to 2.0e-4 with the gear forced on; the reset test never starts the loop.
+     - medium
+     - Gain and tau swept against the linear loop; reset test presets, starts and forces a coarse step; a logic fault.
+     - Plant gain sweep; model bench gain_tau; logic_reset; fault-logic-discard.
+     - Met (CI: logic_reset, fault caught; gain_tau: failure notes, loop model, 4).
+   * - S15 top frequency against the extraction factor
+     - 1.3 GHz extracted from 1.7 GHz needs a factor >= 0.765, the top tenth of 0.45 to 0.8.
+     - high
+     - Extract ring and bank at ss_hot first; schematic target from the measured factor.
+     - DCO rows on the extracted netlist.
+     - Not built (cell-dco-layout).
+   * - S kept: TDC line open for REF's low half
+     - About 0.8 of the TDC's 1.06 mW and a 0.9 mA step at 50 MHz.
+     - low
+     - None: no timing source needed; both inside their budgets.
+     - tdc_power; make spur.
+     - Met: TDC power 1.00 / 0.95 / 1.08 mW (CI); blocks other than the DAC -46.3 dBc at tt (failure notes, linear loop, 3).
+   * - S minor: outbuf mismatch printed twice
+     - Two definitions gave 5.6 and 5.44 ps.
+     - low
+     - Only the sign-off's 3-sigma figure printed.
+     - outbuf_mismatch_rise.
+     - One figure printed. Row open: 5.44 ps against 4 (CI; failure notes, clock buffer, 6).
+   * - T1 carry errors of the binary bank break tracking
+     - A carry level's first crossing leaves 7 to 12 MHz against about 1.5; lock falls one to six times a ramp.
+     - high
+     - Fully thermometric bank: 255 unit cells, every step one unit.
+     - dac bench bank DNL <= 0.06 step; track_lock, track_fine on the worst sample.
+     - Not built. track_lock open (0 at every corner, CI, *model*); model_assertions residual 7.2 / 10.6 / 6.8 MHz.
+   * - T2 the bank's slow end misses at ff and 125 C
+     - Band 255 at fine 30 % runs 625 MHz; at FCW 12 fine falls to 58.
+     - high
+     - The window held at both ends of the temperature range at each corner.
+     - dco bench crossing points, as project rows.
+     - Not built. track_fine open (44.1 % at ff_cold, CI, *model*).
+   * - T3 off plates float
+     - The table's code moves 1.2 to 4.5 LSB.
+     - medium
+     - A DC path for every plate node in both states; no rshunt.
+     - dco_table_code within 1 LSB 200 ns after a band write.
+     - Not built. dco_table_code open (1.73 / 4.52 / 1.17 LSB, CI); attempts not in place (failure notes, bias and DCO, 15 and 21 to 23).
+   * - T4 decoded lines registered after the code
+     - A write reaches the DCO a cycle later: the S12 failure returns and the loop delay grows.
+     - high
+     - Next values decoded in front of the output registers.
+     - Logic bench assertion that a write reaches the pins on the same edge; S12 cold starts.
+     - Not built (the tree has no row and column decode).
+   * - T5 segmented fine DAC fails its own DNL rule
+     - 63 cells at sigma 5 %: one sample passes every carry with probability 0.17.
+     - medium
+     - Sized for a pass probability >= 0.99 in 20 samples.
+     - dac bench DNL in 20 samples.
+     - Not built.
+   * - T6 the fine DAC's carry kick sets the reference spur
+     - +-1 LSB at the 512 carry moves the phase by about 85 ps: -19 dBc against -35.
+     - high
+     - Segmented DAC; a same-sign kick <= 2.5 ps; the f_ref/2 tone printed.
+     - dac bench; make spur at three corners; ref_spur.
+     - Not built. ref_spur open (-19.1 dBc at tt, make spur on a5ff33f); a steered DAC met it and was undone (failure notes, linear loop, 5 to 8).
+   * - T7 the unit-cell bank multiplies the DCO's simulation cost
+     - A settled sweep of every band would take hours a corner.
+     - medium
+     - dco bench steps one unit at a time; the settled sweep a recorded make target.
+     - Each bench's printed time; CI's time.
+     - Not built (no unit-cell bank).
+   * - T8 the model compared from another starting point
+     - A's step falls inside the gear, B starts up to 955 ppm off: 20.9 % at tt, 29.6 % at ss_hot.
+     - high
+     - The model started from the run's own state; A's step after its gear.
+     - model_agreement at every corner.
+     - Open: model_agreement pending (20.91 / 29.59 / 16.71 %, CI). Fix not built.
+   * - T9 a correction after each band step mistakes a phase step
+     - Run A's +0.3-cycle step read as 1 to 3.75 MHz drives e to -0.62 cycle.
+     - medium
+     - None: with T1 every step is one unit and needs no correction.
+     - None needed; the learned step updates only from the integrator's settled change.
+     - Not built; the measured correction is not in place (failure notes, loop model, 17).
+   * - T10 the fault that must move a model row runs only at a release
+     - With release = true CI never shows it caught.
+     - medium
+     - Every fault in CI, on its shortest bench; the model bench within 8 minutes.
+     - .ci/run prints the faults caught.
+     - Open: fault-circuit-dco-fine and fault-circuit-dco have release = true; CI ran 2 of 2 (retime, logic).
+   * - T11 the lock window is the loop's own wander at ss_hot
+     - Window 0.126 cycle, two TDC steps; a settled loop reads e down to -0.137.
+     - high
+     - Window from the limit cycle's measured amplitude; the bench's criterion after lock as the logic's rule.
+     - make loop-full at ss_hot; run A's e after lock.
+     - Not built. loop-full-lock open (1b45988: ss_hot no lock shown; failure notes, closed loop, 29).
+   * - T minor: lol on a 0.3-cycle step
+     - At nominal gain a +-0.3-cycle step raises lol after four words.
+     - low
+     - None: lol is a correct report; the model must follow the same branch (T8).
+     - Plant case preset; model bench step12, step24.
+     - Kept. Plant case preset a listed miss (lock again 28 to 30 cycles later).
+   * - Case 1: start check passes while the bias rises
+     - Early counts on a ramping DCO end the search mid-bank with no failure flagged.
+     - high
+     - Count check only 16 REF cycles after pd falls; start-up fitted to a pd-release run.
+     - As R9.
+     - Met (CI: plant bench; lock_time, *model*).
+   * - Case 2: no period normalisation at low FCW
+     - At FCW 12, ff_cold half a period nearly fills the window: no edge pair near the lock point.
+     - medium
+     - NORM = tau/T_ref in band 0 at the search's start; tau/T = FCW x NORM.
+     - Plant and model bench cases duty46, duty54.
+     - Met (CI: plant bench).
+   * - Case 3: the first band step after a cold start
+     - A seed 20 % off a large step loses lock just after it is shown.
+     - high
+     - Measured, not a trial step: FCAL measures b to b+1 and seeds every region by the bank's curve.
+     - Plant learned step at FCW 12 and 24; model ramps.
+     - Met by measurement (CI: plant bench). Trial step not built (coarse-trial-step); track_lock open (T1).

@@ -189,6 +189,6 @@ sky130A kit under `$PDK_ROOT`; Python 3 with numpy, pytest and matplotlib.
 | `signoff/` | `pll.toml` (includes the locked limits and one fragment a block in `parts/`), `pll.limits.toml` and `dco.limits.toml` (copies of the locked files), `pending` |
 | `tests/` | pytest tests of the measuring scripts (`tests/cases/` their inputs), the logic's benches in `tests/rtl/`, planted faults in `tests/faults/` |
 | `flow/` | the logic's power and timing from Yosys and OpenSTA |
-| `docs/` | review table, failure notes, plots |
-| `doc/` | cases of the second review of the plan |
+| `docs/` | failure notes, plots |
+| `doc/` | the design review table: every finding, its test and its state |
 | `tools/` | `table.py`, which prints the last run's table and the pending list |
