@@ -12,10 +12,13 @@ fewer ngspice processes run than the machine has cores and
 
 is at least FULL_KB + MARGIN_KB (a run that is still loading its models is counted at
 its full size); otherwise it waits, polling every POLL_S, as long as it must: the
-bench's own time-out in the sign-off bounds the wait. The lock is held only from the
-check to the start, so that the next check sees the new process. run() and popen()
-take subprocess.run's and Popen's arguments (no time-out: runs are limited by their
-cycles and codes).
+bench's own time-out in the sign-off bounds the wait. Waiting runs take turns by
+priority, then by arrival: each holds a ticket in SPOOL, and only the first live ticket
+may start (a bench on the critical path of the sign-off, such as the loop, sets
+SIMGATE_PRIORITY, 0 to 9, in its environment). The lock is held only from the check to
+the start, so that the next check sees the new process. run() and popen() take
+subprocess.run's and Popen's arguments (no time-out: runs are limited by their cycles
+and codes).
 
 Every run's user and system CPU seconds (from wait4) go into a ledger in the bench's
 folder ($SIGNOFF_DIR, shared by the bench's worker processes); cpu_seconds() adds them
@@ -24,6 +27,7 @@ up and say_cpu() prints the bench's figure ngspice_cpu_s.
 import fcntl
 import os
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -31,6 +35,7 @@ FULL_KB = 1_900_000       # an ngspice run of the kit at its largest (1.7 GB see
 MARGIN_KB = 1_000_000     # left free besides it
 POLL_S = 0.5
 LOCK = Path(os.environ.get("TMPDIR", "/tmp")) / "mosstrobeclock-ngspice.lock"
+SPOOL = Path(os.environ.get("TMPDIR", "/tmp")) / "mosstrobeclock-ngspice-queue"
 LEDGER = "ngspice_cpu.txt"
 
 
@@ -87,10 +92,44 @@ def ngspice_rss_kb(proc=Path("/proc")):
     return out
 
 
-def _wait_for_room():
-    n = cores()
-    while not room_for_one(mem_available_kb(Path("/proc/meminfo").read_text()), ngspice_rss_kb(), n):
-        time.sleep(POLL_S)
+def priority():
+    """This process's priority, 0 (default) to 9, from $SIMGATE_PRIORITY."""
+    text = os.environ.get("SIMGATE_PRIORITY", "0")
+    if not text.isdigit() or int(text) > 9:
+        raise ValueError(f"SIMGATE_PRIORITY must be 0 to 9, not {text!r}")
+    return int(text)
+
+
+def ticket_name(prio, stamp_ns, pid, tid):
+    """A ticket's name: sorted by name, a higher priority comes first, then an earlier one."""
+    return f"{9 - prio}-{stamp_ns:020d}-{pid}-{tid}"
+
+
+def first_live(names, alive):
+    """The first ticket (by name) whose process alive(pid) holds, or None."""
+    for name in sorted(names):
+        parts = name.split("-")
+        if len(parts) != 4 or not all(p.isdigit() for p in parts):
+            raise ValueError(f"garbled ticket {name!r}")
+        if alive(int(parts[2])):
+            return name
+    return None
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _my_turn(mine):
+    first = first_live([p.name for p in SPOOL.iterdir()], _alive)
+    return first == mine and room_for_one(mem_available_kb(Path("/proc/meminfo").read_text()),
+                                          ngspice_rss_kb(), cores())
 
 
 def _ledger():
@@ -128,14 +167,22 @@ class _Run(subprocess.Popen):
 
 
 def popen(cmd, **kw):
-    """subprocess.Popen, started when there is a core and the memory for it."""
-    with open(LOCK, "a") as fh:
-        fcntl.flock(fh, fcntl.LOCK_EX)
-        try:
-            _wait_for_room()
-            return _Run(cmd, **kw)
-        finally:
-            fcntl.flock(fh, fcntl.LOCK_UN)
+    """subprocess.Popen, started in its turn when there is a core and the memory for it."""
+    SPOOL.mkdir(exist_ok=True)
+    mine = ticket_name(priority(), time.time_ns(), os.getpid(), threading.get_ident())
+    (SPOOL / mine).touch()
+    try:
+        while True:
+            with open(LOCK, "a") as fh:
+                fcntl.flock(fh, fcntl.LOCK_EX)
+                try:
+                    if _my_turn(mine):
+                        return _Run(cmd, **kw)
+                finally:
+                    fcntl.flock(fh, fcntl.LOCK_UN)
+            time.sleep(POLL_S)
+    finally:
+        (SPOOL / mine).unlink(missing_ok=True)
 
 
 def run(cmd, check=False, capture_output=False, input=None, **kw):

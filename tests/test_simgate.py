@@ -57,7 +57,8 @@ def test_room_needs_a_free_core_and_the_memory():
 
 def test_run_books_its_cpu_seconds(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(simgate, "_wait_for_room", lambda: None)     # the machine's load aside
+    monkeypatch.setattr(simgate, "room_for_one", lambda *a: True)     # the machine's load aside
+    monkeypatch.setattr(simgate, "SPOOL", tmp_path / "queue")
     spin = "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"
     assert simgate.run([sys.executable, "-c", spin]).returncode == 0
     p = simgate.popen([sys.executable, "-c", spin])
@@ -82,3 +83,29 @@ def test_ledger_garbled_or_missing_dir_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(ValueError):
         simgate.cpu_seconds()
+
+
+def test_tickets_by_priority_then_arrival():
+    hi_late = simgate.ticket_name(3, 2_000, 11, 1)
+    lo_early = simgate.ticket_name(0, 1_000, 12, 1)
+    mid_early = simgate.ticket_name(0, 900, 13, 1)
+    alive = lambda pid: True  # noqa: E731
+    assert simgate.first_live([lo_early, hi_late, mid_early], alive) == hi_late
+    assert simgate.first_live([hi_late, mid_early, lo_early], alive) == hi_late
+    assert simgate.first_live([lo_early, mid_early], alive) == mid_early
+    # a ticket whose process has gone is passed over
+    assert simgate.first_live([lo_early, hi_late], lambda pid: pid != 11) == lo_early
+    assert simgate.first_live([], alive) is None
+    with pytest.raises(ValueError):
+        simgate.first_live(["3-12-x-1"], alive)
+
+
+def test_priority_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SIMGATE_PRIORITY", raising=False)
+    assert simgate.priority() == 0
+    monkeypatch.setenv("SIMGATE_PRIORITY", "3")
+    assert simgate.priority() == 3
+    for bad in ("10", "-1", "high"):
+        monkeypatch.setenv("SIMGATE_PRIORITY", bad)
+        with pytest.raises(ValueError):
+            simgate.priority()
