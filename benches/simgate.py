@@ -106,28 +106,35 @@ def ticket_name(prio, stamp_ns, pid, tid):
 
 
 def first_live(names, alive):
-    """The first ticket (by name) whose process alive(pid) holds, or None."""
+    """The first ticket (by name) that alive(name) holds, or None."""
     for name in sorted(names):
         parts = name.split("-")
         if len(parts) != 4 or not all(p.isdigit() for p in parts):
             raise ValueError(f"garbled ticket {name!r}")
-        if alive(int(parts[2])):
+        if alive(name):
             return name
     return None
 
 
-def _alive(pid):
+def _held(name):
+    """A ticket is live while its waiter holds the flock on it: a waiter that died has
+    let it go, so no reused pid can keep a stale ticket alive. A stale one is removed."""
+    path = SPOOL / name
     try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
+        with open(path) as fh:
+            try:
+                fcntl.flock(fh, fcntl.LOCK_SH | fcntl.LOCK_NB)
+            except BlockingIOError:
+                return True
+            fcntl.flock(fh, fcntl.LOCK_UN)
+    except FileNotFoundError:
         return False
-    except PermissionError:
-        return True
-    return True
+    path.unlink(missing_ok=True)
+    return False
 
 
 def _my_turn(mine):
-    first = first_live([p.name for p in SPOOL.iterdir()], _alive)
+    first = first_live([p.name for p in SPOOL.iterdir()], _held)
     return first == mine and room_for_one(mem_available_kb(Path("/proc/meminfo").read_text()),
                                           ngspice_rss_kb(), cores())
 
@@ -170,19 +177,20 @@ def popen(cmd, **kw):
     """subprocess.Popen, started in its turn when there is a core and the memory for it."""
     SPOOL.mkdir(exist_ok=True)
     mine = ticket_name(priority(), time.time_ns(), os.getpid(), threading.get_ident())
-    (SPOOL / mine).touch()
-    try:
-        while True:
-            with open(LOCK, "a") as fh:
-                fcntl.flock(fh, fcntl.LOCK_EX)
-                try:
-                    if _my_turn(mine):
-                        return _Run(cmd, **kw)
-                finally:
-                    fcntl.flock(fh, fcntl.LOCK_UN)
-            time.sleep(POLL_S)
-    finally:
-        (SPOOL / mine).unlink(missing_ok=True)
+    with open(SPOOL / mine, "w") as ticket:
+        fcntl.flock(ticket, fcntl.LOCK_EX)
+        try:
+            while True:
+                with open(LOCK, "a") as fh:
+                    fcntl.flock(fh, fcntl.LOCK_EX)
+                    try:
+                        if _my_turn(mine):
+                            return _Run(cmd, **kw)
+                    finally:
+                        fcntl.flock(fh, fcntl.LOCK_UN)
+                time.sleep(POLL_S)
+        finally:
+            (SPOOL / mine).unlink(missing_ok=True)
 
 
 def run(cmd, check=False, capture_output=False, input=None, **kw):

@@ -1,4 +1,5 @@
 """benches/simgate.py: the memory check before an ngspice run starts."""
+import subprocess
 import sys
 from pathlib import Path
 
@@ -59,6 +60,7 @@ def test_run_books_its_cpu_seconds(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(simgate, "room_for_one", lambda *a: True)     # the machine's load aside
     monkeypatch.setattr(simgate, "SPOOL", tmp_path / "queue")
+    monkeypatch.setattr(simgate, "LOCK", tmp_path / "lock")
     spin = "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"
     assert simgate.run([sys.executable, "-c", spin]).returncode == 0
     p = simgate.popen([sys.executable, "-c", spin])
@@ -89,12 +91,12 @@ def test_tickets_by_priority_then_arrival():
     hi_late = simgate.ticket_name(3, 2_000, 11, 1)
     lo_early = simgate.ticket_name(0, 1_000, 12, 1)
     mid_early = simgate.ticket_name(0, 900, 13, 1)
-    alive = lambda pid: True  # noqa: E731
+    alive = lambda name: True  # noqa: E731
     assert simgate.first_live([lo_early, hi_late, mid_early], alive) == hi_late
     assert simgate.first_live([hi_late, mid_early, lo_early], alive) == hi_late
     assert simgate.first_live([lo_early, mid_early], alive) == mid_early
-    # a ticket whose process has gone is passed over
-    assert simgate.first_live([lo_early, hi_late], lambda pid: pid != 11) == lo_early
+    # a ticket whose waiter has gone is passed over
+    assert simgate.first_live([lo_early, hi_late], lambda name: name != hi_late) == lo_early
     assert simgate.first_live([], alive) is None
     with pytest.raises(ValueError):
         simgate.first_live(["3-12-x-1"], alive)
@@ -109,3 +111,18 @@ def test_priority_from_the_environment(monkeypatch):
         monkeypatch.setenv("SIMGATE_PRIORITY", bad)
         with pytest.raises(ValueError):
             simgate.priority()
+
+
+def test_ticket_live_while_its_waiter_holds_it(tmp_path, monkeypatch):
+    import fcntl
+    monkeypatch.setattr(simgate, "SPOOL", tmp_path)
+    name = simgate.ticket_name(1, 5, 99, 1)
+    with open(tmp_path / name, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        r = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, {str(Path(simgate.__file__).parent)!r}); "
+                            f"import simgate, pathlib; simgate.SPOOL = pathlib.Path({str(tmp_path)!r}); "
+                            f"print(simgate._held({name!r}))"], capture_output=True, text=True)
+        assert r.stdout.strip() == "True"
+    # let go (its waiter gone): stale, and removed
+    assert simgate._held(name) is False
+    assert not (tmp_path / name).exists()
