@@ -150,7 +150,8 @@ def _book(cpu_s, cmd):
         return
     with open(path, "a") as fh:
         fcntl.flock(fh, fcntl.LOCK_EX)
-        fh.write(f"{cpu_s:.3f} {Path(str(cmd[0])).name}\n")
+        name = "".join(Path(str(cmd[-1])).name.split())[:80] or "run"     # the deck's name
+        fh.write(f"{cpu_s:.3f} {name}\n")
         fcntl.flock(fh, fcntl.LOCK_UN)
 
 
