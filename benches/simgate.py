@@ -178,20 +178,27 @@ def popen(cmd, **kw):
     """subprocess.Popen, started in its turn when there is a core and the memory for it."""
     SPOOL.mkdir(exist_ok=True)
     mine = ticket_name(priority(), time.time_ns(), os.getpid(), threading.get_ident())
-    with open(SPOOL / mine, "w") as ticket:
-        fcntl.flock(ticket, fcntl.LOCK_EX)
-        try:
-            while True:
-                with open(LOCK, "a") as fh:
-                    fcntl.flock(fh, fcntl.LOCK_EX)
-                    try:
-                        if _my_turn(mine):
-                            return _Run(cmd, **kw)
-                    finally:
-                        fcntl.flock(fh, fcntl.LOCK_UN)
-                time.sleep(POLL_S)
-        finally:
-            (SPOOL / mine).unlink(missing_ok=True)
+    ticket = None
+    try:
+        while True:
+            if ticket is None or not (SPOOL / mine).exists():
+                # a ticket removed from under its waiter is laid again, or the waiter waits for ever
+                if ticket is not None:
+                    ticket.close()
+                ticket = open(SPOOL / mine, "w")
+                fcntl.flock(ticket, fcntl.LOCK_EX)
+            with open(LOCK, "a") as fh:
+                fcntl.flock(fh, fcntl.LOCK_EX)
+                try:
+                    if _my_turn(mine):
+                        return _Run(cmd, **kw)
+                finally:
+                    fcntl.flock(fh, fcntl.LOCK_UN)
+            time.sleep(POLL_S)
+    finally:
+        (SPOOL / mine).unlink(missing_ok=True)
+        if ticket is not None:
+            ticket.close()
 
 
 def run(cmd, check=False, capture_output=False, input=None, **kw):

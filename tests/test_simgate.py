@@ -126,3 +126,21 @@ def test_ticket_live_while_its_waiter_holds_it(tmp_path, monkeypatch):
     # let go (its waiter gone): stale, and removed
     assert simgate._held(name) is False
     assert not (tmp_path / name).exists()
+
+
+def test_a_removed_ticket_is_laid_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(simgate, "SPOOL", tmp_path / "queue")
+    monkeypatch.setattr(simgate, "LOCK", tmp_path / "lock")
+    monkeypatch.setattr(simgate, "POLL_S", 0.01)
+    seen = []
+
+    def turn(mine):
+        seen.append((simgate.SPOOL / mine).exists())
+        if len(seen) == 1:
+            (simgate.SPOOL / mine).unlink()          # another waiter took it for stale
+            return False
+        return True
+    monkeypatch.setattr(simgate, "_my_turn", turn)
+    assert simgate.run(["true"]).returncode == 0
+    assert seen == [True, True]
+    assert list((tmp_path / "queue").iterdir()) == []
