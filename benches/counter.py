@@ -17,6 +17,9 @@ Figures (name = value):
   ckr_margin_ps   least time between a ckr rising edge and any ckv rising edge,
                   FCW 24 run (about 1.2 GHz)
   ckr_margin_t    the same over the ckv period
+  capture_phase_t REF phase (ckv periods since ckv's rise, wrapped to -1/2..1/2) at
+                  which the retime moves its capture to the next ckv edge: the
+                  count's boundary at the retime's inputs, FCW 23 and 24 runs
   settle_ps       latest crossing of a count-state bit after a ckv rising edge,
                   FCW 24 run
   sample_margin_ps  least time between the register's internal sampling clock
@@ -148,6 +151,46 @@ def ckr_margin(ckv_rise, ckr_rise):
     return float(np.min(np.minimum(before, after)))
 
 
+def capture_reads(ref_rise, ckv_rise, ckr_rise):
+    """For each REF rise with a ckv period around it and a CKR rise after it: its phase
+    theta (ckv periods after the last ckv rise) and m, the ckv rises between it and that
+    CKR rise. Returns (theta, m) as arrays."""
+    ref_rise, ckv_rise, ckr_rise = (np.asarray(x, dtype=float) for x in (ref_rise, ckv_rise, ckr_rise))
+    theta, m = [], []
+    for t in ref_rise:
+        i = np.searchsorted(ckv_rise, t, side="right") - 1
+        j = np.searchsorted(ckr_rise, t, side="right")
+        if i < 0 or i + 1 >= ckv_rise.size or j >= ckr_rise.size:
+            continue
+        theta.append((t - ckv_rise[i]) / (ckv_rise[i + 1] - ckv_rise[i]))
+        m.append(int(np.sum((ckv_rise > t) & (ckv_rise < ckr_rise[j]))))
+    return np.asarray(theta, dtype=float), np.asarray(m, dtype=int)
+
+
+def capture_phase(theta, m):
+    """The REF phase (wrapped to [-1/2, 1/2)) at which CKR moves to a later ckv edge, from
+    capture_reads' (theta, m): m is one more above the boundary than below it. Returns the
+    middle of the gap between reads that holds it and the gap's half-width. Raises unless
+    the reads split into two adjacent m at one phase (circularly)."""
+    theta, m = np.asarray(theta, dtype=float), np.asarray(m, dtype=int)
+    if theta.size < 3 or theta.shape != m.shape:
+        raise BenchError("capture_phase: fewer than three reads")
+    order = np.argsort(theta)
+    th, mm = theta[order], m[order]
+    lo = int(mm.min())
+    if mm.max() - lo > 1:
+        raise BenchError(f"capture_phase: CKR follows REF by {sorted(set(mm.tolist()))} ckv edges")
+    hi = mm > lo
+    gaps = [k for k in range(th.size) if not hi[k] and hi[(k + 1) % th.size]]
+    if not hi.any():
+        gaps = [th.size - 1]            # one m: the boundary lies across the wrap
+    if len(gaps) != 1:
+        raise BenchError("capture_phase: the reads do not split at one REF phase")
+    k = gaps[0]
+    a, b = th[k], th[(k + 1) % th.size] + (1.0 if k + 1 == th.size else 0.0)
+    return (0.5 * (a + b) + 0.5) % 1.0 - 0.5, 0.5 * (b - a)
+
+
 def settle_time(ckv_rise, t, bits, thr):
     """Latest crossing of thr (either direction) by any bit waveform after a
     ckv rising edge and before the next one, over all edges but the last."""
@@ -259,6 +302,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran {tstep} {tstop} 0 {tstep}
+wrdata {outref} v(ref) v(ckv) v(ckr)
 wrdata {out} v(ckv) v(ckr) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(xcnt.q7) v(xcnt.q6) v(xcnt.q5) v(xcnt.q4) v(xcnt.q3) v(xcnt.q2) v(xcnt.q1) v(xcnt.q0) v(xcnt.cr) i(vdut)
 quit
 .endc
@@ -289,7 +333,8 @@ def write_deck(workdir, tag, f_ckv, nref):
         fghz=f_ckv / 1e9, nref=nref, header=header, netlist=netlist, stdcells=stdcells,
         tref0=T_REF0, edge=EDGE, refpw=0.5 / F_REF - EDGE, refper=1.0 / F_REF,
         tckv0=1e-9, ckvpw=0.5 * per - EDGE, ckvper=per,
-        tstep=per / 50.0, tstop=tstop, out="counter_%s.txt" % tag)
+        tstep=per / 50.0, tstop=tstop, out="counter_%s.txt" % tag,
+        outref="counter_%s_ref.txt" % tag)
     path = os.path.join(workdir, "counter_%s.sp" % tag)
     with open(path, "w") as fh:
         fh.write(text)
@@ -339,6 +384,23 @@ def run_point(workdir, tag, f_ckv, nref, vdd):
     errors, n, ckv_rise, ckr_rise = check_counting(d["time"], d["v(ckv)"], d["v(ckr)"],
                                                    cnt, vdd, last_read=LAST_READ)
     return d, errors, n, ckv_rise, ckr_rise
+
+
+def ref_edges(workdir, tag, vdd):
+    """Rises of REF, ckv and CKR at the retime's pins (the run's second wrdata file)."""
+    path = os.path.join(workdir, "counter_%s_ref.txt" % tag)
+    if not os.path.isfile(path):
+        raise BenchError("missing simulation output %s" % path)
+    with open(path) as fh:
+        names = fh.readline().split()
+        try:
+            data = np.loadtxt(fh, ndmin=2)
+        except ValueError as exc:
+            raise BenchError("garbled simulation output %s: %s" % (path, exc))
+    if names != ["time", "v(ref)", "v(ckv)", "v(ckr)"] or data.shape[1] != 4 or data.shape[0] < 100:
+        raise BenchError("short or garbled simulation output %s" % path)
+    t = data[:, 0]
+    return [crossings(t, data[:, k], 0.5 * vdd) for k in (1, 2, 3)]
 
 
 def fmax_ok(sweep):
@@ -395,8 +457,9 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print("corner: %s, vdd %.3f V" % (corner, vdd))
 
-    # FCW 23 and 24: six comparisons each, REF phase stepping T/6 a cycle
-    nref = 6
+    # FCW 23 and 24: twelve comparisons each, REF phase stepping T/12 a cycle (the
+    # capture phase from both runs' 24 reads, to T/24)
+    nref = 12
     df = F_REF / nref
     freqs = [fcw * F_REF + df for fcw in (23, 24)]
     res = run_parallel([(workdir, "fcw%d" % fcw, f, nref, vdd)
@@ -418,6 +481,11 @@ def main():
     print("count_errors = %d" % total_errors)
     print("ckr_margin_ps = %.1f" % (margin * 1e12))
     print("ckr_margin_t = %.3f" % (margin / per24))
+    reads = [capture_reads(*ref_edges(workdir, "fcw%d" % fcw, vdd)) for fcw in (23, 24)]
+    cap, half = capture_phase(*(np.concatenate(x) for x in zip(*reads)))
+    print("info: capture phase %+.3f ckv periods, +-%.3f from %d reads at FCW 23 and 24"
+          % (cap, half, sum(len(r[0]) for r in reads)))
+    print("capture_phase_t = %.3f" % cap)
     print("settle_ps = %.1f" % (settle * 1e12))
     print("sample_margin_ps = %.1f" % (smargin * 1e12))
     print("info: half period at %.4f GHz: %.1f ps" % (f24 / 1e9, 0.5e12 * per24))

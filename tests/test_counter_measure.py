@@ -205,3 +205,56 @@ def test_fmax_margin_known_and_factor_two():
     assert C.fmax_margin(0.0, 2.54) == 0.0                # first point failed
     with pytest.raises(C.BenchError):
         C.fmax_margin(2.0, 0.0)
+
+
+# ---- the retime's capture phase -------------------------------------------
+def retime_edges(boundary, n_ref=40, period=1.0, tcq=0.1, step=None):
+    """ckv rises at k T; REF rises at phases spread over one period; CKR half a period
+    (plus tcq) after the ckv rise that captures REF: the first after it, or the one after
+    that where REF's phase lies past the boundary (0..1 of the period after a rise)."""
+    ckv = np.arange(0, 4 * n_ref + 8) * period
+    ref, ckr = [], []
+    for k in range(n_ref):
+        theta = ((k * (step or 1.0 / n_ref)) + 0.013) % 1.0
+        t = (4 * k + 1 + theta) * period
+        cap = (4 * k + 2 + (1 if theta > boundary else 0)) * period
+        ref.append(t)
+        ckr.append(cap + 0.5 * period + tcq)
+    return np.array(ref), ckv, np.array(ckr)
+
+
+def test_capture_phase_known_boundary_and_its_sign():
+    ph, w = C.capture_phase(*C.capture_reads(*retime_edges(0.95)))
+    assert ph == pytest.approx(-0.05, abs=0.02) and w <= 0.0125 + 1e-9
+    ph, w = C.capture_phase(*C.capture_reads(*retime_edges(0.05)))
+    assert ph == pytest.approx(+0.05, abs=0.02)
+    # half a period off (a flop on the wrong ckv edge), and a boundary between the last read and the wrap
+    assert C.capture_phase(*C.capture_reads(*retime_edges(0.45)))[0] == pytest.approx(0.45, abs=0.02)
+    assert abs(C.capture_phase(*C.capture_reads(*retime_edges(0.999)))[0]) < 0.03
+
+
+def test_capture_phase_scales_with_the_period():
+    ref, ckv, ckr = retime_edges(0.8, period=0.8e-9, tcq=0.08e-9)
+    assert C.capture_phase(*C.capture_reads(ref, ckv, ckr))[0] == pytest.approx(-0.2, abs=0.02)
+
+
+def test_capture_phase_garbled_fails():
+    ref, ckv, ckr = retime_edges(0.5)
+    with pytest.raises(C.BenchError):
+        C.capture_phase(*C.capture_reads(ref[:2], ckv, ckr))   # too few reads
+    bad = ckr.copy()
+    bad[3] += 2.0                                         # one CKR two edges late
+    with pytest.raises(C.BenchError):
+        C.capture_phase(*C.capture_reads(ref, ckv, bad))
+    alt = ckr.copy()
+    alt[::2] += 1.0                                       # no single boundary
+    with pytest.raises(C.BenchError):
+        C.capture_phase(*C.capture_reads(ref, ckv, alt))
+
+
+def test_capture_phase_reads_in_either_order_and_garbled():
+    th, m = C.capture_reads(*retime_edges(0.7))
+    rev = C.capture_phase(th[::-1], m[::-1])
+    assert rev == pytest.approx(C.capture_phase(th, m)) and rev[0] == pytest.approx(-0.3, abs=0.02)
+    with pytest.raises(C.BenchError):
+        C.capture_phase(th, m[:-1])
