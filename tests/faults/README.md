@@ -10,7 +10,7 @@ patch; a bench that crashes is no catch.
 |---|---|---|
 | `retime_flop_a_ckvb.patch` | retime: flop A clocked from `ckvb` (the ckv falling edge) in place of `ckvi` | `retime_capture_phase` (counter bench; `handover_offset` on the handover bench fails too) |
 | `seq_one_discard.patch` | sequencer: one discarded word after a code write in place of two (`D = 1 + SETTLE_EXTRA`) | `logic_plant_bench` (logic bench) |
-| `dco_band4_group_on_band5.patch` | DCO: the 6-unit band group of bit 4 on node n1 switched by `band5` | `dco_band_step_plan` (dco bench; `dco_band_monotonic` fails too, but misses one step at ss_hot on the clean design) |
+| `dco_band4_group_on_band5.patch` | DCO: the 6-unit band group of bit 4 on node n1 switched by `band5` | `dco_bank_carries` (bank bench; `dco_band_step_plan` and `dco_band_monotonic` on the dco bench fail too) |
 | `dco_fine_bits_8_9_swapped.patch` | DCO: the local inverters of fine DAC bits 8 and 9 on each other's input (`fine9` switches the 256 units, `fine8` the 512) | `lock_time` (model bench; `bandwidth` then has no figure) |
 
 ## What was run
@@ -36,7 +36,13 @@ run), clean and patched.
   handover24), learned band steps of 0 LSB (cold12, cold24), and the
   +0.2-cycle step off the linear loop by 0.0255 cycle (lin_hi). The row
   judges RTL simulation, at tt only.
-- `dco_band4_group_on_band5.patch`, dco bench, schematic of bias and dco.
+- `dco_band4_group_on_band5.patch`, bank bench (the bank's carries at fine 0
+  and 1023), schematic of bias and dco, `bank.carry_rises` (limit 0): clean 0
+  at tt and ff_cold, 2 at ss_hot (the carries into bands 8 and 32 at fine 1023,
+  listed as pending); patched 2 at tt and 3 at ss_hot (the carry into band 16
+  rises 6.05 and 6.11 %): the row fails at tt, where it passes clean (runs of
+  this tree's bank bench in a copy). Earlier, on the dco bench, schematic of
+  bias and dco.
   `dco.nonmonotonic_steps` (limit 0): clean 0 at tt; patched 16 at tt, 17
   at ss_hot and 16 at ff_cold (`dco.step_over_fine` 1.08, 1.15 and 0.99
   against 0.15 clean at tt); `dco_band_step_plan` and `dco_band_step` fail
@@ -49,7 +55,7 @@ run), clean and patched.
   about 1.5 times slower than the sweep's guessed period, with too few cycles
   in its window: a crash, which is no catch. The group of bit 4 moves at
   most 6 units, within the sweep's window at every corner.
-- `dco_fine_bits_8_9_swapped.patch` (run at a release only), model bench
+- `dco_fine_bits_8_9_swapped.patch`, model bench
   (`MODEL_JOBS=1`), schematic of bias, dco, tdc, retime and counter with the
   binary fine DAC of the tree (the logic before the gear fix of commit
   1b45988; not rerun since),
