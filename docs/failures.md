@@ -390,3 +390,34 @@ named.
     crossing reaches 1.89 MHz, which no logic that learns a step after crossing it
     can predict. The path meets setup by 1.80 ns, under the 2 ns row. Not in
     place.
+
+## Sign-off and CI
+
+1. **CI of 9d82d7b on a second machine failed after 68 minutes** (8 cores,
+   23 GB, nothing else running; SIGNOFF FAIL): the model bench passed its
+   30-minute time-out at every corner (its block runs 2 450 s of ngspice at
+   tt against 764 to 789 s where it was made) and run A at ff_cold its
+   40-minute safety net; every other bench ran two to three times slower.
+   Cause: up to 16 ngspice runs on 8 cores, and limits by wall-clock seconds.
+   Fix: benches/simgate.py starts a run only on a free core (and with the
+   memory for it), by priority; no bench limits itself by seconds; the
+   sign-off starts every bench at once (-j 64), since the locked rows' order
+   put the loop and model benches behind the 46 runs of the iq bench (they
+   started 10 minutes into a run); time-outs of 100 minutes (the loop's 120)
+   hold the queue.
+2. **Two whole-loop runs never started** (make loop-full at ff_cold and
+   ss_hot, 40 minutes lost): a waiter of another version of simgate took
+   their queue tickets for stale and removed them, and a waiter whose ticket
+   was gone never came first. Fix: a ticket is live while its waiter holds an
+   flock on it, and a waiter lays a removed ticket again.
+3. **The retime fault cost a whole hand-over sweep at every corner** (1 580 s
+   of ngspice a corner at tt under load, the most of any block bench): aimed
+   at the counter bench's capture phase of the retime (row
+   retime_capture_phase, about 300 s a corner). Clean -0.089 / -0.133 /
+   -0.088 T; with flop A on ckvb +0.286 (tt), +0.242 (ss_hot), +0.329
+   (ff_cold): the row fails at tt and ff_cold.
+4. **The band-group fault cost the whole dco sweep at every corner** (520 s
+   a corner at tt): aimed at the bank bench's carries (row dco_bank_carries,
+   77 to 93 s a corner). The clean bank rises at two carries at ss_hot (into
+   bands 8 and 32 at fine 1023), the steps that dco_band_monotonic counts
+   there; the fault rises at the carry into band 16 (+6.05 % at tt).
