@@ -11,6 +11,7 @@ params is the parameter file of model/fit.py (a path) or the dict write_params t
 Register map and start sequences: the architecture, Logic (regs); a preset start
 writes FCW, NORM, GAIN, STEP, BAND, FINE, then CTRL = start | track with pd = 0.
 """
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -151,37 +152,60 @@ def errors(trace, k0):
 
 # ---- the loop runs -------------------------------------------------------------------
 def phase_step(params, fcw=24, step_cycles=0.3, n_cycles=200, rtl=None, out=None, settle_cycles=150,
-               temp_c=None, band=None, fine=None, ppm=None, step_lsb=None, f_scale=None):
+               temp_c=None, band=None, fine=None, ppm=None, step_lsb=None, f_scale=None, writes=None,
+               step_k=None, e0=None):
     """The preset-in-TRACK phase step: preset at the code for FCW x 50 MHz (from the table; or
-    at band, fine where given, e.g. the neighbouring band as the loop bench's run A),
-    settle_cycles in TRACK, then REF step_cycles DCO cycles later. Returns e (cycles) for
-    each REF cycle from the one before the step, n_cycles + 1 values. params: the fit's dict
-    (benches/model.py's fit, or fit.local_params from a few measured bands). ppm and
-    step_lsb, where given, are the preset's GAIN (fine gain, ppm a LSB) and STEP (band step,
-    LSBs) instead of the table's, as a bench's own preset wrote them. f_scale, where
-    given, scales the DCO's frequency from the preset on (a run that starts off its
-    frequency by that factor)."""
+    at band, fine where given), settle_cycles in TRACK, then REF step_cycles DCO cycles later.
+    Returns e (cycles) for each REF cycle from the one before the step, n_cycles + 1 values.
+    params: the fit's dict. ppm and step_lsb, where given, are the preset's GAIN (ppm a LSB)
+    and STEP (LSBs) instead of the table's. f_scale scales the DCO's frequency.
+    writes: a loop bench's own preset, its (address, data) writes with CTRL last, started as
+    its stimulus starts it (CTRL, an idle edge, CTRL again; cycle 0 is the REF cycle after
+    the second start's edge), the step from REF cycle step_k on; e0: e at cycle 0 (the DCO's
+    phase moved before the start to put it there)."""
     out = Path(out or ROOT / "build" / "model_step")
     rtl = rtl or ROOT / "rtl"
     p = params if isinstance(params, dict) else None
     if p is None:
         raise ValueError("phase_step needs the fit's parameter dict (table, tau_ps, ...)")
     vvp = build(rtl, out)
-    b0, f0, step = fit.code_for(p["table"], fcw * F_REF)
-    band = b0 if band is None else band
-    fine = f0 if fine is None else fine
-    ppm = fit.fine_gain_ppm(p["table"], band, int(round(fine))) if ppm is None else ppm
-    step = abs(step or 0) if step_lsb is None else step_lsb
-    start = preset(fcw, band, fine, p["tau_ps"], ppm, step)
+    head = [f"temp {temp_c if temp_c is not None else p['t_meas']}"]
     if f_scale is not None:
-        start[-2:-2] = [f"set dco.f_scale {f_scale:.9f}"]
-    cmds = ([f"temp {temp_c if temp_c is not None else p['t_meas']}"]
-            + start + [f"wait {settle_cycles}", "trace 1",
-                                                                            "wait 1", f"shift {step_cycles}",
-                                                                            f"wait {n_cycles}"])
-    res = simulate(vvp, p, cmds, out, f"step_{fcw}_{step_cycles:+.2f}")
-    tr = res["trace"]
-    if len(tr) < STEP_ROW + n_cycles:
-        raise RuntimeError(f"phase step: {len(tr)} traced cycles of {n_cycles + 1}")
-    e = errors(tr, STEP_ROW - 1)
-    return [float(x) for x in e[STEP_ROW - 1: STEP_ROW + n_cycles]]
+        head.append(f"set dco.f_scale {f_scale:.9f}")
+    tag = f"step_{fcw}_{step_cycles:+.2f}"
+    if writes is None:
+        b0, f0, step = fit.code_for(p["table"], fcw * F_REF)
+        band = b0 if band is None else band
+        fine = f0 if fine is None else fine
+        ppm = fit.fine_gain_ppm(p["table"], band, int(round(fine))) if ppm is None else ppm
+        step = abs(step or 0) if step_lsb is None else step_lsb
+        start = preset(fcw, band, fine, p["tau_ps"], ppm, step)
+        cmds = head + start + [f"wait {settle_cycles}", "trace 1", "wait 1", f"shift {step_cycles}",
+                               f"wait {n_cycles}"]
+        tr = simulate(vvp, p, cmds, out, tag)["trace"]
+        if len(tr) < STEP_ROW + n_cycles:
+            raise RuntimeError(f"phase step: {len(tr)} traced cycles of {n_cycles + 1}")
+        e = errors(tr, STEP_ROW - 1)
+        return [float(x) for x in e[STEP_ROW - 1: STEP_ROW + n_cycles]]
+
+    if not writes or writes[-1][0] != 1 or step_k is None or step_k < 1:
+        raise ValueError("writes must end with the CTRL write, and step_k be 1 or more")
+
+    def cmds(x0):
+        # the phase move before pd falls: nothing reads the phase until then
+        return (head + ["reset 2", "set dco.warm 1"] + [f"wr {a} {d}" for a, d in writes[:-1]]
+                + [f"shift {x0:.6f}"] + [f"wr {a} {d}" for a, d in writes[-1:] * 2]
+                + ["trace 1", f"wait {step_k - 1}", f"shift {step_cycles}", f"wait {n_cycles}"])
+
+    x0 = 0.0
+    if e0 is not None:
+        tr = simulate(vvp, p, cmds(0.0), out, tag + "_0")["trace"]
+        if len(tr) < 1:
+            raise RuntimeError("phase step: no traced cycle")
+        d = e0 - (tr[0, 1] - 0.5)
+        x0 = d - math.ceil(d - 0.5)
+    tr = simulate(vvp, p, cmds(x0), out, tag)["trace"]
+    if len(tr) < step_k + n_cycles:
+        raise RuntimeError(f"phase step: {len(tr)} traced cycles, expected {step_k + n_cycles}")
+    e = errors(tr, step_k - 1)
+    return [float(x) for x in e[step_k - 1: step_k + n_cycles]]

@@ -74,6 +74,26 @@ def test_judge_lock_before_step_does_not_count():
     assert measure.judge_lock(trace_rows([0] * 20, [1] * 20), 0.125, after_row=3)[0] == 0
 
 
+def test_judge_lock_held_through_the_step():
+    # lock shown before the step (row 10) and not dropped by it: the last 16 rows judge
+    e = [0] * 10 + [77] * 3 + [0] * 16
+    lock = [0] * 2 + [1] * 27
+    assert measure.judge_lock(trace_rows(e, lock), 0.125, after_row=10, hold=16) == (1, 2, 0.0)
+    # without a hold the rise before the step does not count
+    assert measure.judge_lock(trace_rows(e, lock), 0.125, after_row=10)[0] == 0
+
+
+def test_judge_lock_held_through_the_step_needs_its_hold():
+    # 15 rows after the excursion: the 16 judged rows reach into the excursion
+    e = [0] * 10 + [77] * 3 + [0] * 15
+    lock = [0] * 2 + [1] * 26
+    locked, k, worst = measure.judge_lock(trace_rows(e, lock), 0.125, after_row=10, hold=16)
+    assert locked == 0 and k == 2 and worst == pytest.approx(77 / 256)
+    # 16 rows after the step, but the hold not all after it
+    assert measure.judge_lock(trace_rows([0] * 20, [1] * 20), 0.125, after_row=5, hold=16)[0] == 0
+    assert measure.judge_lock(trace_rows([0] * 20, [1] * 20), 0.125, after_row=4, hold=16)[0] == 1
+
+
 def test_judge_lock_lost_at_end():
     lock = [0] * 5 + [1] * 14 + [0]
     assert measure.judge_lock(trace_rows([0] * 20, lock), 0.125, after_row=2) == (0, None, None)
@@ -425,3 +445,21 @@ def test_table_f_interpolates_and_refuses_outside():
     assert preset.table_f(dict(reversed(list(pts.items()))), 767.5) == pytest.approx(1.2e9)
     with pytest.raises(ValueError):
         preset.table_f(pts, 1024)
+
+
+def test_deck_ends_on_the_stimulus_and_holds_lock(tmp_path):
+    w = deck.preset_writes(24, 56, 726, 38e-12, 41, 140e-6, "new")
+    t_stop = deck.write_deck(tmp_path / "loop.cir", kind="behav", header="h.spice", netlist=None, vvp="x.vvp",
+                             writes=w, hold_s=60e-9, ncyc=100, step_k=40, step_s=250e-12, vdd=1.8,
+                             hold=dict(n=16, from_k=42, window=0.125))
+    text = (tmp_path / "loop.cir").read_text()
+    assert '"+hold_n16" "+hold_from42" "+hold_win_u168192"' in text      # 1/8 cycle in 1/65536
+    assert text.index("stop when v(done) > 1.35") < text.index("tran ")
+    assert "ddone" in text.split("alogic")[1].split("logic\n")[0]
+    # the cap: 100 REF cycles from the main phase's start
+    t_main = deck.schedule(w, 60e-9, 100)[0]
+    assert t_stop == pytest.approx(t_main + 10e-9 + 1.7e-9 + 100 * 20e-9)
+    # without a hold the deck carries none
+    deck.write_deck(tmp_path / "b.cir", kind="behav", header="h.spice", netlist=None, vvp="x.vvp", writes=w,
+                    hold_s=60e-9, ncyc=10, step_k=2, step_s=250e-12, vdd=1.8)
+    assert "hold_n" not in (tmp_path / "b.cir").read_text()

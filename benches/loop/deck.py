@@ -221,7 +221,7 @@ def table_dco(path, table, duty):
 
 def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k, step_s, vdd,
                tau_ps=38, align=None, refine=None, fit=None, dco_table=None, save=(), t_max=15e-12,
-               preset_codes=None, ic=None):
+               preset_codes=None, ic=None, hold=None):
     """Write a loop deck. writes: register (addr, data) pairs for the stimulus (regs.txt);
     hold_s: REF held high after the writes; ncyc REF cycles from then, REF delayed by
     step_s from cycle step_k on; align: place the first one this fraction of a ckv period
@@ -234,7 +234,9 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     and the run starts from the operating point with those nodes held (.ic, no uic).
     refine: dict(f_target, kappa, hold2_s): after the hold the stimulus moves the FINE preset
     to the code for f_target from the DCO's measured frequency and writes the preset again.
-    Returns t_stop."""
+    hold: dict(n, from_k, window): the run ends at a trace row with lock high after n
+    consecutive rows from cycle from_k on with |e| under window (cycles); ncyc caps it.
+    Returns t_stop, the cap's."""
     out = Path(path).parent
     (out / "regs.txt").write_text("".join(f"{a} {d}\n" for a, d in writes))
     t_main, t_stop = schedule(writes, hold_s, ncyc, refine["hold2_s"] if refine else None)
@@ -276,7 +278,7 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     L.append("aref_src [dref_src] [refsrc] d2aref")
     L.append("xrefdrv refsrc vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4")
     douts = [f"d{n}" for n in band + fine] + ["dpd", "dlock", "dlol"] + [f"dr{b}" for b in range(7, -1, -1)]
-    auxs = ["dref_src"] + [f"dc{n}" for n in cnt]
+    auxs = ["ddone", "dref_src"] + [f"dc{n}" for n in cnt]
     ckr = "ckr" if kind == "a" else "0"
     L.append(f"aclk [ref ckv {ckr}] [dref dckv dckr] a2d")
     if kind == "behav":
@@ -298,6 +300,9 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
                  f"+fine_l_addr{regs['FINE_L']}", f"+fine_h_addr{regs['FINE_H']}"]
     if preset_codes:
         plus += [f"+pre_band{int(preset_codes[0])}", f"+pre_fine{int(preset_codes[1])}"]
+    if hold:
+        plus += [f"+hold_n{int(hold['n'])}", f"+hold_from{int(hold['from_k'])}",
+                 f"+hold_win_u16{int(round(hold['window'] * 65536))}"]
     if kind == "a":
         plus.append(f"+cnt_delay_ps{max(0, int(round((fit['cnt_delay_s'] - COSIM_DELAY) * 1e12)))}")
     # plusargs carry no '=' (ngspice would read it as an expression); the trace goes to
@@ -311,9 +316,10 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join('l' + n for n in outs)}] d2a")
     for n in outs:
         L.append(f"xbuf_{n} l{n} vss vss vdd vdd {n} sky130_fd_sc_hd__buf_2")
-    L.append("astat [dlock dlol] [lock lol] d2a")
+    L.append("astat [dlock dlol ddone] [lock lol done] d2a")
     L.append("rlock lock 0 1meg")
     L.append("rlol lol 0 1meg")
+    L.append("rdone done 0 1meg")
     if kind == "behav":
         L.append(f"xdco pd 0 0 {' '.join(band)} {' '.join(fine)} ckv vdd vss behav_dco")
         L.append("cckv ckv 0 50f")
@@ -352,7 +358,9 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     # logic's events are placed exactly, so keep 7 (the first 10 ns of the tt deck, power-up, took
     # 22 s of analysis against 29 s with trtol 1, in two ngspice runs of that deck side by side)
     L.append("set xtrtol=7")
-    L.append("save v(ref) v(ckv) v(lock) " + " ".join(f"v({n})" for n in save))
+    L.append("save v(ref) v(ckv) v(lock) v(done) " + " ".join(f"v({n})" for n in save))
+    # the stimulus's end (done) stops the run before t_stop; above out_undef (vdd/2)
+    L.append(f"stop when v(done) > {0.75 * vdd:g}")
     L.append(f"tran 5p {t_stop:.6e} 0 {t_max:g}" + ("" if ic else " uic"))
     L.append("wrdata waves.txt v(ref) v(ckv) v(lock)")
     if save:

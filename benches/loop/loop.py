@@ -8,15 +8,13 @@ loop), the two runs side by side:
      load on ckv, the TDC and retime on transistors, the logic in d_cosim. Preset in
      TRACK at the lock-point frequency on the band next to the target band, whose
      fine code lies just outside the tracking window (the coarse loop steps at once
-     and the frequency barely moves); a +0.3-cycle REF step once the loop has
-     parked its edge; run to lock shown and held.
+     and the frequency barely moves); a +0.3-cycle REF step at cycle 8, inside the
+     coarse step's gear; the run ends once lock is shown and held.
   B  ten REF cycles with every analog block on transistors (cells/pll_analog.spice),
      started in lock, codes and node voltages preset: a pre-run of bias, DCO and the
-     I/Q path settles the slow nodes; two pre-runs of every analog block from there,
-     REF held high, at the table's code for the target and PRE_DFINE LSBs below it,
-     side by side, give the code for FCW x 50 MHz on their secant (the table comes
-     from bias and dco alone, without the loads on ckv) and the slow nodes' values;
-     B starts from the operating point with those nodes held (.ic), the analog half seeing the preset codes from time 0 while the
+     I/Q path settles the slow nodes; B's own deck to its first REF cycle, at the
+     table's code and at the code the table's gain gives from there, gives B's code
+     on their secant; B starts from the operating point with the slow nodes held (.ic), the analog half seeing the preset codes from time 0 while the
      register burst writes them into the logic (loop_cosim.sv, LOOP_PRESET_CODES);
      REF is held high (the TDC line gated off) for B_HOLD, then starts at the lock
      point (the node phase where the TDC reads 1/2: tdclib's zero offset); the same
@@ -29,8 +27,8 @@ locked = 1 only when A locks and holds (lock shown, edges = FCW and phase drift
 phase there) and B shows the right count every cycle and a first correction of
 the right sign. The runs print their progress, one line a REF cycle.
 
-  --kind full    the whole transistor loop instead (make loop-full): A's preset and
-                 step, every block on transistors, started as B is (a pre-run at the
+  --kind full    the whole transistor loop instead (make loop-full): A's preset, the
+                 step at cycle 8, every block on transistors, started as B is (a pre-run at the
                  preset's codes gives the slow nodes and the DCO's ratio to the table),
                  <= 1 us, the same checks (full_...).
   --kind behav   behavioural DCO, TDC, retime and counter (make loop-behav), the plan's
@@ -59,21 +57,25 @@ import simgate  # noqa: E402  (ngspice runs start when memory allows)
 FCW = 24
 F_REF = 50e6
 PHASE_STEP = 0.3          # DCO cycles, REF later
-A_STEP_CYCLE = 8          # the step comes six cycles after the loop closes (preset at main edge 0,
-                          # restart at 1, the loop runs from 2), when the edge has reached its
-                          # lock point (design review R7)
-A_CYCLES = 40             # REF cycles of run A (lock shown by about cycle 30 at tt, then held)
+A_STEP_CYCLE = 8          # three cycles after the coarse step, inside its 1.5x gear, which the model
+                          # replays: after the gear (cycle 40) A ran 72 cycles, 3 400 s of ngspice at
+                          # tt under load, twice the loop bench's share of CI
+A_CYCLES = 60             # run A's cap; it ends at lock after LAST + A_AFTER_LOCK cycles inside the
+A_AFTER_LOCK = 4          # window past the step (a lol at the step: A_AFTER_LOCK cycles after lock)
+FULL_STEP_CYCLE = 8       # the whole transistor loop: the step six cycles after the loop closes
 FULL_CYCLES = 42          # the whole transistor loop: with its hold, under 1 us
 B_CYCLES = 11             # ten whole REF cycles
 B_STEP_CYCLE = 2
 B_HOLD = 30e-9            # REF held high after the burst: the ring, kicked as the operating point is let
                           # go, has given the stimulus the 64 edges it places REF from
-PRE_REST_S = 300e-9       # the first pre-run from rest: the bias starts (0.13 us), the DCO runs within
-                          # 1 % (0.13 us), ckbuf's duty loop settles (0.09 us)
-PRE2_S = 40e-9            # the whole pre-runs (REF held high): the DCO's frequency over their last
-PRE2_MEAS_S = 30e-9       # 30 ns (about 36 cycles)
-PRE_DFINE = 48            # the second pre-run's code below the table's: about 0.7 % of f, the
-                          # whole loop's offset from the table seen at tt (the secant spans it)
+PRE_REST_S = 200e-9       # the first pre-run from rest: at 200 ns every slow node but the ring's g and h
+                          # (+-10 mV ripple) within 1.4 mV of its 300-ns value (schematic, the three
+                          # corners, run B's pre-runs in the CI of 9d82d7b)
+PRE_CYCLES = 1            # B's deck to its first REF cycle: the frequency there, as B's start
+PRE_DFINE = 16            # the second pre-run's code above the table's: B's deck ran -0.21 to -0.24 %
+                          # off the table at tt and ss_hot and +0.10 % at ff_cold (7 to 17 LSB; the
+                          # loop bench's pre-runs, schematic), so the secant spans the target or
+                          # reaches it over a few LSB
 B_TMAX = 30e-12           # run B's largest time step: the truncation-error control places the steps
                           # at the edges; the cap only bounds the steps between them
 FULL_HOLD = B_HOLD        # started as B is, from the preset's codes and node voltages
@@ -160,11 +162,15 @@ def main_rises(folder, t_main, ncyc, vdd):
     return t, w, ref_r, ckv_r
 
 
-def judge_settling(p, folder, t_main, ncyc, step_k, tau_t, vdd, pick):
-    """Figures of a settling run (A, full, behav), prefixed p; returns locked 0/1."""
+def judge_settling(p, folder, t_main, cap, step_k, tau_t, vdd, pick):
+    """Figures of a settling run (A, full, behav), prefixed p, over the REF cycles that it
+    ran (at most cap); returns locked 0/1."""
     tr = measure.read_trace(folder / "loop_trace.txt")
     main = tr["k"] >= 0
     tr = {c: v[main] for c, v in tr.items()}
+    ncyc = int(tr["k"][-1]) + 1
+    if list(tr["k"]) != list(range(ncyc)) or ncyc > cap:
+        sys.exit(f"loop: run {p}'s trace holds cycles {tr['k'][0]}..{tr['k'][-1]} in {len(tr['k'])} rows (cap {cap})")
     t, w, ref_r, ckv_r = main_rises(folder, t_main, ncyc, vdd)
     edges = measure.edges_per_cycle(ref_r, ckv_r)
     werr, psi = measure.wave_phase_error(ref_r, ckv_r, FCW)
@@ -175,7 +181,7 @@ def judge_settling(p, folder, t_main, ncyc, step_k, tau_t, vdd, pick):
     if not run_rows or tr["state"][run_rows[0]] != st_track:
         sys.exit(f"loop: run {p} is not in TRACK when the loop closes")
     step_row = next(i for i, k in enumerate(tr["k"]) if k >= step_k + deck.CODE_LAG[deck.rtl_map()])
-    locked, lock_row, worst = measure.judge_lock(tr, window, step_row)
+    locked, lock_row, worst = measure.judge_lock(tr, window, step_row, LAST)
     # the coarse loop's steps: band changes after the preset has taken effect (main row 0 on)
     band_steps = int(np.sum(tr["band"][1:] != tr["band"][:-1]))
     last_edges = edges[-LAST:]
@@ -184,9 +190,6 @@ def judge_settling(p, folder, t_main, ncyc, step_k, tau_t, vdd, pick):
     e = tr["e_q8"] / 256.0
     rows = list(range(len(tr["k"]) - LAST, len(tr["k"])))
     offset, e_worst = measure.e_against_wave(tr["k"], e, werr, rows, deck.CODE_LAG[deck.rtl_map()])
-    dq_wave = edges - FCW
-    dq_mis = sum(1 for i, k in enumerate(tr["k"]) if k >= run_cycle and 0 <= k - 1 < len(dq_wave)
-                 and tr["dq"][i] != dq_wave[k - 1])
     ok = int(locked == 1 and edge_err == 0 and drift <= 0.125 and e_worst <= tau_t)
     settle = measure.settle_cycles(tr["e_q8"], step_row, window * 256)
     frac = (werr[-1] - 0.5) % 1.0
@@ -194,6 +197,7 @@ def judge_settling(p, folder, t_main, ncyc, step_k, tau_t, vdd, pick):
     print(f"{p}_lock_shown = {locked}")
     print(f"{p}_lock_cycle = {int(tr['k'][lock_row]) if lock_row is not None else -1}")
     print(f"{p}_step_cycle = {step_k}")
+    print(f"{p}_cycles = {ncyc}")
     print(f"{p}_band_steps = {band_steps}")
     print(f"{p}_band_steps_expected = {pick['band_step_expected']}")
     print(f"{p}_settle_cycles = {settle if settle is not None else -1}")
@@ -204,7 +208,6 @@ def judge_settling(p, folder, t_main, ncyc, step_k, tau_t, vdd, pick):
     print(f"{p}_e_vs_wave_offset_cycles = {offset:.4f}")
     print(f"{p}_tdc_step_cycles = {tau_t:.4f}")
     print(f"{p}_ref_phase_end_cycles = {1.0 - frac if frac > 0 else 0.0:.4f}")
-    print(f"{p}_dq_mismatches = {dq_mis}")
     print(f"{p}_f_end_ghz = {measure.frequency_at_end(ckv_r, 100e-9) / 1e9:.5f}")
     print(f"{p}_fine_end = {int(tr['fine'][-1])}")
     print(f"{p}_band_end = {int(tr['band'][-1])}")
@@ -212,8 +215,10 @@ def judge_settling(p, folder, t_main, ncyc, step_k, tau_t, vdd, pick):
     return ok, band_steps, werr
 
 
-def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre):
-    """Figures of run B; returns ok 0/1."""
+def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre, lsb_hz):
+    """Figures of run B (lsb_hz: the DCO's step a fine LSB at B's code); returns ok 0/1,
+    the waveform's phase error and B's frequency at its start code (the mean over the REF
+    cycles before the loop's first code change)."""
     tr = measure.read_trace(folder / "loop_trace.txt")
     main = tr["k"] >= 0
     tr = {c: v[main] for c, v in tr.items()}
@@ -226,15 +231,17 @@ def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre):
     ok1, d_fine, d_f = measure.first_correction(tr["fine"], tr["k"], B_STEP_CYCLE, +1, f_cyc, lag)
     frac0 = (measure.dco_phase_at(ref_r[:1], ckv_r)[0]) % 1.0
     f_start = f_cyc[0]
+    # the code of row i drives the DCO from the middle of cycle i: cycles before the first change
+    n_code = next((i for i, c in enumerate(tr["fine"]) if c != tr["fine"][0]), None)
+    if not n_code:
+        sys.exit("loop: run B's trace shows no code change")
+    f_code = float(np.mean(f_cyc[:n_code]))
     # drift of the slow nodes over the holds' last 20 ns (10 ns means: a dozen ckv periods)
     te, we = measure.read_waves(folder / "waves_extra.txt", list(HOLD_NODES))
     drifts = {n: measure.window_mean_drift(te, we[n], t_main, 10e-9, 20e-9) for n in HOLD_NODES}
     run_cycle = deck.RUN_CYCLE[deck.rtl_map()]
     rows = [i for i, k in enumerate(tr["k"]) if k >= run_cycle]
     offset, e_worst = measure.e_against_wave(tr["k"], tr["e_q8"] / 256.0, werr, rows, lag)
-    dq_wave = edges - FCW
-    dq_mis = sum(1 for i, k in enumerate(tr["k"]) if k >= run_cycle and 0 <= k - 1 < len(dq_wave)
-                 and tr["dq"][i] != dq_wave[k - 1])
     ok = int(count_err == 0 and ok1 == 1)
     print(f"b_ok = {ok}")
     print(f"b_count_errors = {count_err}")
@@ -245,81 +252,67 @@ def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre):
     print(f"b_first_corr_df_mhz = {d_f / 1e6:.3f}")
     print(f"b_start_phase_cycles = {frac0:.4f}")
     print(f"b_start_f_err_ppm = {(f_start / (FCW * F_REF) - 1) * 1e6:.0f}")
+    print(f"b_start_f_err_lsb = {(f_start - FCW * F_REF) / lsb_hz:.2f}")
+    print(f"b_lsb_ppm = {lsb_hz / f_start * 1e6:.1f}")
+    print(f"b_start_code_f_err_ppm = {(f_code / (FCW * F_REF) - 1) * 1e6:.0f}")
+    print(f"b_start_code_cycles = {n_code}")
     print(f"b_first_cycle_phase_move_cycles = {psi[1] - psi[0]:.4f}")
     print(f"b_e_vs_wave_max_cycles = {e_worst:.4f}")
     print(f"b_e_vs_wave_offset_cycles = {offset:.4f}")
-    print(f"b_dq_mismatches = {dq_mis}")
     for n, d in drifts.items():
         print(f"b_hold_drift_{n.split('.')[-1]}_mv = {d * 1e3:.2f}")
     print(f"b_fine_table = {fine_table}")
-    print(f"b_pre_f_ghz = {pre['f'][0] / 1e9:.5f}")
-    print(f"b_pre_fine_secant = {pre['fine']}")
+    for c, f in zip(pre["codes"], pre["f"]):
+        print(f"b_pre_f{c}_ghz = {f / 1e9:.5f}")
+    print(f"b_pre_runs = {len(pre['codes'])}")
     print(f"b_fine_start = {int(tr['fine'][0])}")
     print(f"b_hold_us = {hold * 1e6:.3f}")
     print(f"b_sim_us = {t[-1] * 1e6:.3f}")
-    return ok, werr, f_start / (FCW * F_REF) - 1
+    return ok, werr, f_code
 
 
-def prerun_b(out, header, netlist, vdd, band, fine0, f_target, pair=True):
-    """Run B's preset, in two steps. First bias, DCO and the I/Q path alone (the power
-    bench's pre-run deck) from rest for PRE_REST_S at fine0: the slow nodes settle (the
-    operating point of that deck does not converge at ff_cold). Then every analog block
-    (cells/pll_analog.spice, outputs into 200 fF) for PRE2_S from the operating point
-    with those nodes held (.ic), REF held high as in B's hold, at fine0 and fine0 -
-    PRE_DFINE, side by side: the DCO with its real loads on ckv. Returns dict codes, f
-    (each whole run's mean frequency over its last PRE2_MEAS_S), fine (the secant's code
-    for f_target) and ic ({node: volts} of power.SLOW, the mean over the last 10 ns of
-    the whole run whose code lies nearer). Raises when a run fails or f does not rise
-    with the code. pair=False: the whole run at fine0 alone (no fine)."""
+def prerun_b(out, header, netlist, vdd, band, fine0, f_target, b_deck, kappa, pair=True):
+    """Run B's preset. First bias, DCO and the I/Q path alone (the power bench's pre-run
+    deck) from rest for PRE_REST_S at fine0: the slow nodes settle (the operating point of
+    that deck does not converge at ff_cold); B starts from them (.ic). Then B's own deck
+    (b_deck(folder, fine, ic, ncyc, step_k) writes it, returns the main phase's start) to
+    its first REF cycle, at fine0 and PRE_DFINE above it, side by side: B's start
+    frequency at each; B's code on their secant. Returns dict codes, f, fine, ic.
+    Raises when a run fails or f does not rise with the code. pair=False: the run at
+    fine0 alone (no fine)."""
     import power
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     kit = dcolib.kit_cells(out, names=(dcolib.DRIVER, "sky130_fd_sc_hd__clkbuf_4"))
-    codes = [fine0, max(0, fine0 - PRE_DFINE)] if pair else [fine0]
-    tdc_r, cnt_r = deck.bus("tdc_r", 32), deck.bus("cnt_r", 8)
-
-    def settled(slow):
-        t, cols = dcolib.read_wave(slow, len(power.SLOW))
-        last = t >= t[-1] - 10e-9
-        return {n: float(cols[last, k].mean()) for k, n in enumerate(power.SLOW)}
-
     slow0 = out / "pre_slow.txt"
     dcolib.run_ngspice(power.pre_deck(header, netlist, kit, vdd, band, fine0, slow0, t_stop=PRE_REST_S,
                                       from_rest=True), out, "pre_slow")
-    ic_slow = settled(slow0)
+    t, cols = dcolib.read_wave(slow0, len(power.SLOW))
+    last = t >= t[-1] - 10e-9
+    ic = {n: float(cols[last, k].mean()) for k, n in enumerate(power.SLOW)}
 
-    def whole(fine):
-        tag = f"pre_f{fine}"
-        slow, ckv = out / f"{tag}_slow.txt", out / f"{tag}_ckv.txt"
-        L = [f"run B's pre-run: every analog block at band {band} fine {fine}, REF held high",
-             f".include {header}", f".include {netlist}", f".include {deck.ROOT / 'cells/pll_analog.spice'}",
-             f".include {kit}", ".option method=trap", dcolib.RSHUNT, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
-        L += power.code_lines(band, fine, vdd)
-        # REF held high, as in B's hold (the TDC's line gated off: cheaper to simulate; at
-        # tt the frequency at fine 358 was 1.19716 GHz so, 1.19704 with REF running)
-        L += [f"vrefsrc refsrc 0 {vdd}", "xrefdrv refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
-              f"xpll ref pd {' '.join(dcolib.BAND_NETS)} {' '.join(dcolib.FINE_NETS)} {' '.join(tdc_r)} "
-              f"{' '.join(cnt_r)} ckv clk_i clk_q clk_ib clk_qb vdd vss pll_analog"]
-        L += [f"cpad_{n} {n} 0 200f" for n in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
-        L += [f"cin_{n} {n} 0 2f" for n in tdc_r + cnt_r]
-        L += [".ic v(xpll.xdco.n1)=0.7" + "".join(f" v({n})={v:.5f}" for n, v in ic_slow.items()),
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran 150p {PRE2_S:.4g} 0 {B_TMAX:.3g}",
-              f"wrdata {slow} " + " ".join(f"v({n})" for n in power.SLOW), f"wrdata {ckv} v(ckv)",
-              "quit", ".endc", ".end"]
-        dcolib.run_ngspice("\n".join(L) + "\n", out, tag)
-        tc, wc = dcolib.read_wave(ckv, 1)
-        per, _, _, _ = dcolib.period_duty(tc, wc[:, 0], vdd / 2, t_from=tc[-1] - PRE2_MEAS_S, min_cycles=20)
-        return 1.0 / per, settled(slow)
+    def start_f(fine):
+        folder = out / f"pre_f{fine}"
+        folder.mkdir(exist_ok=True)
+        t_main = b_deck(folder, fine, ic, PRE_CYCLES, 1000)
+        proc = run_ngspice(folder / "loop.cir", folder / "loop.log")
+        proc.wait()
+        if proc.returncode != 0 or "fatal" in (folder / "loop.log").read_text(errors="replace").lower():
+            raise RuntimeError(f"the pre-run at fine {fine} failed (ngspice exit {proc.returncode}); "
+                               f"see {folder / 'loop.log'}")
+        _, _, ref_r, ckv_r = main_rises(folder, t_main, PRE_CYCLES, vdd)
+        f = measure.cycle_frequency(np.r_[ref_r[:1], ref_r[0] + deck.T_REF], ckv_r)[0]
+        print(f"b: pre-run at fine {fine}: {f / 1e9:.5f} GHz in its first REF cycle "
+              f"({(f / f_target - 1) * 1e6:+.0f} ppm)", flush=True)
+        return f
 
     if not pair:
-        f0, ic0 = whole(fine0)
-        return {"codes": codes, "f": (f0,), "fine": None, "ic": ic0}
+        return {"codes": [fine0], "f": (start_f(fine0),), "fine": None, "ic": ic}
+    code1 = fine0 + PRE_DFINE if fine0 + PRE_DFINE <= 1023 else fine0 - PRE_DFINE
     with ThreadPoolExecutor(max_workers=2) as ex:
-        (f0, ic0), (f1, ic1) = list(ex.map(whole, codes))
-    fine = measure.secant_code(codes, (f0, f1), f_target)
-    ic = ic0 if abs(fine - codes[0]) <= abs(fine - codes[1]) else ic1
-    return {"codes": codes, "f": (f0, f1), "fine": fine, "ic": ic}
+        f0, f1 = ex.map(start_f, (fine0, code1))
+    fine = measure.secant_code((fine0, code1), (f0, f1), f_target)
+    return {"codes": [fine0, code1], "f": (f0, f1), "fine": fine, "ic": ic}
 
 
 def pick_preset(table, f_target, out, kind):
@@ -349,32 +342,26 @@ def corner_temp(header):
     return float(m.group(1))
 
 
-def model_agreement(out, header, table, tau, duty, kappa, pick, runs_w, b_f_err):
+def model_agreement(out, header, table, tau, duty, offset, runs):
     """The loop model (model/: the RTL around the real-number DCO, TDC, retime and counter
-    in Icarus) on the same phase step as each run, its DCO from this bench's table
-    (fit.local_params) and its preset the run's, with the same GAIN and STEP. A: at the
-    neighbouring band and code, the step after 150 settled cycles (in run A the step
-    comes three cycles after the coarse step, inside the 1.5x gear that follows it:
-    docs/failures.md, closed loop, note 27). B: at the table's code for the target, its
-    DCO scaled by B's own start-frequency error b_f_err (the pre-runs set B's code to
-    within a few LSBs, and B's numerics differ from theirs by about 500 ppm at tt), the
-    step two cycles after the start, as in B. runs_w: {name: w from the cycle before
-    the step on}. The model's e is the time from the last ckv rise to REF in
-    DCO periods less 1/2; the runs' w is 1/2 less the DCO phase at REF: w = -e.
-    Prints step_err_pct_<run> and step_err_pct, the worst; writes model_step.txt."""
+    in Icarus) on each run's phase step from the run's own state: its DCO from this bench's
+    table (fit.local_params), the run's register writes and start, its step cycle, e at
+    cycle 0 as the run's logic read it (the waveform's phase plus the TDC's zero offset),
+    and for B the DCO scaled to B's frequency at its start code. runs: {name: dict(writes, w (the
+    waveform's phase error from cycle 0), step_k, f_scale)}. The model's e is the time from
+    the last ckv rise to REF in DCO periods less 1/2; the runs' w is 1/2 less the DCO phase
+    at REF: w = -e. Prints step_err_pct_<run> and step_err_pct, the worst; writes
+    model_step.txt."""
     sys.path.insert(0, str(HERE.parents[1] / "model"))
     import fit as model_fit
     import run as model_run
     p = model_fit.local_params(table, tau * 1e12, corner_temp(header), duty=duty)
-    # A's model run steps from a settled loop; B's two cycles after its start, as B does
-    presets = {"a": (pick["band"], pick["fine"], 150, None),
-               "b": (pick["target_band"], pick["target_fine"], 0, 1.0 + b_f_err)}
     errs, lines = {}, []
-    for name, w in runs_w.items():
-        band, fine, settle, scale = presets[name]
+    for name, r in runs.items():
+        w = np.asarray(r["w"][r["step_k"] - 1:])
         e = model_run.phase_step(p, fcw=FCW, step_cycles=PHASE_STEP, n_cycles=len(w) - 1,
-                                 out=out / f"model_{name}", band=band, fine=fine, ppm=kappa * 1e6,
-                                 step_lsb=pick["step"], settle_cycles=settle, f_scale=scale)
+                                 out=out / f"model_{name}", writes=r["writes"], step_k=r["step_k"],
+                                 e0=-(r["w"][0] + offset), f_scale=r["f_scale"])
         w_model = -np.asarray(e)
         errs[name] = measure.step_response_error(w, w_model, PHASE_STEP)
         lines += [f"{name} {j} {w[j]:.5f} {w_model[j]:.5f}" for j in range(len(w))]
@@ -402,6 +389,20 @@ def characterise(out, f_target, kind, tau_given):
         table, duty = f_tab.result()
         tau, fit, offset = f_tdc.result()
     return table, duty, tau, fit, offset
+
+
+def b_decks(header, netlist, vdd, band, step_lsb, tau, kappa, step_s, lock_frac, mapping):
+    """Writer of run B's deck and its pre-runs' (the same deck to their first REF cycle):
+    f(folder, fine, ic, ncyc, step_k, save=()) writes it at that fine code, started from the
+    slow nodes ic, and returns the main phase's start."""
+    def write(folder, fine, ic, ncyc, step_k, save=()):
+        w = deck.preset_writes(FCW, band, fine, tau, step_lsb, kappa, mapping)
+        vvp = deck.build_vvp(folder, "b", mapping)
+        deck.write_deck(Path(folder) / "loop.cir", kind="b", header=header, netlist=netlist, vvp=vvp, writes=w,
+                        hold_s=B_HOLD, ncyc=ncyc, step_k=step_k, step_s=step_s, vdd=vdd, tau_ps=tau * 1e12,
+                        align=lock_frac, save=save, t_max=B_TMAX, preset_codes=(band, fine), ic=ic)
+        return deck.schedule(w, B_HOLD, ncyc)[0]
+    return write
 
 
 def main(argv=None):
@@ -442,14 +443,18 @@ def main(argv=None):
     # margin of whole LSBs on both sides (with band steps of 50 to 100 LSB the better side
     # has at least a few; A's DCO is the table itself)
     pick = pick_preset(table, f_target, out, kind)
+    # the lock point at the nodes: the logic parks its edge at word fraction 1/2
+    lock_frac = (0.5 + offset) % 1.0
     full_pre = None
     if kind == "full":
         # started as run B is (codes and node voltages preset): one pre-run of bias, DCO and
         # the I/Q path at the preset's codes gives the slow nodes, and the ratio of the
         # whole loop's DCO (loaded by the I/Q path) to the table (bias and dco alone); the
         # preset is then chosen for the target over that ratio
+        k_full = stand_ins.fine_gain_at(table[pick["band"]], pick["fine"])
         full_pre = prerun_b(out / "full_pre", header, netlist, vdd, pick["band"], pick["fine"], f_target,
-                            pair=False)
+                            b_decks(header, netlist, vdd, pick["band"], pick["step"], tau, k_full, step_s,
+                                    lock_frac, mapping), k_full, pair=False)
         ratio = full_pre["f"][0] / preset.table_f(table[pick["band"]], pick["fine"])
         print(f"full: the DCO with its loads runs {(ratio - 1) * 100:+.3f} % off the table at band "
               f"{pick['band']} fine {pick['fine']}; preset for {f_target / ratio / 1e9:.5f} GHz on the table",
@@ -462,8 +467,6 @@ def main(argv=None):
     if kind != "behav":
         kappa = stand_ins.fine_gain_at(table[pick["target_band"]], pick["target_fine"])
     tau_t = tau * f_target
-    # the lock point at the nodes: the logic parks its edge at word fraction 1/2
-    lock_frac = (0.5 + offset) % 1.0
     char_s = time.time() - t_char
     print(f"preset: band {pick['band']} fine {pick['fine']} step {pick['step']} LSB; target band "
           f"{pick['target_band']} fine {pick['target_fine']:.0f}; tau {tau * 1e12:.1f} ps, tau/T {tau_t:.4f}; "
@@ -474,7 +477,7 @@ def main(argv=None):
     a_kind = {"route": "a", "full": "full", "behav": "behav"}[kind]
     a_cycles = args.full_cycles if kind == "full" else A_CYCLES
     a_hold = FULL_HOLD if kind == "full" else A_HOLD
-    a_step = A_STEP_CYCLE
+    a_step = FULL_STEP_CYCLE if kind == "full" else A_STEP_CYCLE
     names = {"route": "a", "full": "full", "behav": "behav"}
     fa = out / names[kind]
     fa.mkdir(exist_ok=True)
@@ -485,47 +488,58 @@ def main(argv=None):
         extra["fit"] = fit
     if kind == "full":
         extra.update(preset_codes=(pick["band"], pick["fine"]), ic=full_pre["ic"], t_max=B_TMAX)
+    else:
+        # A ends once lock is shown and held past the step (a_cycles caps it)
+        extra["hold"] = dict(n=LAST + A_AFTER_LOCK, from_k=a_step + deck.CODE_LAG[mapping],
+                             window=measure.lock_window(tau_t))
     vvp = deck.build_vvp(fa, a_kind, mapping)
-    t_stop_a = deck.write_deck(fa / "loop.cir", kind=a_kind, header=header, netlist=netlist, vvp=vvp,
-                               writes=w_a, hold_s=a_hold, ncyc=a_cycles, step_k=a_step, step_s=step_s,
-                               vdd=vdd, tau_ps=tau * 1e12, align=lock_frac,
-                               **({"t_max": A_TMAX} if kind == "route" else {}), **extra)
+    deck.write_deck(fa / "loop.cir", kind=a_kind, header=header, netlist=netlist, vvp=vvp,
+                    writes=w_a, hold_s=a_hold, ncyc=a_cycles, step_k=a_step, step_s=step_s,
+                    vdd=vdd, tau_ps=tau * 1e12, align=lock_frac,
+                    **({"t_max": A_TMAX} if kind == "route" else {}), **extra)
     plans[names[kind]] = deck.schedule(w_a, a_hold, a_cycles)[0]
     t_sim = time.time()
     runs[names[kind]] = (run_ngspice(fa / "loop.cir", fa / "loop.log"), fa)
-    b_pre, late = {}, {}
+    b_pre, b_run, late = {}, {}, {}
     if kind == "route":
+        b_deck = b_decks(header, netlist, vdd, pick["target_band"], pick["step"], tau, kappa, step_s,
+                         lock_frac, mapping)
+
         # run B's preset (its pre-runs, then its deck) while A runs and prints
         def start_b():
             fb = out / "b"
             fb.mkdir(exist_ok=True)
             b_pre.update(prerun_b(fb / "pre", header, netlist, vdd, pick["target_band"],
-                                  int(round(pick["target_fine"])), f_target))
+                                  int(round(pick["target_fine"])), f_target, b_deck, kappa))
             print("b: pre-runs at fine " + ", ".join(f"{c}: {f / 1e9:.5f} GHz" for c, f in
                                                       zip(b_pre["codes"], b_pre["f"]))
                   + f"; B starts at fine {b_pre['fine']}", flush=True)
-            w_b = deck.preset_writes(FCW, pick["target_band"], b_pre["fine"], tau, pick["step"], kappa, mapping)
-            vvp_b = deck.build_vvp(fb, "b", mapping)
-            deck.write_deck(fb / "loop.cir", kind="b", header=header, netlist=netlist, vvp=vvp_b, writes=w_b,
-                            hold_s=B_HOLD, ncyc=B_CYCLES, step_k=B_STEP_CYCLE, step_s=step_s, vdd=vdd,
-                            tau_ps=tau * 1e12, align=lock_frac, save=HOLD_NODES, t_max=B_TMAX,
-                            preset_codes=(pick["target_band"], b_pre["fine"]), ic=b_pre["ic"])
-            plans["b"] = deck.schedule(w_b, B_HOLD, B_CYCLES)[0]
+            plans["b"] = b_deck(fb, b_pre["fine"], b_pre["ic"], B_CYCLES, B_STEP_CYCLE, save=HOLD_NODES)
+            b_run["writes"] = deck.preset_writes(FCW, pick["target_band"], b_pre["fine"], tau, pick["step"],
+                                                 kappa, mapping)
             return run_ngspice(fb / "loop.cir", fb / "loop.log"), fb
         late["b"] = ThreadPoolExecutor(max_workers=1).submit(start_b)
     sim_s = follow(runs, t_sim, late)
     for name, (proc, folder) in runs.items():
         check_run(name, proc, folder)
 
-    ok_a, band_steps, werr_a = judge_settling(names[kind], fa, plans[names[kind]], a_cycles, a_step, tau_t, vdd, pick)
+    ok_a, band_steps, werr_a = judge_settling(names[kind], fa, plans[names[kind]], a_cycles, a_step, tau_t, vdd,
+                                              pick)
     locked = ok_a
     if kind == "route":
-        ok_b, werr_b, b_f_err = judge_b(out / "b", plans["b"], vdd, tau_t, B_HOLD, int(round(pick["target_fine"])), b_pre)
+        tb = table[pick["target_band"]]
+        if len(b_pre["codes"]) == 2:        # the DCO's step a LSB at B's code: the pre-runs' secant
+            lsb_hz = (b_pre["f"][1] - b_pre["f"][0]) / (b_pre["codes"][1] - b_pre["codes"][0])
+        else:
+            lsb_hz = stand_ins.fine_gain_at(tb, b_pre["fine"]) * b_pre["f"][0]
+        ok_b, werr_b, f_b = judge_b(out / "b", plans["b"], vdd, tau_t, B_HOLD, int(round(pick["target_fine"])),
+                                    b_pre, lsb_hz)
         locked = int(ok_a and ok_b)
-    if kind == "route":
         try:
-            model_agreement(out, header, table, tau, duty, kappa, pick,
-                            {"a": werr_a[A_STEP_CYCLE - 1:], "b": werr_b[B_STEP_CYCLE - 1:]}, b_f_err)
+            model_agreement(out, header, table, tau, duty, offset, {
+                "a": dict(writes=w_a, w=werr_a, step_k=a_step, f_scale=None),
+                "b": dict(writes=b_run["writes"], w=werr_b, step_k=B_STEP_CYCLE,
+                          f_scale=f_b / preset.table_f(tb, b_pre["fine"]))})
         except Exception as e:     # no figure: the row model_agreement then fails as not measured
             print(f"FAIL: the model's phase step: {e}")
     for name, (_, folder) in runs.items():

@@ -6,7 +6,7 @@
 //   cnt  = cnt_r[7:0]
 //   clk  = {ref, ckv, ckr}  as seen at their nodes (ckr only for the counter's stand-in)
 //   dout = {band[7:0], fine[9:0], pd, lock, lol, reg_rdata[7:0]}   29 bits
-//   aux  = {ref_src, cnt[7:0]}   REF's source; the counter stand-in's output
+//   aux  = {done, ref_src, cnt[7:0]}   the run's end; REF's source; the counter stand-in's output
 // Variants (defines): LOOP_BEHAV_TDC puts the behavioural TDC, retime and
 // counter inside (make loop-behav; tdc and cnt are then unused); LOOP_BEHAV_CNT
 // puts the behavioural counter inside (the settling run).
@@ -27,13 +27,16 @@
 // FCW) of the word read at that edge (LOOP_TRACE_WORD_AFTER: the logic registers
 // them at the edge, so they are taken after it). The logic's hierarchical names are the
 // PLL_TRACE_* macros, given by the bench (deck.build_vvp).
+// With +hold_nN the main phase ends at a row with lock high after N consecutive rows
+// from cycle +hold_fromK on with |e| under +hold_win_u16W (1/65536 cycle).
 `timescale 1ps/1ps
 module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [28:0] dout,
-                   output [8:0] aux);
+                   output [9:0] aux);
   wire        ref_seen = clk[2];
   wire        ckv_seen = clk[1];
   wire        ckr_seen = clk[0];
-  wire        refo, rst_n, reg_we, main_phase, preset_phase;
+  wire        refo, rst_n, reg_we, main_phase, preset_phase, done;
+  reg         stop_req = 1'b0;
   wire [3:0]  reg_addr;
   wire [7:0]  reg_wdata, reg_rdata, band, cnt_beh;
   wire [9:0]  fine;
@@ -42,7 +45,8 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
   wire [7:0]  cnt_r;
   integer     k, edges_last;
 
-  loop_stim u_stim (.ref_seen(ref_seen), .ckv_seen(ckv_seen), .refo(refo), .rst_n(rst_n),
+  loop_stim u_stim (.ref_seen(ref_seen), .ckv_seen(ckv_seen), .stop_req(stop_req), .done(done),
+                    .refo(refo), .rst_n(rst_n),
                     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .k(k),
                     .edges_last(edges_last), .main_phase(main_phase),
                     .preset_phase(preset_phase));
@@ -85,7 +89,26 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
 `else
   assign dout = dout_q;
 `endif
-  assign aux  = {refo, cnt_beh};
+  assign aux  = {done, refo, cnt_beh};
+
+  // the run's end: lock held
+  integer hold_n = 0, hold_from = 0, hold_win = 0, held = 0, e_now;
+  initial begin
+    void'($value$plusargs("hold_n%d", hold_n));
+    void'($value$plusargs("hold_from%d", hold_from));
+    void'($value$plusargs("hold_win_u16%d", hold_win));
+  end
+`ifdef LOOP_LOGIC_NEGEDGE
+  always @(negedge ref_seen)
+`else
+  always @(posedge ref_seen)
+`endif
+    if (main_phase && hold_n > 0 && k >= hold_from) begin
+      #1;
+      e_now = $signed(`PLL_TRACE_E);
+      held = ((e_now < 0 ? -e_now : e_now) * 256 < hold_win) ? held + 1 : 0;
+      if (held >= hold_n && lock) stop_req = 1'b1;
+    end
 
   integer trace = 0, w_pos, w_dq;
   reg [7:0]  w_cnt;

@@ -19,7 +19,8 @@
 //          f by 1.0 %, 270 ppm a LSB against the table's 154);
 //   main   REF at 50 MHz: its first sampling edge is the second start's preset
 //          (the same codes), so that the loop starts from fresh words; from REF
-//          cycle step_k on, every edge comes step_ps later (the phase step).
+//          cycle step_k on, every edge comes step_ps later (the phase step); after
+//          ncyc cycles or at stop_req, done rises half a cycle after the last fall.
 // With +align the first main rising edge is placed at the fraction align_milli
 // / 1000 of a ckv period after a ckv rising edge, both as seen at their nodes:
 // the DCO's period is taken from the last 64 ckv edges, and the delay of
@@ -32,6 +33,7 @@
 module loop_stim (
   input  logic       ref_seen,     // REF at the ref node, after the clock buffer
   input  logic       ckv_seen,     // ckv at the DCO's output
+  input  logic       stop_req,     // end the main phase after this cycle
   output logic       refo,         // REF source
   output logic       rst_n,
   output logic       reg_we,
@@ -40,6 +42,7 @@ module loop_stim (
   output integer     k,            // main-phase REF cycle (-1 before its first rising edge)
   output integer     edges_last,   // ckv rising edges in the last REF cycle, as seen
   output logic       main_phase,
+  output logic       done,         // the run's end, for the simulator
   output logic       preset_phase  // 1 until the first burst has ended (the preset's codes are
                                    // then the logic's: loop_cosim's LOOP_PRESET_CODES)
 );
@@ -141,7 +144,7 @@ module loop_stim (
       $fatal(1);
     end
     n_burst = nw + 3;
-    k = -1; edges_last = 0; main_phase = 1'b0; preset_phase = 1'b1; d_sum = 0.0; d_n = 0; t_src_rise = -1.0;
+    k = -1; edges_last = 0; main_phase = 1'b0; done = 1'b0; preset_phase = 1'b1; d_sum = 0.0; d_n = 0; t_src_rise = -1.0;
     // reset pulse from 100 ps: a fall at time 0 could come before the logic's
     // processes wait on it
     refo = ~SAMPLE_LEVEL; rst_n = 1'b1; present(-1);
@@ -191,11 +194,12 @@ module loop_stim (
     #(t_r0 - t_ref / 2 - $realtime) refo = 1'b0;
     #(t_ref / 2) begin refo = 1'b1; k = 0; end
     // the rising edge of cycle i at t_r0 + i t_ref (+ step_ps from step_k on)
-    for (i = 1; i < ncyc; i = i + 1) begin
+    for (i = 1; i < ncyc && !stop_req; i = i + 1) begin
       shift = (i >= step_k) ? step_ps : 0.0;
       #(t_r0 + i * t_ref + shift - t_ref / 2 - $realtime) refo = 1'b0;
       #(t_ref / 2) begin refo = 1'b1; k = i; end
     end
     #(t_ref / 2) refo = 1'b0;
+    #(t_ref / 2) done = 1'b1;
   end
 endmodule

@@ -55,11 +55,14 @@ def lock_window(tau_over_t):
     return max(0.125, 2.0 * tau_over_t)
 
 
-def judge_lock(trace, window, after_row):
-    """Lock as the loop bench counts it: the lock output rises at or after trace row
-    after_row (so the phase step is inside the run), stays high to the last row,
-    and |e| stays inside the window (cycles) from that rise to the end.
-    Returns (locked 0/1, the row of that rise or None, the largest |e| after it in cycles)."""
+def judge_lock(trace, window, after_row, hold=None):
+    """Lock as the loop bench counts it, with the phase step at trace row after_row: the
+    lock output high from its last rise to the last row, and either that rise at or after
+    after_row with |e| inside the window (cycles) from it to the end, or (hold given: a
+    lock that the step did not drop, the logic's loss-of-lock rule being 4 cycles beyond
+    1/4) the rise before after_row with |e| inside the window over the last `hold` rows,
+    all at or after after_row. Returns (locked 0/1, the row of that rise or None, the
+    largest |e| over the rows judged, in cycles)."""
     lock, e = trace["lock"], trace["e_q8"] / 256.0
     n = len(lock)
     if n == 0 or lock[-1] != 1:
@@ -67,9 +70,12 @@ def judge_lock(trace, window, after_row):
     k = n - 1
     while k > 0 and lock[k - 1] == 1:
         k -= 1
-    worst = float(np.max(np.abs(e[k:])))
-    if k < after_row:
-        return 0, k, worst
+    if k >= after_row:
+        worst = float(np.max(np.abs(e[k:])))
+        return (1 if worst < window else 0), k, worst
+    if hold is None or n - hold < after_row:
+        return 0, k, float(np.max(np.abs(e[k:])))
+    worst = float(np.max(np.abs(e[n - hold:])))
     return (1 if worst < window else 0), k, worst
 
 
