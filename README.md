@@ -165,13 +165,16 @@ the reset test and the mapped logic's timing):
     make test
 
 Also: `make loop-full CORNER=... [FULL_CYCLES=42]` (the whole transistor loop,
-42 REF cycles unless told, 20 to 45 minutes of one core a corner; outside CI), `make loop-behav` (every block behavioural, a
-minute), `make signoff` (the whole sign-off, as CI runs it), `make rtl-check`
+42 REF cycles unless told, 35 to 90 minutes of one core a corner; outside CI, its
+own configuration `benches/loopfull/full.toml`), `make loop-behav` (every block
+behavioural, a minute), `make signoff` (the whole sign-off, as CI runs it), `make rtl-check`
 (Icarus, Verilator lint, Yosys synthesis with no latch), `make sta` (setup and
 hold of the mapped logic), `make loop-linear` and `make noise` (the linear loop
 and the noise budget), `make spur CORNER=...` (the reference-spur estimate, about
 7 minutes; outside CI), `make plots`. `.ci/run` installs what the project uses,
-builds, runs `signoff run` on every configuration in `signoff/`, prints the
+builds, runs `signoff run -j 64` on every configuration in `signoff/` (every
+bench starts at once; `benches/simgate.py` starts their ngspice runs one a core,
+by priority), prints the benches' ngspice CPU seconds (`tools/cpu.py`), the
 pending list and the result table, runs `make test` and prints its own time.
 
 Tools, all on the machine: signoff, ngspice 45 (with `d_cosim` and Icarus's

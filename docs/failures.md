@@ -285,6 +285,20 @@ ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
     one or two TDC steps and the word's levels lie at -0.008 + k 0.065 cycle.
     Open. The tree's binary DAC has not run as the whole loop with the gear fix.
 
+30. **The whole transistor loop on this tree showed no lock in 42 cycles at tt
+    and ss_hot** (attempt at loop-full-lock; commit 9b8dd5c, schematic, binary
+    fine DAC, the gear fix; make loop-full under other runs' load). tt: the
+    step at cycle 8 left e at -0.285 cycle to cycle 19, -0.188 to 25, and
+    -0.090 (inside the 0.125 window) from cycle 27 to the end: 15 cycles in the
+    window, one short of the lock count; 24 edges in each of the last 16 cycles,
+    phase drift 0.015 cycle, 1.20009 GHz at the end (5 277 s of ngspice). ss_hot:
+    e fell to -0.88 cycle after the step and crept to -0.137 by cycle 34, one
+    TDC step every 2 to 8 cycles, with fine at 289 to 301 below the tracking
+    window and a second band step at cycle 38; edges right, phase drift 0.104
+    (4 061 s). Cause: the loop's slow mode after the step (the integrator moves
+    fine by about one LSB a cycle) and the lock window sized below the
+    quantised loop's wander (design review T11). Not mended here.
+
 ## Hand-over of count and fraction
 
 Runs of the `handover` bench (TDC, retime and counter, REF over one ckv period
