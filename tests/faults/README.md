@@ -55,7 +55,7 @@ run), clean and patched.
   about 1.5 times slower than the sweep's guessed period, with too few cycles
   in its window: a crash, which is no catch. The group of bit 4 moves at
   most 6 units, within the sweep's window at every corner.
-- `dco_fine_bits_8_9_swapped.patch`, model bench
+- `dco_fine_bits_8_9_swapped.patch` (run at a release only), model bench
   (`MODEL_JOBS=1`), schematic of bias, dco, tdc, retime and counter with the
   binary fine DAC of the tree (the logic before the gear fix of commit
   1b45988; not rerun since),
