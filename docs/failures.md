@@ -297,7 +297,25 @@ ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
     window and a second band step at cycle 38; edges right, phase drift 0.104
     (4 061 s). Cause: the loop's slow mode after the step (the integrator moves
     fine by about one LSB a cycle) and the lock window sized below the
-    quantised loop's wander (design review T11). Not mended here.
+    quantised loop's wander (design review T11). Not mended here. ff_cold, the
+    same tree: locked at cycle 34 (e after lock within 0.035 cycle, 24 edges in
+    each of the last 16 cycles, phase drift 0.019, 1.19994 GHz at the end;
+    8 337 s of ngspice under load).
+31. **Attempts at model_agreement with the model from the run's own state**
+    (the model replays the run's register writes, starts, e at cycle 0 and
+    step cycle; B's DCO at B's own start frequency; B started on its own deck's
+    secant, -0.72 and +0.15 LSB off at tt and ss_hot against 7 LSB before):
+    (1) A's step after the coarse step's gear (cycle 40): tt A 11.17 / B 11.08,
+    ss_hot A 10.71 / B 20.59 (B's DCO speeds up by about 550 ppm over its first
+    cycles at a fixed code, the bank's creep; the model held cycle 0's
+    frequency); but A ran 72 to 73 cycles, about 3 400 s of ngspice, and the
+    bench 5 000 to 5 300 s under load: not kept. (2) e at cycle 0 from the
+    run's own logic: tt 10.60 / 16.86, ss_hot 16.68 / 27.99 (recomputed from
+    the same runs), undone. (3) B's frequency as the mean over the cycles
+    before the first code change: tt 11.17 / 3.52, ss_hot 10.71 / 15.98
+    (recomputed), in place. With A's step at cycle 8 (inside the gear, which the
+    model replays) and B's earlier start frequency, ss_hot read A 12.92 / B
+    22.38 (run of this tree's loop bench in a copy; B's figure before (3)).
 
 ## Hand-over of count and fraction
 
