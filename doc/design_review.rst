@@ -182,7 +182,7 @@ section and number.
      - medium
      - Two-run route in CI; make loop-full recorded at every corner.
      - Loop bench (route); make loop-full; CI's time.
-     - Met for CI (28 min 0 s; route 13.6 to 20.3 minutes a corner). make loop-full (1b45988): tt, ff_cold lock; ss_hot no lock shown (loop-full-lock).
+     - Route in CI. CI's time open: 28 min 0 s where 42810e5 was made, 68 minutes on a second machine; on this machine the three loop benches held seven cores for over 40 minutes (failure notes, sign-off and CI, 1). make loop-full (9b8dd5c): ff_cold locked at cycle 34; tt and ss_hot no lock in 42 cycles (loop-full-lock; closed loop, 30).
    * - S14 benches that cannot fail
      - Lock checks pass for a fine gain of 1.0e-4 to 2.0e-4 with the gear forced on; the reset test never starts the loop.
      - medium
@@ -252,9 +252,9 @@ section and number.
    * - T8 the model compared from another starting point
      - A's step falls inside the gear, B starts up to 955 ppm off: 20.9 % at tt, 29.6 % at ss_hot.
      - high
-     - The model started from the run's own state; A's step after its gear.
-     - model_agreement at every corner.
-     - Open: model_agreement pending (20.91 / 29.59 / 16.71 %, CI). Fix not built.
+     - The model started from the run's own state (writes, starts, e at cycle 0, step cycle; B at its own start frequency); B started on its own deck's secant. A's step after the gear not kept: A then ran 72 cycles, twice the loop bench's CI share; the model replays the gear instead.
+     - model_agreement at every corner (loop bench).
+     - Built; A's step stays at cycle 8 (listed as loop-a-step-after-gear). Runs: step after the gear tt 11.17 / 3.52, ss_hot 10.71 / 15.98 (A / B, recomputed); failure notes, closed loop, 31.
    * - T9 a correction after each band step mistakes a phase step
      - Run A's +0.3-cycle step read as 1 to 3.75 MHz drives e to -0.62 cycle.
      - medium
@@ -266,13 +266,13 @@ section and number.
      - medium
      - Every fault in CI, on its shortest bench; the model bench within 8 minutes.
      - .ci/run prints the faults caught.
-     - Open: fault-circuit-dco-fine and fault-circuit-dco have release = true; CI ran 2 of 2 (retime, logic).
+     - Partly built: the band-group fault runs in CI on the bank bench (dco_bank_carries), the retime fault on the counter bench (retime_capture_phase), the logic fault on the logic bench; the fine-DAC fault (lock_time, model bench) stays at a release, since its model reruns would take CI near its cut on this machine (pending fault-model-in-ci).
    * - T11 the lock window is the loop's own wander at ss_hot
      - Window 0.126 cycle, two TDC steps; a settled loop reads e down to -0.137.
      - high
      - Window from the limit cycle's measured amplitude; the bench's criterion after lock as the logic's rule.
      - make loop-full at ss_hot; run A's e after lock.
-     - Not built. loop-full-lock open (1b45988: ss_hot no lock shown; failure notes, closed loop, 29).
+     - Not built. loop-full-lock open (9b8dd5c: ss_hot no lock in 42 cycles, e at -0.137 from cycle 34; tt one cycle short of the lock count; failure notes, closed loop, 29 and 30).
    * - T minor: lol on a 0.3-cycle step
      - At nominal gain a +-0.3-cycle step raises lol after four words.
      - low

@@ -101,34 +101,34 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
 **The whole transistor loop** (`make loop-full`, every block on transistors,
-started as run B is: codes and slow node voltages preset from a pre-run, the
-preset chosen on the table over the DCO's measured ratio to it with its loads;
-the same checks; commit 1b45988: the filter's gear fix with a steered fine
-DAC that has since been undone, so the tree's DCO with the gear fix has not
-run as the whole loop; schematic; three corners at once on a shared machine): **tt locked** at
-cycle 40 of 42 (one band step, e after lock within 0.090 cycle, 24 edges in
-each of the last 16 cycles, phase drift 0.033 cycle; 2 089 s of ngspice).
-**ff_cold locked** at cycle 35 of 42 (one band step, e after lock within 0.043
-cycle, phase drift 0.031 cycle, 1.19992 GHz at the end; 4 808 s of ngspice
-under load). **ss_hot: no lock shown** (`FULL_CYCLES=90`): the lock bit rose at
-cycle 62; e then read -0.008 cycle at cycles 73 to 78 and -0.137 cycle (two TDC
-steps, 0.011 beyond the window) at cycles 82 to 88, and the run met the bench's
-100-minute time-out at cycle 89 under a CI run's load, printing no figures. The
-same 90 cycles before the gear fix (commit 7015416, 2 862 s of ngspice): lock
-at cycle 66, e at -0.137 from cycle 75, locked 0 (docs/failures.md, closed
-loop, notes 25, 28 and 29; pending `loop-full-lock`).
+started as run B is, the same checks; schematic; commit 9b8dd5c, the tree's
+binary fine DAC with the filter's gear fix; the three corners at once beside
+other runs): **ff_cold locked** at cycle 34 of 42 (one band step, e after lock
+within 0.035 cycle, 24 edges in each of the last 16 cycles, phase drift 0.019
+cycle, 1.19994 GHz at the end; 8 337 s of ngspice). **tt: no lock shown** in
+42 cycles: e sat inside the window (-0.090 cycle) from cycle 27 to the end, 15
+cycles, one short of the lock count; edges right, phase drift 0.015 (5 277 s).
+**ss_hot: no lock shown** in 42 cycles: after the step e fell to -0.88 cycle and
+crept to -0.137 by cycle 34, with fine below the tracking window and a second
+band step at cycle 38; edges right, phase drift 0.104 (4 061 s). Earlier records
+(commit 1b45988, the steered DAC since undone): tt locked at cycle 40, ff_cold
+at 35, ss_hot no lock in 90 cycles (docs/failures.md, closed loop, notes 25 and
+28 to 30; pending `loop-full-lock`).
 
-**CI's time.** `.ci/run` on a clean clone of 42810e5 (shared/ beside it, an
-empty HOME, nothing else running) took 28 min 0 s on 8 cores, inside the aim of
-30 minutes and the bound of 45: the spec check 23.2 minutes, the two faults'
-reruns 3.5, then `make test`. The loop route took 13.6 to 20.3 minutes a corner
-(the corner's DCO table, then run A, 42 REF cycles, beside run B's pre-runs and
-ten cycles), the model bench 14.1 to 14.5, the hand-over bench 3.9 to 4.9. The
-benches now start every ngspice run through `benches/simgate.py`, which waits
-while the machine's memory would not hold another run: a CI run of an earlier
-commit (dac8b51) lost two of run B's pre-runs to the kernel's out-of-memory
-killer with up to 16 runs at once (1.3 to 1.7 GB each). The CI of aadfd28 had
-taken 45 min 51 s.
+**CI's time.** The CI of 42810e5 took 28 min 0 s where it was made; on a
+second machine of the same kind the same commit took 68 minutes and failed
+(benches past their time-outs). `.ci/run` now starts every bench at once
+(`signoff run -j 64`) and `benches/simgate.py` starts their ngspice runs one a
+core, by priority (the loop bench, then the model, then the longer block
+benches); no bench limits itself by seconds, and every bench prints its ngspice
+CPU seconds (`ngspice_cpu_s`), which `.ci/run` adds up (`tools/cpu.py`). Measured
+on this machine under load (schematic, tt, runs of this tree): the loop bench
+4 485 s of ngspice at ss_hot, the hand-over bench 1 579 s, the model bench about
+1 100 to 1 600 s, the dco bench 518 s, the tdc bench 390 s, each iq run 32 s. A
+clean-clone `.ci/run` of ad9393e on this machine (shared/ beside it, an empty
+HOME) had its three loop benches holding seven cores for over 40 minutes; its
+end was not reached in this session, and the sum of the benches' CPU seconds is
+over the 12 000 s aimed at (docs/failures.md, sign-off and CI).
 
 ## Sign-off
 
