@@ -79,6 +79,7 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | model_agreement: the model against runs A and B on the same +0.3-cycle step, rms difference over the step (<= 20 %) | 20.91 (A; B 3.2) | 29.59 (B; A 21.5) | 16.71 (A; B 2.5) | pending (tt, ss_hot) |
 | dco_fmin / dco_fmax (<= 0.6 / >= 1.2 GHz) | 0.388 / 2.349 | 0.313 / 2.055 | 0.506 / 2.714 | met |
 | dco_band_step (<= 0.5; project row <= 0.25) / non-monotonic steps (project row 0) | 0.146 / 0 | 0.185 / 2 | 0.136 / 0 | pending (ss_hot monotonic) |
+| bank carries (band 2^k - 1 to 2^k at fine 0 and 1023) that do not lower f (project row 0); bank bench, runs of this tree in a copy | 0 | 2 (into bands 8 and 32 at fine 1023: +0.364, +0.119 %) | 0 | pending (ss_hot) |
 | dco_duty (46 to 54 %), settled sweep | 48.7 to 49.8 | 49.7 to 50.8 | 47.6 to 48.7 | met |
 | DCO table's code for 1.2 GHz against its target (project row <= 1 LSB) / drift after the start, ppm | 1.73 / 843 | 4.52 / 1650 | 1.17 / 573 | pending |
 | DCO settling to 1 LSB after a 512-LSB fine write / a band write, ns | 45.1 / 11.1 | 47.2 / 26.0 | 41.5 / 7.6 | printed |
@@ -89,6 +90,7 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | TDC stage delay (29 to 60 ps) / decode error (<= 1 stage) / power (<= 1.5 mW) | 40.4 / 0.78 / 1.00 | 52.1 / 0.51 / 0.95 | 32.3 / 0.58 / 1.08 | met |
 | hand-over: count boundary less the TDC's zero (project row within 0.25 T) / largest step error of count + fraction (project row <= 1.5 stages) | +0.016 T / 21.3 | -0.016 T / 15.6 | +0.015 T / 26.2 | pending (step) |
 | counter: count errors / highest frequency counted right over 1.25 x the corner's DCO top (>= 1) | 0 / 1.10 | 0 / 1.05 | 0 / 1.10 | met |
+| retime capture phase: REF phase at which CKR moves to the next ckv edge, against ckv's rise (project row within 0.25 T); counter bench, runs of this tree in a copy | -0.089 T | -0.133 T | -0.088 T | met |
 | ckbuf: CK duty for input 46 / 54 % (49 to 51 %), skew (<= 2 ps) | 50.09 / 50.15, 0.87 | 50.03 / 50.15, 1.66 | 50.13 / 50.32, 1.69 | met |
 | outbuf: edge into 200 fF (<= 150 ps); I-to-Q mismatch 3 sigma of 20 samples, rising / falling (<= 4 ps) | 95; 5.44 / 3.72 | 110 | 81 | pending (rising) |
 | bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) / DCO start to 1 % | 0.133 / 0.151 / 130 ns | 0.133 / 0.153 / 134 ns | 0.130 / 0.161 / 124 ns | met |
