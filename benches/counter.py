@@ -341,8 +341,8 @@ def write_deck(workdir, tag, f_ckv, nref):
     return path, tstop
 
 
-def read_wrdata(path, tstop):
-    """Columns of an ngspice wrdata file (single scale, with names)."""
+def load_wrdata(path):
+    """The names and the numbers of an ngspice wrdata file (single scale, with names)."""
     if not os.path.isfile(path):
         raise BenchError("missing simulation output %s" % path)
     with open(path) as fh:
@@ -351,6 +351,12 @@ def read_wrdata(path, tstop):
             data = np.loadtxt(fh, ndmin=2)
         except ValueError as exc:
             raise BenchError("garbled simulation output %s: %s" % (path, exc))
+    return names, data
+
+
+def read_wrdata(path, tstop):
+    """Columns of the run's main wrdata file."""
+    names, data = load_wrdata(path)
     if names[1:] != COLUMNS and names != ["time"] + COLUMNS:
         raise BenchError("unexpected columns in %s: %s" % (path, names))
     if data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 100:
@@ -389,14 +395,7 @@ def run_point(workdir, tag, f_ckv, nref, vdd):
 def ref_edges(workdir, tag, vdd):
     """Rises of REF, ckv and CKR at the retime's pins (the run's second wrdata file)."""
     path = os.path.join(workdir, "counter_%s_ref.txt" % tag)
-    if not os.path.isfile(path):
-        raise BenchError("missing simulation output %s" % path)
-    with open(path) as fh:
-        names = fh.readline().split()
-        try:
-            data = np.loadtxt(fh, ndmin=2)
-        except ValueError as exc:
-            raise BenchError("garbled simulation output %s: %s" % (path, exc))
+    names, data = load_wrdata(path)
     if names != ["time", "v(ref)", "v(ckv)", "v(ckr)"] or data.shape[1] != 4 or data.shape[0] < 100:
         raise BenchError("short or garbled simulation output %s" % path)
     t = data[:, 0]

@@ -258,3 +258,18 @@ def test_capture_phase_reads_in_either_order_and_garbled():
     assert rev == pytest.approx(C.capture_phase(th, m)) and rev[0] == pytest.approx(-0.3, abs=0.02)
     with pytest.raises(C.BenchError):
         C.capture_phase(th, m[:-1])
+
+
+def test_ref_edges_reads_its_file_and_refuses_a_wrong_one(tmp_path):
+    t = np.linspace(0, 9.9e-9, 199)
+    sq = lambda per: np.where((t % per) < per / 2, 1.8, 0.0)  # noqa: E731
+    rows = np.column_stack([t, sq(5e-9), sq(1e-9), sq(2.5e-9)])
+    good = tmp_path / "counter_x_ref.txt"
+    np.savetxt(good, rows, header="time v(ref) v(ckv) v(ckr)", comments="")
+    ref, ckv, ckr = C.ref_edges(str(tmp_path), "x", 1.8)
+    assert len(ref) == 1 and len(ckv) == 9 and len(ckr) == 3     # not swapped
+    np.savetxt(tmp_path / "counter_y_ref.txt", rows, header="time v(ckv) v(ref) v(ckr)", comments="")
+    with pytest.raises(C.BenchError):
+        C.ref_edges(str(tmp_path), "y", 1.8)
+    with pytest.raises(C.BenchError):
+        C.ref_edges(str(tmp_path), "missing", 1.8)

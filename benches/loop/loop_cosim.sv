@@ -98,11 +98,13 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
     void'($value$plusargs("hold_from%d", hold_from));
     void'($value$plusargs("hold_win_u16%d", hold_win));
   end
+  // the logic's clock edge
 `ifdef LOOP_LOGIC_NEGEDGE
-  always @(negedge ref_seen)
+`define LOOP_LOGIC_EDGE negedge
 `else
-  always @(posedge ref_seen)
+`define LOOP_LOGIC_EDGE posedge
 `endif
+  always @(`LOOP_LOGIC_EDGE ref_seen)
     if (main_phase && hold_n > 0 && k >= hold_from) begin
       #1;
       e_now = $signed(`PLL_TRACE_E);
@@ -117,11 +119,7 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
     if ($test$plusargs("trace")) trace = $fopen("loop_trace.txt", "w");
     forever #1000 ;  // 1 ns heartbeat: without a pending event the co-simulation stops taking inputs
   end
-`ifdef LOOP_LOGIC_NEGEDGE
-  always @(negedge ref_seen)
-`else
-  always @(posedge ref_seen)
-`endif
+  always @(`LOOP_LOGIC_EDGE ref_seen)
     if (trace != 0 && main_phase) begin
       // the word and what the logic reads from it, as the edge takes them; then, 1 ps
       // later, what the edge registered
