@@ -316,6 +316,8 @@ ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
     (recomputed), in place. With A's step at cycle 8 (inside the gear, which the
     model replays) and B's earlier start frequency, ss_hot read A 12.92 / B
     22.38 (run of this tree's loop bench in a copy; B's figure before (3)).
+    With (3) and B's pre-runs side by side, the CI of ad9393e read tt 10.99 /
+    4.34, ss_hot 12.92 / 17.97, ff_cold 4.10 / 1.44 %: met at every corner.
 
 ## Hand-over of count and fraction
 
