@@ -455,3 +455,12 @@ named.
    77 to 93 s a corner). The clean bank rises at two carries at ss_hot (into
    bands 8 and 32 at fine 1023), the steps that dco_band_monotonic counts
    there; the fault rises at the carry into band 16 (+6.05 % at tt).
+5. **CI of a957169 passed its 120-minute cut** (the machine that judges a
+   stop; no verdict printed). The ledger of the same tree's CI on this
+   machine (ad9393e, no fault run) sums 39 700 s of ngspice against the
+   architecture's 12 000: loop 18 700 (run A 2 270 s and run B 1 570 s at
+   tt, two one-cycle pre-runs of B's deck 550 s each, the TDC's stage delay
+   525 s), model 6 900, handover 5 200, dco 3 800, counter 3 600, tdc 900.
+   Cause: the benches were cut for wall time on a machine with idle cores,
+   not for CPU. Fix: every bench cut for its CPU (below); the tests run
+   beside the sign-off.
