@@ -1,25 +1,33 @@
 #!/usr/bin/env python3
 """Bench `counter`: retime and counter on transistors against an edge tally.
 
-REF (50 MHz) and ckv, each from a pulse source with 50 ps edges through a kit
-inverter, drive retime; retime's ckr drives the counter. REF comes through
-sky130_fd_sc_hd__inv_2; ckv through sky130_fd_sc_hd__inv_8, standing for the
-DCO's restoring stage: ckv carries about 50 fF, which an inv_2 cannot swing
-fully above about 1.8 GHz. ckv runs at FCW x 50 MHz plus an offset of f_ref / N (N REF cycles a
-run), so REF's phase against ckv sweeps one whole DCO period during the run.
+REF (a pulse source with 50 ps edges) and ckv (a tanh-squared sine with 40 ps
+edges), each through a kit inverter, drive retime; retime's ckr drives the
+counter. REF comes through sky130_fd_sc_hd__inv_2; ckv through
+sky130_fd_sc_hd__inv_8, standing for the DCO's restoring stage: ckv carries
+about 50 fF, which an inv_2 cannot swing fully above about 1.8 GHz. In the FCW
+23 and 24 runs ckv runs at FCW x 50 MHz plus f_ref / 6 over six 20 ns REF
+cycles, so REF's phase against ckv sweeps one whole DCO period; the counter
+starts at 116 (.ic on its flops), so the tallies cross 127 -> 128 and
+255 -> 0. A sweep point takes two 10 ns REF cycles, the counter preset to wrap
+255 -> 0 in the second.
 
 For every pair of successive ckr rising edges the ckv rising edges between them
 are tallied from the waveform, and compared with the difference (mod 256) of
 the counts that the register held after each of those ckr edges.
+
+Bench `retime` (argument `capture`): the retime alone, its counter inputs as
+their gate loads; REF in cycles of 6 ckv periods and 1/12 of one, 13 REF rises
+at FCW 23 and 13 at FCW 24 (the second set 1/24 of a period later). Figure
+capture_phase_t: the REF phase (ckv periods since ckv's rise, wrapped to
+-1/2..1/2) at which the retime moves its capture to the next ckv edge, the
+count's boundary at the retime's inputs.
 
 Figures (name = value):
   count_errors    tally mismatches at FCW 23 and FCW 24 (both runs)
   ckr_margin_ps   least time between a ckr rising edge and any ckv rising edge,
                   FCW 24 run (about 1.2 GHz)
   ckr_margin_t    the same over the ckv period
-  capture_phase_t REF phase (ckv periods since ckv's rise, wrapped to -1/2..1/2) at
-                  which the retime moves its capture to the next ckv edge: the
-                  count's boundary at the retime's inputs, FCW 23 and 24 runs
   settle_ps       latest crossing of a count-state bit after a ckv rising edge,
                   FCW 24 run
   sample_margin_ps  least time between the register's internal sampling clock
@@ -56,17 +64,26 @@ import simgate  # noqa: E402  (ngspice runs start when memory allows)
 F_REF = 50e6
 NBITS = 8
 MOD = 1 << NBITS
+NREF = 6                # REF cycles of the FCW 23 and 24 runs: phase steps of T/6
 NREF_SWEEP = 2          # REF cycles a sweep point (two tallies)
+SWEEP_REF_S = 10e-9     # a sweep point's REF period: 23 to 37 counts a tally above 2.2 GHz.
+                        # Near fmax the register's sample depends on which count transition
+                        # meets a ckr edge: at ss_hot 5 ns failed 2.688 GHz (251 -> 252 read
+                        # one early), which 10 and 20 ns pass
 T_SKIP = 3e-9           # start-up: only the first ckv edge may miscount (en)
 T_REF0 = 5e-9           # first REF rising edge at the source
-EDGE = 50e-12           # source edge time (10-90 of the pulse source)
+T_CKV0 = 1e-9           # first ckv source fall (ckv's first rise)
+EDGE = 50e-12           # REF source edge time (0-100 of the pulse source)
+CKV_RISE = 40e-12       # ckv source 10-90 % time (a 50 ps ramp's)
+PRESET_FCW = 116        # counter state at t = 0 in the FCW runs: 127 -> 128 in the
+                        # first tally, 255 -> 0 in the last
+CAP_PHASES = 12         # capture bench: REF phases a run, T/12 apart
+CAP_CYCLE = 6           # capture bench: ckv periods a REF cycle (ckr settles in 1.5 T
+                        # plus the flops' delays, under 1.5 ns at ss_hot, while REF is high)
+CAP_REF0 = 2e-9         # capture bench: first REF rise at the source
 SWEEP_FLOOR_GHZ = 1.5  # first sweep point (the project's row counter_fmax)
 NEED_OVER_DCO = 1.25   # the count must hold to 1.25 x the DCO's top frequency
 SWEEP_REL = [0.90 + 0.05 * i for i in range(5)]   # 0.90 .. 1.10 x the need
-LAST_READ = 0.5 / F_REF  # the count of the last ckr edge is read this long after it, as
-                         # every other count (midway between ckr edges, where the logic
-                         # re-registers it on REF's fall): a run ends there, not a whole
-                         # REF cycle later at one more ckr edge
 
 
 class BenchError(Exception):
@@ -257,7 +274,46 @@ def check_counting(t, ckv, ckr, cnt_msb_first, vdd, t_skip=T_SKIP, min_samples=3
 # --------------------------------------------------------------------------
 # deck and simulation
 # --------------------------------------------------------------------------
-DECK = """* counter bench: retime + counter, ckv {fghz:.4f} GHz, {nref} REF cycles
+def ckv_params(f_ckv, t0=T_CKV0, rise=CKV_RISE):
+    """(t_hold, k, omega, t0) of the ckv source: high until t_hold, a quarter period
+    before its first fall at t0, then vdd/2 (1 - tanh(k sin(omega (t - t0)))), whose
+    edges take `rise` from 10 to 90 % (tanh(x) spans them over x = +-1.1)."""
+    if not (f_ckv > 0 and 0 < rise < 0.25 / f_ckv and t0 > 0.25 / f_ckv):
+        raise BenchError("ckv_params: frequency, rise time or start out of range")
+    return t0 - 0.25 / f_ckv, 2.2 / (2 * np.pi * f_ckv * rise), 2 * np.pi * f_ckv, t0
+
+
+def ckv_source(f_ckv, t0=T_CKV0, rise=CKV_RISE):
+    """B-source expression of the ckv source (ckv_params). A pulse's corners are time-step
+    breakpoints, each restarting the step at a tenth: a fifth of a run's time points."""
+    t_hold, k, omega, t0 = ckv_params(f_ckv, t0, rise)
+    return ("V = time < %.6e ? {vdd} : {vdd}/2*(1-tanh(%.5f*sin(%.9e*(time-%.6e))))"
+            % (t_hold, k, omega, t0))
+
+
+def preset(state, vdd):
+    """.ic lines that start the counter at `state` (0..255): the flops' z nodes (~q) and
+    the en pair (en is high while the low part is 7). ckv is low at t = 0, so every z is
+    held dynamically until the first ckv rise."""
+    if not 0 <= state < MOD:
+        raise BenchError("preset: state out of range")
+    en = (state & 7) == 7
+    v = {"xcnt.z%d" % i: 0.0 if (state >> i) & 1 else vdd for i in range(NBITS)}
+    v["xcnt.zen"] = vdd if en else 0.0
+    v["xcnt.zenb"] = 0.0 if en else vdd
+    return ".ic " + " ".join("v(%s)=%g" % kv for kv in v.items())
+
+
+def sweep_preset(f_ckv, t_wrap):
+    """Counter state at t = 0 that wraps 255 -> 0 (every bit flips, the longest toggle
+    condition) near t_wrap, counting from the first ckv rise."""
+    n = int(round(f_ckv * (t_wrap - T_CKV0)))
+    if n < 1:
+        raise BenchError("sweep_preset: wrap before the first ckv edge")
+    return (MOD - n) % MOD
+
+
+DECK = """* counter bench: retime + counter, ckv {fghz:.4f} GHz, {nref} REF cycles of {refns:g} ns
 .include "{header}"
 .include "{netlist}"
 .include "{stdcells}"
@@ -271,17 +327,18 @@ DECK = """* counter bench: retime + counter, ckv {fghz:.4f} GHz, {nref} REF cycl
 Vsrc vsrc 0 {{vdd}}
 Vdut vdut 0 {{vdd}}
 
-* REF: 50 MHz, 50 % duty, 50 ps edges, through a kit inverter (inverted pulse)
+* REF: 50 % duty, 50 ps edges, through a kit inverter (inverted pulse)
 Vrefs refs 0 PULSE({{vdd}} 0 {tref0} {edge} {edge} {refpw} {refper})
 Xrefd refs 0 0 vsrc vsrc ref sky130_fd_sc_hd__inv_2
-* ckv: pulse at {fghz:.4f} GHz with 50 ps edges through a kit inverter (inv_8:
-* the DCO's restoring stage drives the whole ckv load)
-Vckvs ckvs 0 PULSE({{vdd}} 0 {tckv0} {edge} {edge} {ckvpw} {ckvper})
+* ckv: {fghz:.4f} GHz, 40 ps 10-90 % edges, through a kit inverter (inv_8: the DCO's
+* restoring stage drives the whole ckv load)
+Bckvs ckvs 0 {ckvsrc}
 Xckvd ckvs 0 0 vsrc vsrc ckv sky130_fd_sc_hd__inv_8
 
 * blocks under test
 Xret ref ckv ckr vdut 0 retime
 Xcnt ckv ckr cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 vdut 0 counter
+{ic}
 
 * loads: the next stages and wires
 Cckv ckv 0 30f    $ equivalent load: tdc and ckbuf ckv inputs (10 fF each) + 10 fF wire estimate (70 um)
@@ -302,8 +359,42 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 tran {tstep} {tstop} 0 {tstep}
-wrdata {outref} v(ref) v(ckv) v(ckr)
 wrdata {out} v(ckv) v(ckr) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(xcnt.q7) v(xcnt.q6) v(xcnt.q5) v(xcnt.q4) v(xcnt.q3) v(xcnt.q2) v(xcnt.q1) v(xcnt.q0) v(xcnt.cr) i(vdut)
+quit
+.endc
+.end
+"""
+
+CAPTURE_DECK = """* retime capture bench: ckv {fghz:.4f} GHz, REF over {n} phases a ckv period
+.include "{header}"
+.include "{netlist}"
+.include "{stdcells}"
+.option method=trap
+.option klu
+
+Vsrc vsrc 0 {{vdd}}
+Vdut vdut 0 {{vdd}}
+
+* REF: one REF cycle is {m} ckv periods and 1/{n} of one, so each REF rise meets
+* ckv 1/{n} of a period later than the one before; 50 ps edges, through a kit inverter
+Vrefs refs 0 PULSE({{vdd}} 0 {tref0} {edge} {edge} {refpw} {refper})
+Xrefd refs 0 0 vsrc vsrc ref sky130_fd_sc_hd__inv_2
+Bckvs ckvs 0 {ckvsrc}
+Xckvd ckvs 0 0 vsrc vsrc ckv sky130_fd_sc_hd__inv_8
+
+Xret ref ckv ckr vdut 0 retime
+
+Cckv ckv 0 36f    $ equivalent load: tdc and ckbuf ckv inputs (10 fF each), 10 fF wire estimate, counter ckv inverter (6 fF)
+Cref ref 0 5f     $ equivalent load: tdc REF buffer input (3 fF) + wire estimate (15 um)
+Cckr ckr 0 10f    $ wire estimate: 50 um to the counter (7.5 fF), its ckr inverter (2.5 fF)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {tstep} {tstop} 0 {tstep}
+wrdata {out} v(ref) v(ckv) v(ckr)
 quit
 .endc
 .end
@@ -320,21 +411,59 @@ def env(name):
     return v
 
 
-def write_deck(workdir, tag, f_ckv, nref):
+def inputs():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     stdcells = os.path.join(env("PDK_ROOT"),
                             "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     for p in (header, netlist, stdcells):
         if not os.path.isfile(p):
             raise BenchError("missing input: %s" % p)
+    return header, netlist, stdcells
+
+
+def write_deck(workdir, tag, f_ckv, nref, ref_per, state, vdd):
+    """The deck of a counting run: nref REF cycles of ref_per, the counter preset at state.
+    Returns (path, tstop, last read after the last ckr edge)."""
+    header, netlist, stdcells = inputs()
     per = 1.0 / f_ckv
-    tstop = T_REF0 + nref / F_REF + LAST_READ + 2e-9   # 2 ns: retime delay and margin
+    last_read = 0.5 * ref_per      # the last count read as every other one, midway to the
+                                   # next ckr edge (where the logic re-registers it on REF's
+                                   # fall): a run ends there, not at one more ckr edge
+    tstop = T_REF0 + nref * ref_per + last_read + 2e-9   # 2 ns: retime delay and margin
     text = DECK.format(
-        fghz=f_ckv / 1e9, nref=nref, header=header, netlist=netlist, stdcells=stdcells,
-        tref0=T_REF0, edge=EDGE, refpw=0.5 / F_REF - EDGE, refper=1.0 / F_REF,
-        tckv0=1e-9, ckvpw=0.5 * per - EDGE, ckvper=per,
-        tstep=per / 50.0, tstop=tstop, out="counter_%s.txt" % tag,
-        outref="counter_%s_ref.txt" % tag)
+        fghz=f_ckv / 1e9, nref=nref, refns=ref_per * 1e9, header=header, netlist=netlist,
+        stdcells=stdcells, tref0=T_REF0, edge=EDGE, refpw=0.5 * ref_per - EDGE, refper=ref_per,
+        ckvsrc=ckv_source(f_ckv), ic=preset(state, vdd),
+        tstep=per / 50.0, tstop=tstop, out="counter_%s.txt" % tag)
+    path = os.path.join(workdir, "counter_%s.sp" % tag)
+    with open(path, "w") as fh:
+        fh.write(text)
+    return path, tstop, last_read
+
+
+def capture_timing(f_ckv, shift, n=CAP_PHASES, m=CAP_CYCLE):
+    """The capture bench's first REF rise at the source (`shift` ckv periods after a ckv
+    source fall, at CAP_REF0 or later), its REF period (m ckv periods and 1/n of one) and
+    its stop time (two ckv periods and 1.5 ns after the last of n + 1 REF rises, for its
+    CKR)."""
+    if not (f_ckv > 0 and 0 <= shift < 1 and n >= 3 and m >= 2):
+        raise BenchError("capture_timing: frequency, shift or counts out of range")
+    per = 1.0 / f_ckv
+    tref0 = T_CKV0 + (np.ceil((CAP_REF0 - T_CKV0) / per) + shift) * per
+    ref_per = m * per + per / n
+    return tref0, ref_per, tref0 + n * ref_per + 2 * per + 1.5e-9
+
+
+def write_capture_deck(workdir, tag, f_ckv, shift):
+    """The capture bench's deck at f_ckv (capture_timing)."""
+    header, netlist, stdcells = inputs()
+    per = 1.0 / f_ckv
+    tref0, ref_per, tstop = capture_timing(f_ckv, shift)
+    text = CAPTURE_DECK.format(
+        fghz=f_ckv / 1e9, n=CAP_PHASES, m=CAP_CYCLE, header=header, netlist=netlist,
+        stdcells=stdcells, tref0=tref0, edge=EDGE,
+        refpw=0.5 * CAP_CYCLE * per - EDGE, refper=ref_per, ckvsrc=ckv_source(f_ckv),
+        tstep=per / 50.0, tstop=tstop, out="counter_%s_ref.txt" % tag)
     path = os.path.join(workdir, "counter_%s.sp" % tag)
     with open(path, "w") as fh:
         fh.write(text)
@@ -366,10 +495,9 @@ def read_wrdata(path, tstop):
     return {n: data[:, i + 1] for i, n in enumerate(COLUMNS)} | {"time": data[:, 0]}
 
 
-def simulate(workdir, tag, f_ckv, nref):
-    deck, tstop = write_deck(workdir, tag, f_ckv, nref)
-    log = os.path.join(workdir, "counter_%s.log" % tag)
-    out = os.path.join(workdir, "counter_%s.txt" % tag)
+def run_deck(workdir, deck, out):
+    """One ngspice run of deck (writing out); fails on a non-zero exit or an error line."""
+    log = deck[:-3] + ".log"
     if os.path.exists(out):
         os.remove(out)
     with open(log, "w") as fh:
@@ -381,19 +509,27 @@ def simulate(workdir, tag, f_ckv, nref):
     for bad in ("Error", "error:", "could not find", "Timestep too small"):
         if bad in text:
             raise BenchError("ngspice reported '%s' on %s (log %s)" % (bad, deck, log))
-    return read_wrdata(out, tstop)
 
 
-def run_point(workdir, tag, f_ckv, nref, vdd):
-    d = simulate(workdir, tag, f_ckv, nref)
+def run_point(workdir, tag, f_ckv, nref, vdd, ref_per=1.0 / F_REF, state=PRESET_FCW):
+    deck, tstop, last_read = write_deck(workdir, tag, f_ckv, nref, ref_per, state, vdd)
+    run_deck(workdir, deck, os.path.join(workdir, "counter_%s.txt" % tag))
+    d = read_wrdata(os.path.join(workdir, "counter_%s.txt" % tag), tstop)
     cnt = [d["v(cnt%d)" % i] for i in range(7, -1, -1)]
     errors, n, ckv_rise, ckr_rise = check_counting(d["time"], d["v(ckv)"], d["v(ckr)"],
-                                                   cnt, vdd, last_read=LAST_READ)
+                                                   cnt, vdd, last_read=last_read)
     return d, errors, n, ckv_rise, ckr_rise
 
 
+def run_capture(workdir, tag, f_ckv, shift, vdd):
+    """(theta, m) of one capture run (capture_reads at the retime's pins)."""
+    deck, _ = write_capture_deck(workdir, tag, f_ckv, shift)
+    run_deck(workdir, deck, os.path.join(workdir, "counter_%s_ref.txt" % tag))
+    return capture_reads(*ref_edges(workdir, tag, vdd))
+
+
 def ref_edges(workdir, tag, vdd):
-    """Rises of REF, ckv and CKR at the retime's pins (the run's second wrdata file)."""
+    """Rises of REF, ckv and CKR at the retime's pins (a run's wrdata file of the three)."""
     path = os.path.join(workdir, "counter_%s_ref.txt" % tag)
     names, data = load_wrdata(path)
     if names != ["time", "v(ref)", "v(ckv)", "v(ckr)"] or data.shape[1] != 4 or data.shape[0] < 100:
@@ -444,9 +580,40 @@ def sample_margin(t, bits, cr, vdd):
 
 
 def run_parallel(jobs):
-    """Run (workdir, tag, f, nref, vdd) jobs, two ngspice processes at a time."""
+    """Run run_point jobs (its arguments), two ngspice processes at a time."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(lambda a: run_point(*a), jobs))
+
+
+def sweep_job(workdir, f_ghz, vdd):
+    """run_point's arguments for a sweep point: the counter wrapping 255 -> 0 in the
+    middle of the second tally."""
+    f = f_ghz * 1e9 + F_REF / 4
+    return (workdir, "f%.3f" % f_ghz, f, NREF_SWEEP, vdd, SWEEP_REF_S,
+            sweep_preset(f, T_REF0 + 1.5 * SWEEP_REF_S))
+
+
+def capture_main():
+    """Bench `retime`: the retime's capture phase from 12 REF phases at FCW 23 and 12 at
+    FCW 24, the second set half a step later."""
+    t_start = time.time()
+    workdir = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    print("corner: %s, vdd %.3f V" % (os.environ.get("SIGNOFF_CORNER", "?"), vdd))
+    jobs = [(workdir, "capture_fcw%d" % fcw, fcw * F_REF, shift, vdd)
+            for fcw, shift in ((23, 0.0), (24, 0.5 / CAP_PHASES))]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        reads = list(pool.map(lambda a: run_capture(*a), jobs))
+    for (_, tag, f, _, _), (th, m) in zip(jobs, reads):
+        for x, y in sorted(zip(th, m)):
+            print("read: %s phase %.4f, CKR after %d ckv rises" % (tag, x, y))
+    cap, half = capture_phase(*(np.concatenate(x) for x in zip(*reads)))
+    print("info: capture phase %+.3f ckv periods, +-%.3f from %d reads at FCW 23 and 24"
+          % (cap, half, sum(len(r[0]) for r in reads)))
+    print("capture_phase_t = %.3f" % cap)
+    print("wall_s = %.1f" % (time.time() - t_start))
+    simgate.say_cpu()
+    return 0
 
 
 def main():
@@ -456,12 +623,11 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     print("corner: %s, vdd %.3f V" % (corner, vdd))
 
-    # FCW 23 and 24: twelve comparisons each, REF phase stepping T/12 a cycle (the
-    # capture phase from both runs' 24 reads, to T/24)
-    nref = 12
-    df = F_REF / nref
+    # FCW 23 and 24: six comparisons each, REF phase stepping T/6 a cycle; from the preset
+    # state the tallies cross 127 -> 128 and 255 -> 0
+    df = F_REF / NREF
     freqs = [fcw * F_REF + df for fcw in (23, 24)]
-    res = run_parallel([(workdir, "fcw%d" % fcw, f, nref, vdd)
+    res = run_parallel([(workdir, "fcw%d" % fcw, f, NREF, vdd)
                         for fcw, f in zip((23, 24), freqs)])
     total_errors = 0
     for fcw, f, (_, errors, n, _, _) in zip((23, 24), freqs, res):
@@ -480,11 +646,6 @@ def main():
     print("count_errors = %d" % total_errors)
     print("ckr_margin_ps = %.1f" % (margin * 1e12))
     print("ckr_margin_t = %.3f" % (margin / per24))
-    reads = [capture_reads(*ref_edges(workdir, "fcw%d" % fcw, vdd)) for fcw in (23, 24)]
-    cap, half = capture_phase(*(np.concatenate(x) for x in zip(*reads)))
-    print("info: capture phase %+.3f ckv periods, +-%.3f from %d reads at FCW 23 and 24"
-          % (cap, half, sum(len(r[0]) for r in reads)))
-    print("capture_phase_t = %.3f" % cap)
     print("settle_ps = %.1f" % (settle * 1e12))
     print("sample_margin_ps = %.1f" % (smargin * 1e12))
     print("info: half period at %.4f GHz: %.1f ps" % (f24 / 1e9, 0.5e12 * per24))
@@ -493,8 +654,7 @@ def main():
     # the DCO's top frequency at this corner, beside the sweep's first point
     with ThreadPoolExecutor(max_workers=2) as pool:
         dco_job = pool.submit(dcolib.simulate, [(0, dcolib.FINE_MAX)], workdir, "dco_fmax", klu=True)
-        first = pool.submit(run_point, workdir, "f%.3f" % SWEEP_FLOOR_GHZ,
-                            SWEEP_FLOOR_GHZ * 1e9 + F_REF / 4, NREF_SWEEP, vdd)
+        first = pool.submit(run_point, *sweep_job(workdir, SWEEP_FLOOR_GHZ, vdd))
         try:
             dco = dco_job.result()
         except (RuntimeError, ValueError, OSError, subprocess.SubprocessError) as exc:
@@ -510,8 +670,7 @@ def main():
     rest = pts[1:] if not first[1] else []
     for k in range(0, len(rest), 2):
         two = rest[k:k + 2]
-        res = run_parallel([(workdir, "f%.3f" % fg, fg * 1e9 + F_REF / 4, NREF_SWEEP, vdd)
-                            for fg in two])
+        res = run_parallel([sweep_job(workdir, fg, vdd) for fg in two])
         for fg, (_, errors, n, _, _) in zip(two, res):
             print("sweep %.3f GHz: %d intervals, %d errors" % (fg, n, errors))
             sweep.append((fg, errors))
@@ -532,7 +691,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(capture_main() if sys.argv[1:] == ["capture"] else main())
     except BenchError as exc:
         print("FAILED: %s" % exc)
         sys.exit(1)

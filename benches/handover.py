@@ -12,9 +12,11 @@ count + fraction jumps by a whole cycle between them (the architecture, Blocks,
 ports and budgets, row hand-over).
 
 Stimulus
-  ckv  FCW x 50 MHz from a pulse with 50 ps edges through sky130_fd_sc_hd__inv_8
-       (the DCO's restoring stage has an 8/20 um output stage), loaded by the
-       three blocks, the ckbuf input (5 fF) and the ckv spine's wire (10 fF).
+  ckv  FCW x 50 MHz from a tanh-squared sine with 40 ps 10-90 % edges (a pulse's
+       corners are time-step breakpoints: they took a fifth of the time points)
+       through sky130_fd_sc_hd__inv_8 (the DCO's restoring stage has an 8/20 um
+       output stage), loaded by the three blocks, the ckbuf input (5 fF) and the
+       ckv spine's wire (10 fF).
   REF  PWL edges with 100 ps ramps through sky130_fd_sc_hd__clkbuf_4, as in
        the loop decks. Rising edge k comes k (M T + T/N) after the first, so
        REF's phase against ckv moves T/N a REF cycle and N steps sweep one ckv
@@ -83,7 +85,8 @@ REF_HIGH_S = 2.4e-9        # bench REF high time: ckr (at most 1.5 T plus the fl
                            # and the count register settle before REF falls
 REF_LOW_MIN_S = 2.6e-9     # bench REF low time at least: the TDC line fills (2.3 ns at ss_hot)
 REF_EDGE_S = 100e-12       # REF source ramps (then the kit clock buffer), as the loop decks
-CKV_EDGE_S = 50e-12        # ckv source ramps (then the kit inverter)
+CKV_EDGE_S = 50e-12        # ckv source: 10-90 % as a pulse with 50 ps ramps (then the kit
+CKV_T0_S = 0.525e-9        # inverter), first falling at CKV_T0_S
 T_START_S = 2e-9           # first REF rise at the source
 WARMUP = 1                 # REF cycles before the first read
 READ_AFTER_FALL_S = 1e-9   # tdc_r and cnt_r read this long after REF falls at the source
@@ -93,7 +96,7 @@ KIT_USED = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_8")
 
 
 # The counter bench's error class and edge finder: one definition for both benches.
-from counter import BenchError, crossings  # noqa: E402,F401
+from counter import BenchError, ckv_source, crossings  # noqa: E402,F401
 import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
 
@@ -279,9 +282,8 @@ def build_deck(header, netlist, kit, vdd, rises, p_ref, period, wave):
          f"Vrs rsrc 0 pwl({pwl_ref(rises, p_ref, vdd)})",
          "Xrd rsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
          "Cref ref 0 3f  $ wire estimate: 20 um from the REF buffer to the TDC and retime inputs",
-         "* ckv: the DCO's restoring stage, a pulse through a kit inverter (inverted pulse)",
-         f"Vcs csrc 0 pulse({{vdd}} 0 0.5n {CKV_EDGE_S:g} {CKV_EDGE_S:g} "
-         f"{period / 2 - CKV_EDGE_S:.6e} {period:.6e})",
+         "* ckv: the DCO's restoring stage, a tanh-squared sine through a kit inverter",
+         f"Bcs csrc 0 {ckv_source(1.0 / period, CKV_T0_S, 0.8 * CKV_EDGE_S)}",
          "Xcd csrc 0 0 vdd vdd ckv sky130_fd_sc_hd__inv_8",
          "Cw_ckv ckv 0 10f  $ wire estimate: 70 um of ckv spine (as the analog top)",
          "Cckbuf ckv 0 5f  $ the ckbuf input inverter's gate (1.84/0.84 um)",

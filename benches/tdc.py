@@ -8,20 +8,20 @@ $SIGNOFF_NETLIST (the cell), runs it once, and prints figures as
 
 Stimulus
   REF  80 ps edges through the kit's sky130_fd_sc_hd__inv_2, plus a 50 um wire
-       estimate. The ten words are read in REF cycles of 9 ckv periods (7.5
-       ns, REF low and high 3.75 ns each, less up to T for the offsets): the line fills within the gate's
-       opening and 32 tau (at most 2.3 ns at ss_hot) and the resolve rank
-       takes the samples and the count at REF's fall, so a word does not need
-       the 20 ns cycle. Power is read over one whole 50 MHz cycle (10 ns high,
-       10 ns low) after the words.
-  ckv  1.2 GHz (24 x 50 MHz), from a pulse with 60 ps edges through
-       sky130_fd_sc_hd__inv_4 that also drives an equivalent 40 fF load
-       (retime, counter and ckbuf inputs plus wire). REF rising edge k comes
-       frac(0.5 + 0.618 k) ckv periods after its nominal time (a PWL source), so
-       10 REF edges see 10 known offsets spread over one ckv period at scattered
-       sub-stage fractions (even steps alias with some tau: one parity only).
-       Two ngspice runs side by side: words 0 to 4, then words 5 to 9 and the
-       50 MHz power cycle.
+       estimate. The ten words are read in REF cycles of 7 ckv periods (5.83
+       ns, REF high 2.6 ns, low at least 2.9 ns): the line fills within the
+       gate's opening and 32 tau (at most 2.3 ns at ss_hot) and the resolve
+       rank takes the samples and the count at REF's fall, so a word does not
+       need the 20 ns cycle. Power is read over one whole 50 MHz cycle (10 ns
+       high, 10 ns low) after the words.
+  ckv  1.2 GHz (24 x 50 MHz), a tanh-squared sine with 48 ps 10-90 % edges (no
+       time-step breakpoints) through sky130_fd_sc_hd__inv_4 that also drives
+       an equivalent 40 fF load (retime, counter and ckbuf inputs plus wire).
+       REF rising edge k comes frac(0.5 + 0.618 k) ckv periods after its
+       nominal time (a PWL source), so 10 REF edges see 10 known offsets spread
+       over one ckv period at scattered sub-stage fractions (even steps alias
+       with some tau: one parity only). Two ngspice runs side by side: words 0
+       to 4, then words 5 to 9 and the 50 MHz power cycle.
   cnt  a known 8-bit pattern, one new value 2 ns after each REF rise (where the
        counter's register would update), through sky130_fd_sc_hd__inv_2.
   Each tdc_r and cnt_r output is loaded with 5 fF (20 um of wire and a logic
@@ -47,6 +47,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import simgate  # noqa: E402  (ngspice runs start when memory allows)
+from counter import ckv_source  # noqa: E402  (the ckv source of the block benches)
 
 N_TAPS = 32
 F_REF = 50e6
@@ -56,14 +57,21 @@ GOLDEN = 0.6180339887  # REF edge k is delayed by frac(0.5 + k GOLDEN) ckv perio
                       # sub-stage fractions for any tau (an even step aliases with
                       # some tau in 29..60 ps and holds one parity)
 N_SAMPLES = 10        # REF cycles read: 10 offsets across one ckv period
-N_RUNS = 2            # ngspice runs side by side (the bench's core budget)
-PER_RUN = N_SAMPLES // N_RUNS
+RUN_WORDS = ((0, 1, 2, 3, 4), (5, 6, 7, 8, 9))   # two ngspice runs side by side, the
+                      # 50 MHz power cycle after the last word. A run's first word follows
+                      # the start-up, and a word near a tap boundary can read a tap over
+                      # there (word 6 first: 15 and 6 in place of 14 and 5 at tt)
+N_RUNS = len(RUN_WORDS)
 T_REF_PS = 1e12 / F_REF
-WORD_CYCLES = 9       # a word's REF cycle, in ckv periods (7.5 ns at 1.2 GHz)
+WORD_CYCLES = 7       # a word's REF cycle, in ckv periods (5.83 ns at 1.2 GHz)
+REF_HIGH_PS = 2600.0  # REF high in a word cycle: the count (2 ns after REF rises) settles
+                      # before the resolve rank takes it; REF low is then at least 2.9 ns
+                      # (the offsets step by +0.618 or -0.382 T), past the line's fill
+                      # (the gate's opening and 32 tau, at most 2.3 ns at ss_hot)
 TR0_PS = 3500.0       # first REF rise (source edge start): the line has filled by then
 TC0_PS = 666.667      # first ckv rise (source edge start): REF rise 0 comes 3.4 ckv periods later
 REF_EDGE_PS = 80.0
-CKV_EDGE_PS = 60.0
+CKV_EDGE_PS = 60.0    # ckv source: 48 ps 10-90 %, as a pulse with 60 ps ramps
 CNT_AFTER_REF_PS = 2000.0
 READ_AFTER_FALL_PS = 1200.0
 CNT_SEED = 90
@@ -253,7 +261,10 @@ def ref_delay_ps(k):
 
 def run_of(k):
     """The run that reads word k, and the word's place in it."""
-    return k // PER_RUN, k % PER_RUN
+    for run, words in enumerate(RUN_WORDS):
+        if k in words:
+            return run, words.index(k)
+    raise ValueError(f"no run reads word {k}")
 
 
 def ref_rise_ps(k):
@@ -263,8 +274,11 @@ def ref_rise_ps(k):
 
 
 def power_rise_ps():
-    """REF rise that starts the 50 MHz power cycle, in the last run."""
-    return TR0_PS + PER_RUN * word_cycle_ps()
+    """REF rise that starts the 50 MHz power cycle, in the last run, at its nominal time
+    after word 9. The power moves with REF's phase against ckv and with the word before
+    (1.04 and 1.08 mW at tt with the cycle on words 9 and 8, against 1.00), so the
+    cycle keeps both."""
+    return TR0_PS + len(RUN_WORDS[-1]) * word_cycle_ps()
 
 
 def phi_at_pins(k, d_ref_ps, d_ckv_ps):
@@ -280,21 +294,18 @@ def cnt_value(k):
 
 
 def read_time_ps(k):
-    return ref_rise_ps(k) + word_cycle_ps() / 2 + READ_AFTER_FALL_PS
+    return ref_rise_ps(k) + REF_HIGH_PS + READ_AFTER_FALL_PS
 
 
 def ref_pwl(run):
     """REF source of a run (inverted by the kit inverter): its words' cycles,
     then in the last run one 50 MHz cycle for power."""
     pts = [(0.0, 1)]
-    half = word_cycle_ps() / 2
-    for k in range(run * PER_RUN, (run + 1) * PER_RUN):
-        t = ref_rise_ps(k)
-        pts += [(t, 1), (t + REF_EDGE_PS, 0), (t + half, 0), (t + half + REF_EDGE_PS, 1)]
+    cycles = [(ref_rise_ps(k), REF_HIGH_PS) for k in RUN_WORDS[run]]
     if run == N_RUNS - 1:
-        t = power_rise_ps()
-        pts += [(t, 1), (t + REF_EDGE_PS, 0), (t + T_REF_PS / 2, 0),
-                (t + T_REF_PS / 2 + REF_EDGE_PS, 1)]
+        cycles.append((power_rise_ps(), T_REF_PS / 2))
+    for t, h in cycles:
+        pts += [(t, 1), (t + REF_EDGE_PS, 0), (t + h, 0), (t + h + REF_EDGE_PS, 1)]
     return " ".join(f"{t:.1f}p {'{vdd}' if v else '0'}" for t, v in pts)
 
 
@@ -304,17 +315,18 @@ def pwl_bit(bit, run):
     before it."""
     pts = []
     level = lambda k: 0 if (cnt_value(k) >> bit) & 1 else 1  # inverted
-    first = run * PER_RUN
-    pts.append((0.0, level(first - 1)))
-    rises = [(k, ref_rise_ps(k)) for k in range(first, first + PER_RUN)]
+    prev = level(RUN_WORDS[run][0] - 1)
+    pts.append((0.0, prev))
+    rises = [(k, ref_rise_ps(k)) for k in RUN_WORDS[run]]
     if run == N_RUNS - 1:
         # the power cycle counts on too, so the resolve rank switches as in use
         rises.append((N_SAMPLES, power_rise_ps()))
     for k, t_rise in rises:
         t = t_rise + CNT_AFTER_REF_PS
-        if level(k) != level(k - 1):
-            pts.append((t, level(k - 1)))
+        if level(k) != prev:
+            pts.append((t, prev))
             pts.append((t + REF_EDGE_PS, level(k)))
+        prev = level(k)
     return " ".join(f"{t:.1f}p {'{vdd}' if v else '0'}" for t, v in pts)
 
 
@@ -326,7 +338,7 @@ def run_measures(run):
         names += ["m_tref", "m_tckv"]
     if run == N_RUNS - 1:
         names += ["m_idd", "m_tfall", "m_tq"]
-    for k in range(run * PER_RUN, (run + 1) * PER_RUN):
+    for k in RUN_WORDS[run]:
         names += [f"m_b{k}_{i}" for i in range(32)]
         names += [f"m_c{k}_{i}" for i in range(8)]
     return names
@@ -337,7 +349,7 @@ def build_deck(header, netlist, stdcells, vdd, run=0):
     if run == N_RUNS - 1:
         t_stop = power_rise_ps() + T_REF_PS
     else:
-        t_stop = read_time_ps((run + 1) * PER_RUN - 1) + 100.0
+        t_stop = read_time_ps(RUN_WORDS[run][-1]) + 100.0
     ports = " ".join([f"tdc_r{i}" for i in range(31, -1, -1)]
                      + [f"cnt{i}" for i in range(7, -1, -1)]
                      + [f"cnt_r{i}" for i in range(7, -1, -1)])
@@ -356,8 +368,7 @@ def build_deck(header, netlist, stdcells, vdd, run=0):
         "Xdr rsrc 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
         "Cref ref 0 7.5f  $ wire estimate: 50 um from the REF buffer",
         "* ckv: 24 x 50 MHz, driven like a restoring stage into ~50 fF",
-        f"Vcs csrc 0 pulse({{vdd}} 0 {TC0_PS:.3f}p {CKV_EDGE_PS}p {CKV_EDGE_PS}p "
-        f"{tv / 2 - CKV_EDGE_PS:.4f}p {tv:.4f}p)",
+        f"Bcs csrc 0 {ckv_source(1e12 / tv, (TC0_PS + CKV_EDGE_PS / 2) * 1e-12, 0.8 * CKV_EDGE_PS * 1e-12)}",
         "Xdc csrc 0 0 vdd vdd ckv sky130_fd_sc_hd__inv_4",
         "Cckv ckv 0 40f  $ equivalent load: retime, counter, ckbuf inputs and 10 fF of wire",
     ]
@@ -385,11 +396,11 @@ def build_deck(header, netlist, stdcells, vdd, run=0):
         # gate) through the high half and the line's 10 ns low half
         t1 = power_rise_ps() - 300.0
         L.append(f"meas tran m_idd avg i(Vdt) from={t1:.1f}p to={t1 + T_REF_PS:.1f}p")
-        kf = run * PER_RUN + 1      # the run's second word: cnt_r0 toggles at its fall
-        tf = ref_rise_ps(kf) + word_cycle_ps() / 2
+        kf = RUN_WORDS[run][1]      # the run's second word: cnt_r0 toggles at its fall
+        tf = ref_rise_ps(kf) + REF_HIGH_PS
         L.append(f"meas tran m_tfall when v(ref)={vdd / 2:.4f} fall=2")
         L.append(f"meas tran m_tq when v(cnt_r0)={vdd / 2:.4f} cross=1 td={tf:.1f}p")
-    for k in range(run * PER_RUN, (run + 1) * PER_RUN):
+    for k in RUN_WORDS[run]:
         t = read_time_ps(k)
         for i in range(32):
             L.append(f"meas tran m_b{k}_{i} find v(tdc_r{i}) at={t:.1f}p")

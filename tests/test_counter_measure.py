@@ -273,3 +273,96 @@ def test_ref_edges_reads_its_file_and_refuses_a_wrong_one(tmp_path):
         C.ref_edges(str(tmp_path), "y", 1.8)
     with pytest.raises(C.BenchError):
         C.ref_edges(str(tmp_path), "missing", 1.8)
+
+
+# ---- sources, presets and timing of the decks ------------------------------
+def ckv_wave(f, t0, rise, t):
+    t_hold, k, w, t0 = C.ckv_params(f, t0, rise)
+    return np.where(t < t_hold, VDD, VDD / 2 * (1 - np.tanh(k * np.sin(w * (t - t0)))))
+
+
+def test_ckv_source_edges_period_and_hold():
+    f, t0, rise = 1.2e9, 1e-9, 40e-12
+    t = np.arange(0, 5e-9, 0.05e-12)
+    v = ckv_wave(f, t0, rise, t)
+    fall = C.crossings(t, v, VDD / 2, rising=False)
+    up = C.crossings(t, v, VDD / 2, rising=True)
+    assert fall[0] == pytest.approx(t0, abs=0.1e-12)
+    assert up[0] == pytest.approx(t0 + 0.5 / f, abs=0.1e-12)
+    assert np.diff(fall) == pytest.approx(1 / f, abs=0.1e-12)
+    t90 = C.crossings(t, v, 0.9 * VDD, rising=False)[0]
+    t10 = C.crossings(t, v, 0.1 * VDD, rising=False)[0]
+    assert t10 - t90 == pytest.approx(rise, rel=0.05)
+    t_hold = C.ckv_params(f, t0, rise)[0]
+    assert ckv_wave(f, t0, rise, np.array([t_hold + 1e-15]))[0] == pytest.approx(VDD, rel=0.01)
+    assert "tanh(" in C.ckv_source(f, t0, rise) and "{vdd}" in C.ckv_source(f, t0, rise)
+    for bad in ((0.0, t0, rise), (f, t0, 0.3 / f), (f, 0.1e-9, rise)):
+        with pytest.raises(C.BenchError):
+            C.ckv_params(*bad)
+
+
+def test_preset_sets_each_flop_and_en():
+    line = C.preset(116, VDD)                               # 0111 0100, low part 4
+    v = dict(x.split("=") for x in line.split()[1:])
+    z = [float(v["v(xcnt.z%d)" % i]) for i in range(8)]
+    assert z == [VDD, VDD, 0.0, VDD, 0.0, 0.0, 0.0, VDD]    # z = ~q, bit 0 first
+    assert float(v["v(xcnt.zen)"]) == 0.0 and float(v["v(xcnt.zenb)"]) == VDD
+    v7 = dict(x.split("=") for x in C.preset(7, VDD).split()[1:])
+    assert float(v7["v(xcnt.zen)"]) == VDD and float(v7["v(xcnt.zenb)"]) == 0.0
+    with pytest.raises(C.BenchError):
+        C.preset(256, VDD)
+
+
+def test_sweep_preset_wraps_at_the_time_asked():
+    s = C.sweep_preset(3e9, 20e-9)                         # 57 edges from 1 ns to 20 ns
+    assert s == 199 and (s + 57) % 256 == 0
+    assert C.sweep_preset(1.5e9, 21e-9) == 256 - 30          # half the frequency, half the edges
+    assert C.sweep_preset(3e9, 21e-9) == 256 - 60
+    with pytest.raises(C.BenchError):
+        C.sweep_preset(3e9, 0.5e-9)
+
+
+def test_fcw_preset_crosses_both_top_carries():
+    # six REF cycles of 20 ns from the preset: 127 -> 128 and 255 -> 0 inside the tallies
+    # (first ckr edge about 6 ns, last about 126 ns) at FCW 23 and 24
+    for f in (23 * 50e6, 24 * 50e6):
+        first = C.PRESET_FCW + f * (6e-9 - C.T_CKV0)
+        last = C.PRESET_FCW + f * (C.T_REF0 + C.NREF / C.F_REF - C.T_CKV0)
+        assert first < 127 and last > 256
+
+
+def test_capture_timing_steps_and_interleaves():
+    f = 1.2e9
+    per = 1 / f
+    t0, ref_per, tstop = C.capture_timing(f, 0.0)
+    assert ref_per == pytest.approx(6 * per + per / 12)
+    assert (t0 - C.T_CKV0) / per == pytest.approx(round((t0 - C.T_CKV0) / per))
+    assert t0 >= C.CAP_REF0 and tstop > t0 + 12 * ref_per + per
+    t1, _, _ = C.capture_timing(f, 0.5 / 12)
+    assert t1 - t0 == pytest.approx(per / 24)
+    with pytest.raises(C.BenchError):
+        C.capture_timing(f, 1.0)
+
+
+def test_decks_carry_the_preset_and_the_smooth_source(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    std = tmp_path / "pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice"
+    std.mkdir(parents=True)
+    (std / "sky130_fd_sc_hd.spice").write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    path, tstop, last = C.write_deck(str(tmp_path), "x", 1.2e9, 6, 20e-9, 116, VDD)
+    text = open(path).read()
+    assert "Bckvs ckvs 0 V = time <" in text and "Vckvs" not in text
+    assert C.preset(116, VDD) in text
+    assert last == pytest.approx(10e-9) and tstop == pytest.approx(5e-9 + 120e-9 + 10e-9 + 2e-9)
+    path, tstop = C.write_capture_deck(str(tmp_path), "y", 1.2e9, 0.0)
+    text = open(path).read()
+    assert "Xret ref ckv ckr" in text and "Xcnt" not in text
+    assert "wrdata counter_y_ref.txt v(ref) v(ckv) v(ckr)" in text
+    assert tstop == pytest.approx(C.capture_timing(1.2e9, 0.0)[2])
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(C.BenchError):
+        C.write_deck(str(tmp_path), "z", 1.2e9, 6, 20e-9, 116, VDD)

@@ -12,6 +12,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+import counter  # noqa: E402
 import handover as H  # noqa: E402
 import handover_make_cases as G  # noqa: E402
 
@@ -170,3 +171,15 @@ def test_parts_fewer_steps_than_runs_fail():
         H.parts(2, 3)
     with pytest.raises(H.BenchError):
         H.parts(16, 0)
+
+
+def test_deck_ckv_source_runs_at_the_sweep_period():
+    period, m, p_ref = H.timing(24, 64)
+    rises = H.ref_rises(0, 3, period, p_ref)
+    text, t_stop = H.build_deck("h.spice", "n.spice", "k.spice", VDD, rises, p_ref, period, "w.txt")
+    line = [l for l in text.splitlines() if l.startswith("Bcs csrc 0 ")]
+    assert len(line) == 1 and "pulse" not in text
+    _, _, omega, t0 = counter.ckv_params(1 / period, H.CKV_T0_S, 0.8 * H.CKV_EDGE_S)
+    assert omega == pytest.approx(2 * np.pi * 1.2e9)
+    assert "%.9e" % omega in line[0] and "%.6e" % t0 in line[0]
+    assert t_stop > rises[-1] + H.REF_HIGH_S + H.READ_AFTER_FALL_S

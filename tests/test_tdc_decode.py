@@ -169,3 +169,42 @@ def test_bad_log_fails(name):
 def test_missing_log_fails():
     with pytest.raises(OSError):
         figures("tdc_log_absent.txt")
+
+
+# ---- the bench's REF cycles ------------------------------------------------
+
+def edges_of(run):
+    """(time ps, level) corners of a run's REF source, in the REF polarity."""
+    pts = tdc.ref_pwl(run).split()
+    return [(float(t[:-1]), 0 if v != "0" else 1) for t, v in zip(pts[::2], pts[1::2])]
+
+
+def test_word_cycles_fill_the_line_and_settle_the_count():
+    words = [k for run in tdc.RUN_WORDS for k in run]
+    assert sorted(words) == list(range(tdc.N_SAMPLES))
+    for run, ks in enumerate(tdc.RUN_WORDS):
+        pts = edges_of(run)
+        rises = [t for (t, v), (_, w) in zip(pts, pts[1:]) if v == 0 and w == 1]
+        falls = [t for (t, v), (_, w) in zip(pts, pts[1:]) if v == 1 and w == 0]
+        want = [tdc.ref_rise_ps(k) for k in ks]
+        if run == tdc.N_RUNS - 1:
+            want.append(tdc.power_rise_ps())
+        assert rises == pytest.approx(want, abs=0.1)
+        for j, k in enumerate(ks):
+            assert falls[j] - rises[j] >= tdc.CNT_AFTER_REF_PS + 400.0   # the count settles first
+            assert falls[j] < tdc.read_time_ps(k)
+            if j + 1 < len(rises):
+                assert rises[j + 1] - falls[j] >= 2600.0          # the line fills (2.3 ns at ss_hot)
+                assert tdc.read_time_ps(k) < rises[j + 1]
+    # the power cycle: a whole 50 MHz cycle at its nominal phase, inside the run
+    assert falls[-1] - rises[-1] == pytest.approx(tdc.T_REF_PS / 2, abs=0.1)
+    assert (tdc.power_rise_ps() - tdc.TR0_PS) / tdc.ckv_period_ps() == \
+        pytest.approx(round((tdc.power_rise_ps() - tdc.TR0_PS) / tdc.ckv_period_ps()))
+    # every word cycle is whole ckv periods: the phases do not depend on the run
+    assert tdc.word_cycle_ps() / tdc.ckv_period_ps() == pytest.approx(round(tdc.WORD_CYCLES))
+
+
+def test_run_of_refuses_an_unread_word():
+    assert tdc.run_of(5) == (1, 0) and tdc.run_of(4) == (0, 4)
+    with pytest.raises(ValueError):
+        tdc.run_of(tdc.N_SAMPLES)

@@ -91,7 +91,7 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | TDC stage delay (29 to 60 ps) / decode error (<= 1 stage) / power (<= 1.5 mW) | 40.4 / 0.78 / 1.00 | 52.1 / 0.51 / 0.95 | 32.3 / 0.58 / 1.08 | met |
 | hand-over: count boundary less the TDC's zero (project row within 0.25 T) / largest step error of count + fraction (project row <= 1.5 stages) | +0.016 T / 21.3 | -0.016 T / 15.6 | +0.015 T / 26.2 | pending (step) |
 | counter: count errors / highest frequency counted right over 1.25 x the corner's DCO top (>= 1) | 0 / 1.10 | 0 / 1.05 | 0 / 1.10 | met |
-| retime capture phase: REF phase at which CKR moves to the next ckv edge, against ckv's rise (project row within 0.25 T); counter bench, runs of this tree in a copy | -0.089 T | -0.133 T | -0.088 T | met |
+| retime capture phase: REF phase at which CKR moves to the next ckv edge, against ckv's rise (project row within 0.25 T); retime bench, runs of this tree in a copy | -0.093 T | -0.138 T | -0.092 T | met |
 | ckbuf: CK duty for input 46 / 54 % (49 to 51 %), skew (<= 2 ps) | 50.09 / 50.15, 0.87 | 50.03 / 50.15, 1.66 | 50.13 / 50.32, 1.69 | met |
 | outbuf: edge into 200 fF (<= 150 ps); I-to-Q mismatch 3 sigma of 20 samples, rising / falling (<= 4 ps) | 95; 5.44 / 3.72 | 110 | 81 | pending (rising) |
 | bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) / DCO start to 1 % | 0.133 / 0.151 / 130 ns | 0.133 / 0.153 / 134 ns | 0.130 / 0.161 / 124 ns | met |

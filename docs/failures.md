@@ -449,7 +449,10 @@ named.
    at the counter bench's capture phase of the retime (row
    retime_capture_phase, about 300 s a corner). Clean -0.089 / -0.133 /
    -0.088 T; with flop A on ckvb +0.286 (tt), +0.242 (ss_hot), +0.329
-   (ff_cold): the row fails at tt and ff_cold.
+   (ff_cold): the row fails at tt and ff_cold. Later moved to its own
+   retime bench (the retime alone, 24 REF phases in short cycles, about
+   10 s a corner): clean -0.093 / -0.138 / -0.092, patched +0.282 / +0.238
+   / +0.326.
 4. **The band-group fault cost the whole dco sweep at every corner** (520 s
    a corner at tt): aimed at the bank bench's carries (row dco_bank_carries,
    77 to 93 s a corner). The clean bank rises at two carries at ss_hot (into

@@ -8,7 +8,7 @@ patch; a bench that crashes is no catch.
 
 | patch | slip | row that catches it |
 |---|---|---|
-| `retime_flop_a_ckvb.patch` | retime: flop A clocked from `ckvb` (the ckv falling edge) in place of `ckvi` | `retime_capture_phase` (counter bench; `handover_offset` on the handover bench fails too) |
+| `retime_flop_a_ckvb.patch` | retime: flop A clocked from `ckvb` (the ckv falling edge) in place of `ckvi` | `retime_capture_phase` (retime bench; `handover_offset` on the handover bench fails too) |
 | `seq_one_discard.patch` | sequencer: one discarded word after a code write in place of two (`D = 1 + SETTLE_EXTRA`) | `logic_plant_bench` (logic bench) |
 | `dco_band4_group_on_band5.patch` | DCO: the 6-unit band group of bit 4 on node n1 switched by `band5` | `dco_bank_carries` (bank bench; `dco_band_step_plan` and `dco_band_monotonic` on the dco bench fail too) |
 | `dco_fine_bits_8_9_swapped.patch` | DCO: the local inverters of fine DAC bits 8 and 9 on each other's input (`fine9` switches the 256 units, `fine8` the 512) | `lock_time` (model bench; `bandwidth` then has no figure) |
@@ -18,15 +18,18 @@ patch; a bench that crashes is no catch.
 Each bench ran on a copy of the project (its own run folder, one corner a
 run), clean and patched.
 
-- `retime_flop_a_ckvb.patch`, counter bench (retime and counter, REF over 24
-  phases at FCW 23 and 24), `counter.capture_phase_t` (limit |phase| <= 0.25 T):
-  clean -0.089 at tt, -0.088 at ff_cold; patched +0.286 at tt and +0.242 at
-  ss_hot (run of this tree's counter bench in a copy, one corner a run): the
-  row fails at tt. Earlier, on the handover bench, schematic of tdc, retime and
-  counter. `handover.offset_t` (limit |offset| <= 0.25 T at 1.2 GHz):
-  clean +0.0155 T at tt; patched +0.4219 T at tt (offset 351.6 ps) and
-  +0.3752 T at ss_hot (312.6 ps): the row fails at both. Flop A then samples REF half a period early, less one inverter,
-  and the count's boundary leaves the TDC's zero by that much.
+- `retime_flop_a_ckvb.patch`, retime bench (the retime alone with the
+  counter's inputs as its load, REF over 12 phases at FCW 23 and 12 at FCW 24
+  in short REF cycles), `retime.capture_phase_t` (limit |phase| <= 0.25 T):
+  clean -0.093 at tt, -0.138 at ss_hot, -0.092 at ff_cold; patched +0.282 at
+  tt, +0.238 at ss_hot, +0.326 at ff_cold (runs of this tree's retime bench
+  in a copy, one corner a run): the row fails at tt and ff_cold. Earlier, on
+  the handover bench, schematic of tdc, retime and counter,
+  `handover.offset_t` (limit |offset| <= 0.25 T at 1.2 GHz): clean +0.0155 T
+  at tt; patched +0.4219 T at tt (offset 351.6 ps) and +0.3752 T at ss_hot
+  (312.6 ps): the row fails at both. Flop A then samples REF half a period
+  early, less one inverter, and the count's boundary leaves the TDC's zero by
+  that much.
 - `seq_one_discard.patch`, logic bench (`bash tests/rtl/run.sh`), on the
   logic of the architecture, Logic (falling-edge registers, sequencer with
   search and calibration). `logic.plant_unlisted_failures` (limit 0): clean
