@@ -2,10 +2,11 @@
 the gates they drive), at this corner; schematic.
 
 pd (shared by bias and DCO) is high through the operating point and falls at T_REL
-through its kit buffer (dcolib.startup_run, the deck of the DCO's start-up ramp). The two
-output currents are read through 0 V sources between the DCO and the bias. The running DCO puts ripple at its own frequency on the
-mirror gates, so each current is taken as its mean over a sliding SMOOTH_S window
-(several DCO periods) before the 1 % settling test. Figures:
+through its kit buffer, the codes held (dcolib.startup_run, the deck of the DCO's
+start-up ramp). The two output currents are read through 0 V sources between the DCO
+and the bias. The running DCO puts ripple at its own frequency on the mirror gates, so
+each current is taken as its mean over a sliding SMOOTH_S window (several DCO periods)
+before the 1 % settling test. Figures:
 
   settle_us   later of the two output currents' last exit from +-1 % of its final value
   idco_ua     ib_dco current at the end (mean over the last FINAL_S)
@@ -28,7 +29,7 @@ import dcolib  # noqa: E402
 import simgate  # noqa: E402
 
 T_REL = 20e-9        # pd falls here
-T_STOP = 520e-9
+T_STOP = 400e-9      # a settling to the row's 0.3 us still shows, with its final window
 FINAL_S = 50e-9      # final value: mean over the last 50 ns
 SMOOTH_S = 10e-9     # sliding mean, >= 4 periods of the slowest band
 TOL = 0.01

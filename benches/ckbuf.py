@@ -25,6 +25,8 @@ import iqmeas  # noqa: E402
 import simgate  # noqa: E402
 
 T_START = 0.2e-9    # first input edge of the pulse source
+T_STOP = 250e-9     # a settling to the row's 0.15 us still shows before the window
+T_MEAS = 170e-9
 
 
 def dut_lines():
@@ -50,13 +52,13 @@ def main():
     vectors = ["v(ckv)", "v(ck)", "v(ckb)", "i(vddck)"]
     lines = (iq.header_lines(f"ckbuf bench: 1.2 GHz at {duty_in} % duty") +
              iq.source_lines(duty_src, vdd) + dut_lines())
-    iq.run_ngspice("\n".join(lines + iq.control_lines(iq.T_STOP, "ckbuf.txt", vectors)) + "\n",
+    iq.run_ngspice("\n".join(lines + iq.control_lines(T_STOP, "ckbuf.txt", vectors)) + "\n",
                    "ckbuf", workdir)
     w = iqmeas.load_table(os.path.join(workdir, "ckbuf.txt"), vectors)
     t, mid = w["time"], vdd / 2
-    if t[-1] < 0.999 * iq.T_STOP:
+    if t[-1] < 0.999 * T_STOP:
         raise iq.BenchError("run ended early")
-    t0, t1 = iq.T_MEAS, iq.T_STOP
+    t0, t1 = T_MEAS, T_STOP
     in_duty = iqmeas.mean_duty(t, w["v(ckv)"], mid, t0, t1)
     if abs(in_duty - duty_in) > 0.1:
         raise iq.BenchError(f"duty at ckv is {in_duty:.3f} %, not {duty_in} %")

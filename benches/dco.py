@@ -11,8 +11,9 @@ Runs (benches/dcolib.py):
              ring's start, measured 300 ns later (as a loop holds the code): how well
              the table's code reproduces FCW x 50 MHz
   code_step  fine 256 -> 768 -> 256 and band b -> b + 1 -> b at the 1.2 GHz band,
-             through the code buffers: the settling that the logic waits out after a
-             write, and the check that the sweep's holds cover it
+             through the code buffers (the held fine inputs through a resistor): the
+             settling that the logic waits out after a write, and the check that the
+             sweep's holds cover it
 
 Figures (name = value):
   fmin_ghz            slowest band (255), fine 0

@@ -1,7 +1,8 @@
 """DCO measurement at the current corner: bias + dco on transistors, ckv loaded by its
 four block inputs, the band, fine and pd inputs fed by sources with 100 ps edges: through
 kit buffers (sky130_fd_sc_hd__buf_2, as the logic's output flops drive them) in the
-code-step and start-up runs, through CODE_R in the sweeps (see deck).
+code-step and start-up runs (but the fine inputs they hold), through CODE_R in the sweeps
+(see deck).
 
 The corner comes from $SIGNOFF_HEADER (models, .temp, .param vdd), the cells from
 $SIGNOFF_NETLIST and the supply from $SIGNOFF_VDD; work files go to the folder given
@@ -377,11 +378,15 @@ def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, met
     """An ngspice deck of bias + dco. bands, fines: (t, code) changes; pd: (t, level)
     changes of the power-down input (level 0/1); tran: (tstep, tstop, tmax); save: the
     wrdata file and its vectors. With meters, the bias outputs reach the DCO through
-    0 V sources (vmdco, vmdac) that read their currents. With drivers, each code and
-    pd input is a kit buffer (the logic's output stage) fed by its source; without,
-    the source reaches the input through CODE_R (half the cost of a run: the 19
-    buffers hold as many transistors as the DCO). kick starts the ring from 0.7 V on
-    its first node (a run with pd low from the start); a pd release needs none. tight
+    0 V sources (vmdco, vmdac) that read their currents. drivers: True puts a kit buffer
+    (the logic's output stage) in front of every code and pd input, "fine_written" in
+    front of pd, the band inputs and the fine inputs whose level changes in the run,
+    False none; an input without one is reached through CODE_R (the 19 buffers hold as
+    many transistors as the DCO, so they cost half a run). A held fine input drives only
+    its local inverter's gate; a held band input or pd faces the bank's swinging plates
+    or the ring's clamps: held through CODE_R in place of their buffers, they moved a
+    code step's band settling from 11.1 to 11.9 ns (tt). kick starts the ring from 0.7 V
+    on its first node (a run with pd low from the start); a pd release needs none. tight
     adds TRTOL; klu adds KLU."""
     L = [f"* {title}: bias and dco on transistors, codes through kit buffers",
          f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
@@ -389,20 +394,25 @@ def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, met
          KLU if klu else "* solver: the default",
          f"Vdd vdd 0 {vdd}", f"Vddb vddb 0 {vdd} $ bias supply, apart from the DCO's",
          f"Vdrv vdrv 0 {vdd} $ the code drivers' supply, apart from the DCO's"]
+    if drivers not in (True, False, "fine_written"):
+        raise ValueError(f"drivers must be True, False or 'fine_written', not {drivers!r}")
+
+    def drive(n, pwl):
+        buffered = drivers is True or (drivers == "fine_written" and (n not in FINE_NETS or len(pwl.split()) > 2))
+        L.append(f"Vs{n} s{n} 0 pwl({pwl})")
+        L.append(f"Xd{n} s{n} 0 0 vdrv vdrv {n} {DRIVER}" if buffered else f"Rd{n} s{n} {n} {CODE_R:g}")
+
     pd_pts = [(0.0, pd[0][1])]
     for (t, lv), (_, lp) in zip(pd[1:], pd[:-1]):
         if lv != lp:
             pd_pts += [(t, lp), (t + CODE_EDGE_S, lv)]
-    L.append("Vspd spd 0 pwl(" + " ".join(f"{t:.6e} {vdd * lv:g}" for t, lv in pd_pts) + ")")
-    L.append(f"Xdpd spd 0 0 vdrv vdrv pd {DRIVER}" if drivers else f"Rdpd spd pd {CODE_R:g}")
+    drive("pd", " ".join(f"{t:.6e} {vdd * lv:g}" for t, lv in pd_pts))
     for nets, changes in ((BAND_NETS, bands), (FINE_NETS, fines)):
         width = len(nets)
-        for n in nets:
-            k = int(re.search(r"\d+$", n).group(0))
-            L.append(f"Vs{n} s{n} 0 pwl({bit_pwl(changes, k, vdd)})")
-            L.append(f"Xd{n} s{n} 0 0 vdrv vdrv {n} {DRIVER}" if drivers else f"Rd{n} s{n} {n} {CODE_R:g}")
         if any(not 0 <= c < (1 << width) for _, c in changes):
             raise ValueError(f"code out of range for {width} bits")
+        for n in nets:
+            drive(n, bit_pwl(changes, int(re.search(r"\d+$", n).group(0)), vdd))
     sfx = "_b" if meters else ""
     L.append(f"Xbias pd ib_dco{sfx} ib_dac{sfx} vddb 0 bias")
     if meters:
@@ -458,7 +468,7 @@ def run_tran(make, tmax, out, tag):
 # ---------------------------------------------------------------- simulation
 def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
              fine_settle_s=FINE_SETTLE_S, cycles=MIN_CYCLES,
-             steps=STEPS_PER_CYCLE, klu=False, workers=1, window_cycles=None):
+             steps=STEPS_PER_CYCLE, klu=False, workers=1, window_cycles=None, start_s=START_S):
     """Simulates every (band, fine) in points at this corner (at temp where given), in runs
     of neighbouring codes (sweep_schedule). Returns, in the order of points, dicts: band,
     fine, f_hz, duty (0..1), p_w (DCO supply only, over the measured cycles). klu: the decks
@@ -466,7 +476,8 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
     the results do not depend on it); window_cycles: the window that sweep_schedule sizes
     (WINDOW_MARGIN x window_cycles + 2 guessed periods), larger where a ring may run well
     below the guess; cycles stays the fewest whole cycles accepted (default: the window
-    of cycles)."""
+    of cycles); start_s: the hold after the kick (a search that needs the band to about
+    1 % may take less than START_S)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd = corner_env(temp, out)
@@ -496,7 +507,8 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
             p = mean_power(t, cols[:, 1], vdd, ta, tb)
             res[j] = {"band": b, "fine": f, "f_hz": float(1.0 / per), "duty": float(duty), "p_w": float(p)}
 
-    runs = list(enumerate(sweep_schedule(points, band_settle_s, fine_settle_s, window_cycles or cycles)))
+    runs = list(enumerate(sweep_schedule(points, band_settle_s, fine_settle_s, window_cycles or cycles,
+                                         start_s)))
     if workers <= 1:
         for n, run in runs:
             one(n, run)
@@ -617,10 +629,11 @@ def check_code(band, fine, out, tag="dco_check", temp=None, klu=False):
 
 def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smooth=8,
               final_s=15e-9, tag="dco_step", klu=False):
-    """Settling after code writes, through the code buffers, in one run: the ring starts
-    (kick) at (band, fine) and holds START_S + seg_s; then fine bit `bit` rises (fine ->
-    fine + 2^bit) and falls back, band steps to band + 1 and back, each held seg_s.
-    The tolerance is one fine LSB of the band, (f(fine + 2^bit) - f(fine)) / 2^bit.
+    """Settling after code writes, through kit buffers (the held fine inputs through
+    CODE_R; see deck), in one run: the ring starts (kick) at (band, fine) and holds
+    START_S + seg_s; then fine bit `bit` rises (fine -> fine + 2^bit) and falls back,
+    band steps to band + 1 and back, each held seg_s (code_step_writes). The tolerance
+    is one fine LSB of the band, (f(fine + 2^bit) - f(fine)) / 2^bit.
     Returns code_step_figures' dict (settle_fine_ns, settle_band_ns: the later of the
     two directions, to one LSB; the same to TABLE_TOL; each step's settling; lsb_hz;
     f_before) and the up step of fine as traces for a fit: t (s from the step, the
@@ -634,15 +647,13 @@ def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smo
     header, netlist, vdd = corner_env(temp, out)
     kit = kit_cells(out)
     hi = fine | (1 << bit)
-    t1 = START_S + seg_s
-    seq = [(0.0, band, fine), (t1, band, hi), (t1 + seg_s, band, fine),
-           (t1 + 2 * seg_s, band + 1, fine), (t1 + 3 * seg_s, band, fine)]
-    t_end = t1 + 4 * seg_s
+    seq, t_end = code_step_writes(band, fine, bit, seg_s)
     tmax = period_guess(band) / steps
     wave = out / f"{tag}_wave.txt"
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(t, b) for t, b, _ in seq],  # noqa: E731
                                   [(t, f) for t, _, f in seq], [(0.0, 0)], (tm * 5, t_end, tm),
-                                  (str(wave), ["v(ckv)"]), tight=tight, title="code step", klu=klu)
+                                  (str(wave), ["v(ckv)"]), drivers="fine_written", tight=tight, title="code step",
+                                  klu=klu)
     run_tran(make, tmax, out, tag)
     t, cols = read_wave(wave, 1)
     s, p = per_cycle(t, cols[:, 0], vdd / 2)
@@ -650,6 +661,20 @@ def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smo
     up = (s >= seq[1][0]) & (s + p <= seq[2][0])
     r.update({"t": (s[up] - seq[1][0]).tolist(), "f": (1.0 / p[up]).tolist()})
     return r
+
+
+def code_step_writes(band, fine, bit=9, seg_s=60e-9):
+    """The writes of code_step: ([(t, band, fine)], t_end), the first at t = 0 (the kick),
+    fine up at START_S + seg_s, then fine down, band up and band down seg_s apart; the
+    run ends seg_s after the last. The band's settling to one LSB follows the bank's
+    creep: held 45 ns in place of 60, it read 4 ns shorter (tt)."""
+    if not seg_s > 0:
+        raise ValueError("segments must be positive")
+    hi = fine | (1 << bit)
+    t1 = START_S + seg_s
+    seq = [(0.0, band, fine), (t1, band, hi), (t1 + seg_s, band, fine),
+           (t1 + 2 * seg_s, band + 1, fine), (t1 + 3 * seg_s, band, fine)]
+    return seq, t1 + 4 * seg_s
 
 
 def code_step_figures(start, period, bounds, fine_delta, final_s=15e-9, smooth=8, t_first=START_S):
@@ -703,7 +728,8 @@ def startup_run(out, band, fine, t_rel=5e-9, t_stop=400e-9, temp=None, tmax=None
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(0.0, band)], [(0.0, fine)],  # noqa: E731
                                   [(0.0, 1), (t_rel, 0)], (tm * 5, t_stop, tm),
                                   (str(wave), ["v(ckv)", "i(vmdco)", "i(vmdac)", "i(vddb)"]),
-                                  kick=False, meters=True, tight=tight, title="pd release", klu=klu)
+                                  kick=False, meters=True, drivers="fine_written", tight=tight, title="pd release",
+                                  klu=klu)
     run_tran(make, tmax, out, tag)
     t, cols = read_wave(wave, 4)
     return t, cols, vdd

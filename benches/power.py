@@ -4,21 +4,21 @@ of this corner, REF running, the four outputs into 200 fF each; the logic's powe
 OpenSTA on its synthesised netlist (flow/logic_power.sh).
 
 Runs:
-  codes    (benches/dcolib.py) fine 512 on every 32nd band, then the seven bands around
+  codes    (benches/dcolib.py) fine 512 on every 64th band, then the seven bands around
            the estimate: the band whose fine-512 frequency lies nearest 1.2 GHz, so the
            DCO runs within half a band step (about 1 % of f) of it; f_ghz says where.
-  pre-run  bias, DCO and the I/Q path (ckbuf, div2iq, the four output buffers into
-           200 fF) at those codes for PRE_S from the ring's kick: the nodes whose state
-           is slow come out settled: ckbuf's duty-correction integrator (vc, Cc 0.3 pF)
-           and its two 4 ns averaging filters (fa, fb), the DCO's virtual supply vr and
-           the restorer's coupling (g), the bias and mirror nodes.
+  pre-run  bias, DCO, ckbuf and div2iq (its outputs on the output buffers' input load)
+           at those codes for PRE_S from the ring's kick: the nodes whose state is slow
+           come out settled: ckbuf's duty-correction integrator (vc, Cc 0.3 pF) and its
+           two 4 ns averaging filters (fa, fb), the DCO's virtual supply vr and the
+           restorer's coupling (g), the bias and mirror nodes.
   main     the whole analog half (cells/pll_analog.spice) at those codes, its operating
            point solved with those nodes held at the pre-run's end values (.ic) and the
            ring kicked, REF from a kit clock buffer: WARM_S for the TDC, retime and
            counter to take up their state (a REF rising and falling edge), then one
            whole REF cycle averaged (the TDC's gated line repeats every REF cycle).
-The blocks draw from vdd; the kit buffers in front of the codes and REF draw from
-supplies of their own, so analog_mw is the analog half's alone.
+The blocks draw from vdd; the codes are held levels (through dcolib.CODE_R) and REF's kit
+buffer draws from a supply of its own, so analog_mw is the analog half's alone.
 
 Every deck uses KLU (dcolib.KLU): the main run, the whole analog half, took 72 s in place
 of 128 (tt); its round-off moved the pre-run's end values by up to 1.2 mV (vc) and
@@ -46,10 +46,13 @@ FCW, F_REF = 24, 50e6
 T_REF = 1.0 / F_REF
 T_FIRST = 2e-9          # first REF rising edge of the main run
 REF_EDGE = 100e-12      # REF source edges, then a kit clock buffer
-WARM_S = T_FIRST + T_REF / 2   # to REF's first falling edge: the samplers and the
-                               # resolve rank have acted once
-PRE_S = 100e-9          # ckbuf's duty loop settles within 0.09 us of its first input edge
-                        # (its vc within 1 mV by 80 ns at tt)
+WARM_S = T_FIRST + T_REF / 2   # to REF's first falling edge: the samplers and the resolve
+                               # rank have acted once, and the DCO, 2.4 % fast at first from
+                               # the pre-run's means, has settled (about 10 ns at tt)
+PRE_S = 70e-9           # ckbuf's vc slews from the rail and is within its +-5 mV ripple by
+                        # 60 ns (tt)
+COARSE_START_S = 10e-9  # the coarse search's hold after the kick: the band to about 1 %
+DIV_OUT_F = 6e-15       # a divider output without its buffer: the buffer's input and wire
 TMAX = 20e-12           # largest step: about 42 a DCO cycle at 1.2 GHz (a mean supply
                         # current, not an edge time: the truncation-error control places
                         # the steps at the edges)
@@ -107,28 +110,35 @@ def ref_pwl(n, vdd):
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
 
-def code_lines(band, fine, vdd):
-    """Static codes and pd through kit buffers from their own supply (vbuf)."""
-    L = [f"vvbuf vbuf 0 {vdd} $ the code buffers' supply, apart from the blocks'",
-         f"vchi chi 0 {vdd}", "vclo clo 0 0"]
+def code_lines(band, fine, vdd, buffers=True):
+    """Static codes and pd: through kit buffers from their own supply (vbuf), or without
+    buffers from held levels through dcolib.CODE_R (a held buffer only holds a rail)."""
+    L = [f"vchi chi 0 {vdd}", "vclo clo 0 0"]
+    if buffers:
+        L.insert(0, f"vvbuf vbuf 0 {vdd} $ the code buffers' supply, apart from the blocks'")
     code = {n: (band >> (7 - i)) & 1 for i, n in enumerate(dcolib.BAND_NETS)}
     code |= {n: (fine >> (9 - i)) & 1 for i, n in enumerate(dcolib.FINE_NETS)}
     code["pd"] = 0
     for n, v in code.items():
-        L.append(f"xbuf_{n} {'chi' if v else 'clo'} 0 0 vbuf vbuf {n} {dcolib.DRIVER}")
+        lvl = "chi" if v else "clo"
+        L.append(f"xbuf_{n} {lvl} 0 0 vbuf vbuf {n} {dcolib.DRIVER}" if buffers
+                 else f"rcode_{n} {lvl} {n} {dcolib.CODE_R:g}")
     return L
 
 
-def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False, t_stop=PRE_S, from_rest=False):
+def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False, t_stop=PRE_S, from_rest=False,
+             lean=False):
     """bias + DCO + ckbuf + div2iq + four outbufs into their pads, from the kick; klu: with
     dcolib.KLU (this bench's run; the loop bench's preset runs this deck without).
     from_rest: the supply ramps in 2 ns and the run starts from rest (uic) instead of
     from the operating point (which does not converge at ff_cold with the I/Q path);
-    t_stop then has to hold the bias's start (0.13 us) as well."""
+    t_stop then has to hold the bias's start (0.13 us) as well. lean: the codes held
+    without buffers, and each divider output loaded by DIV_OUT_F in place of its output
+    buffer and pad (no slow node lies behind the divider)."""
     supply = f"vvdd vdd 0 pwl(0 0 2n {vdd})" if from_rest else f"vvdd vdd 0 {vdd}"
     L = ["* power pre-run: bias, DCO and the I/Q path at the 1.2 GHz codes", f'.include "{header}"',
          f'.include "{netlist}"', f'.include "{kit}"', ".option method=trap", dcolib.RSHUNT,
-         dcolib.KLU if klu else "* solver: the default", supply] + code_lines(band, fine, vdd)
+         dcolib.KLU if klu else "* solver: the default", supply] + code_lines(band, fine, vdd, buffers=not lean)
     # the same instances and wire loads as cells/pll_analog.spice, under the same names
     L += ["xbias pd ib_dco ib_dac vdd 0 bias", "cw_ibdco ib_dco 0 6f", "cw_ibdac ib_dac 0 6f",
           f"xdco pd ib_dco ib_dac {' '.join(dcolib.BAND_NETS)} {' '.join(dcolib.FINE_NETS)} ckv vdd 0 dco",
@@ -138,7 +148,8 @@ def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False, t_stop=PRE_
           "xckbuf ckv ck ckb vdd 0 ckbuf", "cw_ck ck 0 3f", "cw_ckb ckb 0 3f",
           "xdiv ck ckb i ib q qb vdd 0 div2iq", "cw_i i 0 3f", "cw_ib ib 0 3f", "cw_q q 0 3f", "cw_qb qb 0 3f"]
     for n in ("i", "q", "ib", "qb"):
-        L += [f"xout_{n} {n} clk_{n} vdd 0 outbuf", f"cpad_{n} clk_{n} 0 {PAD_F:g}"]
+        L += ([f"cout_{n} {n} 0 {DIV_OUT_F:g}"] if lean
+              else [f"xout_{n} {n} clk_{n} vdd 0 outbuf", f"cpad_{n} clk_{n} 0 {PAD_F:g}"])
     L.append(".ic v(xdco.n1)=0.7")
     nodes = [n.replace("xpll.", "") for n in SLOW]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -154,7 +165,7 @@ def main_deck(header, netlist, kit, vdd, band, fine, ic, t_stop, wave):
     cnt_r = [f"cnt_r{k}" for k in range(7, -1, -1)]
     L = ["* power: every analog block at the 1.2 GHz codes", f'.include "{header}"', f'.include "{netlist}"',
          f'.include "{ROOT / "cells/pll_analog.spice"}"', f'.include "{kit}"', ".option method=trap",
-         dcolib.RSHUNT, dcolib.KLU, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"] + code_lines(band, fine, vdd)
+         dcolib.RSHUNT, dcolib.KLU, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"] + code_lines(band, fine, vdd, buffers=False)
     n_ref = int(np.ceil((t_stop - T_FIRST) / T_REF)) + 1
     L += [f"vrefsrc refsrc 0 pwl({ref_pwl(n_ref, vdd)})", f"vvref vref 0 {vdd} $ REF driver's own supply",
           "xrefdrv refsrc 0 0 vref vref ref sky130_fd_sc_hd__clkbuf_4",
@@ -181,9 +192,9 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd = dcolib.corner_env()
     f_target = FCW * F_REF
-    coarse_b = list(range(0, dcolib.BANDS, 32)) + [dcolib.BANDS - 1]
+    coarse_b = list(range(0, dcolib.BANDS, 64)) + [dcolib.BANDS - 1]
     coarse = [(r["band"], r["f_hz"]) for r in dcolib.simulate([(b, 512) for b in coarse_b], out, tag="pw_coarse",
-                                                                   klu=True)]
+                                                                   klu=True, start_s=COARSE_START_S)]
     per = np.array([1.0 / f for _, f in coarse])
     b_est = int(round(np.interp(1.0 / f_target, per, coarse_b)))
     near_b = [b for b in range(b_est - 3, b_est + 4) if 0 <= b < dcolib.BANDS]
@@ -193,7 +204,8 @@ def main():
 
     kit = dcolib.kit_cells(out, names=(dcolib.DRIVER, "sky130_fd_sc_hd__clkbuf_4"))
     pre_wave = out / "power_pre.txt"
-    dcolib.run_ngspice(pre_deck(header, netlist, kit, vdd, band, fine, pre_wave, klu=True), out, "power_pre")
+    dcolib.run_ngspice(pre_deck(header, netlist, kit, vdd, band, fine, pre_wave, klu=True, lean=True), out,
+                       "power_pre")
     t, cols = dcolib.read_wave(pre_wave, len(SLOW))
     # end values: the mean over the last 10 ns (the DCO's ripple on vr, g and h averaged out)
     last = t >= t[-1] - 10e-9

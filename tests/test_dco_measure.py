@@ -133,6 +133,34 @@ def test_deck_codes_msb_first():
                     (1e-11, 1e-9, 1e-11), ("w.txt", ["v(ckv)"]))
 
 
+def test_deck_buffers_held_fine_inputs_only():
+    # fine 256 -> 768 -> 256 and band 53 -> 54 -> 53: of the fine inputs only bit 9 is written
+    d = dcolib.deck("h.spice", "n.spice", "k.spice", 1.8, [(0.0, 53), (1e-8, 54), (2e-8, 53)],
+                    [(0.0, 256), (3e-8, 768), (4e-8, 256)], [(0.0, 0)], (1e-11, 5e-8, 1e-11),
+                    ("w.txt", ["v(ckv)"]), drivers="fine_written")
+    bufs = sorted(ln.split()[0] for ln in d.splitlines() if dcolib.DRIVER in ln)
+    held = sorted(ln.split()[0] for ln in d.splitlines() if ln.startswith("Rd"))
+    assert bufs == sorted([f"Xdband{k}" for k in range(8)] + ["Xdfine9", "Xdpd"])
+    assert held == sorted(f"Rdfine{k}" for k in range(9))
+    every = dcolib.deck("h.spice", "n.spice", "k.spice", 1.8, [(0.0, 255)], [(0.0, 0)], [(0.0, 0)],
+                        (1e-11, 5e-8, 1e-11), ("w.txt", ["v(ckv)"]))
+    assert sum(dcolib.DRIVER in ln for ln in every.splitlines()) == 19
+    with pytest.raises(ValueError):
+        dcolib.deck("h.spice", "n.spice", "k.spice", 1.8, [(0.0, 5)], [(0.0, 5)], [(0.0, 0)],
+                    (1e-11, 1e-9, 1e-11), ("w.txt", ["v(ckv)"]), drivers="changes")
+
+
+def test_code_step_writes():
+    seq, t_end = dcolib.code_step_writes(53, 256)
+    assert [(b, f) for _, b, f in seq] == [(53, 256), (53, 768), (53, 256), (54, 256), (53, 256)]
+    assert [round(t * 1e9) for t, _, _ in seq] == [0, 90, 150, 210, 270]     # as BOUNDS
+    assert round(t_end * 1e9) == 330
+    seq, _ = dcolib.code_step_writes(53, 0, 8, 40e-9)
+    assert seq[1][2] == 256 and round(seq[1][0] * 1e9) == 70
+    with pytest.raises(ValueError):
+        dcolib.code_step_writes(53, 256, 9, 0.0)
+
+
 # ---- bias start-up -------------------------------------------------------------
 def startup():
     return dcolib.read_wave(CASES / "dco_bias_startup.txt", 3)
@@ -311,6 +339,28 @@ def test_window_power_known_answer():
         power.window_power(t, i, 1.8, 30e-9, 45e-9)           # past the record
     with pytest.raises(ValueError):
         power.window_power(t, i, 1.8, 20e-9, 20.001e-9)        # too few points
+
+
+def test_code_lines_held_or_buffered():
+    import power
+    held = power.code_lines(54, 512, 1.8, buffers=False)
+    assert not any(ln.startswith("xbuf") or ln.startswith("vvbuf") for ln in held)
+    r = {ln.split()[0]: ln.split()[1] for ln in held if ln.startswith("rcode_")}
+    assert len(r) == 19
+    # band 54 = 0b00110110, fine 512: bit 9 only; pd held low
+    assert [r[f"rcode_band{k}"] for k in range(7, -1, -1)] == ["clo", "clo", "chi", "chi", "clo", "chi", "chi", "clo"]
+    assert r["rcode_fine9"] == "chi" and r["rcode_fine8"] == "clo" and r["rcode_pd"] == "clo"
+    buf = power.code_lines(54, 512, 1.8)
+    assert sum(ln.startswith("xbuf_") for ln in buf) == 19 and buf[0].startswith("vvbuf")
+
+
+def test_pre_deck_lean_drops_output_stage():
+    import power
+    full = power.pre_deck("h", "n", "k", 1.8, 54, 512, "w.txt")
+    lean = power.pre_deck("h", "n", "k", 1.8, 54, 512, "w.txt", lean=True)
+    assert full.count(" outbuf") == 4 and "cpad_" in full and "xbuf_" in full
+    assert " outbuf" not in lean and "cpad_" not in lean and "xbuf_" not in lean
+    assert lean.count("cout_") == 4 and "xckbuf " in lean and "xdiv " in lean
 
 
 def test_choose_band_either_order():

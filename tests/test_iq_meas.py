@@ -118,3 +118,11 @@ def test_too_few_edges_fail():
         iqmeas.duty_cycles(w["time"], w["i(vdd)"], MID)
     with pytest.raises(ValueError):
         iqmeas.spacing_deg(w["time"], w["i(vdd)"], w["i(vdd)"], MID)
+
+
+def test_iq_deck_presets_vc_in_range():
+    import iq
+    ic = [ln for ln in iq.dut_lines(1.8) if ln.startswith(".ic")]
+    assert ic == [f".ic v(xckbuf.vc)={iq.VC_PRESET:g} v(xckbuf.fa)=0.9 v(xckbuf.fb)=0.9"]
+    assert 0.74 <= iq.VC_PRESET <= 1.30                       # inside the settled range
+    assert iq.T_STOP - iq.T_MEAS >= 80e-9 and iq.T_MEAS >= 90e-9

@@ -467,3 +467,16 @@ named.
    Cause: the benches were cut for wall time on a machine with idle cores,
    not for CPU. Fix: every bench cut for its CPU (below); the tests run
    beside the sign-off.
+6. **Attempts at the dco bench's CPU** (about 1 000 s a corner at tt, the
+   sweep 73 % of it): 25 steps a cycle in the sweep read every frequency
+   0.19 % low and step_over_fine 1.3 % low; a shorter window at fine 1023
+   moved step_over_fine 0.1464 -> 0.1487; every unwritten code input held
+   through a resistor lengthened settle_band 11.1 -> 11.9 ns; code-step band
+   segments of 45 ns read settle_band 4 ns short (the off-plate creep). All
+   undone. Kept: kit buffers only on pd, the band and the written fine
+   inputs of the code-step and start-up decks (code step 200 -> 112 s at
+   tt, same figures to 0.05 ns). Power: a short first REF pulse read the DCO
+   2.4 % fast, a full ring preset failed its operating point, a window at
+   10-30 ns read 7.67 mW (power moves with REF's phase): kept the main run;
+   the pre-run lean (codes through resistors, 6 fF divider loads, 70 ns),
+   304 -> 220 s.
