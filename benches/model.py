@@ -3,19 +3,18 @@
 block models in Icarus, and the locked model rows.
 
 1. Block runs (bias, DCO, TDC, retime, counter on transistors through $SIGNOFF_HEADER and
-   $SIGNOFF_NETLIST; up to MODEL_JOBS ngspice processes at once, default 2, the longest
+   $SIGNOFF_NETLIST; up to MODEL_JOBS ngspice processes at once, default 3, the longest
    runs first): every band at fine 0 and 1023 (four runs of neighbouring bands, the dco
    sweep's own order); every 8th band at fine 512; one band at every segment boundary of
-   the fine DAC (each code 20 ns after its 16-LSB write); five bands at fine 512 at the
-   two other temperatures of -40, 27 and 125 C (these sweeps without dcolib's KLU: the
-   ends then read the dco bench's table, 122 ppm rms at tt, 255 with it);
-   the TDC's stage delay at the three temperatures (six words in REF cycles of 7 + 0.142
-   ckv periods, which read the ckv phases of the loop's 20 ns cycle); the start-up after
-   pd falls and a code step (model/blockruns.py); the hand-over offset from a sweep of 16
-   steps (resolution 1/16 of a ckv period, 52 ps at FCW 24). Each run's seconds are
-   printed as an info line; block_s is the wall time of the block runs.
-2. model/fit.py turns them into the models' parameter file. The fine DAC's shape is taken as
-   measured, a fall included; dac_nonmonotonic_steps counts the knots (every 16th code)
+   the fine DAC (each code DENSE_SETTLE_S after its 16-LSB write); five bands at fine 512
+   at the two other temperatures of -40, 27 and 125 C; the stage delay along
+   the TDC's line at all three (one ngspice run: a rising and a falling ckv edge down the
+   line at each temperature), which gives its temperature terms; the start-up after pd
+   falls and a fine write (model/blockruns.py); the hand-over offset from a sweep of 8
+   steps, whose words give the stage delay at the corner's temperature. Each run's seconds
+   are printed as an info line; block_s is the wall time of the block runs.
+2. model/fit.py turns them into the models' parameter file. The fine DAC's shape is
+   taken as measured, a fall included; dac_nonmonotonic_steps counts the knots (every 16th code)
    where the dense band's frequency falls (printed, not a row: 0 on the clean design).
 3. The RTL (rtl/, or --rtl DIR) with the models in Icarus (model/run.py):
    cold start at every FCW 12 to 24 (lock_time_us, the worst); the phase-step response
@@ -24,8 +23,9 @@ block models in Icarus, and the locked model rows.
    (bandwidth_mhz, printed for FCW 12 and for 24; model/response.py);
    temperature ramps -40 -> 125 -> -40 C in 2 ms (100 000 REF cycles) at FCW 12 and 24,
    tracking on (track_lock_held, track_fine_dev_pct) and with the band frozen
-   (frozen_fine_dev_pct); the preset-in-TRACK phase steps at FCW 12 and 24. Each run's
-   seconds are printed as an info line; loop_s is the wall time of the Icarus runs.
+   (frozen_fine_dev_pct); the preset-in-TRACK phase steps at FCW 12 and 24; four at once
+   at least. Each run's seconds are printed as an info line; loop_s is the wall time of
+   the Icarus runs.
 4. The assertions of the architecture (Model): pole radius <= 0.95 in both gears at the
    alpha extremes of the budget (model/loop_linear.py), a step's error inside 1/e of its
    size within STEP_1E_CYCLES cycles, the lock window above one TDC step, the residual at
@@ -65,21 +65,22 @@ MID_BANDS = list(range(0, 256, 8)) + [255]
 # the ring; the band sets only the span, which every band's ends give.
 DENSE_BANDS = (110,)                  # the middle third of the bank
 TEMP_BANDS = (0, 64, 128, 192, 255)
-ENDS_CHUNKS = 4                       # the ends in this many runs of neighbouring bands
-DENSE_SETTLE_S = 20e-9                # a dense band's code follows a 16-LSB write: dcolib's hold
-                                      # after a fine change of 8 to 64 LSB (REFINE_SETTLE_S); the
-                                      # overshoot (k_jump - 1 of the write, tau_set 7.6 to 12 ns) is
-                                      # under one LSB by then. Against 60 ns the shape moved 2.9 LSB
-                                      # rms at tt, as far as the 60 ns sweep moves with a step cap
-                                      # of T/41 in place of T/40 (3.2 LSB rms)
-TAU_REF_PERIODS = 7                   # tdclib's bench REF cycle: 7 + 0.142 ckv periods (5.9 ns at
-                                      # FCW 24), the same ckv phases as the 20 ns cycle in a third
-                                      # of the time; a pair sum near a half stage may read one
-                                      # stage apart from the 20 ns cycle's (tt: -40 C 39.83 ->
-                                      # 39.45 ps, 27 C equal, 125 C 42.02 -> 42.33 ps)
-STEP_STEPS = 100                      # the code step: time steps a guessed period at most (50 left
-                                      # the record 151 ppm off its settled value at ff_cold, and
-                                      # stopped the bench)
+ENDS_CHUNKS = 4                       # the ends in this many runs of neighbouring bands; a bank
+                                      # model (period a polynomial of the bits' weighted sum) from 27
+                                      # of them missed the measured ends by 15 to 24 LSB rms at
+                                      # ss_hot, and its FCW 12 ramp lost lock 6 times (1 on the
+                                      # measured ends): track_fine 32 % in place of 20 to 23
+DENSE_SETTLE_S = 12e-9                # a dense band's code follows a 16-LSB write: against 20 ns the
+                                      # shape moved 3.5 LSB rms at tt and 2.4 at ss_hot, with no offset
+                                      # (-0.03 and -0.24 LSB mean), as far as the sweep moves with a
+                                      # step cap of T/41 in place of T/40 (3.2 LSB rms)
+STEP_STEPS = 50                       # the fine write: time steps a guessed period at most (tt,
+                                      # schematic: k_jump 1.5817 -> 1.5812 from 100, tau_set alike)
+STEP_HOLD_S = 60e-9                   # after the fine write: a slow tail at ss_hot sets tau_set from
+                                      # the record's length (60 ns cut to 45 and 35: 12.09 -> 13.18
+                                      # and 15.41 ns; tt and ff_cold alike down to 35)
+STARTUP_S = 200e-9                    # the start-up run: the first 200 ns of a 400 ns record
+                                      # (tt, schematic) fit t_start and tau_start to 0.03 ns
 TEMP_WINDOW_CYCLES = 5                # the other temperatures' windows: 7.75 guessed periods, at
                                       # least 4 whole cycles of a ring 1.5 x slower than the guess
                                       # (ss_hot at -40 C: 1.14 to 1.44 x, 3 whole cycles in the
@@ -95,7 +96,10 @@ DELAY = 3.0                           # loop delay in REF cycles as built: code 
 INTEG_LAG = 1                         # the integrator a cycle behind the proportional path, as built
 BW_FIT_CYCLES = 200                   # cycles of each step response that the bandwidth's fit takes
 DELAY_UNREG = 2.0                     # without the word's second register (printed as info)
-HANDOVER_STEPS = 16                   # hand-over sweep: offset resolution 1/16 of a ckv period
+HANDOVER_STEPS = 8                    # hand-over sweep: offset resolution 1/8 of a ckv period; the
+                                      # model on the same block runs (tt, schematic) at offsets of
+                                      # -52 (16 steps) and -104 ps: lock_time 3.84 and 4.00 us, the
+                                      # other rows alike
 GEAR = 1.5
 
 
@@ -126,16 +130,16 @@ def _points(points, out, tag, temp=None, **kw):
     return blockruns.dco_points(points, out, tag, temp, **kw)
 
 
-def _tau(out, temp):
-    return blockruns.tdc_tau(1.2e9, out, temp, ref_periods=TAU_REF_PERIODS)
+def _line(out, temps):
+    return blockruns.line_tau(out, temps)
 
 
 def _startup(out):
-    return blockruns.startup_run(out, 64, 512)
+    return blockruns.startup_run(out, 64, 512, t_stop=STARTUP_S)
 
 
 def _step(out):
-    return blockruns.code_step_run(out, 64, 256, steps=STEP_STEPS)
+    return blockruns.fine_step_run(out, 64, 256, hold_s=STEP_HOLD_S, steps=STEP_STEPS)
 
 
 def _handover(out):
@@ -151,7 +155,7 @@ def _timed(fn, *args, **kw):
 
 def block_runs(out, jobs, t_m):
     """Runs every block simulation, the longest first (the hand-over sweep, the ends, the
-    TDC's stage delay, the dense band); returns the raw results."""
+    dense band, the TDC's line); returns the raw results."""
     temps = [t for t in blockruns.TEMPS if abs(t - t_m) > 1]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {}
@@ -159,14 +163,12 @@ def block_runs(out, jobs, t_m):
         sub("handover", _handover, out / "handover")
         for i, bands in enumerate(ends_chunks()):
             sub(f"ends{i}", _ends, bands, out / "dco", f"ends{i}")
-        sub("tau_m", _tau, out / "tdc_Tm", None)
-        for t in temps:
-            sub(f"tau_{t:g}", _tau, out / f"tdc_T{t:g}", t)
         for b in DENSE_BANDS:
             sub(f"dense{b}", _points, [(b, c) for c in fit.KNOTS], out / "dco", f"dense{b}",
                 fine_settle_s=DENSE_SETTLE_S)
-        sub("startup", _startup, out / "startup")
+        sub("line", _line, out / "tdc_line", [t_m] + temps)
         sub("step", _step, out / "code_step")
+        sub("startup", _startup, out / "startup")
         sub("mids", _points, [(b, 512) for b in sorted(set(MID_BANDS) | set(TEMP_BANDS))], out / "dco", "mids")
         for t in temps:
             sub(f"temp_{t:g}", _points, [(b, 512) for b in TEMP_BANDS], out / "dco", f"temp{t:g}", t,
@@ -196,20 +198,20 @@ def fit_all(raw, temps, t_m):
         for r in raw[f"temp_{t:g}"]:
             f_by_temp[r["band"]][t] = r["f_hz"]
     a1, a2 = fit.temp_coeffs(f_by_temp, t_m)
-    taus = {t_m: raw["tau_m"]}
-    taus.update({t: raw[f"tau_{t:g}"] for t in temps})
-    b1, b2 = fit.parabola(sorted(taus), [taus[t] for t in sorted(taus)], t_m)
+    ho_ps, ho = raw["handover"]
+    line = raw["line"]
+    ts = sorted({t_m, *temps})
+    b1, b2 = fit.parabola(ts, [line[t] for t in ts], t_m)      # the line's own scale drops out
     t_su, f_su = raw["startup"]
     t_start, tau_start = fit.startup(t_su, f_su)
     t_cs, f_cs, f0_cs = raw["step"]
     tau_set, k_jump = fit.code_step(t_cs, f_cs, f0_cs)
-    ho_ps, ho = raw["handover"]
     # the DAC as measured, a fall included: the knots where the dense band's shape falls
     falls = max(fit.shape_falls(fit.dac_shape(pts)) for pts in shapes.values())
     p = dict(table=table, dac_falls=falls, a1=a1, a2=a2, t_meas=t_m, duty=float(np.mean(duty)),
              duty_min=float(np.min(duty)), duty_max=float(np.max(duty)),
              tau_set_s=tau_set, k_jump=k_jump, t_start_s=t_start, tau_start_s=tau_start,
-             tau_ps=taus[t_m], b1=b1, b2=b2, offset_ps=ho_ps, handover=ho)
+             tau_ps=ho["tau_pairs_ps"], b1=b1, b2=b2, offset_ps=ho_ps, handover=ho)
     return p
 
 
@@ -246,12 +248,13 @@ def loop_runs(p, vvp, out, jobs):
         r = run.simulate(vvp, out / "params.txt", cmds, out / "runs", name)
         return name, r, time.time() - t0
 
-    # the four ramps (100 000 REF cycles each) first: they are the longest runs, the frozen
-    # ones (out of lock for much of the ramp) the longest of them
+    # the four ramps (100 000 REF cycles each) first and side by side (no ngspice run is left
+    # then): they are the longest runs, the frozen ones (out of lock for much of the ramp)
+    # the longest of them
     rank = lambda kv: 0 if kv[0].startswith("frozen") else 1 if kv[0].startswith("track") else 2  # noqa: E731
     order = sorted(jobs_list.items(), key=rank)
     res = {}
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+    with ThreadPoolExecutor(max_workers=max(jobs, 4)) as ex:
         for name, r, sec in ex.map(one, order):
             print(f"info: loop run {name}: {sec:.1f} s", flush=True)
             res[name] = r
@@ -266,7 +269,7 @@ def main(argv=None):
     wall0 = time.time()
     out = Path(os.environ.get("SIGNOFF_DIR") or "build/model").resolve()
     out.mkdir(parents=True, exist_ok=True)
-    jobs = int(os.environ.get("MODEL_JOBS", "2"))
+    jobs = int(os.environ.get("MODEL_JOBS", "3"))
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(k):
             sys.exit(f"model: ${k} is not set (run it through signoff)")
@@ -298,7 +301,7 @@ def report(p, raw, out, jobs, rtl, wall0):
     char_s = time.time() - wall0
     n_ho = p["handover"].get("steps")
     print(f"note: hand-over offset from benches/handover.py, a sweep of {n_ho} steps "
-          f"(resolution 1/{n_ho} of a ckv period at FCW 24)")
+          f"(resolution 1/{n_ho} of a ckv period at FCW 24); tau_ps from its words' pair sums")
     say("dac_nonmonotonic_steps", p["dac_falls"], "{:d}")
     say("tau_ps", p["tau_ps"])
     say("tau_b1_per_c", p["b1"], "{:.4e}")

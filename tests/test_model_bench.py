@@ -1,8 +1,8 @@
 """Tests of the model bench's choices (benches/model.py): the fine DAC's shape from one dense
 band carried to every band, a measured fall of that shape kept and counted, the loop delay
 as built in the pole-radius assertion, the hand-over sweep's steps, the ends in runs of
-neighbouring bands, and the TDC's stage delay from a bench REF cycle
-(benches/loop/tdclib.py)."""
+neighbouring bands, tdclib's bench REF cycle (benches/loop/tdclib.py), the TDC's stage delay from the sweep's
+words and along its line, and the fine write's trace (model/blockruns.py)."""
 import sys
 from pathlib import Path
 
@@ -60,7 +60,7 @@ def test_bench_constants():
     import model as bench   # benches/model.py
     assert bench.DELAY == 3.0 and bench.DELAY_UNREG == 2.0
     assert len(bench.DENSE_BANDS) == 1
-    assert bench.HANDOVER_STEPS in (16, 32)
+    assert bench.HANDOVER_STEPS == 8
     assert bench.RAMP_CYCLES * 2 == 100_000
 
 
@@ -112,22 +112,6 @@ def test_ends_chunks_more_than_runs_fail():
         bench.ends_chunks(50)
 
 
-def test_tau_short_cycle_keeps_the_phases():
-    # tdclib's bench REF cycle of M + F_OFFSET ckv periods moves REF against ckv by the same
-    # F_OFFSET a cycle as the 20 ns cycle (24 + F_OFFSET periods at 1.2 GHz + F_OFFSET / 20 ns)
-    import tdclib
-    f_ckv = 1.2e9 + tdclib.F_OFFSET / 20e-9
-    t = 1 / f_ckv
-    assert 20e-9 / t == pytest.approx(24 + tdclib.F_OFFSET, abs=1e-9)
-    import model as bench
-    m = bench.TAU_REF_PERIODS
-    assert m == int(m)
-    t_ref = (m + tdclib.F_OFFSET) * t
-    for k in range(6):
-        assert (k * t_ref / t) % 1 == pytest.approx((k * 20e-9 / t) % 1, abs=1e-9)
-    assert t_ref / 2 >= tdclib.SHORT_LOW_MIN_S
-
-
 def test_tau_ref_pwl_high_time():
     import tdclib
     pts = [float(x) for x in tdclib.pwl_ref([5e-9, 11e-9], 2.5e-9, 1.8).split()]
@@ -153,8 +137,9 @@ def test_tau_bad_cycle_fails(kw, monkeypatch, tmp_path):
 
 def _raw(units):
     """Block-run records as benches/model.py's block_runs returns them, at 27 C: every band's
-    ends, the mids (on the DAC's shape: no bow), one dense band whose DAC switches units(c)
-    of 1023, three temperatures, the code step and start-up of tests/cases."""
+    ends, the mids (on the DAC's shape: no bow), one dense band whose
+    DAC switches units(c) of 1023, three temperatures, the TDC's line, the code step and
+    start-up of tests/cases."""
     import model as bench   # benches/model.py
     ends = _ends()
     chunks = [list(range(i, fit.BANDS, bench.ENDS_CHUNKS)) for i in range(bench.ENDS_CHUNKS)]
@@ -167,13 +152,13 @@ def _raw(units):
         raw[f"dense{b}"] = [dict(band=b, fine=c, f_hz=f0 + (f1 - f0) * units(c) / 1023) for c in fit.KNOTS]
     for t in (-40, 125):
         raw[f"temp_{t:g}"] = [dict(band=b, fine=512, f_hz=mid(b) * (1 - 5e-4 * (t - 27))) for b in bench.TEMP_BANDS]
-        raw[f"tau_{t:g}"] = 40.0 * (1 + 4e-4 * (t - 27) + 1e-6 * (t - 27) ** 2)
-    raw["tau_m"] = 40.0
+    # the line's stage delay on a scale of its own (the words' pair sums give 40.0 at 27 C)
+    raw["line"] = {t: 39.0 * (1 + 4e-4 * (t - 27) + 1e-6 * (t - 27) ** 2) for t in (27.0, -40.0, 125.0)}
     a = np.loadtxt(ROOT / "tests" / "cases" / "model_startup.txt")
     raw["startup"] = (a[:, 0], a[:, 1])
     a = np.loadtxt(ROOT / "tests" / "cases" / "model_code_step.txt")
     raw["step"] = (a[:, 0], a[:, 1], 1.18e9)
-    raw["handover"] = (-50.0, dict(steps=16, tau_ps=40.0))
+    raw["handover"] = (-50.0, dict(steps=8, tau_ps=40.2, tau_pairs_ps=40.0, pairs=9))
     return raw
 
 
@@ -198,3 +183,148 @@ def test_fit_without_the_dense_bands_top_code_fails():
     raw[f"dense{b}"] = [r for r in raw[f"dense{b}"] if r["fine"] != fit.FINE_MAX]
     with pytest.raises(ValueError):
         bench.fit_all(raw, [-40, 125], 27.0)
+
+
+# ---- block-run readers (model/blockruns.py) ----------------------------------------
+def _word(phase, period_ps, tau_ps, duty=0.5, vdd=1.8):
+    """Tap voltages of a TDC word: tap i holds ckv (i + 1) stages before REF."""
+    return [vdd if ((phase - (i + 1) * tau_ps / period_ps) % 1.0) < duty else 0.0 for i in range(32)]
+
+
+def test_words_tau_known_stage_delay():
+    import blockruns
+    words = [_word(ph, 840.0, 40.0) for ph in np.linspace(0.03, 0.97, 9)]
+    tau, n = blockruns.words_tau_ps(words, 1.8, 840.0)
+    assert tau == pytest.approx(40.0, rel=1e-9)                 # 21 stages a period, not 10.5 or 42
+    assert n >= 5
+    tau, _ = blockruns.words_tau_ps([_word(ph, 840.0, 40.0, duty=0.4) for ph in np.linspace(0.03, 0.97, 9)],
+                                    1.8, 840.0)
+    assert tau == pytest.approx(40.0, rel=1e-9)                 # any duty
+
+
+def test_words_tau_bad_words_fail():
+    import blockruns
+    good = [_word(ph, 840.0, 40.0) for ph in (0.1, 0.5)]
+    mid = list(good[0])
+    mid[7] = 0.9                                                 # a tap at mid-rail
+    for words in ([mid, good[1]], [good[0][:31], good[1]], [[1.8] * 32, [0.0] * 32]):
+        with pytest.raises(ValueError):
+            blockruns.words_tau_ps(words, 1.8, 840.0)
+    with pytest.raises(ValueError):
+        blockruns.words_tau_ps(good, 1.8, 0.0)
+
+
+def _cycles(t_step, t_end, p_before=1.0e-9, p_after=0.8e-9, t0=30e-9):
+    s, p, t = [], [], t0
+    while t < t_end:
+        per = p_before if t < t_step else p_after
+        s.append(t)
+        p.append(per)
+        t += per
+    return np.array(s), np.array(p)
+
+
+def test_step_trace_known_step():
+    import blockruns
+    s, p = _cycles(90e-9, 135e-9)
+    t, f, f0 = blockruns.step_trace(s, p, 90e-9, 135e-9)
+    assert f0 == pytest.approx(1.0e9, rel=1e-9)           # before the step, not after
+    assert np.all(f == pytest.approx(1.25e9, rel=1e-9))
+    assert 0 <= t[0] < 1.0e-9 and np.all(np.diff(t) > 0)
+    assert len(t) >= 55 and t[-1] + 0.8e-9 <= 45e-9 * (1 + 1e-9)     # whole cycles inside the 45 ns
+
+
+def test_step_trace_short_or_garbled_fails():
+    import blockruns
+    s, p = _cycles(90e-9, 135e-9)
+    with pytest.raises(ValueError):
+        blockruns.step_trace(s, p, 90e-9, 92e-9)            # too few cycles after the step
+    with pytest.raises(ValueError):
+        blockruns.step_trace(s[s > 85e-9], p[s > 85e-9], 90e-9, 135e-9)    # too few before
+    with pytest.raises(ValueError):
+        blockruns.step_trace(s, p[:-1], 90e-9, 135e-9)
+
+
+def test_fit_takes_the_stage_delay_from_the_sweep_and_its_temperature_terms_from_the_line():
+    import model as bench
+    p = bench.fit_all(_raw(lambda c: c), [-40, 125], 27.0)
+    assert p["tau_ps"] == 40.0                         # the words' pair sums, not the sweep's fit (40.2)
+    assert p["b1"] == pytest.approx(4e-4, rel=1e-6) and p["b2"] == pytest.approx(1e-6, rel=1e-6)
+    assert p["offset_ps"] == -50.0
+
+
+def test_fit_without_the_line_at_a_temperature_fails():
+    import model as bench
+    raw = _raw(lambda c: c)
+    del raw["line"][125.0]
+    with pytest.raises(KeyError):
+        bench.fit_all(raw, [-40, 125], 27.0)
+
+
+# ---- the TDC's line (model/blockruns.py) -------------------------------------------
+def _line_waves(d_rise, d_fall, t_in=(1.0e-9, 1.42e-9), dt=1e-12, edge=20e-12, vdd=1.8, n=32):
+    """x and t0..t31 of a line whose stages rise after d_rise and fall after d_fall: x falls
+    at t_in[0] (ckv rises) and rises at t_in[1]; each tap the inverse of the one before."""
+    t = np.arange(0.0, t_in[1] + (n + 4) * max(d_rise, d_fall), dt)
+    cols = []
+    times, high = list(t_in), True          # x: high, falls, rises
+    for j in range(n + 1):
+        # a node's level from its transitions, each a linear ramp centred on its crossing
+        v = np.full_like(t, vdd if high else 0.0)
+        lv = high
+        for tc in times:
+            ramp = np.clip((t - tc) / edge + 0.5, 0.0, 1.0)
+            v = np.where(t >= tc - edge / 2, vdd * ramp if not lv else vdd * (1 - ramp), v)
+            lv = not lv
+        cols.append(v)
+        # next tap: inverted, each transition delayed by its own direction's delay
+        high = not high
+        times = [tc + (d_rise if (k % 2 == 0) != high else d_fall) for k, tc in enumerate(times)]
+    return t, np.array(cols).T
+
+
+def test_fit_without_an_ends_run_fails():
+    import model as bench
+    raw = _raw(lambda c: c)
+    del raw["ends2"]
+    with pytest.raises(KeyError):
+        bench.fit_all(raw, [-40, 125], 27.0)
+
+
+def test_line_stage_delay_known_line():
+    import blockruns
+    t, cols = _line_waves(40e-12, 40e-12)
+    d = blockruns.edge_delays(t, cols, 1.8)
+    assert len(d) == 2 and d == pytest.approx([40e-12, 40e-12], rel=1e-6)     # a stage, not a pair
+    t, cols = _line_waves(36e-12, 44e-12)                   # rise and fall apart: their mean
+    d = blockruns.edge_delays(t, cols, 1.8)
+    assert np.mean(d) == pytest.approx(40e-12, rel=2e-3)
+
+
+def test_line_stage_delay_short_or_garbled_fails():
+    import blockruns
+    t, cols = _line_waves(40e-12, 40e-12)
+    keep = t < 2.2e-9                                       # neither edge reaches t31
+    with pytest.raises(ValueError):
+        blockruns.edge_delays(t[keep], cols[keep], 1.8)
+    with pytest.raises(ValueError):
+        blockruns.edge_delays(t, cols[:, :32], 1.8)
+    with pytest.raises(ValueError):
+        blockruns.edge_delays(t[:-1], cols, 1.8)
+
+
+def test_line_deck_one_transient_a_temperature():
+    import blockruns
+    text = blockruns.line_deck("h.spice", "n.spice", "k.spice", 1.8, [27.0, -40.0, 125.0], 1 / 1.2e9,
+                               ["a.txt", "b.txt", "c.txt"])
+    lines = text.splitlines()
+    temps = [i for i, x in enumerate(lines) if x.startswith("option temp=")]
+    trans = [i for i, x in enumerate(lines) if x.startswith("tran ")]
+    assert [lines[i] for i in temps] == ["option temp=27", "option temp=-40", "option temp=125"]
+    assert len(trans) == 3 and all(a < b for a, b in zip(temps, trans))
+    assert any(x.startswith("vrefsrc refsrc 0 0 ") for x in lines)        # REF held low
+    assert "v(xtdc.x)" in text and "v(xtdc.t31)" in text and "v(xtdc.t32)" not in text
+    t_stop = float(lines[trans[0]].split()[2])
+    assert t_stop >= 0.3e-9 + 0.5 / 1.2e9 + 32 * 60e-12          # ss_hot at 125 C (52 ps) runs the whole line
+    with pytest.raises(ValueError):
+        blockruns.line_deck("h", "n", "k", 1.8, [27.0, -40.0], 1e-9, ["a.txt"])

@@ -425,6 +425,17 @@ named.
     can predict. The path meets setup by 1.80 ns, under the 2 ns row. Not in
     place.
 
+18. **Attempt at `model` (bench time): a bank model from 27 bands** in place
+    of every band's ends (with an 8-step hand-over sweep and shorter start-up
+    and code-step runs): off main's measured ends by 15 to 24 LSB rms at
+    ss_hot; track_fine there 22.83 -> 32.3 % with six lock falls at FCW 12.
+    Undone; kept: the TDC's line at three temperatures in one run (478 ->
+    52 s), the 8-step sweep (461 -> 266 s), the fine write at 50 steps a
+    period (173 -> 60 s), 12 ns after each dense write, a 200 ns start-up:
+    1 482 / 1 464 / 1 952 s a corner against 2 158 / 2 016 / 2 701, no row
+    moved between pass and fail. A fine-write hold of 35 ns biased tau_set at
+    ss_hot (12.09 -> 15.41 ns): kept at 60 ns.
+
 ## Sign-off and CI
 
 1. **CI of 9d82d7b on a second machine failed after 68 minutes** (8 cores,
