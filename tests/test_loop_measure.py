@@ -400,22 +400,6 @@ def test_tdc_zero_offset_wraps_both_ways():
         tdclib.zero_offset([], [])
 
 
-def test_secant_code_both_orders_and_a_factor_of_two():
-    # 1 MHz a LSB through (500, 1.2 GHz): 1.21 GHz at code 510, whichever point comes first
-    assert measure.secant_code((500, 452), (1.2e9, 1.152e9), 1.21e9) == 510
-    assert measure.secant_code((452, 500), (1.152e9, 1.2e9), 1.21e9) == 510
-    # half the slope doubles the move
-    assert measure.secant_code((500, 452), (1.2e9, 1.176e9), 1.21e9) == 520
-
-
-@pytest.mark.parametrize("codes,freqs", [((500, 500), (1.2e9, 1.1e9)),      # no secant
-                                         ((500, 452), (1.1e9, 1.2e9)),      # f falls with the code
-                                         ((20, 10), (1.0e9, 0.99e9))])      # the code lands below 0
-def test_secant_code_refuses(codes, freqs):
-    with pytest.raises(ValueError):
-        measure.secant_code(codes, freqs, 0.5e9 if codes == (20, 10) else 1.2e9)
-
-
 def test_step_response_error_known_answers():
     t = np.arange(12)
     model = np.r_[0.0, -0.3 * np.exp(-t[1:] / 5.0)]
@@ -463,3 +447,33 @@ def test_deck_ends_on_the_stimulus_and_holds_lock(tmp_path):
     deck.write_deck(tmp_path / "b.cir", kind="behav", header="h.spice", netlist=None, vvp="x.vvp", writes=w,
                     hold_s=60e-9, ncyc=10, step_k=2, step_s=250e-12, vdd=1.8)
     assert "hold_n" not in (tmp_path / "b.cir").read_text()
+
+
+def test_b_code_scales_the_table_by_the_deck_ratio():
+    import loop
+    pts = {320: 1.18e9, 448: 1.204e9}                     # 187.5 kHz a LSB
+    # B's deck 0.2 % slow at 357: the code for 1.2 GHz / 0.998 on the table
+    f357 = preset.table_f(pts, 357) * 0.998
+    assert loop.b_code(pts, 357, f357, 1.2e9) == 439        # 1.2024 GHz on the table (414 if inverted)
+    # a fast deck: 1.1988 GHz on the table, whatever code the deck ran at
+    assert loop.b_code(pts, 400, preset.table_f(pts, 400) * 1.001, 1.2e9) == 420
+    with pytest.raises(ValueError):
+        loop.b_code(pts, 357, f357 * 0.5, 1.2e9)          # not the table's DCO
+    with pytest.raises(ValueError):
+        loop.b_code(pts, 357, f357 * 1.05, 1.2e9)         # target off the band's table
+
+
+def test_deck_carries_the_align_window_and_refuses_a_wrong_one(tmp_path):
+    w = deck.preset_writes(24, 56, 726, 38e-12, 41, 140e-6, "new")
+    kw = dict(kind="behav", header="h.spice", netlist=None, vvp="x.vvp", writes=w, hold_s=2e-9, ncyc=4,
+              step_k=2, step_s=250e-12, vdd=1.8, align=0.37)
+    deck.write_deck(tmp_path / "a.cir", align_edges=24, **kw)
+    assert '"+align_milli370" "+align_edges24"' in (tmp_path / "a.cir").read_text()
+    deck.write_deck(tmp_path / "d.cir", **kw)
+    assert '"+align_edges64"' in (tmp_path / "d.cir").read_text()
+    assert "tail_ps" not in (tmp_path / "d.cir").read_text()            # the stimulus's half cycle
+    deck.write_deck(tmp_path / "t.cir", tail_s=1e-9, **kw)
+    assert '"+tail_ps1000"' in (tmp_path / "t.cir").read_text()
+    for n in (1, 65):
+        with pytest.raises(ValueError):
+            deck.write_deck(tmp_path / "x.cir", align_edges=n, **kw)

@@ -7,11 +7,12 @@ The analog half comes in four kinds, every other line shared:
   behav  behav_dco.spice (the plan's DCO law) in ngspice, TDC, retime and counter
          as behavioural Verilog beside the logic (make loop-behav)
   a      the settling run: the DCO as a table of this corner's transistor DCO
-         (table_dco, written here), the counter as behavioural Verilog, the TDC and
-         retime on transistors, the I/Q path as its fitted load on ckv
+         (table_dco, written here) at the preset's codes from time 0, the counter
+         as behavioural Verilog, the TDC and retime on transistors, the I/Q path
+         as its fitted load on ckv
   b      ten REF cycles started in lock: cells/pll_analog.spice, every block on
-         transistors, from the preset's codes and node voltages (.ic); REF held
-         high until the ring has run 64 edges, then placed at the lock point
+         transistors, from the preset's codes and node voltages (.ic); REF placed
+         at the lock point from the period of the ring's last ckv edges
   full   cells/pll_analog.spice, the whole transistor loop (make loop-full),
          started as b is
 
@@ -178,7 +179,7 @@ def build_vvp(out_dir, kind, mapping=None):
         defs.append("-DLOOP_BEHAV_TDC")
     elif kind == "a":
         files.append(str(HERE / "behav_counter.sv"))
-        defs.append("-DLOOP_BEHAV_CNT")
+        defs += ["-DLOOP_BEHAV_CNT", "-DLOOP_PRESET_CODES"]
     elif kind in ("b", "full"):
         defs.append("-DLOOP_PRESET_CODES")
     vvp = Path(out_dir) / f"loop_cosim_{kind}.vvp"
@@ -221,14 +222,15 @@ def table_dco(path, table, duty):
 
 def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k, step_s, vdd,
                tau_ps=38, align=None, refine=None, fit=None, dco_table=None, save=(), t_max=15e-12,
-               preset_codes=None, ic=None, hold=None):
+               preset_codes=None, ic=None, hold=None, align_edges=64, tail_s=None):
     """Write a loop deck. writes: register (addr, data) pairs for the stimulus (regs.txt);
     hold_s: REF held high after the writes; ncyc REF cycles from then, REF delayed by
     step_s from cycle step_k on; align: place the first one this fraction of a ckv period
-    after a ckv rising edge (at the nodes; None: where the hold ends).
+    after a ckv rising edge (at the nodes; None: where the hold ends), the period taken
+    from the last align_edges (2 to 64) ckv edges.
     fit (kind a): dict of the stand-ins' fitted loads and delays; dco_table (kind a):
     path of the table_dco subcircuit. save: extra node voltages for waves_extra.txt.
-    preset_codes (kinds b and full): (band, fine) that the analog half sees from time 0 until the
+    preset_codes (kinds a, b and full): (band, fine) that the analog half sees from time 0 until the
     preset's burst ends (loop_cosim.sv, LOOP_PRESET_CODES); ic (kind b): {node: volts} of
     the slow nodes, settled at those codes by a pre-run: the supply is then on from time 0
     and the run starts from the operating point with those nodes held (.ic, no uic).
@@ -236,7 +238,11 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     to the code for f_target from the DCO's measured frequency and writes the preset again.
     hold: dict(n, from_k, window): the run ends at a trace row with lock high after n
     consecutive rows from cycle from_k on with |e| under window (cycles); ncyc caps it.
+    tail_s: done from the last REF fall (None: half a REF cycle, so that the last cycle
+    is whole in the waveform).
     Returns t_stop, the cap's."""
+    if not 2 <= int(align_edges) <= 64:
+        raise ValueError(f"align_edges {align_edges} outside 2..64")
     out = Path(path).parent
     (out / "regs.txt").write_text("".join(f"{a} {d}\n" for a, d in writes))
     t_main, t_stop = schedule(writes, hold_s, ncyc, refine["hold2_s"] if refine else None)
@@ -292,12 +298,14 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
             f"+t_burst0{T_BURST0_PS}", f"+burst_ps{BURST_PS}", f"+hold_ps{int(round(hold_s * 1e12))}",
             f"+t_ref{int(round(T_REF * 1e12))}", f"+ncyc{ncyc}", f"+step_k{step_k}",
             f"+step_ps{int(round(step_s * 1e12))}", f"+align{0 if align is None else 1}",
-            f"+align_milli{int(round(1000 * (align or 0.0))) % 1000}"]
+            f"+align_milli{int(round(1000 * (align or 0.0))) % 1000}", f"+align_edges{int(align_edges)}"]
     if refine:
         regs = REG_NEW if rtl_map() == "new" else REG_OLD
         plus += [f"+refine{REFINE_PASSES}", f"+f_target_khz{int(round(refine['f_target'] / 1e3))}",
                  f"+kappa_ppb{int(round(refine['kappa'] * 1e9))}", f"+hold2_ps{int(round(refine['hold2_s'] * 1e12))}",
                  f"+fine_l_addr{regs['FINE_L']}", f"+fine_h_addr{regs['FINE_H']}"]
+    if tail_s is not None:
+        plus.append(f"+tail_ps{int(round(tail_s * 1e12))}")
     if preset_codes:
         plus += [f"+pre_band{int(preset_codes[0])}", f"+pre_fine{int(preset_codes[1])}"]
     if hold:

@@ -12,13 +12,15 @@ loop), the two runs side by side:
      coarse step's gear; the run ends once lock is shown and held.
   B  ten REF cycles with every analog block on transistors (cells/pll_analog.spice),
      started in lock, codes and node voltages preset: a pre-run of bias, DCO and the
-     I/Q path settles the slow nodes; B's own deck to its first REF cycle, at the
-     table's code and at the code the table's gain gives from there, gives B's code
-     on their secant; B starts from the operating point with the slow nodes held (.ic), the analog half seeing the preset codes from time 0 while the
-     register burst writes them into the logic (loop_cosim.sv, LOOP_PRESET_CODES);
-     REF is held high (the TDC line gated off) for B_HOLD, then starts at the lock
-     point (the node phase where the TDC reads 1/2: tdclib's zero offset); the same
-     step at cycle 2. A starts at the lock point too.
+     I/Q path settles the slow nodes; B's own deck to its first REF cycle at the
+     table's code gives the ratio of B's DCO to the table, and B's code is the
+     table's code for the target over that ratio; B starts from the operating point
+     with the slow nodes held (.ic), the analog half seeing the preset codes from
+     time 0 while the register burst writes them into the logic (loop_cosim.sv,
+     LOOP_PRESET_CODES); REF is held high (the TDC line gated off) for B_HOLD, then
+     starts at the lock point (the node phase where the TDC reads 1/2: tdclib's zero
+     offset); the same step at cycle 2. A starts at the lock point too, its table
+     DCO at the preset's codes from time 0 as well.
 
 Independent of the logic, each run tallies ckv edges per REF cycle and the
 REF-to-ckv phase from its waveform (measure.py). Figures name their run (a_, b_).
@@ -66,24 +68,31 @@ FULL_STEP_CYCLE = 8       # the whole transistor loop: the step six cycles after
 FULL_CYCLES = 42          # the whole transistor loop: with its hold, under 1 us
 B_CYCLES = 11             # ten whole REF cycles
 B_STEP_CYCLE = 2
-B_HOLD = 30e-9            # REF held high after the burst: the ring, kicked as the operating point is let
-                          # go, has given the stimulus the 64 edges it places REF from
+B_HOLD = 2e-9             # REF held high after the burst: the ring, kicked as the operating point is let
+                          # go, runs at the preset's codes through the burst and has given the stimulus
+                          # ALIGN_EDGES edges by its end
+ALIGN_EDGES = 24          # ckv edges of the period that REF is placed from: 20 ns at 1.2 GHz, the
+                          # burst's second half; a time step of bridge jitter at each end moves the
+                          # period by under 3 ps
 PRE_REST_S = 200e-9       # the first pre-run from rest: at 200 ns every slow node but the ring's g and h
                           # (+-10 mV ripple) within 1.4 mV of its 300-ns value (schematic, the three
                           # corners, run B's pre-runs in the CI of 9d82d7b)
-PRE_CYCLES = 1            # B's deck to its first REF cycle: the frequency there, as B's start
-PRE_DFINE = 16            # the second pre-run's code above the table's: B's deck ran -0.21 to -0.24 %
-                          # off the table at tt and ss_hot and +0.10 % at ff_cold (7 to 17 LSB; the
-                          # loop bench's pre-runs, schematic), so the secant spans the target or
-                          # reaches it over a few LSB
+PRE_CYCLES = 1            # B's deck to its first REF cycle: the frequency there, as B's start; B's deck
+                          # ran -0.21 to -0.24 % off the table at tt and ss_hot and +0.10 % at ff_cold (7
+                          # to 17 LSB); the table's own curve over that ratio gave B's code within 0.4 LSB
+                          # of the secant of two pre-runs (tt, CI of ad9393e)
 B_TMAX = 30e-12           # run B's largest time step: the truncation-error control places the steps
                           # at the edges; the cap only bounds the steps between them
 FULL_HOLD = B_HOLD        # started as B is, from the preset's codes and node voltages
-A_HOLD = 60e-9            # the table DCO needs no settling: long enough for the stimulus to take the
-                          # ckv period at the preset codes from 64 edges before it places REF
+A_HOLD = 2e-9             # the table DCO needs no settling and runs at the preset's codes from time 0:
+                          # the burst gives the stimulus its ALIGN_EDGES edges
+BEHAV_HOLD = 60e-9        # the behavioural loop's DCO takes the codes at the burst's end: 64 edges after it
 HOLD_NODES = ("xpll.ib_dco", "xpll.xdco.vr", "xpll.xdco.g", "xpll.xckbuf.vc")
 A_TMAX = 30e-12           # run A's largest time step (as B_TMAX)
 LAST = 16                 # the held stretch that A is judged on
+TAIL_S = 1e-9             # A's and B's end after their last REF fall, where the logic takes its last word
+TAU_REF_PERIODS = 7       # tdclib's bench REF cycle of 7 + 0.142 ckv periods: the 20 ns cycle's ckv phases
+                          # in a third of the simulated time (the loop model's bench takes the same)
 
 
 def behavioural_table():
@@ -236,7 +245,7 @@ def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre, lsb_hz):
     if not n_code:
         sys.exit("loop: run B's trace shows no code change")
     f_code = float(np.mean(f_cyc[:n_code]))
-    # drift of the slow nodes over the holds' last 20 ns (10 ns means: a dozen ckv periods)
+    # drift of the slow nodes over the last 20 ns before the main phase (10 ns means: a dozen ckv periods)
     te, we = measure.read_waves(folder / "waves_extra.txt", list(HOLD_NODES))
     drifts = {n: measure.window_mean_drift(te, we[n], t_main, 10e-9, 20e-9) for n in HOLD_NODES}
     run_cycle = deck.RUN_CYCLE[deck.rtl_map()]
@@ -271,15 +280,13 @@ def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre, lsb_hz):
     return ok, werr, f_code
 
 
-def prerun_b(out, header, netlist, vdd, band, fine0, f_target, b_deck, kappa, pair=True):
+def prerun_b(out, header, netlist, vdd, band, fine0, f_target, b_deck):
     """Run B's preset. First bias, DCO and the I/Q path alone (the power bench's pre-run
     deck) from rest for PRE_REST_S at fine0: the slow nodes settle (the operating point of
     that deck does not converge at ff_cold); B starts from them (.ic). Then B's own deck
     (b_deck(folder, fine, ic, ncyc, step_k) writes it, returns the main phase's start) to
-    its first REF cycle, at fine0 and PRE_DFINE above it, side by side: B's start
-    frequency at each; B's code on their secant. Returns dict codes, f, fine, ic.
-    Raises when a run fails or f does not rise with the code. pair=False: the run at
-    fine0 alone (no fine)."""
+    its first REF cycle at fine0: B's start frequency there. Returns dict codes [fine0],
+    f (that frequency), ic. Raises when a run fails."""
     import power
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -290,29 +297,32 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, b_deck, kappa, pa
     t, cols = dcolib.read_wave(slow0, len(power.SLOW))
     last = t >= t[-1] - 10e-9
     ic = {n: float(cols[last, k].mean()) for k, n in enumerate(power.SLOW)}
+    folder = out / f"pre_f{fine0}"
+    folder.mkdir(exist_ok=True)
+    t_main = b_deck(folder, fine0, ic, PRE_CYCLES, 1000)
+    proc = run_ngspice(folder / "loop.cir", folder / "loop.log")
+    proc.wait()
+    if proc.returncode != 0 or "fatal" in (folder / "loop.log").read_text(errors="replace").lower():
+        raise RuntimeError(f"the pre-run at fine {fine0} failed (ngspice exit {proc.returncode}); "
+                           f"see {folder / 'loop.log'}")
+    _, _, ref_r, ckv_r = main_rises(folder, t_main, PRE_CYCLES, vdd)
+    f = measure.cycle_frequency(np.r_[ref_r[:1], ref_r[0] + deck.T_REF], ckv_r)[0]
+    print(f"b: pre-run at fine {fine0}: {f / 1e9:.5f} GHz in its first REF cycle "
+          f"({(f / f_target - 1) * 1e6:+.0f} ppm)", flush=True)
+    return {"codes": [fine0], "f": (f,), "ic": ic}
 
-    def start_f(fine):
-        folder = out / f"pre_f{fine}"
-        folder.mkdir(exist_ok=True)
-        t_main = b_deck(folder, fine, ic, PRE_CYCLES, 1000)
-        proc = run_ngspice(folder / "loop.cir", folder / "loop.log")
-        proc.wait()
-        if proc.returncode != 0 or "fatal" in (folder / "loop.log").read_text(errors="replace").lower():
-            raise RuntimeError(f"the pre-run at fine {fine} failed (ngspice exit {proc.returncode}); "
-                               f"see {folder / 'loop.log'}")
-        _, _, ref_r, ckv_r = main_rises(folder, t_main, PRE_CYCLES, vdd)
-        f = measure.cycle_frequency(np.r_[ref_r[:1], ref_r[0] + deck.T_REF], ckv_r)[0]
-        print(f"b: pre-run at fine {fine}: {f / 1e9:.5f} GHz in its first REF cycle "
-              f"({(f / f_target - 1) * 1e6:+.0f} ppm)", flush=True)
-        return f
 
-    if not pair:
-        return {"codes": [fine0], "f": (start_f(fine0),), "fine": None, "ic": ic}
-    code1 = fine0 + PRE_DFINE if fine0 + PRE_DFINE <= 1023 else fine0 - PRE_DFINE
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        f0, f1 = ex.map(start_f, (fine0, code1))
-    fine = measure.secant_code((fine0, code1), (f0, f1), f_target)
-    return {"codes": [fine0, code1], "f": (f0, f1), "fine": fine, "ic": ic}
+def b_code(points, fine0, f0, f_target):
+    """B's fine code: the code at which one band's table, {code: f}, scaled by the ratio
+    f0 / table(fine0) that B's deck shows at fine0, gives f_target. Raises when the
+    scaled table does not hold the target."""
+    ratio = f0 / preset.table_f(points, fine0)
+    if not 0.9 < ratio < 1.1:
+        raise ValueError(f"B's deck runs {ratio:.4f} of the table at fine {fine0}")
+    code = preset.fine_for(points, f_target / ratio)
+    if code is None:
+        raise ValueError(f"the band's table holds no code for {f_target / ratio / 1e9:.5f} GHz")
+    return int(round(code))
 
 
 def pick_preset(table, f_target, out, kind):
@@ -373,34 +383,36 @@ def model_agreement(out, header, table, tau, duty, offset, runs):
 
 def characterise(out, f_target, kind, tau_given):
     """The DCO table (duty, fine gain), the TDC's tau and the stand-ins' fits at this
-    corner, in two ngspice runs at a time. Also the TDC's zero offset (cycles)."""
+    corner, side by side. Also the TDC's zero offset (cycles)."""
     import stand_ins
     import tdclib
     (out / "char_dco").mkdir(exist_ok=True)
     (out / "char_tdc").mkdir(exist_ok=True)
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=3) as ex:
         f_tab = ex.submit(stand_ins.dco_table, f_target, out / "char_dco")
         def tdc_side():
             off = {}
-            tau = tdclib.tau_ps(f_target, out / "char_tdc", offset=off) * 1e-12
-            fit = stand_ins.loads_fit(f_target, out / "char_tdc") if kind == "route" else None
-            return (tau_given * 1e-12 if tau_given else tau), fit, off["cycles"]
+            tau = tdclib.tau_ps(f_target, out / "char_tdc", offset=off, ref_periods=TAU_REF_PERIODS) * 1e-12
+            return (tau_given * 1e-12 if tau_given else tau), off["cycles"]
         f_tdc = ex.submit(tdc_side)
+        f_fit = ex.submit(stand_ins.loads_fit, f_target, out / "char_tdc") if kind == "route" else None
         table, duty = f_tab.result()
-        tau, fit, offset = f_tdc.result()
+        tau, offset = f_tdc.result()
+        fit = f_fit.result() if f_fit else None
     return table, duty, tau, fit, offset
 
 
 def b_decks(header, netlist, vdd, band, step_lsb, tau, kappa, step_s, lock_frac, mapping):
     """Writer of run B's deck and its pre-runs' (the same deck to their first REF cycle):
-    f(folder, fine, ic, ncyc, step_k, save=()) writes it at that fine code, started from the
-    slow nodes ic, and returns the main phase's start."""
-    def write(folder, fine, ic, ncyc, step_k, save=()):
+    f(folder, fine, ic, ncyc, step_k, save=(), tail_s=None) writes it at that fine code, started
+    from the slow nodes ic, and returns the main phase's start."""
+    def write(folder, fine, ic, ncyc, step_k, save=(), tail_s=None):
         w = deck.preset_writes(FCW, band, fine, tau, step_lsb, kappa, mapping)
         vvp = deck.build_vvp(folder, "b", mapping)
         deck.write_deck(Path(folder) / "loop.cir", kind="b", header=header, netlist=netlist, vvp=vvp, writes=w,
                         hold_s=B_HOLD, ncyc=ncyc, step_k=step_k, step_s=step_s, vdd=vdd, tau_ps=tau * 1e12,
-                        align=lock_frac, save=save, t_max=B_TMAX, preset_codes=(band, fine), ic=ic)
+                        align=lock_frac, align_edges=ALIGN_EDGES, save=save, t_max=B_TMAX,
+                        preset_codes=(band, fine), ic=ic, tail_s=tail_s)
         return deck.schedule(w, B_HOLD, ncyc)[0]
     return write
 
@@ -454,7 +466,7 @@ def main(argv=None):
         k_full = stand_ins.fine_gain_at(table[pick["band"]], pick["fine"])
         full_pre = prerun_b(out / "full_pre", header, netlist, vdd, pick["band"], pick["fine"], f_target,
                             b_decks(header, netlist, vdd, pick["band"], pick["step"], tau, k_full, step_s,
-                                    lock_frac, mapping), k_full, pair=False)
+                                    lock_frac, mapping))
         ratio = full_pre["f"][0] / preset.table_f(table[pick["band"]], pick["fine"])
         print(f"full: the DCO with its loads runs {(ratio - 1) * 100:+.3f} % off the table at band "
               f"{pick['band']} fine {pick['fine']}; preset for {f_target / ratio / 1e9:.5f} GHz on the table",
@@ -476,7 +488,7 @@ def main(argv=None):
     runs, plans = {}, {}
     a_kind = {"route": "a", "full": "full", "behav": "behav"}[kind]
     a_cycles = args.full_cycles if kind == "full" else A_CYCLES
-    a_hold = FULL_HOLD if kind == "full" else A_HOLD
+    a_hold = {"route": A_HOLD, "full": FULL_HOLD, "behav": BEHAV_HOLD}[kind]
     a_step = FULL_STEP_CYCLE if kind == "full" else A_STEP_CYCLE
     names = {"route": "a", "full": "full", "behav": "behav"}
     fa = out / names[kind]
@@ -486,6 +498,7 @@ def main(argv=None):
     if kind == "route":
         extra["dco_table"] = deck.table_dco(fa / "table_dco.spice", table, duty)
         extra["fit"] = fit
+        extra["preset_codes"] = (pick["band"], pick["fine"])
     if kind == "full":
         extra.update(preset_codes=(pick["band"], pick["fine"]), ic=full_pre["ic"], t_max=B_TMAX)
     else:
@@ -495,7 +508,8 @@ def main(argv=None):
     vvp = deck.build_vvp(fa, a_kind, mapping)
     deck.write_deck(fa / "loop.cir", kind=a_kind, header=header, netlist=netlist, vvp=vvp,
                     writes=w_a, hold_s=a_hold, ncyc=a_cycles, step_k=a_step, step_s=step_s,
-                    vdd=vdd, tau_ps=tau * 1e12, align=lock_frac,
+                    vdd=vdd, tau_ps=tau * 1e12, align=lock_frac, align_edges=64 if kind == "behav" else ALIGN_EDGES,
+                    tail_s=TAIL_S,
                     **({"t_max": A_TMAX} if kind == "route" else {}), **extra)
     plans[names[kind]] = deck.schedule(w_a, a_hold, a_cycles)[0]
     t_sim = time.time()
@@ -509,12 +523,13 @@ def main(argv=None):
         def start_b():
             fb = out / "b"
             fb.mkdir(exist_ok=True)
-            b_pre.update(prerun_b(fb / "pre", header, netlist, vdd, pick["target_band"],
-                                  int(round(pick["target_fine"])), f_target, b_deck, kappa))
-            print("b: pre-runs at fine " + ", ".join(f"{c}: {f / 1e9:.5f} GHz" for c, f in
-                                                      zip(b_pre["codes"], b_pre["f"]))
-                  + f"; B starts at fine {b_pre['fine']}", flush=True)
-            plans["b"] = b_deck(fb, b_pre["fine"], b_pre["ic"], B_CYCLES, B_STEP_CYCLE, save=HOLD_NODES)
+            fine0 = int(round(pick["target_fine"]))
+            b_pre.update(prerun_b(fb / "pre", header, netlist, vdd, pick["target_band"], fine0, f_target, b_deck))
+            b_pre["fine"] = b_code(table[pick["target_band"]], fine0, b_pre["f"][0], f_target)
+            print(f"b: B's deck runs {(b_pre['f'][0] / preset.table_f(table[pick['target_band']], fine0) - 1) * 100:+.3f} "
+                  f"% off the table at fine {fine0}; B starts at fine {b_pre['fine']}", flush=True)
+            plans["b"] = b_deck(fb, b_pre["fine"], b_pre["ic"], B_CYCLES, B_STEP_CYCLE, save=HOLD_NODES,
+                                tail_s=TAIL_S)
             b_run["writes"] = deck.preset_writes(FCW, pick["target_band"], b_pre["fine"], tau, pick["step"],
                                                  kappa, mapping)
             return run_ngspice(fb / "loop.cir", fb / "loop.log"), fb
@@ -528,10 +543,7 @@ def main(argv=None):
     locked = ok_a
     if kind == "route":
         tb = table[pick["target_band"]]
-        if len(b_pre["codes"]) == 2:        # the DCO's step a LSB at B's code: the pre-runs' secant
-            lsb_hz = (b_pre["f"][1] - b_pre["f"][0]) / (b_pre["codes"][1] - b_pre["codes"][0])
-        else:
-            lsb_hz = stand_ins.fine_gain_at(tb, b_pre["fine"]) * b_pre["f"][0]
+        lsb_hz = stand_ins.fine_gain_at(tb, b_pre["fine"]) * b_pre["f"][0]   # the table's gain at B's code
         ok_b, werr_b, f_b = judge_b(out / "b", plans["b"], vdd, tau_t, B_HOLD, int(round(pick["target_fine"])),
                                     b_pre, lsb_hz)
         locked = int(ok_a and ok_b)

@@ -20,11 +20,13 @@
 //   main   REF at 50 MHz: its first sampling edge is the second start's preset
 //          (the same codes), so that the loop starts from fresh words; from REF
 //          cycle step_k on, every edge comes step_ps later (the phase step); after
-//          ncyc cycles or at stop_req, done rises half a cycle after the last fall.
+//          ncyc cycles or at stop_req, done rises tail_ps (half a cycle unless given)
+//          after the last fall.
 // With +align the first main rising edge is placed at the fraction align_milli
 // / 1000 of a ckv period after a ckv rising edge, both as seen at their nodes:
-// the DCO's period is taken from the last 64 ckv edges, and the delay of
-// REF's path (source, bridge, clock buffer) from the burst's edges.
+// the DCO's period is taken from the last align_edges (at most 64) ckv edges,
+// and the delay of REF's path (source, bridge, clock buffer) from the burst's
+// edges.
 // The writes come from regs.txt (one "addr data" pair a line, decimal), written
 // by the bench; the last one is the CTRL write that starts the loop.
 // The logic samples its register port on REF's rising edge, or on its falling
@@ -48,7 +50,8 @@ module loop_stim (
 );
   localparam integer MAXW = 32;
   integer t_rst = 3000, t_burst0 = 4000, burst_ps = 2000, hold_ps = 0;
-  integer t_ref = 20000, ncyc = 10, step_k = 1000, step_ps = 0, align = 0, align_milli = 500;
+  integer t_ref = 20000, ncyc = 10, step_k = 1000, step_ps = 0, align = 0, align_milli = 500, align_edges = 64;
+  integer tail_ps = -1;
   integer refine = 0, f_target_khz = 1200000, kappa_ppb = 125000, hold2_ps = 0, fine_old, fine_new, pass;
   real    f_meas, f_prev, slope;
   integer nw, fd, r, a, d, i, n_burst, fl_i, fh_i, fl_addr = 5, fh_addr = 6;
@@ -63,7 +66,7 @@ module loop_stim (
   localparam logic SAMPLE_LEVEL = 1'b1;
 `endif
 
-  // ---- ckv edges as seen: the last 16, and a tally per REF cycle -----------
+  // ---- ckv edges as seen: the last 64, and a tally per REF cycle -----------
   real    ck_t [0:63];
   integer ck_n = 0, ck_tally = 0;
   always @(posedge ckv_seen) begin
@@ -124,6 +127,9 @@ module loop_stim (
     void'($value$plusargs("step_ps%d", step_ps));
     void'($value$plusargs("align%d", align));
     void'($value$plusargs("align_milli%d", align_milli));
+    void'($value$plusargs("align_edges%d", align_edges));
+    void'($value$plusargs("tail_ps%d", tail_ps));
+    if (tail_ps < 0) tail_ps = t_ref / 2;
     nw = 0;
     fd = $fopen("regs.txt", "r");
     if (fd == 0) begin
@@ -180,8 +186,12 @@ module loop_stim (
     // main phase: place the first rising edge
     t_now = $realtime;
     d_ref = (d_n > 0) ? d_sum / d_n : 0.0;
-    if (align != 0 && ck_n >= 65) begin
-      per = (ck_t[(ck_n - 1) % 64] - ck_t[ck_n % 64]) / 63.0;
+    if (align_edges < 2 || align_edges > 64) begin
+      $display("loop_stim: align_edges %0d outside 2..64", align_edges);
+      $fatal(1);
+    end
+    if (align != 0 && ck_n > align_edges) begin
+      per = (ck_t[(ck_n - 1) % 64] - ck_t[(ck_n - align_edges) % 64]) / (align_edges - 1.0);
       t_r0 = ck_t[(ck_n - 1) % 64] + per * (align_milli / 1000.0) - d_ref;
       while (t_r0 - t_ref / 2 < t_now + 200.0) t_r0 = t_r0 + per;
       $display("loop_stim: align at %0.1f ps, ckv period %0.3f ps, REF path %0.1f ps", t_r0, per, d_ref);
@@ -200,6 +210,6 @@ module loop_stim (
       #(t_ref / 2) begin refo = 1'b1; k = i; end
     end
     #(t_ref / 2) refo = 1'b0;
-    #(t_ref / 2) done = 1'b1;
+    #(tail_ps) done = 1'b1;
   end
 endmodule

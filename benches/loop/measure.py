@@ -233,22 +233,6 @@ def window_mean_drift(t, v, t_end, span, gap):
     return mean(t_end - span, t_end) - mean(t_end - gap - span, t_end - gap)
 
 
-def secant_code(codes, freqs, f_target, lo=0, hi=1023):
-    """The fine code for f_target on the secant through two measured (code, f) points.
-    Raises when the codes are equal, f does not rise with the code, or the code falls
-    outside lo..hi."""
-    (c0, c1), (f0, f1) = codes, freqs
-    if c0 == c1:
-        raise ValueError("two equal codes make no secant")
-    slope = (f0 - f1) / (c0 - c1)
-    if slope <= 0:
-        raise ValueError(f"f does not rise with the code ({c0}: {f0:.6g}, {c1}: {f1:.6g})")
-    code = int(round(c0 + (f_target - f0) / slope))
-    if not lo <= code <= hi:
-        raise ValueError(f"the secant's code {code} lies outside {lo}..{hi}")
-    return code
-
-
 def step_response_error(w_run, w_model, step):
     """Model against a run on the same phase step, in %: 100 x the rms over the cycles of
     the difference of the two responses, each taken from its own value at index 0 (the

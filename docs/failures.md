@@ -491,3 +491,17 @@ named.
    10-30 ns read 7.67 mW (power moves with REF's phase): kept the main run;
    the pre-run lean (codes through resistors, 6 fF divider loads, 70 ns),
    304 -> 220 s.
+7. **Attempts at the loop bench's CPU** (5 900 s of ngspice at tt, 7 850 at
+   ff_cold): run A's time step 60 ps in place of 30 took 26 % fewer steps
+   but 9 % less CPU (device evaluation is 78 % of its analysis) and read a
+   TDC word a stage apart: not taken. Kept: the TDC's stage delay in 7-period
+   REF cycles (525 -> 177 s, tau equal at tt and ff_cold, +0.4 % at ss_hot),
+   one pre-run of B (B's code the table's for the target over the ratio that
+   the pre-run shows, 372 against the secant's 371 at tt), A's table DCO at
+   the preset's codes from time 0 with 2 ns holds, REF placed from 24 edges,
+   runs ending 1 ns after their last REF fall: 4 435 s at tt, 6 338 at
+   ff_cold, locked 1, step_err 8.73 and 9.70 %. Run A is about 34 cycles of
+   55 s: its coarse step, the gear, the step at cycle 8, a 7-cycle settle and
+   the 16-cycle lock count. A_AFTER_LOCK 1 was tried and undone: at ss_hot e
+   moves from -0.008 to +0.117 cycle within the last 16 cycles up to lock,
+   a drift at the 1/8-cycle bound.
