@@ -252,7 +252,7 @@ section and number.
    * - T8 the model compared from another starting point
      - A's step falls inside the gear, B starts up to 955 ppm off: 20.9 % at tt, 29.6 % at ss_hot.
      - high
-     - The model started from the run's own state (writes, starts, e at cycle 0, step cycle; B at its own start frequency); B started on its own deck's secant. A's step after the gear not kept: A then ran 72 cycles, twice the loop bench's CI share; the model replays the gear instead.
+     - The model started from the run's own state (writes, starts, e at cycle 0, step cycle; B at its own start frequency); B started from one pre-run of its own deck (the table's code over the ratio it shows). A's step after the gear not kept: A then ran 72 cycles, twice the loop bench's CI share; the model replays the gear instead.
      - model_agreement at every corner (loop bench).
      - Built; A's step stays at cycle 8 (listed as loop-a-step-after-gear). CI of ad9393e: tt 10.99 / 4.34, ss_hot 12.92 / 17.97, ff_cold 4.10 / 1.44 (A / B); with the step after the gear tt 11.17 / 3.52, ss_hot 10.71 / 15.98 (recomputed); failure notes, closed loop, 31.
    * - T9 a correction after each band step mistakes a phase step

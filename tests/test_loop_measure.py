@@ -477,3 +477,23 @@ def test_deck_carries_the_align_window_and_refuses_a_wrong_one(tmp_path):
     for n in (1, 65):
         with pytest.raises(ValueError):
             deck.write_deck(tmp_path / "x.cir", align_edges=n, **kw)
+
+
+def test_deck_names_the_vvp_by_its_bare_name_beside_it(tmp_path):
+    # ngspice lower-cases the model line: a folder with capitals must not reach sim_args
+    src = tmp_path / "Run_X" / "loop_cosim_b.vvp"
+    src.parent.mkdir()
+    src.write_text("vvp")
+    run = tmp_path / "Deck_Y"
+    run.mkdir()
+    w = deck.preset_writes(24, 56, 726, 38e-12, 41, 140e-6, "new")
+    deck.write_deck(run / "loop.cir", kind="behav", header="h.spice", netlist=None, vvp=src, writes=w,
+                    hold_s=2e-9, ncyc=4, step_k=2, step_s=250e-12, vdd=1.8)
+    text = (run / "loop.cir").read_text()
+    assert 'sim_args=["loop_cosim_b.vvp" "+trace"' in text
+    assert "Run_X" not in text and (run / "loop_cosim_b.vvp").read_text() == "vvp"
+    caps = tmp_path / "Loop_B.vvp"
+    caps.write_text("vvp")
+    with pytest.raises(ValueError):
+        deck.write_deck(run / "c.cir", kind="behav", header="h.spice", netlist=None, vvp=caps, writes=w,
+                        hold_s=2e-9, ncyc=4, step_k=2, step_s=250e-12, vdd=1.8)

@@ -22,6 +22,7 @@ places that follow the logic's register map and its names.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -314,8 +315,14 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     if kind == "a":
         plus.append(f"+cnt_delay_ps{max(0, int(round((fit['cnt_delay_s'] - COSIM_DELAY) * 1e12)))}")
     # plusargs carry no '=' (ngspice would read it as an expression); the trace goes to
-    # loop_trace.txt in the folder that ngspice runs in
-    args = " ".join(f'"{p}"' for p in [str(vvp), "+trace"] + plus)
+    # loop_trace.txt in the folder that ngspice runs in. ngspice lower-cases the model
+    # line, sim_args too: the .vvp goes by its bare name, beside the deck
+    vvp, here = Path(vvp), Path(path).parent
+    if vvp.exists() and vvp.resolve() != (here / vvp.name).resolve():
+        shutil.copy2(vvp, here / vvp.name)
+    if vvp.name != vvp.name.lower():
+        raise ValueError(f"write_deck: {vvp.name} has capitals, which ngspice would lower")
+    args = " ".join(f'"{p}"' for p in [vvp.name, "+trace"] + plus)
     L.append(f'.model logic d_cosim simulation="ivlng" sim_args=[{args}] delay={COSIM_DELAY:g}')
     # one input list (tdc, cnt, clk) and one output list (dout, aux), filling the ports in order
     L.append(f"alogic [{' '.join(dins)} dref dckv dckr] [{' '.join(douts + auxs)}] logic")

@@ -505,3 +505,11 @@ named.
    the 16-cycle lock count. A_AFTER_LOCK 1 was tried and undone: at ss_hot e
    moves from -0.008 to +0.117 cycle within the last 16 cycles up to lock,
    a drift at the 1/8-cycle bound.
+8. **The loop bench's runs saw no REF in a clean clone under /work/ci_run_7xeX**
+   (the CI of f3e132a, stopped at 20 minutes): ngspice lower-cases the
+   d_cosim model line, sim_args too, so Icarus could not open the .vvp at
+   its absolute path (`.../ci_run_7xex/...`) and the logic never ran; the
+   pre-run of B then found no REF edge. Earlier clones lay in lower-case
+   folders. Fix: the .vvp goes by its bare name beside the deck (copied
+   there), a name with capitals is refused, and a test writes a deck from
+   folders with capitals.
