@@ -75,7 +75,7 @@ test-rtl:
 	bash tests/rtl/run.sh
 
 signoff: deps
-	signoff run -j 64 signoff/pll.toml
+	signoff run -j 128 signoff/pll.toml
 
 # The committed plots, from the last `make signoff` run (tt folders of the dco and loop benches).
 RUN ?= build/signoff/pll/spec

@@ -121,7 +121,7 @@ at 35, ss_hot no lock in 90 cycles (docs/failures.md, closed loop, notes 25 and
 **CI's time.** The CI of 42810e5 took 28 min 0 s where it was made; on a
 second machine of the same kind the same commit took 68 minutes and failed
 (benches past their time-outs). `.ci/run` now starts every bench at once
-(`signoff run -j 64`) and `benches/simgate.py` starts their ngspice runs one a
+(`signoff run -j 128`) and `benches/simgate.py` starts their ngspice runs one a
 core, by priority (the loop bench, then the model, then the longer block
 benches); no bench limits itself by seconds, and every bench prints its ngspice
 CPU seconds (`ngspice_cpu_s`), which `.ci/run` adds up (`tools/cpu.py`). Measured
@@ -158,8 +158,8 @@ the counter fitted to its bench, TDC and retime on transistors, the logic in
 ngspice's `d_cosim`; run B, ten REF cycles with every analog block on
 transistors, started in lock from its preset's codes and node voltages; then
 the model on the same phase step), with a line a REF cycle as it runs, then
-the result table and the pending list (12 to 26 minutes on a machine shared
-with a few other runs; `CORNER=ss_hot` or `ff_cold` for the others):
+the result table and the pending list (40 minutes at tt on a machine shared
+with three other benches' runs; `CORNER=ss_hot` or `ff_cold` for the others):
 
     make loop
 
@@ -177,10 +177,11 @@ behavioural, a minute), `make signoff` (the whole sign-off, as CI runs it), `mak
 hold of the mapped logic), `make loop-linear` and `make noise` (the linear loop
 and the noise budget), `make spur CORNER=...` (the reference-spur estimate, about
 7 minutes; outside CI), `make plots`. `.ci/run` installs what the project uses,
-builds, runs `signoff run -j 64` on every configuration in `signoff/` (every
+builds, runs `signoff run -j 128` on every configuration in `signoff/` (every
 bench starts at once; `benches/simgate.py` starts their ngspice runs one a core,
 by priority), prints the benches' ngspice CPU seconds (`tools/cpu.py`), the
-pending list and the result table, runs `make test` and prints its own time.
+pending list and the result table, runs `make test` beside the sign-off and
+prints its output after it, and prints its own time.
 
 Tools, all on the machine: signoff, ngspice 45 (with `d_cosim` and Icarus's
 `ivlng`), Icarus Verilog, Verilator, Yosys (with `read_slang`), OpenSTA, and the

@@ -513,3 +513,10 @@ named.
    folders. Fix: the .vvp goes by its bare name beside the deck (copied
    there), a name with capitals is refused, and a test writes a deck from
    folders with capitals.
+9. **-j 64 held benches back** (CI of 24e042b): the sign-off has 104 bench
+   runs (46 iq, 23 outbuf, 6 ckbuf and the rest), so the hand-over, counter,
+   retime and I/Q buffer benches did not start until iq runs, waiting in the
+   ngspice queue at the lowest priority, ended; the retime bench's 20-minute
+   time-out would have counted its wait behind the loop, model and hand-over
+   runs. Fix: -j 128, every bench at once, and the retime's time-out 115
+   minutes as every other bench's.
