@@ -66,18 +66,18 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 
 | row (limit) | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|
-| lock_typical and lock_corners: loop.locked (= 1: A locks and holds, B counts right every cycle with a first correction of the right sign; CI of ad9393e on this machine) | 1 | 1 | 1 | met |
-| run A (CI of ad9393e on this machine): lock cycle (REF step +0.3 cycle at cycle 8; the run ends 5 cycles after lock) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) | 33 / 1 / 0.074 / 0.022 (0.049) | 33 / 1 / 0.088 / 0.046 (0.063) | 33 / 1 / 0.0504 / 0.0288 (0.0386) | met |
-| run B (CI of ad9393e on this machine): count errors / first correction right / start frequency error on the secant of two pre-runs of B's own deck, ppm (LSB) | 0 / 1 / +3 (0.02) | 0 / 1 / -5 (-0.05) | 0 / 1 / -130 (-0.97) | met |
-| lock_time, *model*: cold start to lock, worst FCW 12 to 24 (<= 5 us) | 3.82 (FCW 13) | 3.94 (FCW 16) | 4.28 (FCW 23) | met |
-| bandwidth, *model*: -3 dB of the closed-loop phase transfer (the linear loop as built fitted to the RTL loop's steps), FCW 12 and 24 (1 to 3 MHz) | 1.784, 1.531 | 1.623, 2.036 | 1.911, 1.814 | met |
+| lock_typical and lock_corners: loop.locked (= 1: A locks and holds, B counts right every cycle with a first correction of the right sign; CI of 24e042b on this machine) | 1 | 1 | 1 | met |
+| run A (CI of 24e042b on this machine): lock cycle (REF step +0.3 cycle at cycle 8; the run ends 5 cycles after lock) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) | 32 / 1 / 0.059 / 0.036 (0.049) | 33 / 1 / 0.082 / 0.051 (0.064) | 33 / 1 / 0.054 / 0.034 (0.039) | met |
+| run B (CI of 24e042b on this machine): count errors / first correction right / start frequency error from one pre-run of B's own deck and the table's curve, ppm (LSB; one LSB aimed at) | 0 / 1 / -179 (-1.18) | 0 / 1 / -112 (-0.90) | 0 / 1 / -52 (-0.37) | met; start at tt pending |
+| lock_time, *model* (CI of 24e042b): cold start to lock, worst FCW 12 to 24 (<= 5 us) | 3.90 (FCW 15) | 3.94 (FCW 15) | 4.02 (FCW 16) | met |
+| bandwidth, *model* (CI of 24e042b): -3 dB of the closed-loop phase transfer (the linear loop as built fitted to the RTL loop's steps), FCW 12 and 24 (1 to 3 MHz) | 1.490, 1.911 | 1.689, 1.555 | 1.623, 1.718 | met |
 | track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 0 | 0 | 0 | pending |
-| track_fine, *model*: fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 22.8; frozen 50 | 44.1; frozen 50 | pending (ff_cold) |
+| track_fine, *model* (CI of 24e042b): fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 22.7; frozen 50 | 43.9; frozen 50 | pending (ff_cold) |
 | model assertions (project row): pole radius (<= 0.95, delay 3 cycles as built) / step inside 1/e within 25 cycles / ramp residual at band steps (<= 1.5 MHz) | 0.9455 / 10 to 11 / 7.2 MHz | 0.9455 / 9 to 11 / 10.6 MHz | 0.9455 / 10 to 11 / 6.8 MHz | pending (residual) |
 | noise_budget_case, *model*: published case (3.15 to 3.17 MHz) | 3.162 | | | met |
 | ref_spur, *model* from a transistor run (`make spur`, outside CI; run `benches/spur/spur.toml` at tt on commit a5ff33f) (<= -35 dBc) | -19.1 (f_ref/2 tone -43.9) | | | pending |
 | random_jitter | not printed: the DCO's device noise comes with the drawn DCO | | | pending |
-| model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state (writes, starts, e at cycle 0, step cycle; B's start frequency), rms difference over the step (<= 20 %; CI of ad9393e on this machine) | 10.99 (A; B 4.34) | 17.97 (B; A 12.92) | 4.10 (A; B 1.44) | met |
+| model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state (writes, starts, e at cycle 0, step cycle; B's start frequency), rms difference over the step (<= 20 %; CI of 24e042b on this machine) | 8.44 (A; B 7.12) | 15.53 (B; A 12.53) | 9.86 (A; B 1.91) | met |
 | dco_fmin / dco_fmax (<= 0.6 / >= 1.2 GHz) | 0.388 / 2.349 | 0.313 / 2.055 | 0.506 / 2.714 | met |
 | dco_band_step (<= 0.5; project row <= 0.25) / non-monotonic steps (project row 0) | 0.146 / 0 | 0.185 / 2 | 0.136 / 0 | pending (ss_hot monotonic) |
 | bank carries (band 2^k - 1 to 2^k at fine 0 and 1023) that do not lower f (project row 0); bank bench, runs of this tree in a copy | 0 | 2 (into bands 8 and 32 at fine 1023: +0.364, +0.119 %) | 0 | pending (ss_hot) |
@@ -118,20 +118,22 @@ band step at cycle 38; edges right, phase drift 0.104 (4 061 s). Earlier records
 at 35, ss_hot no lock in 90 cycles (docs/failures.md, closed loop, notes 25 and
 28 to 30; pending `loop-full-lock`).
 
-**CI's time.** The CI of 42810e5 took 28 min 0 s where it was made; on a
-second machine of the same kind the same commit took 68 minutes and failed
-(benches past their time-outs). `.ci/run` now starts every bench at once
-(`signoff run -j 128`) and `benches/simgate.py` starts their ngspice runs one a
-core, by priority (the loop bench, then the model, then the longer block
-benches); no bench limits itself by seconds, and every bench prints its ngspice
-CPU seconds (`ngspice_cpu_s`), which `.ci/run` adds up (`tools/cpu.py`). Measured
-on this machine under load (schematic, tt, runs of this tree): the loop bench
-4 485 s of ngspice at ss_hot, the hand-over bench 1 579 s, the model bench about
-1 100 to 1 600 s, the dco bench 518 s, the tdc bench 390 s, each iq run 32 s. A
-clean-clone `.ci/run` of ad9393e on this machine (shared/ beside it, an empty
-HOME) had its three loop benches holding seven cores for over 40 minutes; its
-end was not reached in this session, and the sum of the benches' CPU seconds is
-over the 12 000 s aimed at (docs/failures.md, sign-off and CI).
+**CI's time.** CI is over its 45 minutes on 8 cores. The CI of a957169
+passed its 120-minute cut on the machine that judges a stop; on this machine
+the same tree's benches summed 39 700 s of ngspice. Every bench was then cut
+for its CPU (docs/failures.md, sign-off and CI, notes 5 to 9). The clean-clone
+`.ci/run` of 24e042b on this machine (shared/ beside it, an empty HOME, a
+folder with capitals) reached its verdict after 72 minutes (spec check 67
+minutes, faults 5; the tests beside it took 7), with 28 500 s of ngspice in the sign-off's
+benches (`tools/cpu.py`): loop 13 400 (4 199 / 3 539 / 5 661 s at tt / ss_hot /
+ff_cold; run A alone about 2 000 s, 34 to 38 REF cycles of 55 to 65 s with the
+TDC on transistors), hand-over 4 205, model 3 867 (1 081 to 1 576 a corner),
+dco 2 983, iq 1 390, tdc 964, counter about 940, power 189, retime 27. The
+loop bench is the critical path (38 to 58 minutes a corner under the full
+load), and the sum is over the 12 000 s aimed at. `.ci/run` starts every bench
+at once (`signoff run -j 128`), `benches/simgate.py` starts their ngspice runs
+one a core by priority, the tests run beside the sign-off, and no bench limits
+itself by seconds.
 
 ## Sign-off
 
@@ -140,12 +142,16 @@ of `signoff/pll.toml` at the corners tt, ss_hot and ff_cold and holds each
 figure to the locked limits of the specification (`signoff/pll.limits.toml`,
 an exact copy of the locked file) and to the project's own rows. Its last line
 is the verdict: only **SIGNOFF PASS** is signed off. The project is not
-signed off: the last whole run that ended (CI, commit 42810e5) ended
-**SIGNOFF OPEN**, 48 of 62 spec items passed and every failure on the pending
-list, `signoff/pending`, which also holds every part not built yet. The
-clean-clone CI of ad9393e on this machine had given the loop rows below when
-this README was written, and had not ended (its block benches were running). Three planted faults run in CI
-(band group, retime, logic); the fine-DAC fault runs at a release.
+signed off. The clean-clone CI of 24e042b on this machine ended **SIGNOFF
+FAIL** after 72 minutes: the spec check was OPEN (50 of 64 items passed, every
+failure on the pending list, `signoff/pending`, which also holds every part not
+built yet), and the faults check failed on the band-group fault, whose row
+(dco_bank_carries) fails on the clean tree at ss_hot, so that the fault can
+catch nothing there; the tool's message asks for that fault on the pending
+list, where it now stands (`pll:faults:fault-circuit-dco`). No whole run has
+been made since that entry; the last whole run that ended OPEN was the CI of
+42810e5. The retime and logic faults were caught; the fine-DAC fault runs at a
+release.
 
 ## Commands
 

@@ -520,3 +520,9 @@ named.
    time-out would have counted its wait behind the loop, model and hand-over
    runs. Fix: -j 128, every bench at once, and the retime's time-out 115
    minutes as every other bench's.
+10. **The band-group fault caught nothing** (CI of 24e042b, SIGNOFF FAIL):
+    its row, dco_bank_carries, already fails on the clean tree at ss_hot
+    (pending), and the sign-off counts a fault only where its row passes
+    clean. Not mended in this tree: the fault stands on the pending list,
+    as the tool asks, until the rebuilt DCO's bank passes that row; on
+    copies it is caught at tt (0 rises clean, 2 patched).
