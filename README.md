@@ -51,8 +51,9 @@ logic is in `rtl/`, one module a file.
 ## Results
 
 Unless a row says otherwise, every figure below comes from one run: the
-sign-off of `.ci/run` on a clean clone of commit 42810e5, 2026-12-21 (the loop
-rows: the CI of ad9393e on this machine, 2026-12-21)
+sign-off of `.ci/run` on a clean clone of commit 42810e5, 2026-12-21 (the rows
+that name it: the CI of 24e042b on this machine, 2026-12-21, whose benches had
+since been cut for CPU)
 (`signoff run signoff/pll.toml`; run folders `build/signoff/pll/spec/BENCH/CORNER`).
 Block figures are **schematic** (transistor subcircuits with estimated wire
 loads; nothing is extracted, no block is drawn yet); the rows marked *model*
