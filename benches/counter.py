@@ -313,8 +313,7 @@ def sweep_preset(f_ckv, t_wrap):
     return (MOD - n) % MOD
 
 
-DECK = """* counter bench: retime + counter, ckv {fghz:.4f} GHz, {nref} REF cycles of {refns:g} ns
-.include "{header}"
+SOURCES = """.include "{header}"
 .include "{netlist}"
 .include "{stdcells}"
 .option method=trap
@@ -327,14 +326,30 @@ DECK = """* counter bench: retime + counter, ckv {fghz:.4f} GHz, {nref} REF cycl
 Vsrc vsrc 0 {{vdd}}
 Vdut vdut 0 {{vdd}}
 
-* REF: 50 % duty, 50 ps edges, through a kit inverter (inverted pulse)
+* REF: 50 ps edges, through a kit inverter (inverted pulse)
 Vrefs refs 0 PULSE({{vdd}} 0 {tref0} {edge} {edge} {refpw} {refper})
 Xrefd refs 0 0 vsrc vsrc ref sky130_fd_sc_hd__inv_2
 * ckv: {fghz:.4f} GHz, 40 ps 10-90 % edges, through a kit inverter (inv_8: the DCO's
 * restoring stage drives the whole ckv load)
 Bckvs ckvs 0 {ckvsrc}
 Xckvd ckvs 0 0 vsrc vsrc ckv sky130_fd_sc_hd__inv_8
+"""
 
+RUN = """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {tstep} {tstop} 0 {tstep}
+wrdata {out} {saves}
+quit
+.endc
+.end
+"""
+
+DECK = ("* counter bench: retime + counter, ckv {fghz:.4f} GHz, {nref} REF cycles of {refns:g} ns\n"
+        + SOURCES + """
 * blocks under test
 Xret ref ckv ckr vdut 0 retime
 Xcnt ckv ckr cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 vdut 0 counter
@@ -352,53 +367,21 @@ Cc3 cnt3 0 6f     $ same
 Cc2 cnt2 0 6f     $ same
 Cc1 cnt1 0 6f     $ same
 Cc0 cnt0 0 6f     $ same
+""" + RUN)
+COUNT_SAVES = ("v(ckv) v(ckr) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) "
+               "v(xcnt.q7) v(xcnt.q6) v(xcnt.q5) v(xcnt.q4) v(xcnt.q3) v(xcnt.q2) v(xcnt.q1) "
+               "v(xcnt.q0) v(xcnt.cr) i(vdut)")
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {tstep} {tstop} 0 {tstep}
-wrdata {out} v(ckv) v(ckr) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0) v(xcnt.q7) v(xcnt.q6) v(xcnt.q5) v(xcnt.q4) v(xcnt.q3) v(xcnt.q2) v(xcnt.q1) v(xcnt.q0) v(xcnt.cr) i(vdut)
-quit
-.endc
-.end
-"""
-
-CAPTURE_DECK = """* retime capture bench: ckv {fghz:.4f} GHz, REF over {n} phases a ckv period
-.include "{header}"
-.include "{netlist}"
-.include "{stdcells}"
-.option method=trap
-.option klu
-
-Vsrc vsrc 0 {{vdd}}
-Vdut vdut 0 {{vdd}}
-
-* REF: one REF cycle is {m} ckv periods and 1/{n} of one, so each REF rise meets
-* ckv 1/{n} of a period later than the one before; 50 ps edges, through a kit inverter
-Vrefs refs 0 PULSE({{vdd}} 0 {tref0} {edge} {edge} {refpw} {refper})
-Xrefd refs 0 0 vsrc vsrc ref sky130_fd_sc_hd__inv_2
-Bckvs ckvs 0 {ckvsrc}
-Xckvd ckvs 0 0 vsrc vsrc ckv sky130_fd_sc_hd__inv_8
-
+# one REF cycle is m ckv periods and 1/n of one: each REF rise meets ckv 1/n of a
+# period later than the one before
+CAPTURE_DECK = ("* retime capture bench: ckv {fghz:.4f} GHz, REF over {n} phases a ckv period\n"
+                + SOURCES + """
 Xret ref ckv ckr vdut 0 retime
 
 Cckv ckv 0 36f    $ equivalent load: tdc and ckbuf ckv inputs (10 fF each), 10 fF wire estimate, counter ckv inverter (6 fF)
 Cref ref 0 5f     $ equivalent load: tdc REF buffer input (3 fF) + wire estimate (15 um)
 Cckr ckr 0 10f    $ wire estimate: 50 um to the counter (7.5 fF), its ckr inverter (2.5 fF)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran {tstep} {tstop} 0 {tstep}
-wrdata {out} v(ref) v(ckv) v(ckr)
-quit
-.endc
-.end
-"""
+""" + RUN)
 
 COLUMNS = ["v(ckv)", "v(ckr)"] + ["v(cnt%d)" % i for i in range(7, -1, -1)] + \
           ["v(xcnt.q%d)" % i for i in range(7, -1, -1)] + ["v(xcnt.cr)", "i(vdut)"]
@@ -434,7 +417,7 @@ def write_deck(workdir, tag, f_ckv, nref, ref_per, state, vdd):
         fghz=f_ckv / 1e9, nref=nref, refns=ref_per * 1e9, header=header, netlist=netlist,
         stdcells=stdcells, tref0=T_REF0, edge=EDGE, refpw=0.5 * ref_per - EDGE, refper=ref_per,
         ckvsrc=ckv_source(f_ckv), ic=preset(state, vdd),
-        tstep=per / 50.0, tstop=tstop, out="counter_%s.txt" % tag)
+        tstep=per / 50.0, tstop=tstop, out="counter_%s.txt" % tag, saves=COUNT_SAVES)
     path = os.path.join(workdir, "counter_%s.sp" % tag)
     with open(path, "w") as fh:
         fh.write(text)
@@ -463,7 +446,8 @@ def write_capture_deck(workdir, tag, f_ckv, shift):
         fghz=f_ckv / 1e9, n=CAP_PHASES, m=CAP_CYCLE, header=header, netlist=netlist,
         stdcells=stdcells, tref0=tref0, edge=EDGE,
         refpw=0.5 * CAP_CYCLE * per - EDGE, refper=ref_per, ckvsrc=ckv_source(f_ckv),
-        tstep=per / 50.0, tstop=tstop, out="counter_%s_ref.txt" % tag)
+        tstep=per / 50.0, tstop=tstop, out="counter_%s_ref.txt" % tag,
+        saves="v(ref) v(ckv) v(ckr)")
     path = os.path.join(workdir, "counter_%s.sp" % tag)
     with open(path, "w") as fh:
         fh.write(text)
