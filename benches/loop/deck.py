@@ -20,6 +20,7 @@ Every register write of the benches is made in preset_writes, and every
 hierarchical name of the logic that the trace reads is in TRACE_NAMES: the two
 places that follow the logic's register map and its names.
 """
+import math
 import os
 import re
 import shutil
@@ -192,8 +193,11 @@ def table_dco(path, table, duty):
     """The settling run's DCO: a subcircuit whose frequency is this corner's measured
     table, {band: {fine: f_hz}}, linear in the fine code between measured codes (a band
     outside the table takes the nearest one), and whose duty is the measured one.
-    Ports: pd band7..0 fine9..0 ckvs vdd vss; ckvs is the oscillator's ideal-edged
-    output, for a kit buffer to drive ckv."""
+    Ports: pd band7..0 fine9..0 ckvs vdd vss; ckvs is the oscillator's output, for a
+    kit buffer to drive ckv. The oscillator integrates its frequency into a phase (in
+    cycles) and shapes it as a tanh-squared sine at the measured duty: a digital
+    oscillator's ramp corners are time-step breakpoints, and cost A about a sixth of
+    its CPU (25 ns of deck a at tt)."""
     bands = sorted(table)
     if not bands or not 0.3 < duty < 0.7:
         raise ValueError(f"no table, or duty {duty} out of range")
@@ -211,11 +215,10 @@ def table_dco(path, table, duty):
          f"bband bcode vss v = {bits('band', 8)}",
          f"bfine fcode vss v = {bits('fine', 10)}",
          "bfreq fghz vss v = u(v(pd)-{vdd/2})*0.01 + (1-u(v(pd)-{vdd/2})) * (" + expr + ")",
-         "aosc fghz dckv table_dco_osc",
-         f".model table_dco_osc d_osc(cntl_array=[0 3] freq_array=[0 3e9] duty_cycle={duty:.4f} init_phase=0",
-         "+ rise_delay=1e-12 fall_delay=1e-12)",
-         "adac [dckv] [ckvs] table_dco_dac",
-         ".model table_dco_dac dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)",
+         "gphi 0 phi value = {v(fghz)*1e-3}  $ 1 mA a GHz into 1 pF: v(phi) in cycles",
+         "cphi phi 0 1p",
+         # high while sin(2 pi phi) > cos(pi duty); 40 ps edges at 1.2 GHz
+         f"bosc ckvs vss v = {{vdd}}/2*(1+tanh(6*(sin(6.283185307*v(phi)) - {math.cos(math.pi * duty):.6f})))",
          ".ends table_dco"]
     Path(path).write_text("\n".join(L) + "\n")
     return path
@@ -326,11 +329,15 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     L.append(f'.model logic d_cosim simulation="ivlng" sim_args=[{args}] delay={COSIM_DELAY:g}')
     # one input list (tdc, cnt, clk) and one output list (dout, aux), filling the ports in order
     L.append(f"alogic [{' '.join(dins)} dref dckv dckr] [{' '.join(douts + auxs)}] logic")
-    # the logic's outputs through kit buffers into the analog blocks
+    # the logic's outputs through kit buffers into the analog blocks; the table DCO reads
+    # levels only, so run A's codes come straight from the bridge
     outs = band + fine + ["pd"]
-    L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join('l' + n for n in outs)}] d2a")
-    for n in outs:
-        L.append(f"xbuf_{n} l{n} vss vss vdd vdd {n} sky130_fd_sc_hd__buf_2")
+    if kind == "a":
+        L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join(outs)}] d2a")
+    else:
+        L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join('l' + n for n in outs)}] d2a")
+        for n in outs:
+            L.append(f"xbuf_{n} l{n} vss vss vdd vdd {n} sky130_fd_sc_hd__buf_2")
     L.append("astat [dlock dlol ddone] [lock lol done] d2a")
     L.append("rlock lock 0 1meg")
     L.append("rlol lol 0 1meg")

@@ -523,6 +523,22 @@ named.
 10. **The band-group fault caught nothing** (CI of 24e042b, SIGNOFF FAIL):
     its row, dco_bank_carries, already fails on the clean tree at ss_hot
     (pending), and the sign-off counts a fault only where its row passes
-    clean. Not mended in this tree: the fault stands on the pending list,
-    as the tool asks, until the rebuilt DCO's bank passes that row; on
-    copies it is caught at tt (0 rises clean, 2 patched).
+    clean; on copies it is caught at tt (0 rises clean, 2 patched). Fix:
+    the fault is aimed at the dco bench's dco_band_step (step_over_fine
+    0.15 to 0.19 clean, 0.99 to 1.15 patched, limit 0.5), which costs the
+    faults check the dco bench (about 1 000 s of ngspice a corner).
+11. **Attempts at ngspice's cost a time step** (15 to 25 ns of the decks at
+    tt, four runs at once, whose times spread by about 10 %): abstol 1e-9
+    with vntol 1e-4, 4 % less CPU; reltol 3e-3, 7 to 10 %; reltol 2e-3 with
+    both, 24 %, but REF and ckv crossings moved by up to 1 ps. The hand-over
+    deck's time step at T/30 in place of T/50: 18 % less, but one retime
+    decision turned (ckr a whole ckv period later). Run B at ff_cold takes 6.5
+    Newton iterations a time point (5.1 at tt) and its operating point needs
+    true gmin stepping; gmin 1e-10 or abstol 1e-10 changed neither, rshunt
+    1e9 lost the operating point. The model bench's band table from fewer
+    runs: the bank's 8 bits as superposed periods missed bands by up to 4.5 %
+    (tt) and 11.8 % (ss_hot); the fine range f(1023)/f(0) interpolated from
+    every 16th band missed by up to 2 400 ppm (16 LSB) at tt, the carries
+    reaching it too. None taken. Eight copies of a 25-ns run A deck at once
+    took 73 to 80 s each against 67 s alone: CI's load adds about 12 % to
+    each run's CPU.

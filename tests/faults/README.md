@@ -10,7 +10,7 @@ patch; a bench that crashes is no catch.
 |---|---|---|
 | `retime_flop_a_ckvb.patch` | retime: flop A clocked from `ckvb` (the ckv falling edge) in place of `ckvi` | `retime_capture_phase` (retime bench; `handover_offset` on the handover bench fails too) |
 | `seq_one_discard.patch` | sequencer: one discarded word after a code write in place of two (`D = 1 + SETTLE_EXTRA`) | `logic_plant_bench` (logic bench) |
-| `dco_band4_group_on_band5.patch` | DCO: the 6-unit band group of bit 4 on node n1 switched by `band5` | `dco_bank_carries` (bank bench; `dco_band_step_plan` and `dco_band_monotonic` on the dco bench fail too) |
+| `dco_band4_group_on_band5.patch` | DCO: the 6-unit band group of bit 4 on node n1 switched by `band5` | `dco_band_step` (dco bench; `dco_band_step_plan`, `dco_band_monotonic` and the bank bench's `dco_bank_carries` fail too, but the last fails on the clean tree at ss_hot) |
 | `dco_fine_bits_8_9_swapped.patch` | DCO: the local inverters of fine DAC bits 8 and 9 on each other's input (`fine9` switches the 256 units, `fine8` the 512) | `lock_time` (model bench; `bandwidth` then has no figure) |
 
 ## What was run
@@ -58,7 +58,7 @@ run), clean and patched.
   about 1.5 times slower than the sweep's guessed period, with too few cycles
   in its window: a crash, which is no catch. The group of bit 4 moves at
   most 6 units, within the sweep's window at every corner.
-- `dco_fine_bits_8_9_swapped.patch` (run at a release only), model bench
+- `dco_fine_bits_8_9_swapped.patch`, model bench
   (`MODEL_JOBS=1`), schematic of bias, dco, tdc, retime and counter with the
   binary fine DAC of the tree (the logic before the gear fix of commit
   1b45988; not rerun since),
