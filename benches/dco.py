@@ -41,8 +41,9 @@ Figures (name = value):
 The per-band table goes to $SIGNOFF_DIR/dco_table.csv.
 
 Run time (the architecture, Benches and run budget: 8 minutes a corner): the sweep's runs
-go two at a time (WORKERS, the bench's two cores), and the code-step run (at the table's
-band for 1.2 GHz, which code_for keeps) beside the two code_for searches; every run is its
+go four at a time (WORKERS; benches/simgate.py holds every bench's runs to the
+cores), and the code-step run (at the table's band for 1.2 GHz, which code_for keeps)
+beside the two code_for searches; every run is its
 own deck, so the figures are those of runs one after another. The decks keep ngspice's
 default solver: KLU saved 7 % of a sweep run's CPU, but its round-off moved the slower
 bands' codes by up to 0.13 % (tt). The code-step run keeps its 90 ns from the kick to the
@@ -63,7 +64,7 @@ import simgate  # noqa: E402
 F_REF = 50e6
 F_HI, F_LO = 24 * F_REF, 12 * F_REF
 W30, W70 = 307, 716
-WORKERS = 2                 # ngspice runs side by side (the bench's two cores)
+WORKERS = 4                 # ngspice runs side by side (simgate holds them to the cores)
 
 
 def main():

@@ -266,7 +266,7 @@ section and number.
      - medium
      - Every fault in CI, on its shortest bench; the model bench within 8 minutes.
      - .ci/run prints the faults caught.
-     - Partly built: the retime fault runs in CI on the retime bench (retime_capture_phase, about 10 s of ngspice a corner) and the logic fault on the logic bench, both caught in the CI of 24e042b; the band-group fault runs on the bank bench, but its row fails clean at ss_hot, so the sign-off counts it as catching nothing (pending pll:faults:fault-circuit-dco); the fine-DAC fault (lock_time, model bench) stays at a release, since its model reruns would take CI near its cut on this machine (pending fault-model-in-ci).
+     - Built: every fault runs in CI: retime (retime bench, about 10 s of ngspice a corner), logic (logic bench), band group (dco bench's dco_band_step, since the bank bench's row fails clean at ss_hot), fine DAC (model bench's lock_time); all four caught in the CI of 8bdb325 on this machine. The model bench is not yet within its 8 minutes (pending model).
    * - T11 the lock window is the loop's own wander at ss_hot
      - Window 0.126 cycle, two TDC steps; a settled loop reads e down to -0.137.
      - high
