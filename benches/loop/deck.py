@@ -195,9 +195,9 @@ def table_dco(path, table, duty):
     outside the table takes the nearest one), and whose duty is the measured one.
     Ports: pd band7..0 fine9..0 ckvs vdd vss; ckvs is the oscillator's output, for a
     kit buffer to drive ckv. The oscillator integrates its frequency into a phase (in
-    cycles) and shapes it as a tanh-squared sine at the measured duty: a digital
-    oscillator's ramp corners are time-step breakpoints, and cost A about a sixth of
-    its CPU (25 ns of deck a at tt)."""
+    cycles) and squares up its sine with tanh at the measured duty: a digital
+    oscillator's ramp corners are time-step breakpoints (this form and the code lines
+    without kit buffers took a sixth off run A's CPU, 25 ns of deck a at tt)."""
     bands = sorted(table)
     if not bands or not 0.3 < duty < 0.7:
         raise ValueError(f"no table, or duty {duty} out of range")

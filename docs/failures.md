@@ -542,3 +542,21 @@ named.
     reaching it too. None taken. Eight copies of a 25-ns run A deck at once
     took 73 to 80 s each against 67 s alone: CI's load adds about 12 % to
     each run's CPU.
+12. **CI of 8bdb325 took 93 min 48 s** (this machine, SIGNOFF OPEN, faults 4
+    of 4 caught): spec check 4 287 s for 26 709 s of ngspice (3 340 s on 8
+    cores), faults check 1 324 s for 6 599 s. Cause: the counter bench's
+    first run, at priority 0, waited until the loop, model, hand-over and dco
+    runs drained, and its chain then ran last (ending at 4 229 to 4 288 s),
+    the tdc bench's likewise; in the faults check the dco bench's sweep ran
+    two at a time behind the model's runs, and the model's block runs three
+    at a time. Fix: counter and tdc at priority 1, the dco sweep four runs at
+    once, the model's block runs four at once (no figure depends on them):
+    the CI of 665109b took 89 min 59 s (spec check 4 275 s, faults 1 112 s),
+    the same figures.
+    The sum itself stays over the 12 000 s aimed at: decks with the TDC on
+    transistors (1 212 of the whole loop's 1 807 MOSFETs) take 64 % of it
+    (CI of 24e042b), each of their time steps costing every device's
+    evaluation whether it switches or not. A stray ngspice run of an
+    experiment (run B's deck at ff_cold, left running when its wrapper was
+    stopped) held one core through this CI and the next; benches/simgate.py
+    counts every ngspice process, so both ran their benches on seven cores.
