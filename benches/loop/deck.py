@@ -332,10 +332,9 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     # the logic's outputs through kit buffers into the analog blocks; the table DCO reads
     # levels only, so run A's codes come straight from the bridge
     outs = band + fine + ["pd"]
-    if kind == "a":
-        L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join(outs)}] d2a")
-    else:
-        L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join('l' + n for n in outs)}] d2a")
+    buffered = kind != "a"
+    L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join(('l' if buffered else '') + n for n in outs)}] d2a")
+    if buffered:
         for n in outs:
             L.append(f"xbuf_{n} l{n} vss vss vdd vdd {n} sky130_fd_sc_hd__buf_2")
     L.append("astat [dlock dlol ddone] [lock lol done] d2a")

@@ -266,8 +266,8 @@ ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
     30 cycles to null the phase).
 26. **A fault aimed at the model's bandwidth row stopped the model bench**
     (fine bits 8 and 9 swapped): a stop is no catch. Fix: the fit takes the DAC as
-    measured: lock_time 12 us at the three corners. It runs at a release only
-    (release = true).
+    measured: lock_time 12 us at the three corners. It ran at a release only
+    until the CI of 8bdb325, which reruns the model bench for it (caught).
 27. **Attempt at model_agreement: run A at tt 20.5 %** (limit 20 %; commit
     3a7c754; ss_hot 16.5 %, ff_cold 15.0 %; B 4.4, 13.8 and 1.8 %): A's step falls
     inside the 1.5x gear after its coarse step. Attempts: B's start frequency
