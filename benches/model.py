@@ -418,13 +418,13 @@ def report(p, raw, out, jobs, rtl, wall0):
                 fails.append(f"FCW {fcw} step {s:+.1f}: error not inside 1/e within {STEP_1E_CYCLES} cycles")
             worst_1e = max(worst_1e, n if n is not None else 10 ** 6)
 
-    # ---- lock window above one TDC step ----------------------------------------------------
+    # ---- lock window above one TDC step, below the loss threshold --------------------------
     tau_hot = max(p["tau_ps"] * (1 + p["b1"] * (t - t_m) + p["b2"] * (t - t_m) ** 2) for t in (-40, 27, 125))
     step_max = tau_hot * 1e-12 * 24 * run.F_REF
-    win = max(1 / 8, 2 * step_max)
+    win = min(max(1 / 8, 3 * step_max), 7 / 32)
     say("lock_window_over_step", win / step_max)
-    if not win > step_max:
-        fails.append("lock window not above one TDC step")
+    if not step_max < win < 0.25:
+        fails.append("lock window not between one TDC step and 1/4 cycle")
 
     # ---- pole radius (the linear loop) ----------------------------------------------------
     try:

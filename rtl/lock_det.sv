@@ -1,8 +1,9 @@
 // lock_det: lock and loss-of-lock indication.
 //
-//   lock: 16 consecutive cycles with |e| < max(1/8 cycle, 2 tau/T)
-//         (Q12: max(512, 2 tau_t)), so the window stays above one TDC step
-//         even at tau/T = 0.072 (design review R2).
+//   lock: 16 consecutive cycles with |e| < max(1/8 cycle, 3 tau/T), at most
+//         7/32 cycle (Q12: 512 <= 3 tau_t <= 896). A settled loop's limit
+//         cycle reads e up to 2.2 TDC steps (ss_hot); three steps hold it
+//         with margin, and 7/32 stays below the loss threshold of 1/4.
 //   lol:  once lock has been shown, 4 consecutive cycles with |e| > 1/4 cycle
 //         (1024), or fine at a rail (0 or 1023) for 64 consecutive cycles.
 //         It drops lock, pulses lol_ev (the sequencer goes back to ACQUIRE
@@ -27,7 +28,8 @@ module lock_det
 );
 
   logic [EW-1:0] mag;
-  logic [12:0]   thr;
+  logic [13:0]   tau3;
+  logic [13:0]   thr;
   logic          near, far, rail;
   logic [4:0]    near_cnt;   // to 16
   logic [2:0]    far_cnt;    // to 4
@@ -35,7 +37,8 @@ module lock_det
   logic          armed;
 
   assign mag  = e[EW-1] ? EW'(-e) : EW'(e);
-  assign thr  = ({tau_t, 1'b0} > 13'd512) ? {tau_t, 1'b0} : 13'd512;
+  assign tau3 = {2'b00, tau_t} + {1'b0, tau_t, 1'b0};
+  assign thr  = (tau3 < 14'd512) ? 14'd512 : (tau3 > 14'd896) ? 14'd896 : tau3;
   assign near = mag < EW'(thr);
   assign far  = mag > EW'(1024);
   assign rail = (fine == 10'd0) || (fine == 10'd1023);

@@ -53,8 +53,9 @@ def test_read_trace_empty_fails(tmp_path):
 
 
 def test_lock_window():
-    assert measure.lock_window(0.0456) == 0.125                   # 1/8 cycle wins at tt
-    assert measure.lock_window(0.072) == pytest.approx(0.144)     # tau/T = 0.072 (finding R2): 2 tau/T wins
+    assert measure.lock_window(0.0386) == 0.125                   # ff_cold: 1/8 cycle wins
+    assert measure.lock_window(0.0635) == pytest.approx(0.1905)   # ss_hot: three TDC steps
+    assert measure.lock_window(0.08) == pytest.approx(7 / 32)     # held below the loss threshold of 1/4
 
 
 def test_judge_lock_met_from_file():
@@ -63,11 +64,24 @@ def test_judge_lock_met_from_file():
     assert locked == 1 and k == 30 and worst == pytest.approx(1 / 256)
 
 
-def test_judge_lock_excursion_after_lock_fails():
-    e = [0] * 10 + [40] + [0] * 9          # |e| = 40/256 > 1/8 after lock rose
+def test_judge_lock_wander_after_lock_holds():
+    e = [0] * 10 + [40] * 3 + [0] * 7      # |e| = 40/256 > 1/8 after lock rose, inside 1/4
     lock = [0] * 5 + [1] * 15
     locked, k, worst = measure.judge_lock(trace_rows(e, lock), 0.125, after_row=2)
-    assert locked == 0 and k == 5 and worst == pytest.approx(40 / 256)
+    assert locked == 1 and k == 5 and worst == pytest.approx(40 / 256)
+
+
+def test_judge_lock_loss_with_lock_high_fails():
+    # four rows beyond 1/4 cycle drop lock in the logic: lock still high there disagrees
+    e = [0] * 10 + [70] * 4 + [0] * 6
+    lock = [0] * 5 + [1] * 15
+    locked, k, worst = measure.judge_lock(trace_rows(e, lock), 0.125, after_row=2)
+    assert locked == 0 and k == 5 and worst == pytest.approx(70 / 256)
+    # three such rows keep lock (the fourth would drop it)
+    e = [0] * 10 + [70] * 3 + [-70] + [0] * 6
+    assert measure.judge_lock(trace_rows(e, lock), 0.125, after_row=2)[0] == 0
+    e = [0] * 10 + [70] * 3 + [0] * 7
+    assert measure.judge_lock(trace_rows(e, lock), 0.125, after_row=2)[0] == 1
 
 
 def test_judge_lock_before_step_does_not_count():

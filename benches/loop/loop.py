@@ -211,6 +211,7 @@ def judge_settling(p, folder, t_main, cap, step_k, tau_t, vdd, pick):
     print(f"{p}_band_steps_expected = {pick['band_step_expected']}")
     print(f"{p}_settle_cycles = {settle if settle is not None else -1}")
     print(f"{p}_e_after_lock_max_cycles = {worst if worst is not None else -1:.4f}")
+    print(f"{p}_lock_window_cycles = {window:.4f}")
     print(f"{p}_edge_errors_last16 = {edge_err}")
     print(f"{p}_phase_drift_cycles = {drift:.4f}")
     print(f"{p}_e_vs_wave_max_cycles = {e_worst:.4f}")

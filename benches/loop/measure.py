@@ -51,18 +51,19 @@ def read_trace(path):
 
 
 def lock_window(tau_over_t):
-    """The logic's lock window in DCO cycles (design review R2): max(1/8, 2 tau/T)."""
-    return max(0.125, 2.0 * tau_over_t)
+    """The logic's lock window in DCO cycles: max(1/8, 3 tau/T), at most 7/32."""
+    return min(max(0.125, 3.0 * tau_over_t), 7 / 32)
 
 
 def judge_lock(trace, window, after_row, hold=None):
     """Lock as the loop bench counts it, with the phase step at trace row after_row: the
     lock output high from its last rise to the last row, and either that rise at or after
-    after_row with |e| inside the window (cycles) from it to the end, or (hold given: a
-    lock that the step did not drop, the logic's loss-of-lock rule being 4 cycles beyond
-    1/4) the rise before after_row with |e| inside the window over the last `hold` rows,
-    all at or after after_row. Returns (locked 0/1, the row of that rise or None, the
-    largest |e| over the rows judged, in cycles)."""
+    after_row, held from then on by the logic's own rule (no 4 consecutive rows beyond 1/4
+    cycle, where its loss-of-lock would drop it: such rows with lock still high are a
+    disagreement and fail), or (hold given: a lock that the step did not drop) the rise
+    before after_row with |e| inside the window (cycles) over the last `hold` rows, all at
+    or after after_row. Returns (locked 0/1, the row of that rise or None, the largest
+    |e| over the rows judged, in cycles)."""
     lock, e = trace["lock"], trace["e_q8"] / 256.0
     n = len(lock)
     if n == 0 or lock[-1] != 1:
@@ -71,8 +72,13 @@ def judge_lock(trace, window, after_row, hold=None):
     while k > 0 and lock[k - 1] == 1:
         k -= 1
     if k >= after_row:
-        worst = float(np.max(np.abs(e[k:])))
-        return (1 if worst < window else 0), k, worst
+        far = np.abs(e[k:]) > 0.25
+        run = 0
+        for f in far:
+            run = run + 1 if f else 0
+            if run >= 4:
+                return 0, k, float(np.max(np.abs(e[k:])))
+        return 1, k, float(np.max(np.abs(e[k:])))
     if hold is None or n - hold < after_row:
         return 0, k, float(np.max(np.abs(e[k:])))
     worst = float(np.max(np.abs(e[n - hold:])))

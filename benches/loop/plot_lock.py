@@ -23,14 +23,20 @@ def main(argv):
     found = [run / d / "loop_trace.txt" for d in ("", "a", "full", "behav") if (run / d / "loop_trace.txt").is_file()]
     if not found:
         sys.exit(f"no loop_trace.txt in {run} or its run folders")
+    log = run / "command.log"
+    steps = [float(l.split("=")[1]) for l in (log.read_text().splitlines() if log.is_file() else [])
+             if l.split("=")[0].strip().endswith("_tdc_step_cycles")]
+    if not steps:
+        sys.exit(f"no TDC step (a '_tdc_step_cycles' line) in {log}")
+    window = measure.lock_window(steps[0])
     tr = measure.read_trace(found[0])
     main = tr["k"] >= 2        # from the loop's restart on (the rows before it hold the preset's words)
     tr = {c: v[main] for c, v in tr.items()}
     t_us = tr["t_ps"] * 1e-6
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
     a1.step(t_us, tr["e_q8"] / 256.0, where="post", color="C0", label="phase error e")
-    a1.axhline(0.125, color="0.6", lw=0.8, ls="--")
-    a1.axhline(-0.125, color="0.6", lw=0.8, ls="--", label="lock window 1/8 cycle")
+    a1.axhline(window, color="0.6", lw=0.8, ls="--")
+    a1.axhline(-window, color="0.6", lw=0.8, ls="--", label=f"lock window {window:.3f} cycle")
     lock = tr["lock"] == 1
     if lock.any():
         a1.axvspan(t_us[lock.argmax()], t_us[-1], color="C2", alpha=0.12, label="lock indicated")

@@ -21,7 +21,7 @@
 //     moves fine once, by the change of g Kp e (+-5 LSB), and between the
 //     integrator's ramp of 0.3 to 0.7 LSB a cycle: no step against the change
 //   - coarse_loop: the learned steps seeded from s_b = 60 at band 56, KF 131
-//   - lock_det: lock window max(1/8 cycle, 2 tau/T), loss after 4 cycles
+//   - lock_det: lock window max(1/8 cycle, 3 tau/T) up to 7/32, loss after 4 cycles
 //   - CTRL: start wins over pd written in the same byte
 // Prints one PASS or FAIL line a check and a count.
 `timescale 1ns / 1ps
@@ -432,7 +432,9 @@ module tb_units;
     end
 
     // ======== lock_det ================================================================
-    @(posedge clk); #2 ld_ok = 1'b1; ld_tau = 12'd197; ld_e = EW'(500);   // 2 tau/T = 394 < 512: window 1/8 cycle
+    @(posedge clk); #2 ld_ok = 1'b1; ld_tau = 12'd150; ld_e = EW'(520);   // 3 tau/T = 450 < 512: window 1/8 cycle
+    ld_run(520, 20);
+    check(!ld_lock, "lock_det: tau/T 0.037: |e| 520 is outside the 1/8-cycle window");
     ld_run(500, 15);
     check(!ld_lock, "lock_det: no lock after 15 cycles inside 1/8 cycle");
     ld_run(500, 1);
@@ -441,10 +443,16 @@ module tb_units;
     check(ld_lock && !ld_lol, "lock_det: 3 cycles past 1/4 cycle keep lock");
     ld_run(1100, 1);
     check(!ld_lock && ld_lol, "lock_det: the 4th cycle past 1/4 cycle raises lol and drops lock");
-    @(posedge clk); #2 ld_restart = 1'b1; ld_tau = 12'd296; ld_e = EW'(550);  // tau/T 0.072: window 2 tau/T = 592
+    @(posedge clk); #2 ld_restart = 1'b1; ld_tau = 12'd260; ld_e = EW'(760);  // tau/T 0.0635 (ss_hot): window 780
     @(posedge clk); #2 ld_restart = 1'b0;
-    ld_run(550, 16);
-    check(ld_lock, "lock_det: at tau/T 0.072 the window is 2 tau/T: lock with |e| 550 for 16 cycles");
+    ld_run(760, 16);
+    check(ld_lock, "lock_det: at tau/T 0.0635 the window is 3 tau/T: lock with |e| 760 for 16 cycles");
+    @(posedge clk); #2 ld_restart = 1'b1; ld_tau = 12'd320; ld_e = EW'(900);  // 3 tau/T = 960: held at 896
+    @(posedge clk); #2 ld_restart = 1'b0;
+    ld_run(900, 20);
+    check(!ld_lock, "lock_det: the window stops at 7/32 cycle: no lock with |e| 900");
+    ld_run(880, 16);
+    check(ld_lock, "lock_det: lock with |e| 880 inside 7/32 cycle");
     check(ld_lol, "lock_det: the sticky lol stands until CTRL.clear");
 
     // ======== start wins over pd in the same write ======================================
