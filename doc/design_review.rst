@@ -30,7 +30,7 @@ section and number.
    * - R2 lock window under one TDC step
      - At ss_hot, FCW 24 one TDC step (0.068 to 0.072 cycle) exceeds a 1/16-cycle window: lock never holds.
      - high
-     - Lock when ``|e|`` < max(1/8, 2 tau/T) for 16 cycles; loss at ``|e|`` > 1/4 for 4 cycles.
+     - Lock when ``|e|`` < max(1/8, 3 tau/T), at most 7/32, for 16 cycles (2 tau/T before T11); loss at ``|e|`` > 1/4 for 4 cycles.
      - Plant case tau/T = 0.072; model bench case wrap; loop bench run A.
      - Met (CI: plant bench, lock_corners). The window against the loop's wander at ss_hot: T11.
    * - R3 band step against the tracking window

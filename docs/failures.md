@@ -560,3 +560,7 @@ named.
     experiment (run B's deck at ff_cold, left running when its wrapper was
     stopped) held one core through this CI and the next; benches/simgate.py
     counts every ngspice process, so both ran their benches on seven cores.
+13. **Attempt at ngspice's device bypass** (`.option bypass=1`, 45 ns of run
+    B's ff_cold deck from the CI of 665109b, alone): 397 s of CPU against 495,
+    but the ring's edges moved by 80 to 290 ps within 15 ns, the DCO about
+    0.8 % off (one fine LSB is about 0.015 %). Not taken.
