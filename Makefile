@@ -31,7 +31,7 @@ loop: deps
 # The whole transistor loop (every block on transistors, <= 1 us, the loop bench's
 # checks, started as run B is; 20 to 45 minutes of one core a corner quiet, up to
 # 80 under load; outside CI: benches/loopfull/full.toml).
-FULL_CYCLES ?= 42
+FULL_CYCLES ?= 50
 loop-full: deps
 	signoff sim benches/loopfull/full.toml loop -D loop_full_cycles=$(FULL_CYCLES) --corner $(CORNER) \
 	  --out build/loop-full/$(CORNER)
