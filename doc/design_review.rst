@@ -272,7 +272,7 @@ section and number.
      - high
      - Window from the limit cycle's measured amplitude; the bench's criterion after lock as the logic's rule.
      - make loop-full at ss_hot; run A's e after lock.
-     - Not built. loop-full-lock open (9b8dd5c: ss_hot no lock in 42 cycles, e at -0.137 from cycle 34; tt one cycle short of the lock count; failure notes, closed loop, 29 and 30).
+     - Built (6a990f4): window max(1/8, 3 tau/T) up to 7/32 (0.147 / 0.190 / 0.125 in the CI of 30f26bc, run A's e after lock 0.055 / 0.117 / 0.074); make loop-full at ss_hot on 6a990f4 locked at cycle 47 of 90 and held (failure notes, closed loop, 32).
    * - T minor: lol on a 0.3-cycle step
      - At nominal gain a +-0.3-cycle step raises lol after four words.
      - low

@@ -52,7 +52,7 @@ logic is in `rtl/`, one module a file.
 
 Unless a row says otherwise, every figure below comes from one run: the
 sign-off of `.ci/run` on a clean clone of commit 42810e5, 2026-12-21 (the rows
-that name it: the CI of 24e042b or of 8bdb325 on this machine, 2026-12-21 and
+that name it: the CI of 24e042b, 8bdb325 or 30f26bc on this machine, 2026-12-21 and
 22, whose benches had since been cut for CPU)
 (`signoff run signoff/pll.toml`; run folders `build/signoff/pll/spec/BENCH/CORNER`).
 Block figures are **schematic** (transistor subcircuits with estimated wire
@@ -67,18 +67,18 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 
 | row (limit) | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|
-| lock_typical and lock_corners: loop.locked (= 1: A locks and holds, B counts right every cycle with a first correction of the right sign; CI of 8bdb325 on this machine) | 1 | 1 | 1 | met |
-| run A (CI of 8bdb325 on this machine): lock cycle (REF step +0.3 cycle at cycle 8; the run ends 5 cycles after lock) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) | 32 / 1 / 0.047 / 0.038 (0.049) | 34 / 1 / 0.086 / 0.051 (0.064) | 33 / 1 / 0.052 / 0.028 (0.039) | met |
-| run B (CI of 8bdb325 on this machine): count errors / first correction right / start frequency error from one pre-run of B's own deck and the table's curve, ppm (LSB; one LSB aimed at) | 0 / 1 / -179 (-1.18) | 0 / 1 / -112 (-0.90) | 0 / 1 / -52 (-0.37) | met; start at tt pending |
-| lock_time, *model* (CI of 8bdb325): cold start to lock, worst FCW 12 to 24 (<= 5 us) | 3.90 (FCW 15) | 3.94 (FCW 15) | 4.02 (FCW 16) | met |
-| bandwidth, *model* (CI of 8bdb325): -3 dB of the closed-loop phase transfer (the linear loop as built fitted to the RTL loop's steps), FCW 12 and 24 (1 to 3 MHz) | 1.490, 1.911 | 1.689, 1.555 | 1.623, 1.718 | met |
+| lock_typical and lock_corners: loop.locked (= 1: A locks and holds, B counts right every cycle with a first correction of the right sign; CI of 30f26bc on this machine) | 1 | 1 | 1 | met |
+| run A (CI of 30f26bc on this machine): lock cycle (REF step +0.3 cycle at cycle 8; the run ends 5 cycles after lock) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) / largest e after lock, cycles (the logic's lock window) | 32 / 1 / 0.047 / 0.038 (0.049) / 0.055 (0.147) | 31 / 1 / 0.070 / 0.050 (0.064) / 0.117 (0.190) | 33 / 1 / 0.052 / 0.028 (0.039) / 0.074 (0.125) | met |
+| run B (CI of 30f26bc on this machine): count errors / first correction right / start frequency error from one pre-run of B's own deck and the table's curve, ppm (LSB; one LSB aimed at) | 0 / 1 / -179 (-1.18) | 0 / 1 / -112 (-0.90) | 0 / 1 / -52 (-0.37) | met; start at tt pending |
+| lock_time, *model* (CI of 30f26bc): cold start to lock, worst FCW 12 to 24 (<= 5 us) | 3.90 (FCW 15) | 3.94 (FCW 15) | 4.02 (FCW 16) | met |
+| bandwidth, *model* (CI of 30f26bc): -3 dB of the closed-loop phase transfer (the linear loop as built fitted to the RTL loop's steps), FCW 12 and 24 (1 to 3 MHz) | 1.490, 2.043 | 1.689, 1.516 | 1.623, 1.718 | met |
 | track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 0 | 0 | 0 | pending |
-| track_fine, *model* (CI of 8bdb325): fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 22.7; frozen 50 | 43.9; frozen 50 | pending (ff_cold) |
+| track_fine, *model* (CI of 30f26bc): fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 22.7; frozen 50 | 43.9; frozen 50 | pending (ff_cold) |
 | model assertions (project row): pole radius (<= 0.95, delay 3 cycles as built) / step inside 1/e within 25 cycles / ramp residual at band steps (<= 1.5 MHz) | 0.9455 / 10 to 11 / 7.2 MHz | 0.9455 / 9 to 11 / 10.6 MHz | 0.9455 / 10 to 11 / 6.8 MHz | pending (residual) |
 | noise_budget_case, *model*: published case (3.15 to 3.17 MHz) | 3.162 | | | met |
 | ref_spur, *model* from a transistor run (`make spur`, outside CI; run `benches/spur/spur.toml` at tt on commit a5ff33f) (<= -35 dBc) | -19.1 (f_ref/2 tone -43.9) | | | pending |
 | random_jitter | not printed: the DCO's device noise comes with the drawn DCO | | | pending |
-| model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state (writes, starts, e at cycle 0, step cycle; B's start frequency), rms difference over the step (<= 20 %; CI of 8bdb325 on this machine) | 7.12 (B; A 5.34) | 15.53 (B; A 9.75) | 5.19 (A; B 1.91) | met |
+| model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state (writes, starts, e at cycle 0, step cycle; B's start frequency), rms difference over the step (<= 20 %; CI of 30f26bc on this machine) | 7.12 (B; A 5.34) | 15.53 (B; A 10.13) | 5.19 (A; B 1.91) | met |
 | dco_fmin / dco_fmax (<= 0.6 / >= 1.2 GHz) | 0.388 / 2.349 | 0.313 / 2.055 | 0.506 / 2.714 | met |
 | dco_band_step (<= 0.5; project row <= 0.25) / non-monotonic steps (project row 0) | 0.146 / 0 | 0.185 / 2 | 0.136 / 0 | pending (ss_hot monotonic) |
 | bank carries (band 2^k - 1 to 2^k at fine 0 and 1023) that do not lower f (project row 0); bank bench, runs of this tree in a copy | 0 | 2 (into bands 8 and 32 at fine 1023: +0.364, +0.119 %) | 0 | pending (ss_hot) |
@@ -120,19 +120,19 @@ at 35, ss_hot no lock in 90 cycles (docs/failures.md, closed loop, notes 25 and
 28 to 30; pending `loop-full-lock`).
 
 **CI's time.** CI is over its 45 minutes on 8 cores. The clean-clone
-`.ci/run` of 8bdb325 on this machine (shared/ beside it, an empty HOME) took
-93 min 48 s: spec check 71 minutes, faults check 22 (every fault now runs in
-CI: the fine-DAC fault reruns the model bench at every corner, the band-group
-fault the dco bench), with 33 300 s of ngspice (`tools/cpu.py`): spec 26 700
-(loop 11 500, hand-over 3 900, model 3 800, dco 2 900, iq 1 500, counter
-1 400, tdc 1 000, the rest 800) and faults 6 600. A stray ngspice run of an
-experiment held one of the 8 cores through that CI and the next (665109b,
-with the scheduling below: 89 min 59 s, spec check 71 minutes, faults 19,
-the same figures). The CI of f236e21, before the faults moved into CI, took 4 100 s
-on another machine of this kind. The spec check's ngspice alone is 56
-minutes of 8 cores; decks with the TDC on transistors take 64 % of it, and
-run A at tt takes about 1 400 s (docs/failures.md, sign-off and CI, notes 5
-to 12). `.ci/run` starts every bench at once (`signoff run -j 128`),
+`.ci/run` of 30f26bc on this machine (shared/ beside it, an empty HOME) took
+105 min 28 s: spec check 81 minutes, faults check 24, with 38 000 s of ngspice
+(`tools/cpu.py`): spec 30 000 (loop 12 500, hand-over 4 600, model 4 200, dco
+3 300, counter 1 800, iq 1 600, tdc 1 100, the rest 800) and faults 8 000 (the
+fine-DAC fault reruns the model bench at every corner, the band-group fault
+the dco bench). A run of `make loop-full` at ss_hot held one of the 8 cores
+throughout. The CIs of 8bdb325 and 665109b, each with one core held by a stray
+experiment, took 93 min 48 s and 89 min 59 s with 33 300 s of ngspice. On
+another machine of this kind the CI of f236e21, before the faults moved into
+CI, took 4 100 s, and that of 6e37ddf, with every fault, 5 032 s. The spec check's ngspice alone is 56 minutes or more of 8
+cores; decks with the TDC on transistors take 64 % of it, and run A at tt
+takes about 1 400 s (docs/failures.md, sign-off and CI, notes 5 to 13).
+`.ci/run` starts every bench at once (`signoff run -j 128`),
 `benches/simgate.py` starts their ngspice runs one a core by priority, the
 tests run beside the sign-off, and no bench limits itself by seconds.
 
@@ -143,7 +143,7 @@ of `signoff/pll.toml` at the corners tt, ss_hot and ff_cold and holds each
 figure to the locked limits of the specification (`signoff/pll.limits.toml`,
 an exact copy of the locked file) and to the project's own rows. Its last line
 is the verdict: only **SIGNOFF PASS** is signed off. The project is not
-signed off. The clean-clone CI of 8bdb325 on this machine ended **SIGNOFF
+signed off. The clean-clone CI of 30f26bc on this machine ended **SIGNOFF
 OPEN**: the spec check was OPEN (50 of 64 items passed, every failure on the
 pending list, `signoff/pending`, which also holds every part not built yet),
 and the faults check passed, 4 of 4 planted faults caught (retime, logic,

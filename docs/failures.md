@@ -435,6 +435,18 @@ named.
     1 482 / 1 464 / 1 952 s a corner against 2 158 / 2 016 / 2 701, no row
     moved between pass and fail. A fine-write hold of 35 ns biased tau_set at
     ss_hot (12.09 -> 15.41 ns): kept at 60 ns.
+32. **The lock window sat at the settled loop's own wander at ss_hot** (notes
+    28 to 30; design review T11): 2 tau/T is 0.127 cycle there, and a settled
+    loop reads e at -0.137 (2.2 TDC steps) for tens of cycles. Fix (commit
+    6a990f4): the window max(1/8, 3 tau/T), at most 7/32 cycle below the loss
+    threshold of 1/4 (0.147 / 0.190 / 0.125 at tt / ss_hot / ff_cold), and the
+    bench holds a lock after its rise by the logic's own rule. make loop-full
+    at ss_hot, 90 cycles on 6a990f4: lock at cycle 47, held to the end (e after
+    lock within 0.137; phase drift 0.033). In the CI of 30f26bc run A at ss_hot
+    locks at cycle 31 (34 before), and the model's FCW-24 bandwidth fit moved
+    1.911 -> 2.043 MHz at tt (fit rms 0.022 -> 0.050), still met; not traced
+    (the step comes 200 cycles after the cold start's lock, which the window
+    moves).
 
 ## Sign-off and CI
 
