@@ -285,39 +285,20 @@ ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
     one or two TDC steps and the word's levels lie at -0.008 + k 0.065 cycle.
     Open. The tree's binary DAC has not run as the whole loop with the gear fix.
 
-30. **The whole transistor loop on this tree showed no lock in 42 cycles at tt
-    and ss_hot** (attempt at loop-full-lock; commit 9b8dd5c, schematic, binary
-    fine DAC, the gear fix; make loop-full under other runs' load). tt: the
-    step at cycle 8 left e at -0.285 cycle to cycle 19, -0.188 to 25, and
-    -0.090 (inside the 0.125 window) from cycle 27 to the end: 15 cycles in the
-    window, one short of the lock count; 24 edges in each of the last 16 cycles,
-    phase drift 0.015 cycle, 1.20009 GHz at the end (5 277 s of ngspice). ss_hot:
-    e fell to -0.88 cycle after the step and crept to -0.137 by cycle 34, one
-    TDC step every 2 to 8 cycles, with fine at 289 to 301 below the tracking
-    window and a second band step at cycle 38; edges right, phase drift 0.104
-    (4 061 s). Cause: the loop's slow mode after the step (the integrator moves
-    fine by about one LSB a cycle) and the lock window sized below the
-    quantised loop's wander (design review T11). Not mended here. ff_cold, the
-    same tree: locked at cycle 34 (e after lock within 0.035 cycle, 24 edges in
-    each of the last 16 cycles, phase drift 0.019, 1.19994 GHz at the end;
-    8 337 s of ngspice under load).
-31. **Attempts at model_agreement with the model from the run's own state**
-    (the model replays the run's register writes, starts, e at cycle 0 and
-    step cycle; B's DCO at B's own start frequency; B started on its own deck's
-    secant, -0.72 and +0.15 LSB off at tt and ss_hot against 7 LSB before):
-    (1) A's step after the coarse step's gear (cycle 40): tt A 11.17 / B 11.08,
-    ss_hot A 10.71 / B 20.59 (B's DCO speeds up by about 550 ppm over its first
-    cycles at a fixed code, the bank's creep; the model held cycle 0's
-    frequency); but A ran 72 to 73 cycles, about 3 400 s of ngspice, and the
-    bench 5 000 to 5 300 s under load: not kept. (2) e at cycle 0 from the
-    run's own logic: tt 10.60 / 16.86, ss_hot 16.68 / 27.99 (recomputed from
-    the same runs), undone. (3) B's frequency as the mean over the cycles
-    before the first code change: tt 11.17 / 3.52, ss_hot 10.71 / 15.98
-    (recomputed), in place. With A's step at cycle 8 (inside the gear, which the
-    model replays) and B's earlier start frequency, ss_hot read A 12.92 / B
-    22.38 (run of this tree's loop bench in a copy; B's figure before (3)).
-    With (3) and B's pre-runs side by side, the CI of ad9393e read tt 10.99 /
-    4.34, ss_hot 12.92 / 17.97, ff_cold 4.10 / 1.44 %: met at every corner.
+30. **The whole transistor loop showed no lock in 42 cycles at tt and ss_hot**
+    (commit 9b8dd5c; loop-full-lock). tt: e inside the 0.125 window from cycle
+    27, 15 cycles, one short of the lock count; ss_hot: e crept from -0.88 to
+    -0.137 cycle by cycle 34 (fine below the tracking window, a second band
+    step at 38). Edges right, phase drift at most 0.104; ff_cold locked at 34.
+    Cause: the loop's slow mode after the step, and a window below the
+    quantised loop's wander (design review T11). Fix: note 32.
+31. **Attempts at model_agreement from the run's own state** (the model
+    replays the run's writes, start, e at cycle 0 and step cycle): (1) A's
+    step after the coarse step's gear (cycle 40): ss_hot B 20.59 %, and A ran
+    72 cycles (about 3 400 s of ngspice): not kept; (2) e at cycle 0 from the
+    run's own logic: ss_hot B 27.99 %: undone; (3) B's frequency as the mean
+    before its first code change, B's pre-runs side by side: met at every
+    corner (CI of ad9393e: 10.99 / 17.97 / 4.10 %): in place.
 
 ## Hand-over of count and fraction
 
@@ -539,39 +520,22 @@ named.
     the fault is aimed at the dco bench's dco_band_step (step_over_fine
     0.15 to 0.19 clean, 0.99 to 1.15 patched, limit 0.5), which costs the
     faults check the dco bench (about 1 000 s of ngspice a corner).
-11. **Attempts at ngspice's cost a time step** (15 to 25 ns of the decks at
-    tt, four runs at once, whose times spread by about 10 %): abstol 1e-9
-    with vntol 1e-4, 4 % less CPU; reltol 3e-3, 7 to 10 %; reltol 2e-3 with
-    both, 24 %, but REF and ckv crossings moved by up to 1 ps. The hand-over
-    deck's time step at T/30 in place of T/50: 18 % less, but one retime
-    decision turned (ckr a whole ckv period later). Run B at ff_cold takes 6.5
-    Newton iterations a time point (5.1 at tt) and its operating point needs
-    true gmin stepping; gmin 1e-10 or abstol 1e-10 changed neither, rshunt
-    1e9 lost the operating point. The model bench's band table from fewer
-    runs: the bank's 8 bits as superposed periods missed bands by up to 4.5 %
-    (tt) and 11.8 % (ss_hot); the fine range f(1023)/f(0) interpolated from
-    every 16th band missed by up to 2 400 ppm (16 LSB) at tt, the carries
-    reaching it too. None taken. Eight copies of a 25-ns run A deck at once
-    took 73 to 80 s each against 67 s alone: CI's load adds about 12 % to
-    each run's CPU.
-12. **CI of 8bdb325 took 93 min 48 s** (this machine, SIGNOFF OPEN, faults 4
-    of 4 caught): spec check 4 287 s for 26 709 s of ngspice (3 340 s on 8
-    cores), faults check 1 324 s for 6 599 s. Cause: the counter bench's
-    first run, at priority 0, waited until the loop, model, hand-over and dco
-    runs drained, and its chain then ran last (ending at 4 229 to 4 288 s),
-    the tdc bench's likewise; in the faults check the dco bench's sweep ran
-    two at a time behind the model's runs, and the model's block runs three
-    at a time. Fix: counter and tdc at priority 1, the dco sweep four runs at
-    once, the model's block runs four at once (no figure depends on them):
-    the CI of 665109b took 89 min 59 s (spec check 4 275 s, faults 1 112 s),
-    the same figures.
-    The sum itself stays over the 12 000 s aimed at: decks with the TDC on
-    transistors (1 212 of the whole loop's 1 807 MOSFETs) take 64 % of it
-    (CI of 24e042b), each of their time steps costing every device's
-    evaluation whether it switches or not. A stray ngspice run of an
-    experiment (run B's deck at ff_cold, left running when its wrapper was
-    stopped) held one core through this CI and the next; benches/simgate.py
-    counts every ngspice process, so both ran their benches on seven cores.
+11. **Attempts at ngspice's cost a time step** (decks of 15 to 25 ns at tt):
+    abstol 1e-9 with vntol 1e-4, 4 % less CPU; reltol 3e-3, 7 to 10 %; both
+    with reltol 2e-3, 24 %, but REF and ckv crossings moved by up to 1 ps; the
+    hand-over deck at T/30, 18 %, but one retime decision turned. gmin or
+    abstol 1e-10 left run B's ff_cold convergence (6.5 iterations a point) as
+    it was; rshunt 1e9 lost its operating point. The model's band table from
+    fewer runs (per-bit superposition; the fine range from every 16th band)
+    missed by up to 11.8 % and 16 LSB. None taken.
+12. **CI of 8bdb325 took 93 min 48 s** (faults 4 of 4 caught): the counter
+    and tdc benches' chains waited behind the loop, model, hand-over and dco
+    runs and ended last; in the faults check the dco sweep ran two at a time.
+    Fix: counter and tdc at priority 1, the dco sweep and the model's block
+    runs four at once: 89 min 59 s (CI of 665109b), the same figures. The sum
+    stays over 12 000 s: decks with the TDC on transistors (1 212 of the whole
+    loop's 1 807 MOSFETs) take 64 % of it. A stray ngspice run of an
+    experiment held one core through both CIs.
 13. **Attempt at ngspice's device bypass** (`.option bypass=1`, 45 ns of run
     B's ff_cold deck from the CI of 665109b, alone): 397 s of CPU against 495,
     but the ring's edges moved by 80 to 290 ps within 15 ns, the DCO about
