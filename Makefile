@@ -28,9 +28,9 @@ loop: deps
 	  tail --pid=$$pid -n +1 -F $(LOOP_LOG) 2>/dev/null; wait $$pid
 	@$(MAKE) --no-print-directory table
 
-# The whole transistor loop (every block on transistors, <= 1 us, the loop bench's
-# checks, started as run B is; 20 to 45 minutes of one core a corner quiet, up to
-# 80 under load; outside CI: benches/loopfull/full.toml).
+# The whole transistor loop (every block on transistors, 1 us, the loop bench's
+# checks, started as run B is; half an hour to over two hours of one core a
+# corner; outside CI: benches/loopfull/full.toml).
 FULL_CYCLES ?= 50
 loop-full: deps
 	signoff sim benches/loopfull/full.toml loop -D loop_full_cycles=$(FULL_CYCLES) --corner $(CORNER) \
