@@ -105,19 +105,19 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
 **The whole transistor loop** (`make loop-full`, every block on transistors,
-started as run B is, the same checks; schematic; commit 9b8dd5c, the tree's
-binary fine DAC with the filter's gear fix; the three corners at once beside
-other runs): **ff_cold locked** at cycle 34 of 42 (one band step, e after lock
-within 0.035 cycle, 24 edges in each of the last 16 cycles, phase drift 0.019
-cycle, 1.19994 GHz at the end; 8 337 s of ngspice). **tt: no lock shown** in
-42 cycles: e sat inside the window (-0.090 cycle) from cycle 27 to the end, 15
-cycles, one short of the lock count; edges right, phase drift 0.015 (5 277 s).
-**ss_hot: no lock shown** in 42 cycles: after the step e fell to -0.88 cycle and
-crept to -0.137 by cycle 34, with fine below the tracking window and a second
-band step at cycle 38; edges right, phase drift 0.104 (4 061 s). Earlier records
-(commit 1b45988, the steered DAC since undone): tt locked at cycle 40, ff_cold
-at 35, ss_hot no lock in 90 cycles (docs/failures.md, closed loop, notes 25 and
-28 to 30; pending `loop-full-lock`).
+started as run B is, the same checks; schematic). **ss_hot locked** on commit
+6a990f4 (the lock window of three TDC steps, 0.190 cycle there; 90 cycles,
+beside a whole CI): lock at cycle 47, held to the end (two band steps, at
+cycles 5 and 38; e after lock within 0.137 cycle; 24 edges in each of the last
+16 cycles; phase drift 0.033 cycle; e against the waveform within 0.057 cycle,
+one TDC step 0.064; 1.19977 GHz at the end; 8 006 s of ngspice). On commit
+9b8dd5c (the window 1/8 cycle or two TDC steps), 42 cycles each: **ff_cold
+locked** at cycle 34 (e after lock within 0.035 cycle, phase drift 0.019;
+8 337 s); **tt showed no lock**: e inside the window (-0.090 cycle) from cycle
+27 to the end, one cycle short of the lock count (phase drift 0.015; 5 277 s);
+ss_hot showed none in 42 cycles (e at -0.137 from cycle 34). tt and ff_cold
+have not run with the three-step window (docs/failures.md, closed loop, notes
+25, 28 to 30 and 32; pending `loop-full-lock`).
 
 **CI's time.** CI is over its 45 minutes on 8 cores. The clean-clone
 `.ci/run` of 30f26bc on this machine (shared/ beside it, an empty HOME) took
