@@ -272,7 +272,7 @@ section and number.
      - high
      - Window from the limit cycle's measured amplitude; the bench's criterion after lock as the logic's rule.
      - make loop-full at ss_hot; run A's e after lock.
-     - Built (6a990f4): window max(1/8, 3 tau/T) up to 7/32 (0.147 / 0.190 / 0.125 in the CI of 30f26bc, run A's e after lock 0.055 / 0.117 / 0.074); make loop-full at ss_hot on 6a990f4 locked at cycle 47 of 90 and held (failure notes, closed loop, 32).
+     - Built (6a990f4): window max(1/8, 3 tau/T) up to 7/32 (0.147 / 0.190 / 0.125 in the CI of 30f26bc, run A's e after lock 0.055 / 0.117 / 0.074); make loop-full locked and held at ss_hot (6a990f4, cycle 47 of 90) and tt (fd901c0, cycle 37 of 50); ff_cold not rerun (failure notes, closed loop, 32).
    * - T minor: lol on a 0.3-cycle step
      - At nominal gain a +-0.3-cycle step raises lol after four words.
      - low

@@ -100,24 +100,25 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.247 / 0.142 | | | met |
 | flow rows (routed logic) | not built | | | pending |
 
-![lock transient of the whole transistor loop at tt (make loop-full, schematic, commit 1b45988 with its steered fine DAC, since undone)](docs/lock_transient_tt.png)
-
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
 **The whole transistor loop** (`make loop-full`, every block on transistors,
-started as run B is, the same checks; schematic). **ss_hot locked** on commit
-6a990f4 (the lock window of three TDC steps, 0.190 cycle there; 90 cycles,
-beside a whole CI): lock at cycle 47, held to the end (two band steps, at
-cycles 5 and 38; e after lock within 0.137 cycle; 24 edges in each of the last
-16 cycles; phase drift 0.033 cycle; e against the waveform within 0.057 cycle,
-one TDC step 0.064; 1.19977 GHz at the end; 8 006 s of ngspice). On commit
-9b8dd5c (the window 1/8 cycle or two TDC steps), 42 cycles each: **ff_cold
-locked** at cycle 34 (e after lock within 0.035 cycle, phase drift 0.019;
-8 337 s); **tt showed no lock**: e inside the window (-0.090 cycle) from cycle
-27 to the end, one cycle short of the lock count (phase drift 0.015; 5 277 s);
-ss_hot showed none in 42 cycles (e at -0.137 from cycle 34). tt and ff_cold
-have not run with the three-step window (docs/failures.md, closed loop, notes
-25, 28 to 30 and 32; pending `loop-full-lock`).
+started as run B is, the same checks; schematic; lock window of three TDC
+steps). **tt locked** on commit fd901c0 (50 cycles, alone): lock at cycle 37,
+held to the end (one band step; e after lock within 0.090 cycle, window
+0.147; 24 edges in each of the last 16 cycles; phase drift 0.035 cycle; e
+against the waveform within 0.023 cycle; 1.20017 GHz at the end; 6 552 s of
+ngspice). **ss_hot locked** on commit 6a990f4 (90 cycles, beside a whole CI):
+lock at cycle 47, held to the end (two band steps; e after lock within 0.137
+cycle, window 0.190; phase drift 0.033; e against the waveform within 0.057,
+one TDC step 0.064; 1.19977 GHz; 8 006 s). ff_cold has not run with this
+window (the same 1/8 cycle there as before): on commit 9b8dd5c it locked at
+cycle 34 of 42 (e after lock within 0.035 cycle, phase drift 0.019; 8 337 s),
+where tt and ss_hot showed no lock in 42 cycles with the window of two TDC
+steps (docs/failures.md, closed loop, notes 25, 28 to 30 and 32; pending
+`loop-full-lock`).
+
+![lock transient of the whole transistor loop at tt (make loop-full, schematic, commit fd901c0)](docs/lock_transient_tt.png)
 
 **CI's time.** CI is over its 45 minutes on 8 cores. The clean-clone
 `.ci/run` of 30f26bc on this machine (shared/ beside it, an empty HOME) took

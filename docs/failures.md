@@ -423,7 +423,8 @@ named.
     threshold of 1/4 (0.147 / 0.190 / 0.125 at tt / ss_hot / ff_cold), and the
     bench holds a lock after its rise by the logic's own rule. make loop-full
     at ss_hot, 90 cycles on 6a990f4: lock at cycle 47, held to the end (e after
-    lock within 0.137; phase drift 0.033). In the CI of 30f26bc run A at ss_hot
+    lock within 0.137; phase drift 0.033); at tt, 50 cycles on fd901c0: lock at
+    cycle 37 (e after lock within 0.090). In the CI of 30f26bc run A at ss_hot
     locks at cycle 31 (34 before), and the model's FCW-24 bandwidth fit moved
     1.911 -> 2.043 MHz at tt (fit rms 0.022 -> 0.050), still met; not traced
     (the step comes 200 cycles after the cold start's lock, which the window
