@@ -29,7 +29,7 @@ loop: deps
 	@$(MAKE) --no-print-directory table
 
 # The whole transistor loop (every block on transistors, 1 us, the loop bench's
-# checks, started as run B is; 1.8 hours of one core alone at tt; outside CI: benches/loopfull/full.toml).
+# checks, started as run B is; 1.8 hours of one core at tt; outside CI: benches/loopfull/full.toml).
 FULL_CYCLES ?= 50
 loop-full: deps
 	signoff sim benches/loopfull/full.toml loop -D loop_full_cycles=$(FULL_CYCLES) --corner $(CORNER) \

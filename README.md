@@ -104,7 +104,7 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 
 **The whole transistor loop** (`make loop-full`, every block on transistors,
 started as run B is, the same checks; schematic; lock window of three TDC
-steps). **tt locked** on commit fd901c0 (50 cycles, alone): lock at cycle 37,
+steps). **tt locked** on commit fd901c0 (50 cycles, beside a few DCO runs): lock at cycle 37,
 held to the end (one band step; e after lock within 0.090 cycle, window
 0.147; 24 edges in each of the last 16 cycles; phase drift 0.035 cycle; e
 against the waveform within 0.023 cycle; 1.20017 GHz at the end; 6 552 s of
