@@ -27,14 +27,14 @@ set_input_delay -clock ref -min 1.0 $reg_in
 set_input_delay -clock ref -max 4.0 $reg_in
 set_input_transition 0.2 [all_inputs]
 
-# band, fine, pd, lock and lol drive a sky130_fd_sc_hd__buf_2 input each (the
+# band, fine, the code lines, pd, lock and lol drive a sky130_fd_sc_hd__buf_2 input each (the
 # buffers to the DCO and the pins): they must be there 2 ns before REF rises,
 # when the DCO's counting window opens. reg_rdata (combinational from
 # reg_addr and registers) is read by the host at REF's next rising edge,
 # 2 ns before it.
 set c_buf [get_property [get_lib_pins */sky130_fd_sc_hd__buf_2/A] capacitance]
 set_load -pin_load $c_buf [all_outputs]
-set_output_delay -clock ref 2.0 [get_ports {band[*] fine[*] pd lock lol}]
+set_output_delay -clock ref 2.0 [get_ports {band[*] fine[*] bank_rb[*] bank_cb[*] dac_fr[*] dac_fc[*] dac_fl[*] pd lock lol}]
 set_output_delay -clock ref 2.0 [get_ports {reg_rdata[*]}]
 puts "buf_2 input capacitance: $c_buf pF"
 

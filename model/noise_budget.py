@@ -10,20 +10,25 @@ two-sided integral, both sidebands:
     sigma_phi^2 = 2 * integral_{f1}^{f2} L(f) df          [rad^2]      (1)
     sigma_t     = sigma_phi / (2 pi f_out)                 [s]          (2)
 
-The published case (F. Herzel, T. Mausolf and G. Fischer, "A novel architecture
-for low-jitter multi-GHz frequency synthesis", Frequenz, 2022, section 3.3,
-equations 1 to 4). The paper's text was not reachable from this project, so
-its optimum is derived here from the case as the specification states it: a
-free-running oscillator L_osc(f) = L_osc(f_a) (f_a/f)^2, 20 dB/decade, and a
-flat in-band floor L_fl. An ideal loop of bandwidth f_c leaves the floor below
-f_c and the oscillator above it:
+Published case: F. Herzel, T. Mausolf and G. Fischer, "A novel architecture
+for low-jitter multi-GHz frequency synthesis", Frequenz, 2022, section 3.3.
+There the output phase of an overdamped second-order loop is the in-band floor
+low-passed plus the oscillator high-passed (their equation 1), the jitter is
+the two-sided integral (2) as above, the jitter-optimal bandwidth in MHz is the
+square root of the oscillator's noise at 1 MHz over the floor (3), and (4)
+gives that loop's minimum jitter; 1/f noise is left out of (3) and (4).
+Here the optimum is found from an ideal loop of bandwidth f_c, which leaves
+the floor below f_c and a 20 dB/decade oscillator above it:
 
     L_out(f)  = L_fl for f < f_c,  L_osc(f) for f >= f_c                 (3)
     sigma^2   = 2 [L_fl (f_c - f1) + L_osc(f_a) f_a^2 (1/f_c - 1/f2)]
     d sigma^2 / d f_c = 0:  f_opt = f_a sqrt(L_osc(f_a) / L_fl)          (4)
 
-the offset where the free-running oscillator falls to the floor: -94 dBc/Hz at
-1 MHz against -104 dBc/Hz gives 1 MHz x 10^(10/20) = 3.162 MHz.
+the same optimum as the paper's (3): -94 dBc/Hz at 1 MHz against -104 dBc/Hz
+gives 1 MHz x 10^(10/20) = 3.162 MHz. This ideal loop serves the published
+case only; its minimum jitter is below that of the paper's second-order loop
+(4), and no jitter figure of the project comes from it: every source below is
+shaped by the transfer of the loop as built.
 `published_case` finds that optimum by minimising the integral (1) of (3)
 numerically, not from (4); the tests hold it to (4).
 

@@ -1,8 +1,10 @@
-// coarse_loop: the band register, band tracking beside the fine loop, and the
-// learned band steps.
+// coarse_loop: the band register and the bank's lines, band tracking beside
+// the fine loop, and the learned band steps.
 //
 // Band writes: the preset (start), the sequencer's search and calibration
-// codes (set_band), and tracking.
+// codes (set_band), and tracking. The bank's row and column lines are
+// registers decoded from the next band, so a write reaches the DCO on the
+// edge that writes band.
 //
 // Tracking (TRACK, track enable set, freeze clear): when the integrator leaves
 // 307..716 LSB (30 to 70 % of the fine range) the band moves one step and the
@@ -63,6 +65,8 @@ module coarse_loop
   input  logic [7:0] seed_band,    // b
   input  logic [7:0] kf,
   output logic [7:0] band,
+  output logic [14:0] bank_rb,     // the bank's lines of band, active low
+  output logic [14:0] bank_cb,
   output logic       adj_en,
   output logic       adj_up,
   output logic [8:0] adj_amt,
@@ -128,6 +132,15 @@ module coarse_loop
   assign upd  = signed'({3'b000, step_q[learn_rgn]}) + (learn_up ? chg : -chg);
   assign dupd = 12'(dlt_q[(learn_k == 3'd0) ? 3'd1 : learn_k]) + (learn_up ? chg : -chg);
 
+  // next band; the bank's lines are registered from it
+  logic [7:0] band_nx;
+  always_comb begin
+    if (preset)              band_nx = band_preset;
+    else if (set_band)       band_nx = band_set;
+    else if (run && adj_en)  band_nx = rq_up ? band + 8'd1 : band_dn;
+    else                     band_nx = band;
+  end
+
   // ---- seeding --------------------------------------------------------------------
   logic        sd_busy, sd_wait;
   logic [3:0]  sd_k;             // 1..14: offsets +1, -1, +2, -2, ... from region(b)
@@ -161,6 +174,7 @@ module coarse_loop
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band      <= BAND_RST;
+      {bank_rb, bank_cb} <= bank_lines(BAND_RST);
       for (int r = 0; r < 8; r++) step_q[r] <= STEP_RST;
       for (int k = 1; k < 8; k++) dlt_q[k] <= 9'sd0;
       holdoff   <= 5'd0;
@@ -234,12 +248,9 @@ module coarse_loop
       end
 
       // band and tracking
-      if (preset) begin
-        band     <= band_preset;
-        holdoff  <= 5'd0;
-        learning <= 1'b0;
-      end else if (set_band) begin
-        band     <= band_set;
+      band    <= band_nx;
+      {bank_rb, bank_cb} <= bank_lines(band_nx);
+      if (preset || set_band) begin
         holdoff  <= 5'd0;
         learning <= 1'b0;
       end else if (!run) begin
@@ -263,7 +274,6 @@ module coarse_loop
           learning <= 1'b0;
         end
         if (adj_en) begin
-          band      <= rq_up ? band + 8'd1 : band_dn;
           holdoff   <= 5'd31;
           learning  <= !step_wr;
           learn_cnt <= 7'd0;

@@ -30,6 +30,8 @@
 // Open loop (SEARCH, FCAL, IDLE, CAL_FAIL): fine is written by the sequencer
 // (set_fine) or held; the integrator is loaded by set_integ or the preset
 // (start: fine = I = FINE preset), and held otherwise.
+// The DAC's lines are registers decoded from the next fine code, so a write
+// reaches the DCO on the edge that writes fine.
 module pi_filter
   import pll_pkg::*;
 (
@@ -65,6 +67,9 @@ module pi_filter
   input  logic               adj_up,    // band + 1 (slower): integrator up
   input  logic [8:0]         adj_amt,   // learned step, fine LSBs
   output logic [9:0]         fine,
+  output logic [6:0]         dac_fr,    // the DAC's lines of fine
+  output logic [6:0]         dac_fc,
+  output logic [3:0]         dac_fl,
   output logic [9:0]         integ      // integrator, whole LSBs
 );
 
@@ -224,6 +229,41 @@ module pi_filter
   assign x_sum  = signed'(y5 + z5);
   assign i_next = SW'(x_sum >>> 6);
 
+  // next fine code and its DAC lines (decoded before the select, off the sum's path)
+  localparam logic [17:0] LN_0 = dac_lines(10'd0);
+  localparam logic [17:0] LN_1023 = dac_lines(10'd1023);
+  logic [9:0]  fine_nx, fine_s;
+  logic [17:0] lines_nx, ln_s, ln_p, ln_w;
+  assign fine_s = s[21:12];
+  assign ln_s   = dac_lines(fine_s);
+  assign ln_p   = dac_lines(fine_preset);
+  assign ln_w   = dac_lines(fine_set);
+  always_comb begin
+    if (preset) begin
+      fine_nx = fine_preset;  lines_nx = ln_p;
+    end else if (set_fine) begin
+      fine_nx = fine_set;     lines_nx = ln_w;
+    end else if (set_integ || !run) begin
+      fine_nx = fine;         lines_nx = {dac_fr, dac_fc, dac_fl};
+    end else if (s < 0) begin
+      fine_nx = 10'd0;        lines_nx = LN_0;
+    end else if (s > I_MAX) begin
+      fine_nx = 10'd1023;     lines_nx = LN_1023;
+    end else begin
+      fine_nx = fine_s;       lines_nx = ln_s;
+    end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fine                     <= FINE_RST;
+      {dac_fr, dac_fc, dac_fl} <= dac_lines(FINE_RST);
+    end else begin
+      fine                     <= fine_nx;
+      {dac_fr, dac_fc, dac_fl} <= lines_nx;
+    end
+  end
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       i_q   <= 22'(FINE_RST) << 12;
@@ -233,16 +273,13 @@ module pi_filter
       b_q   <= '0;
       g_q   <= 1'b0;
       run_q <= 1'b0;
-      fine  <= FINE_RST;
     end else if (preset) begin
       i_q   <= 22'(fine_preset) << 12;
-      fine  <= fine_preset;
       q_q   <= '0;
       kq_q  <= signed'(SW'(gkh_n));
       run_q <= 1'b0;
     end else if (set_fine || set_integ) begin
       // the sequencer writes codes: the loop is open from this edge
-      if (set_fine)  fine <= fine_set;
       if (set_integ) i_q  <= 22'(integ_set) << 12;
       q_q   <= '0;
       kq_q  <= signed'(SW'(gkh_n));
@@ -253,9 +290,6 @@ module pi_filter
         s_q <= s;
         b_q <= ia;
         g_q <= gear_q;
-        if (s < 0)                 fine <= 10'd0;
-        else if (s > I_MAX)        fine <= 10'd1023;
-        else                       fine <= s[21:12];
         q_q  <= q_new;
         kq_q <= kq_new;
         if (i_next < 0)            i_q <= '0;

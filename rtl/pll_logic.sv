@@ -8,9 +8,11 @@
 // pipeline register later (k+2 1/2) the filter registers the new fine code:
 // a loop delay of 3.0 cycles (sample at k, code from k+2 1/2), with
 // rho = 1/32 keeping the phase margin (phase_det says why the register is
-// there). The register port is sampled on the same falling edge. band,
-// fine and pd are registers, buffered to the DCO by kit cells outside this
-// module.
+// there). The register port is sampled on the same falling edge. The DCO's
+// code lines (bank_rb, bank_cb, dac_fr, dac_fc, dac_fl) and pd are registers,
+// buffered to the DCO by kit cells outside this module; the lines are decoded
+// from the next band and fine in front of their registers, so they change on
+// the edge that writes band and fine. band and fine stay outputs (read-back).
 //
 // The clock port is named ref as in the block diagram; ref is a SystemVerilog
 // keyword, so it is written as the escaped identifier \ref here.
@@ -27,6 +29,11 @@ module pll_logic
   input  logic [7:0]  cnt_r,
   output logic [7:0]  band,
   output logic [9:0]  fine,
+  output logic [14:0] bank_rb,   // bank rows, active low
+  output logic [14:0] bank_cb,   // bank columns, active low
+  output logic [6:0]  dac_fr,    // fine DAC rows
+  output logic [6:0]  dac_fc,    // fine DAC columns
+  output logic [3:0]  dac_fl,    // fine DAC binary bits
   output logic        pd,
   output logic        lock,
   output logic        lol
@@ -230,6 +237,9 @@ module pll_logic
     .adj_up     (adj_up),
     .adj_amt    (adj_amt),
     .fine       (fine),
+    .dac_fr     (dac_fr),
+    .dac_fc     (dac_fc),
+    .dac_fl     (dac_fl),
     .integ      (integ)
   );
 
@@ -250,6 +260,8 @@ module pll_logic
     .seed_band  (seed_band),
     .kf         (kf),
     .band       (band),
+    .bank_rb    (bank_rb),
+    .bank_cb    (bank_cb),
     .adj_en     (adj_en),
     .adj_up     (adj_up),
     .adj_amt    (adj_amt),

@@ -43,4 +43,24 @@ package pll_pkg;
   // DCO settles slower.
   localparam int SETTLE_EXTRA = 0;
 
+  // DCO code lines: thermometer, bit k = (v > k)
+  function automatic logic [14:0] therm15(input logic [3:0] v);
+    logic [14:0] t;
+    for (int k = 0; k < 15; k++) t[k] = (v > 4'(k));
+    return t;
+  endfunction
+  function automatic logic [6:0] therm7(input logic [2:0] v);
+    logic [6:0] t;
+    for (int k = 0; k < 7; k++) t[k] = (v > 3'(k));
+    return t;
+  endfunction
+  // bank lines of band n: {rows, columns}, active low
+  function automatic logic [29:0] bank_lines(input logic [7:0] n);
+    return ~{therm15(n[7:4]), therm15(n[3:0])};
+  endfunction
+  // fine DAC lines of code m: {rows, columns} of 63 cells of 16 LSB, four binary bits
+  function automatic logic [17:0] dac_lines(input logic [9:0] m);
+    return {therm7(m[9:7]), therm7(m[6:4]), m[3:0]};
+  endfunction
+
 endpackage

@@ -6,10 +6,14 @@
 //             (build_curve), or a table of given step pattern (build_bands)
 //   a(t)    = 0 while pd = 1; after pd falls, 0 for t_dly, then
 //             1 - exp(-(t - t_dly)/t_rise): the bias and ring starting up
-//   codes   the logic registers band and fine on REF's falling edge; the DCO
-//             takes them a clock-to-q later and settles exponentially with
-//             t_set: over the rest of that half cycle the phase gains
+//   codes   the DCO runs on the units and cells that the code lines switch
+//             on (dco_units); the logic registers them on REF's falling edge,
+//             the DCO takes them a clock-to-q later and settles exponentially
+//             with t_set: over the rest of that half cycle the phase gains
 //             f_new (T/2) + (f_old - f_new) t_set (1 - exp(-T/(2 t_set)))
+//   lines   after each falling edge and at each rising edge the lines must
+//             equal the decode of the band and fine registers (pll_pkg) and
+//             set the same codes: mismatches counted in n_lines_bad
 //   phi     DCO phase (cycles) at REF's rising edges, plus any phase kick
 //   tdc[i]  = ckv at phi - (i+1) tau f: high while frac < duty (rising edge
 //             at integer phase), so the word is quantised by tau
@@ -19,11 +23,19 @@
 // tdc_r and cnt_r change on REF's falling edge, as the TDC's resolve rank
 // re-registers them; the logic reads them at the next falling edge.
 `timescale 1ns / 1ps
-module plant (
+module plant
+  import pll_pkg::*;
+  import dco_units::*;
+(
   input  logic        ref_clk,
   input  logic        pd,
-  input  logic [7:0]  band,
+  input  logic [7:0]  band,      // read-back, for the line check
   input  logic [9:0]  fine,
+  input  logic [14:0] bank_rb,
+  input  logic [14:0] bank_cb,
+  input  logic [6:0]  dac_fr,
+  input  logic [6:0]  dac_fc,
+  input  logic [3:0]  dac_fl,
   output logic [31:0] tdc_r,
   output logic [7:0]  cnt_r
 );
@@ -45,6 +57,8 @@ module plant (
   real carry7   = 0.10;       // step error at the bit-7 carry, pattern 2
   real f0 [0:255];
   int  n_edges  = 0;          // rising edges of REF seen
+  int  n_lines  = 0;          // line checks made
+  int  n_lines_bad = 0;       // and failed
 
   logic [31:0] w;
   logic [7:0]  c;
@@ -99,10 +113,30 @@ module plant (
     else start_up = 1.0 - $exp(-(t - t_on - t_dly) / t_rise);
   endfunction
 
-  // the DCO's frequency at the code that is driven, the start-up included
+  // codes that the lines set, at each change of the lines
+  int n_dco = 0, m_dco = 0;
+  always @(bank_rb, bank_cb, dac_fr, dac_fc, dac_fl) begin
+    n_dco = bank_units(bank_rb, bank_cb);
+    m_dco = dac_lsb(dac_fr, dac_fc, dac_fl);
+  end
+
+  // the DCO's frequency at the code that the lines set, the start-up included
   function automatic real f_now(input real t);
-    f_now = freq(band, fine) * start_up(t);
+    f_now = freq(8'(n_dco), 10'(m_dco)) * start_up(t);
   endfunction
+
+  task automatic check_lines(input string when);
+    bit ok;
+    ok = ({bank_rb, bank_cb} === bank_lines(band)) && ({dac_fr, dac_fc, dac_fl} === dac_lines(fine)) &&
+         (n_dco == int'(band)) && (m_dco == int'(fine));
+    n_lines++;
+    if (!ok) begin
+      n_lines_bad++;
+      if (n_lines_bad <= 5)
+        $display("info: lines %s at %0t: band %0d fine %0d, lines set %0d %0d (rb %h cb %h fr %h fc %h fl %h)",
+                 when, $realtime, band, fine, n_dco, m_dco, bank_rb, bank_cb, dac_fr, dac_fc, dac_fl);
+    end
+  endtask
 
   initial begin
     build_curve(2.0e9, 4.0);
@@ -119,6 +153,7 @@ module plant (
   always @(posedge ref_clk) begin
     real th;
     th = t_ref / 2.0;
+    if (n_edges > 0) check_lines("mid-cycle");
     phi = phi + f_hz * th + (f_old - f_hz) * t_set * (1.0 - $exp(-th / t_set)) + kick;
     kick = 0.0;
     f_old = f_hz;
@@ -136,6 +171,7 @@ module plant (
     tdc_r <= w;
     cnt_r <= c;
     #0.1;
+    check_lines("after the edge");
     f_old = f_hz;
     f_hz  = f_now($realtime * 1.0e-9);
   end

@@ -28,7 +28,7 @@ mkdir -p "$out"
 
 RTL="rtl/pll_pkg.sv rtl/udiv.sv rtl/regs.sv rtl/tdc_decode.sv rtl/tdc_norm.sv rtl/phase_det.sv
      rtl/loop_gain.sv rtl/pi_filter.sv rtl/coarse_loop.sv rtl/lock_det.sv rtl/seq.sv rtl/pll_logic.sv"
-for f in $RTL tests/rtl/plant.sv tests/rtl/tb_units.sv tests/rtl/tb_loop.sv tests/rtl/tb_reset.sv; do
+for f in $RTL tests/rtl/dco_units.sv tests/rtl/plant.sv tests/rtl/tb_units.sv tests/rtl/tb_loop.sv tests/rtl/tb_reset.sv; do
   [ -f "$f" ] || { echo "error: missing $f"; exit 1; }
 done
 
@@ -99,15 +99,15 @@ run_bench() {   # vvp file, summary pattern, args...
   bench_text="$text"
 }
 
-if compile units $RTL tests/rtl/tb_units.sv; then
+if compile units $RTL tests/rtl/dco_units.sv tests/rtl/tb_units.sv; then
   run_bench "$out/units.vvp" '^units: [0-9]+ passed'
 fi
-if compile loop $RTL tests/rtl/plant.sv tests/rtl/tb_loop.sv; then
+if compile loop $RTL tests/rtl/dco_units.sv tests/rtl/plant.sv tests/rtl/tb_loop.sv; then
   for c in preset lin_lo lin_hi r2 r3 r3b r3s cold12 cold24 handover12 handover24 s12 duty46 duty54 late seq r10; do
     run_bench "$out/loop.vvp" "^loop $c: [0-9]+ passed" "+case=$c"
   done
 fi
-if compile reset $RTL tests/rtl/plant.sv tests/rtl/tb_reset.sv; then
+if compile reset $RTL tests/rtl/dco_units.sv tests/rtl/plant.sv tests/rtl/tb_reset.sv; then
   run_bench "$out/reset.vvp" '^reset_x = [0-9]+$'
   reset_x=$(printf '%s\n' "$bench_text" | sed -n 's/^reset_x = \([0-9]*\)$/\1/p')
 fi

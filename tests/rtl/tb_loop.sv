@@ -60,6 +60,9 @@
 //   r10     a DCO that reaches 1.2 GHz only with fine near its top rail must
 //           lock (R10); one that cannot reach it must end in CAL_FAIL with
 //           lock low.
+// Every case: the plant runs on the DCO's code lines, which equal the decode
+// of band and fine after every REF edge (a write reaches the DCO's pins on
+// the edge that writes band and fine).
 // +carry7=X sets the bit-7 carry error of the r3b pattern (default 0.10).
 // Listed misses (tests/rtl/listed_misses.txt): r3 and r3b, whose ramp of
 // 0.3 fine LSB a cycle leaves the type-2 loop a steady phase error of
@@ -91,6 +94,9 @@ module tb_loop;
   logic [7:0]  cnt_r;
   logic [7:0]  band;
   logic [9:0]  fine;
+  logic [14:0] bank_rb, bank_cb;
+  logic [6:0]  dac_fr, dac_fc;
+  logic [3:0]  dac_fl;
   logic        pd, lock, lol;
 
   pll_logic dut (
@@ -104,12 +110,18 @@ module tb_loop;
     .cnt_r    (cnt_r),
     .band     (band),
     .fine     (fine),
+    .bank_rb  (bank_rb),
+    .bank_cb  (bank_cb),
+    .dac_fr   (dac_fr),
+    .dac_fc   (dac_fc),
+    .dac_fl   (dac_fl),
     .pd       (pd),
     .lock     (lock),
     .lol      (lol)
   );
 
-  plant u_plant (.ref_clk(clk), .pd(pd), .band(band), .fine(fine), .tdc_r(tdc_r), .cnt_r(cnt_r));
+  plant u_plant (.ref_clk(clk), .pd(pd), .band(band), .fine(fine), .bank_rb(bank_rb), .bank_cb(bank_cb),
+                 .dac_fr(dac_fr), .dac_fc(dac_fc), .dac_fl(dac_fl), .tdc_r(tdc_r), .cnt_r(cnt_r));
 
   // register write: driven after REF rises, sampled at the falling edge
   task automatic wr(input logic [3:0] a, input logic [7:0] d);
@@ -535,6 +547,9 @@ module tb_loop;
     end else begin
       check(1'b0, {"unknown case ", cas});
     end
+    check(u_plant.n_lines > 0 && u_plant.n_lines_bad == 0,
+          $sformatf("%s: the code lines equal the decode of band and fine after every REF edge (%0d checks, %0d off)",
+                    cas, u_plant.n_lines, u_plant.n_lines_bad));
     $display("loop %s: %0d passed, %0d failed", cas, n_pass, n_fail);
     $finish;
   end

@@ -7,9 +7,10 @@
 // window's 716, on a plant whose band 128 reaches 1.2 GHz at fine 800) and
 // started, so the coarse loop steps the band as soon as the loop closes and
 // takes a learned step, never written by the bench, off the integrator.
-// Every output bit (reg_rdata, band, fine, pd, lock, lol) is sampled every
-// REF cycle, reg_rdata at each register address in turn. Prints the number
-// of output bits found x or z as reset_x, and fails if no coarse step came.
+// Every output bit (reg_rdata, band, fine, the code lines, pd, lock, lol) is
+// sampled every REF cycle, reg_rdata at each register address in turn.
+// Prints the number of output bits found x or z as reset_x, and fails if no
+// coarse step came or the code lines left the decode of band and fine.
 `timescale 1ns / 1ps
 module tb_reset;
 
@@ -24,6 +25,9 @@ module tb_reset;
   logic [7:0]  cnt_r, p_cnt;
   logic [7:0]  band;
   logic [9:0]  fine;
+  logic [14:0] bank_rb, bank_cb;
+  logic [6:0]  dac_fr, dac_fc;
+  logic [3:0]  dac_fl;
   logic        pd, lock, lol;
   logic        use_plant = 1'b0;
 
@@ -41,20 +45,26 @@ module tb_reset;
     .cnt_r    (cnt_r),
     .band     (band),
     .fine     (fine),
+    .bank_rb  (bank_rb),
+    .bank_cb  (bank_cb),
+    .dac_fr   (dac_fr),
+    .dac_fc   (dac_fc),
+    .dac_fl   (dac_fl),
     .pd       (pd),
     .lock     (lock),
     .lol      (lol)
   );
 
-  plant u_plant (.ref_clk(clk), .pd(pd), .band(band), .fine(fine), .tdc_r(p_tdc), .cnt_r(p_cnt));
+  plant u_plant (.ref_clk(clk), .pd(pd), .band(band), .fine(fine), .bank_rb(bank_rb), .bank_cb(bank_cb),
+                 .dac_fr(dac_fr), .dac_fc(dac_fc), .dac_fl(dac_fl), .tdc_r(p_tdc), .cnt_r(p_cnt));
 
   int n_x = 0, n_samples = 0, n_steps = 0;
   logic [7:0] band_q;
 
   task automatic sample(input string when);
-    logic [30:0] outs;
+    logic [78:0] outs;
     int bad;
-    outs = {reg_rdata, band, fine, pd, lock, lol};
+    outs = {reg_rdata, band, fine, pd, lock, lol, bank_rb, bank_cb, dac_fr, dac_fc, dac_fl};
     bad = 0;
     foreach (outs[i]) if (outs[i] === 1'bx || outs[i] === 1'bz) bad++;
     n_x += bad;
@@ -100,11 +110,13 @@ module tb_reset;
       if (band !== band_q) n_steps++;
       band_q = band;
     end
-    $display("info: %0d samples of 31 output bits, %0d band changes after the start", n_samples, n_steps);
+    $display("info: %0d samples of 79 output bits, %0d band changes after the start", n_samples, n_steps);
     $display("reset_x = %0d", n_x);
     $display("%s: reset test, %0d unknown output bits", (n_x == 0) ? "PASS" : "FAIL", n_x);
     $display("%s: reset test forced a coarse step (%0d band changes after the preset)",
              (n_steps >= 1) ? "PASS" : "FAIL", n_steps);
+    $display("%s: reset test: the code lines equal the decode of band and fine after every REF edge (%0d checks, %0d off)",
+             (u_plant.n_lines > 0 && u_plant.n_lines_bad == 0) ? "PASS" : "FAIL", u_plant.n_lines, u_plant.n_lines_bad);
     $finish;
   end
 

@@ -23,10 +23,15 @@
 //   - coarse_loop: the learned steps seeded from s_b = 60 at band 56, KF 131
 //   - lock_det: lock window max(1/8 cycle, 3 tau/T) up to 7/32, loss after 4 cycles
 //   - CTRL: start wins over pd written in the same byte
+//   - code lines: every band n (0..255) switches exactly n bank units on and
+//     every fine m (0..1023) sets exactly m LSB (63 cells of 16 and 4 bits),
+//     a step up only adds (one unit, or cells); known lines at a few codes
+//     and at reset (band 128, fine 512)
 // Prints one PASS or FAIL line a check and a count.
 `timescale 1ns / 1ps
 module tb_units;
   import pll_pkg::*;
+  import dco_units::*;
 
   int n_pass = 0, n_fail = 0;
 
@@ -48,6 +53,9 @@ module tb_units;
   logic [7:0]  cnt_r = 8'd0;
   logic [7:0]  band;
   logic [9:0]  fine;
+  logic [14:0] bank_rb, bank_cb;
+  logic [6:0]  dac_fr, dac_fc;
+  logic [3:0]  dac_fl;
   logic        pd, lock, lol;
 
   pll_logic dut (
@@ -61,6 +69,11 @@ module tb_units;
     .cnt_r    (cnt_r),
     .band     (band),
     .fine     (fine),
+    .bank_rb  (bank_rb),
+    .bank_cb  (bank_cb),
+    .dac_fr   (dac_fr),
+    .dac_fc   (dac_fc),
+    .dac_fl   (dac_fl),
     .pd       (pd),
     .lock     (lock),
     .lol      (lol)
@@ -170,7 +183,8 @@ module tb_units;
                   .integ_set(10'd0), .gear_q(1'b0), .gear_n(1'b0), .gkh_n(20'(K1 / 2)), .k1(20'(K1)), .k1x3(22'(3 * K1)), .gk1(21'(K1)),
                   .ngk1(-24'(K1)), .ngk1x3(-24'(3 * K1)), .gkh(20'(K1 / 2)), .ngkh(-24'(K1 / 2)),
                   .ngk3(-24'(K3)), .ngk3x3(-24'(3 * K3)), .pos(5'd0), .half(1'b0), .d_use(pi_d),
-                  .adj_en(1'b0), .adj_up(1'b0), .adj_amt(9'd0), .fine(pi_fine), .integ(pi_integ));
+                  .adj_en(1'b0), .adj_up(1'b0), .adj_amt(9'd0), .fine(pi_fine), .dac_fr(), .dac_fc(),
+                  .dac_fl(), .integ(pi_integ));
 
   // ---------------- pi_filter with loop_gain: the gear change -----------------------
   logic        lg_gear = 1'b0, pg_run = 1'b0, pg_init = 1'b0, pg_preset = 1'b0;
@@ -190,7 +204,7 @@ module tb_units;
                   .k1x3(lg_k1x3), .gk1(lg_gk1), .ngk1(lg_ngk1), .ngk1x3(lg_ngk1x3), .gkh(lg_gkh),
                   .ngkh(lg_ngkh), .ngk3(lg_ngk3), .ngk3x3(lg_ngk3x3), .pos(5'd4), .half(1'b0),
                   .d_use(4'sd0), .adj_en(1'b0), .adj_up(1'b0), .adj_amt(9'd0), .fine(pg_fine),
-                  .integ(pg_integ));
+                  .dac_fr(), .dac_fc(), .dac_fl(), .integ(pg_integ));
 
   // sets loop_gain's gear to g, then the smallest and largest step of pg_fine over the
   // 10 REF cycles that follow (f_prev: the code before; left at the last code)
@@ -213,7 +227,7 @@ module tb_units;
   coarse_loop u_cl (.clk(clk), .rst_n(rst_n), .preset(1'b0), .band_preset(8'd0), .set_band(1'b0),
                     .band_set(8'd0), .run(1'b0), .track(1'b0), .integ(10'd512), .step_wr(1'b0),
                     .step_seed(9'd0), .seed_go(cl_seed), .seed_step(9'd60), .seed_band(8'd56),
-                    .kf(8'd131), .band(cl_band), .adj_en(cl_adj_en), .adj_up(cl_adj_up),
+                    .kf(8'd131), .band(cl_band), .bank_rb(), .bank_cb(), .adj_en(cl_adj_en), .adj_up(cl_adj_up),
                     .adj_amt(cl_adj_amt), .boost());
 
   // ---------------- lock_det alone ---------------------------------------------------
@@ -254,6 +268,10 @@ module tb_units;
     check({d2[0], d} == 9'd60, $sformatf("reset STEP %0d (60)", {d2[0], d}));
     rd(4'd12, d); check(d == 8'd0, $sformatf("unmapped address reads %0d", d));
     check(pd && dut.state == ST_IDLE, $sformatf("out of reset in IDLE with pd high (pd %0d, state %0d)", pd, dut.state));
+    // band 128: rows 0..7 on, no column; fine 512: DAC rows 0..3
+    check(bank_rb == 15'h7f00 && bank_cb == 15'h7fff && dac_fr == 7'h0f && dac_fc == 7'h00 && dac_fl == 4'h0,
+          $sformatf("reset lines: rb %h cb %h fr %h fc %h fl %h (want 7f00 7fff 0f 00 0)",
+                    bank_rb, bank_cb, dac_fr, dac_fc, dac_fl));
 
     // ======== FCW refused and accepted ====================================================
     foreach (bad[i]) begin
@@ -461,6 +479,42 @@ module tb_units;
     rd(4'd1, d);
     check(!pd && d[0] == 1'b0 && dut.state == ST_TRACK,
           $sformatf("start with pd set in the same write: pd %0d, CTRL.pd %0d, state %0d (TRACK 7)", pd, d[0], dut.state));
+
+    // ======== code lines ===============================================================
+    begin
+      logic [254:0] u, u_prev;
+      logic [62:0]  cc, cc_prev;
+      logic [29:0]  bl;
+      logic [17:0]  dl;
+      int n_cnt, n_mono, m_cnt, m_mono;
+      n_cnt = 0; n_mono = 0; m_cnt = 0; m_mono = 0; u_prev = '0; cc_prev = '0;
+      for (int n = 0; n < 256; n++) begin
+        bl = bank_lines(8'(n));
+        u  = bank_on(bl[29:15], bl[14:0]);
+        if ($countones(u) != n) n_cnt++;
+        if (n > 0 && ((u_prev & ~u) != '0 || $countones(u ^ u_prev) != 1)) n_mono++;
+        u_prev = u;
+      end
+      check(n_cnt == 0, $sformatf("bank lines: band n switches exactly n units on, n = 0..255 (%0d bands off)", n_cnt));
+      check(n_mono == 0, $sformatf("bank lines: each band step adds one unit and keeps the rest (%0d steps off)", n_mono));
+      for (int m = 0; m < 1024; m++) begin
+        dl = dac_lines(10'(m));
+        cc = dac_on(dl[17:11], dl[10:4]);
+        if (dac_lsb(dl[17:11], dl[10:4], dl[3:0]) != m) m_cnt++;
+        if (m > 0 && (cc_prev & ~cc) != '0) m_mono++;
+        cc_prev = cc;
+      end
+      check(m_cnt == 0, $sformatf("DAC lines: fine m sets exactly m LSB, m = 0..1023 (%0d codes off)", m_cnt));
+      check(m_mono == 0, $sformatf("DAC lines: no cell turns off as fine rises (%0d steps off)", m_mono));
+      bl = bank_lines(8'd0);
+      check(bl == '1, $sformatf("band 0: every rb and cb high (%h)", bl));
+      bl = bank_lines(8'd255);
+      check(bl == '0, $sformatf("band 255: every rb and cb low (%h)", bl));
+      bl = bank_lines(8'h5a);   // R 5, C 10
+      check(bl == {15'h7fe0, 15'h7c00}, $sformatf("band 0x5a: rb %h cb %h (want 7fe0 7c00)", bl[29:15], bl[14:0]));
+      dl = dac_lines(10'd679);  // M 42: MR 5, MC 2; L 7
+      check(dl == {7'h1f, 7'h03, 4'h7}, $sformatf("fine 679: fr %h fc %h fl %h (want 1f 03 7)", dl[17:11], dl[10:4], dl[3:0]));
+    end
 
     $display("units: %0d passed, %0d failed", n_pass, n_fail);
     $finish;
