@@ -70,11 +70,11 @@ def one(out, headers, temp, vdd, band, fine):
     header, netlist = headers[(temp, vdd)]
     tag = f"r_T{temp:g}_V{vdd:g}_b{band}_f{fine}"
     slow = band > 128
-    tstop = (2.5 if slow else 1.0) * (T_START + T_MEAS)
+    tstop = (3.5 if slow else 1.0) * (T_START + T_MEAS)
     dcolib.run_ngspice(deck(header, netlist, vdd, band, fine, tstop, f"{tag}.txt"), out, tag)
     t, v = dcolib.read_wave(Path(out) / f"{tag}.txt", 3)
     ck, vr, idd = v.T
-    period, duty, _, _ = dcolib.period_duty(t, ck, vdd / 2, t_from=tstop - (2.5 if slow else 1.0) * T_MEAS)
+    period, duty, _, _ = dcolib.period_duty(t, ck, vdd / 2, t_from=tstop - (3.5 if slow else 1.0) * T_MEAS)
     late = t >= tstop / 2
     return dict(temp=temp, vdd=vdd, band=band, fine=fine, f_ghz=1e-9 / period, duty=duty,
                 vr=float(vr[late].mean()), p_mw=-1e3 * vdd * float(idd[late].mean()))

@@ -10,19 +10,20 @@ Cw_pdb pdb vss 3f $ wire estimate, 20 um
 
 * ring current source
 XMrd ib_dco ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ diode, 4 units
-XMrs vr ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=54 $ 13.5 x ib_dco; L = 0.5 for output resistance
+XMrs vr ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=108 $ 27 x ib_dco, 1.35 mA at tt: the bank's off load needs twice the old ring
 XMrpu ib_dco pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: source off
 XMvrd vr pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd: discharge vr
-XMdec vss vr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ 0.8 pF: vr ripple < 0.1 V
+XMdec vss vr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ 1.6 pF: vr ripple < 0.1 V
 Cw_vr vr vss 8f $ wire estimate, 50 um
 
-* ring: lvt at Lmin, vr only 1.2 to 1.5 V; PMOS 2.2 x wider for equal edges; wells on vr
-XMn_n2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMp_n2 n2 n1 vr vr sky130_fd_pr__pfet_01v8_lvt W=13.2 L=0.35 ad=3.828 as=3.828 pd=26.98 ps=26.98
-XMn_n3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMp_n3 n3 n2 vr vr sky130_fd_pr__pfet_01v8_lvt W=13.2 L=0.35 ad=3.828 as=3.828 pd=26.98 ps=26.98
-XMn_n1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMp_n1 n1 n3 vr vr sky130_fd_pr__pfet_01v8_lvt W=13.2 L=0.35 ad=3.828 as=3.828 pd=26.98 ps=26.98
+* ring: lvt at Lmin; 2.8 x the old ring's width for 2 x its current keeps vr <= 1.36 V at ss_hot;
+* PMOS 2.2 x wider for equal edges; wells on vr
+XMn_n2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMp_n2 n2 n1 vr vr sky130_fd_pr__pfet_01v8_lvt W=37.4 L=0.35 ad=10.846 as=10.846 pd=75.38 ps=75.38
+XMn_n3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMp_n3 n3 n2 vr vr sky130_fd_pr__pfet_01v8_lvt W=37.4 L=0.35 ad=10.846 as=10.846 pd=75.38 ps=75.38
+XMn_n1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMp_n1 n1 n3 vr vr sky130_fd_pr__pfet_01v8_lvt W=37.4 L=0.35 ad=10.846 as=10.846 pd=75.38 ps=75.38
 Cw_n1 n1 vss 15f $ wire estimate, 100 um over the node's third of the bank
 Cw_n2 n2 vss 15f $ wire estimate, 100 um over the node's third of the bank
 Cw_n3 n3 vss 15f $ wire estimate, 100 um over the node's third of the bank
@@ -105,43 +106,49 @@ XPa1 y a1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 XPa2 g a2 y vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPb1 g b1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsw bot g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: its junction sets the off load; Ron C about 30 ps
-XC top bot sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 $ 11 fF; sigma 1.2 %, 0.06 step is 5 sigma
+XC top bot sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 $ 13 fF: slowest band <= 0.57 GHz at ff; sigma 1.1 %
 Cw_bot bot vss 0.15f $ wire estimate, switch beside the plate
 .ends dco_therm_unit
 
 * fine DAC: 63 cells of 16 LSB in 8 x 8 (cell (7,7) never on) and 4 binary bits
 .subckt dco_therm_fdac vr ib_dac pdb fr0 fr1 fr2 fr3 fr4 fr5 fr6 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fl0 fl1 fl2 fl3 vdd vss
-XMfd ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=55 $ diode: 0.18 uA a unit at tt
-XMfpu ib_dac pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: DAC off
-Cw_ibdac ib_dac vss 10f $ wire estimate, 60 um along the DAC
+* reference x 10: the cells' 5 400 um2 of gate slews from vdd in pd at 100 uA, not 10
+XMr1 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ diode, 10 uA
+XMr2 nr ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 $ 100 uA
+XMr3 nr nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ diode
+XMr4 gp nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ sinks 100 uA from the cells' diode
+XMfd gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=278 $ cells' diode: 0.36 uA a unit at tt
+XMfpu gp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: DAC off
+XMfpu2 ib_dac pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cw_gp gp vss 10f $ wire estimate, 60 um along the DAC
 * bit 0
 XMi_n0 flb0 fl0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
 XMi_p0 flb0 fl0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu0 d0 ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ 1 units
+XMu0 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ 1 units
 XMs0 vr flb0 d0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 * bit 1
 XMi_n1 flb1 fl1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
 XMi_p1 flb1 fl1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu1 d1 ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 2 units
+XMu1 d1 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 2 units
 XMs1 vr flb1 d1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 * bit 2
 XMi_n2 flb2 fl2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
 XMi_p2 flb2 fl2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu2 d2 ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 units
+XMu2 d2 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 units
 XMs2 vr flb2 d2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 * bit 3
 XMi_n3 flb3 fl3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
 XMi_p3 flb3 fl3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu3 d3 ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 8 units
+XMu3 d3 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 8 units
 XMs3 vr flb3 d3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-Xrow0 vr ib_dac vdd fr0 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
-Xrow1 vr ib_dac fr0 fr1 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
-Xrow2 vr ib_dac fr1 fr2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
-Xrow3 vr ib_dac fr2 fr3 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
-Xrow4 vr ib_dac fr3 fr4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
-Xrow5 vr ib_dac fr4 fr5 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
-Xrow6 vr ib_dac fr5 fr6 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
-Xrow7 vr ib_dac fr6 vss fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
+Xrow0 vr gp vdd fr0 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
+Xrow1 vr gp fr0 fr1 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
+Xrow2 vr gp fr1 fr2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
+Xrow3 vr gp fr2 fr3 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
+Xrow4 vr gp fr3 fr4 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
+Xrow5 vr gp fr4 fr5 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
+Xrow6 vr gp fr5 fr6 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
+Xrow7 vr gp fr6 vss fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
 Cw_fine vr vss 5f $ wire estimate, DAC bus 30 um
 .ends dco_therm_fdac
 

@@ -1,8 +1,8 @@
 Design review
 =============
 
-Every finding of the three rounds of the design review of the plan (R1 to R10,
-S1 to S15, T1 to T11 and the minor ones) and every case of the plan's second
+Every finding of the four rounds of the design review (R1 to R10, S1 to S15,
+T1 to T11, U1 to U8 and the minor ones) and every case of the plan's second
 reading (cases 1 to 3, read without simulation), with its severity for lock, a
 locked row or the sign-off, the test or run that covers it, and its state. CI
 is the sign-off of commit 42810e5 (schematic; *model* where the model fitted to
@@ -211,44 +211,44 @@ section and number.
      - A carry level's first crossing leaves 7 to 12 MHz against about 1.5; lock falls one to six times a ramp.
      - high
      - Fully thermometric bank: 255 unit cells, every step one unit.
-     - dac bench bank DNL <= 0.06 step; track_lock, track_fine on the worst sample.
-     - Not built. track_lock open (0 at every corner, CI, *model*); model_assertions residual 7.2 / 10.6 / 6.8 MHz.
+     - dac bench bank_dnl <= 0.06 step in 20 samples and at every corner; track_lock, track_fine on the worst sample.
+     - Partly built: the thermometric bank is in the rebuilt DCO's first cut (cells/dco_therm.spice: 255 units under per-unit decode, one unit a step), with the dac bench's bank DNL; not yet in the loop or the model (pending dco-rebuild: 2 400 devices at about 3 s of ngspice a ns, failure notes, rebuilt DCO, 1). track_lock open.
    * - T2 the bank's slow end misses at ff and 125 C
      - Band 255 at fine 30 % runs 625 MHz; at FCW 12 fine falls to 58.
      - high
      - The window held at both ends of the temperature range at each corner.
-     - dco bench crossing points, as project rows.
-     - Not built. track_fine open (44.1 % at ff_cold, CI, *model*).
+     - make dco-therm-range (benches/dcotherm/range.toml) at ss_hot and ff_cold; project rows when the rebuilt DCO enters the dco bench.
+     - Slow end met on the rebuilt DCO (0.532 GHz at most at ff against 0.57, cut 3). Fast end open: 1.811 GHz at ss, 1.71 V, -40 C against 2.1 with the factor 0.6 (three cuts, failure notes, rebuilt DCO, 2 to 4; pending dco-range-temperature).
    * - T3 off plates float
      - The table's code moves 1.2 to 4.5 LSB.
      - medium
      - A DC path for every plate node in both states; no rshunt.
      - dco_table_code within 1 LSB 200 ns after a band write.
-     - Not built. dco_table_code open (1.73 / 4.52 / 1.17 LSB, CI); attempts not in place (failure notes, bias and DCO, 15 and 21 to 23).
+     - Built in the rebuilt DCO: each off unit's switch sits on vlo, a replica of about 8 nA a switch, 3.2 to 6 Mohm (tt, ss at -40 and 125 C, ff at 125 C); no rshunt in its decks. The table code's drift not measured on it yet (pending dco-rebuild); dco_table_code open on cells/dco.spice.
    * - T4 decoded lines registered after the code
      - A write reaches the DCO a cycle later: the S12 failure returns and the loop delay grows.
      - high
      - Next values decoded in front of the output registers.
      - Logic bench assertion that a write reaches the pins on the same edge; S12 cold starts.
-     - Not built (the tree has no row and column decode).
+     - Built: the logic's code lines are registers decoded from the next band and fine (rtl/pll_pkg.sv, coarse_loop, pi_filter); tests/rtl checks the line count for every code and the lines against band and fine at every edge (a copy with the lines one edge late fails 24 of 1120 edges of s12 and its search misreads bit 7). The loop decks still drive cells/dco.spice from band and fine.
    * - T5 segmented fine DAC fails its own DNL rule
      - 63 cells at sigma 5 %: one sample passes every carry with probability 0.17.
      - medium
      - Sized for a pass probability >= 0.99 in 20 samples.
      - dac bench DNL in 20 samples.
-     - Not built.
+     - Built in the rebuilt DCO: 63 cells of 16 one-by-five-um units and four binary bits; the unit's current mismatch 2.34 % (120 instances at tt, scratch deck); DNL in the dac bench.
    * - T6 the fine DAC's carry kick sets the reference spur
      - +-1 LSB at the 512 carry moves the phase by about 85 ps: -19 dBc against -35.
      - high
      - Segmented DAC; a same-sign kick <= 2.5 ps; the f_ref/2 tone printed.
      - dac bench; make spur at three corners; ref_spur.
-     - Not built. ref_spur open (-19.1 dBc at tt, make spur on a5ff33f); a steered DAC met it and was undone (failure notes, linear loop, 5 to 8).
+     - Segmented DAC built in the rebuilt DCO; the kick measurement (phase after +1 and -1 LSB) not built (pending dac-kick). ref_spur open.
    * - T7 the unit-cell bank multiplies the DCO's simulation cost
      - A settled sweep of every band would take hours a corner.
      - medium
      - dco bench steps one unit at a time; the settled sweep a recorded make target.
      - Each bench's printed time; CI's time.
-     - Not built (no unit-cell bank).
+     - Measured on the first cut: about 3 s of ngspice a ns of DCO transient against 0.08 (failure notes, rebuilt DCO, 1); the bank's DNL moved to .ac of the bank alone (dac bench), the range to make dco-therm-range. The dco bench's unit steps do not fit its 900 s (pending dco-rebuild).
    * - T8 the model compared from another starting point
      - A's step falls inside the gear, B starts up to 955 ppm off: 20.9 % at tt, 29.6 % at ss_hot.
      - high
@@ -279,6 +279,54 @@ section and number.
      - None: lol is a correct report; the model must follow the same branch (T8).
      - Plant case preset; model bench step12, step24.
      - Kept. Plant case preset a listed miss (lock again 28 to 30 cycles later).
+   * - U1 the sign-off does not fit a 2-core machine
+     - 15 595 s of ngspice is about 130 minutes on 2 cores, past the 120-minute cut.
+     - high
+     - At most 12 000 s, a budget a bench.
+     - tools/cpu.py's sum in CI.
+     - Open (pending ci-time): the hand-over bench cut; the rebuilt DCO's cost (failure notes, rebuilt DCO, 1) keeps it out of the loop's benches.
+   * - U2 faults rerun whole long benches
+     - The band-group fault reruns the dco sweep (1 308 s), the fine-DAC fault the model bench (1 660 s).
+     - medium
+     - Each fault on the shortest bench that shows it.
+     - The faults' CPU lines in CI.
+     - Open: both faults are patches of cells/dco.spice and move with the DCO's swap.
+   * - U3 bench time-outs past CI's own cut
+     - minutes of 115 to 170 against benches of 1 to 25 minutes.
+     - medium
+     - About three times each bench's time in a clean run.
+     - Time-outs against the run's bench times.
+     - Open for the benches of cells/dco.spice; the new range bench holds 20 minutes against 5 at its slowest corner.
+   * - U4 CI's time recorded from loaded machines
+     - 33 000 to 38 000 s and 90 to 105 minutes beside a stray run.
+     - low
+     - Record a clean-clone run.
+     - The README's CI line names its run.
+     - See the README's CI line.
+   * - U5 the noise budget's optimum is the brick-wall case only
+     - The note said the paper was not reachable; the ideal loop's minimum jitter is below the paper's.
+     - low
+     - Cite the section; jitter only from the loop's own transfer.
+     - tests/test_noise_budget.py; noise_budget_case.
+     - Built: model/noise_budget.py cites section 3.3 as it reads and uses the ideal loop for the published case only. random_jitter waits for the DCO's noise.
+   * - U6 the whole loop at ff_cold not run with the lock window in place
+     - tt and ss_hot locked with the three-step window; ff_cold stands on an older tree.
+     - medium
+     - make loop-full at the three corners on the rebuilt DCO.
+     - Its records.
+     - make loop-full at ff_cold rerun on cells/dco.spice (README); the rebuilt DCO is not in the loop.
+   * - U7 run B's first correction is a sign check
+     - At ss_hot B's phase error falls 0.318 to 0.295 cycle in 8 cycles, the creep of floating plates.
+     - medium
+     - B started without creep and judged on its error falling by a stated fraction.
+     - The loop bench's B figures.
+     - Open: needs the rebuilt DCO's DC paths in the loop (T3).
+   * - U8 records that no longer match the run
+     - README, pending, review table and faults README with figures of older trees.
+     - low
+     - Every record from one clean-clone CI run, which it names.
+     - The records read against that run.
+     - See the README's results line.
    * - Case 1: start check passes while the bias rises
      - Early counts on a ramping DCO end the search mid-bank with no failure flagged.
      - high

@@ -430,6 +430,45 @@ named.
     (the step comes 200 cycles after the cold start's lock, which the window
     moves).
 
+## Rebuilt DCO (thermometric bank, segmented DAC)
+
+`cells/dco_therm.spice`: a current-fed three-stage ring, a bank of 255 units
+(a MIM, one 0.42 um switch under a per-unit oai21 of the row and column lines,
+its pull-down on vlo) and a DAC of 63 cells of 16 LSB and four binary bits. It
+is not in the loop yet. Range figures are `make dco-therm-range` (schematic).
+
+1. **Simulation cost** (scratch decks of cut 1, not kept): about 2 400
+   MOSFETs against 85 in `cells/dco.spice`. A 3 ns transient at tt costs 9.7 s
+   of analysis against 0.24 s (about 3 s a ns) at the same 310 time points:
+   the devices' evaluation. The kit's subcircuits also expand in a time that
+   grows faster than the square of their count (2 000 nfets: 36.7 s) unless
+   `set ngbehavior=hsa` is set (3.7 s), as signoff's start-up file does. KLU
+   and device bypass gave no more than 5 %. A 3-NMOS plate path in place of
+   the oai21 and switch cost a third less with band 0 10 % slower (two
+   junctions on each plate). At 1.5 to 3 s a ns the dco bench's unit steps
+   (1.3 us a corner) take 2 000 to 4 000 s a corner against 300, and run B
+   and make loop-full about twice their time: not in the loop's benches.
+2. **Cut 1, the old ring and source**: fastest band at fine 75 % at ss, 1.71 V:
+   1.419 GHz at -40 C, 1.583 at 125 C, against 2.1 (1.26 GHz over the
+   extraction factor 0.6, taken until it is measured). Cause: each off unit
+   loads its node with its plate's junction, 0.65 fF in series with the MIM
+   (.ac of the bank alone, tt: 166 fF for 255 off units, 55 fF a node beside
+   about 100 fF of ring and wire). Headroom at ss_hot 0.218 V against 0.35.
+3. **Cut 2, the ring 2.5 times as wide on twice the current, a 2.4 um MIM**:
+   1.879 GHz at ss, -40 C; headroom 0.316 V; slowest band at fine 25 % at ff
+   0.514 GHz at most (0.57).
+4. **Cut 3, the ring 2.8 times as wide**: 1.811 GHz at ss, -40 C (short of
+   2.1; it needs an extraction factor of 0.70 or more); headroom 0.367 V; ff
+   0.532 GHz at most; at tt band 0 runs 2.244 GHz and its step is 1.42 %
+   against a fine range of 14.2 % (0.10). A wider ring gains k x 160 / (90 k + 70) at most: the off
+   units' load sets the ceiling, so the fast end waits for the measured factor.
+5. **DAC bias node**: a 1 x 5 um unit has 2.34 % current mismatch (120
+   instances, tt, scratch deck; 0.5 x 2 um has 6 %), so the cells hold about
+   5 400 um2 of gate. Fed by the bias's 10 uA their line slewed from vdd for
+   microseconds after pd fell (43 of 184 uA at 1.5 us, DAC alone, fine 512).
+   Fix: ib_dac mirrored ten times into the cells' diode; within 1 % 500 ns
+   after pd falls (the bias alone settles in 130 ns).
+
 ## Sign-off and CI
 
 1. **CI of 9d82d7b on a second machine failed after 68 minutes** (8 cores,
