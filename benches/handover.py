@@ -8,8 +8,7 @@ edge position p times tau/T gives the fraction since the last ckv rise. The
 count's boundary (REF at the retime's ckv flop decides which ckv edge is the
 last one counted) and the TDC's zero (REF at the samplers decides which ckv
 edge is the newest one in the line) must fall at the same REF phase, or
-count + fraction jumps by a whole cycle between them (the architecture, Blocks,
-ports and budgets, row hand-over).
+count + fraction jumps by a whole cycle between them.
 
 Stimulus
   ckv  FCW x 50 MHz from a tanh-squared sine with 40 ps 10-90 % edges (a pulse's
@@ -20,18 +19,19 @@ Stimulus
   REF  PWL edges with 100 ps ramps through sky130_fd_sc_hd__clkbuf_4, as in
        the loop decks. Rising edge k comes k (M T + T/N) after the first, so
        REF's phase against ckv moves T/N a REF cycle and N steps sweep one ckv
-       period. The bench's REF cycle is M whole ckv periods (5 ns at FCW 24:
-       REF high 2.4 ns, low 2.6 ns) instead of 20 ns: every node that a
-       figure reads settles inside it (the TDC line fills within 32 tau plus
-       the gate's opening, at most 2.3 ns at ss_hot; ckr rises at most 1.47 ns
-       after REF at ss_hot, so the count register has settled well before
-       REF falls and the TDC's resolve rank takes it; a count read wrong
-       fails the run), and
-       the delays that set the two boundaries are those of single edges.
-  The sweep runs as three ngspice processes side by side, each a third of the
-  period (22, 21 and 21 of the 64 steps, each part read once more at the next
-  part's first step), with one warm-up REF cycle before its first read (the
-  counter and the resolve rank start from an operating point, not from a count).
+       period. The bench's REF cycle is about M whole ckv periods (4.17 ns at
+       FCW 24: REF high 1.5 T + 0.65 ns = 1.9 ns, low 2.28 ns) instead of
+       20 ns: every node that a figure reads settles inside it. High: ckr
+       rises at most 1.5 T and the flops' delays after REF, the count register
+       0.4 ns later, before the TDC's resolve rank takes it on REF's fall (0.2 ns
+       to spare at ss_hot; a count read wrong fails the run). Low: the TDC's
+       gate opens 0.5 ns after REF falls and the line's last tap holds fresh ckv
+       after 32 tau more (2.05 ns at ss_hot, 0.2 ns to spare; a word off the
+       fit fails the run). The delays that set the two boundaries are those of
+       single edges.
+  The sweep is one ngspice run of N + 1 reads, with one warm-up REF cycle
+  before the first (the counter and the resolve rank start from an operating
+  point, not from a count).
   Outputs: tdc_r and cnt_r each load a logic flop input (2 fF, as the loop
   deck); ckr and cnt carry the analog top's wire estimates.
 
@@ -69,7 +69,6 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -81,9 +80,9 @@ import tdc as tdcb  # noqa: E402  (the tdc bench's decoding and fit)
 F_REF = 50e6
 NBITS = 8
 MOD = 1 << NBITS
-REF_HIGH_S = 2.4e-9        # bench REF high time: ckr (at most 1.5 T plus the flops' delays)
-                           # and the count register settle before REF falls
-REF_LOW_MIN_S = 2.6e-9     # bench REF low time at least: the TDC line fills (2.3 ns at ss_hot)
+REF_HIGH_T = 1.5           # bench REF high time: 1.5 T and REF_HIGH_S, ckr (at most 1.5 T
+REF_HIGH_S = 0.65e-9       # plus the flops' delays) and the count register settle first
+REF_LOW_MIN_S = 2.25e-9    # bench REF low time at least: the TDC line fills (2.05 ns at ss_hot)
 REF_EDGE_S = 100e-12       # REF source ramps (then the kit clock buffer), as the loop decks
 CKV_EDGE_S = 50e-12        # ckv source: 10-90 % as a pulse with 50 ps ramps (then the kit
 CKV_T0_S = 0.525e-9        # inverter), first falling at CKV_T0_S
@@ -91,7 +90,7 @@ T_START_S = 2e-9           # first REF rise at the source
 WARMUP = 1                 # REF cycles before the first read
 READ_AFTER_FALL_S = 1e-9   # tdc_r and cnt_r read this long after REF falls at the source
 STEPS_PER_CKV = 50         # largest time step T/50 (the project's rule for frequency)
-N_PROC = 3                 # ngspice processes side by side (the bench's core budget)
+FIT_RESID_MAX = 1.5        # stages: a word further off the tau fit fails the run
 KIT_USED = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_8")
 
 
@@ -209,6 +208,9 @@ def evaluate(runs, period_s, steps_per_ref):
         fit = tdcb.fit_tau(points, period_s * 1e12)
     except ValueError as e:
         raise BenchError(f"evaluate: tau fit: {e}") from None
+    if fit["resid_max"] > FIT_RESID_MAX:
+        raise BenchError(f"evaluate: an edge lies {fit['resid_max']:.2f} stages off the tau fit "
+                         f"(at most {FIT_RESID_MAX}): a line not filled or a sampler wrong")
     tau_t = fit["tau"] * 1e-12 / period_s
     errs, fc, ft = [], [], []
     for ph, counts, pos in per_run:
@@ -234,12 +236,13 @@ def evaluate(runs, period_s, steps_per_ref):
 # deck and simulation
 # --------------------------------------------------------------------------
 def timing(fcw, n_steps):
-    """ckv period T, whole periods M in a bench REF cycle, REF cycle M T + T/N."""
-    if not (12 <= fcw <= 24) or n_steps < max(4, 2 * N_PROC):
+    """ckv period T, whole periods M in a bench REF cycle, REF cycle M T + T/N, REF high time."""
+    if not (12 <= fcw <= 24) or n_steps < 4:
         raise BenchError(f"timing: fcw {fcw} or steps {n_steps} out of range")
     period = 1.0 / (fcw * F_REF)
-    m = int(math.ceil((REF_HIGH_S + REF_LOW_MIN_S) / period))
-    return period, m, m * period + period / n_steps
+    high = REF_HIGH_T * period + REF_HIGH_S
+    m = int(math.ceil((high + REF_LOW_MIN_S) / period))
+    return period, m, m * period + period / n_steps, high
 
 
 def ref_rises(first_step, n_reads, period, p_ref):
@@ -249,12 +252,11 @@ def ref_rises(first_step, n_reads, period, p_ref):
             + k * p_ref for k in range(WARMUP + n_reads)]
 
 
-def pwl_ref(rises, p_ref, vdd):
-    """REF source: low, then each rise held high for REF_HIGH_S."""
+def pwl_ref(rises, high, vdd):
+    """REF source: low, then each rise held high for `high`."""
     pts = [(0.0, 0.0)]
     for t in rises:
-        pts += [(t, 0.0), (t + REF_EDGE_S, vdd), (t + REF_HIGH_S, vdd),
-                (t + REF_HIGH_S + REF_EDGE_S, 0.0)]
+        pts += [(t, 0.0), (t + REF_EDGE_S, vdd), (t + high, vdd), (t + high + REF_EDGE_S, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
 
@@ -271,15 +273,16 @@ def bus(name, width):
     return [f"{name}{i}" for i in range(width - 1, -1, -1)]
 
 
-def build_deck(header, netlist, kit, vdd, rises, p_ref, period, wave):
+def build_deck(header, netlist, kit, vdd, rises, high, period, wave):
     taps, cnt, cnt_r = bus("tdc_r", 32), bus("cnt", 8), bus("cnt_r", 8)
-    t_stop = rises[-1] + REF_HIGH_S + READ_AFTER_FALL_S + 0.2e-9
+    t_stop = rises[-1] + high + READ_AFTER_FALL_S + 0.2e-9
     L = ["* handover bench: TDC, retime and counter, REF swept against ckv",
          f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
          ".option method=trap klu  $ KLU: a fifth less CPU than ngspice's default solver on a TDC deck",
+         ".option bypass=1  $ device bypass: a sixth less CPU, edges within 0.15 ps of a run without",
          "Vdd vdd 0 {vdd}",
          "* REF: PWL edges through a kit clock buffer (as the loop decks)",
-         f"Vrs rsrc 0 pwl({pwl_ref(rises, p_ref, vdd)})",
+         f"Vrs rsrc 0 pwl({pwl_ref(rises, high, vdd)})",
          "Xrd rsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
          "Cref ref 0 3f  $ wire estimate: 20 um from the REF buffer to the TDC and retime inputs",
          "* ckv: the DCO's restoring stage, a tanh-squared sine through a kit inverter",
@@ -299,7 +302,7 @@ def build_deck(header, netlist, kit, vdd, rises, p_ref, period, wave):
           "option numdgt=12",
           "save v(ref) v(ckv) v(ckr) " + " ".join(f"v({n})" for n in taps + cnt_r),
           f"tran 5p {t_stop:.6e} 0 {period / STEPS_PER_CKV:.4e}"]
-    reads = [t + REF_HIGH_S + READ_AFTER_FALL_S for t in rises[WARMUP:]]
+    reads = [t + high + READ_AFTER_FALL_S for t in rises[WARMUP:]]
     for k, t in enumerate(reads):
         for i in range(32):
             L.append(f"meas tran m_b{k}_{i} find v(tdc_r{i}) at={t:.6e}")
@@ -355,17 +358,8 @@ def read_wave(path, t_stop):
     return data
 
 
-def parts(n_steps, n_proc):
-    """(first step, steps) of each part: n_steps split as evenly as it goes, the longer
-    parts first."""
-    if n_proc < 1 or n_steps < n_proc:
-        raise BenchError(f"parts: {n_steps} steps in {n_proc} parts")
-    base, extra = divmod(n_steps, n_proc)
-    sizes = [base + (j < extra) for j in range(n_proc)]
-    return [(sum(sizes[:j]), sizes[j]) for j in range(n_proc)]
-
-
 def run_part(out_dir, tag, first_step, n_reads, fcw, n_steps):
+    """One ngspice run of n_reads reads from sweep step first_step; read_run's dict."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     vdd_s = os.environ.get("SIGNOFF_VDD")
     for name, val in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
@@ -375,12 +369,12 @@ def run_part(out_dir, tag, first_step, n_reads, fcw, n_steps):
         raise BenchError("SIGNOFF_VDD is not set")
     vdd = float(vdd_s)
     out = Path(out_dir)
-    period, m, p_ref = timing(fcw, n_steps)
+    period, m, p_ref, high = timing(fcw, n_steps)
     rises = ref_rises(first_step, n_reads, period, p_ref)
     wave = out / f"handover_{tag}.txt"
     if wave.exists():
         wave.unlink()
-    text, t_stop = build_deck(header, netlist, kit_cells(out), vdd, rises, p_ref, period, wave.name)
+    text, t_stop = build_deck(header, netlist, kit_cells(out), vdd, rises, high, period, wave.name)
     deck = out / f"handover_{tag}.sp"
     deck.write_text(text)
     log = out / f"handover_{tag}.log"
@@ -409,16 +403,12 @@ def read_run(log_text, wave_path, n_reads, n_rises, vdd, t_stop):
 
 
 def sweep(out_dir, n_steps=64, fcw=24):
-    """REF swept over one ckv period in n_steps steps (N_PROC ngspice runs side by
-    side, one part each, read once more at the next part's first step); returns
-    offset_ps, offset_t, tau_ps, max_step_err_stages, steps."""
+    """REF swept over one ckv period in n_steps steps (one ngspice run of n_steps + 1
+    reads); returns offset_ps, offset_t, tau_ps, max_step_err_stages, steps."""
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    period, m, _ = timing(fcw, n_steps)
-    jobs = [(out, f"part{j}", first, size + 1, fcw, n_steps)
-            for j, (first, size) in enumerate(parts(n_steps, N_PROC))]
-    with ThreadPoolExecutor(max_workers=N_PROC) as pool:
-        runs = list(pool.map(lambda a: run_part(*a), jobs))
+    period, m, _, _ = timing(fcw, n_steps)
+    runs = [run_part(out, "sweep", 0, n_steps + 1, fcw, n_steps)]
     fig = evaluate(runs, period, m)
     fig["period_ps"] = period * 1e12
     fig["runs"] = runs

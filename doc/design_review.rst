@@ -218,7 +218,7 @@ section and number.
      - high
      - The window held at both ends of the temperature range at each corner.
      - make dco-therm-range (benches/dcotherm/range.toml) at ss_hot and ff_cold; project rows when the rebuilt DCO enters the dco bench.
-     - Slow end met on the rebuilt DCO (0.532 GHz at most at ff against 0.57, cut 3). Fast end open: 1.811 GHz at ss, 1.71 V, -40 C against 2.1 with the factor 0.6 (three cuts, failure notes, rebuilt DCO, 2 to 4; pending dco-range-temperature).
+     - Slow end met on the rebuilt DCO (0.532 GHz at most at ff against 0.57, cut 3, commit 54d0ecd). Fast end open: 1.804 GHz at ss, 1.71 V, -40 C against 2.1 with the factor 0.6 (three cuts, failure notes, rebuilt DCO, 2 to 4; pending dco-range-temperature).
    * - T3 off plates float
      - The table's code moves 1.2 to 4.5 LSB.
      - medium

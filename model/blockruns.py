@@ -58,7 +58,6 @@ def handover_offset(out, fcw=24, n_steps=8):
     model's offset is minus the sweep's. The sweep's words also give the stage delay by
     tdclib's pair sums (tau_pairs_ps, from `pairs` sums). Returns (offset_ps, sweep's dict)."""
     import handover
-    handover.N_PROC = 1
     r = handover.sweep(out, n_steps, fcw)
     runs = r.pop("runs")
     r["tau_pairs_ps"], r["pairs"] = words_tau_ps([w for run in runs for w in run["words"]], runs[0]["vdd"],

@@ -4,6 +4,7 @@ tests/cases/handover_make_cases.py: tau 40 ps, T 833.3 ps, M 7, 32 steps in two
 runs, TDC zero at REF phase 0.30, count boundary per case); a boundary is
 placed at the middle of its step, so a located offset is right within one step."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -125,6 +126,19 @@ def test_truncated_log_fails():
         run("truncated", 0)
 
 
+def test_word_off_the_fit_fails():
+    # the matched case's first word with taps 27 to 31 low, as a line not filled at REF's
+    # rise reads: a rising edge at 27, six stages off the fit (the next true one is at 33)
+    runs = [run("matched", 0), run("matched", 1)]
+    w = runs[0]["words"][0]
+    assert H.tdcb.decode_word(w, VDD)[:2] == ([12], [2, 23])
+    runs[0]["words"][0] = w[:27] + [0.0] * 5
+    assert H.tdcb.decode_word(runs[0]["words"][0], VDD)[:2] == ([12, 27], [2, 23])
+    with pytest.raises(H.BenchError, match="off the tau fit"):
+        H.evaluate(runs, G.T, G.M)
+    assert H.evaluate([run("matched", 0), run("matched", 1)], G.T, G.M)["steps"] == G.N
+
+
 def test_missing_wave_fails():
     with open(os.path.join(CASES, "handover_matched_p0.log")) as fh:
         text = fh.read()
@@ -153,33 +167,45 @@ def test_bad_timing_arguments_fail():
         H.timing(24, 3)
 
 
-def test_parts_cover_every_step_once():
-    # 64 steps in three parts: 22 + 21 + 21, the longer first; each part starts where the
-    # last one ended (its extra read is the next part's first)
-    assert H.parts(64, 3) == [(0, 22), (22, 21), (43, 21)]
-    assert H.parts(16, 1) == [(0, 16)]
-    assert H.parts(32, 2) == [(0, 16), (16, 16)]
-    for n, k in ((64, 3), (65, 3), (17, 2)):
-        p = H.parts(n, k)
-        assert sum(size for _, size in p) == n
-        assert all(a + sa == b for (a, sa), (b, _) in zip(p, p[1:]))
-        assert max(size for _, size in p) - min(size for _, size in p) <= 1
+def test_timing_of_the_bench_ref_cycle():
+    # FCW 24: T 833.3 ps, REF high 1.5 T + 0.65 ns = 1.9 ns, low at least 2.25 ns: 5 T + T/64
+    period, m, p_ref, high = H.timing(24, 64)
+    assert period == pytest.approx(1 / 1.2e9)
+    assert high == pytest.approx(1.9e-9, abs=1e-13)
+    assert m == 5
+    assert p_ref == pytest.approx(5 * period + period / 64)
+    assert p_ref - high >= H.REF_LOW_MIN_S
+    # FCW 12: T 1.667 ns, high 3.15 ns, 4 T + T/8
+    period, m, p_ref, high = H.timing(12, 8)
+    assert high == pytest.approx(3.15e-9, abs=1e-13)
+    assert (m, p_ref) == (4, pytest.approx(4.125 * period))
 
 
-def test_parts_fewer_steps_than_runs_fail():
-    with pytest.raises(H.BenchError):
-        H.parts(2, 3)
-    with pytest.raises(H.BenchError):
-        H.parts(16, 0)
+def test_ref_rises_step_one_nth_of_a_period():
+    period, m, p_ref, _ = H.timing(24, 64)
+    r = H.ref_rises(0, 65, period, p_ref)
+    assert len(r) == H.WARMUP + 65
+    ph = [((t - r[0]) / period) % 1.0 for t in r]
+    assert np.diff(ph)[:63] == pytest.approx([1 / 64] * 63, abs=1e-9)
+    assert H.ref_rises(3, 2, period, p_ref)[0] - r[0] == pytest.approx(3 * period / 64)
 
 
 def test_deck_ckv_source_runs_at_the_sweep_period():
-    period, m, p_ref = H.timing(24, 64)
+    period, m, p_ref, high = H.timing(24, 64)
     rises = H.ref_rises(0, 3, period, p_ref)
-    text, t_stop = H.build_deck("h.spice", "n.spice", "k.spice", VDD, rises, p_ref, period, "w.txt")
+    text, t_stop = H.build_deck("h.spice", "n.spice", "k.spice", VDD, rises, high, period, "w.txt")
     line = [l for l in text.splitlines() if l.startswith("Bcs csrc 0 ")]
     assert len(line) == 1 and "pulse" not in text
     _, _, omega, t0 = counter.ckv_params(1 / period, H.CKV_T0_S, 0.8 * H.CKV_EDGE_S)
     assert omega == pytest.approx(2 * np.pi * 1.2e9)
     assert "%.9e" % omega in line[0] and "%.6e" % t0 in line[0]
-    assert t_stop > rises[-1] + H.REF_HIGH_S + H.READ_AFTER_FALL_S
+    assert t_stop > rises[-1] + high + H.READ_AFTER_FALL_S
+    # REF held high for `high` at every rise; every read after REF falls, before the next rise
+    pwl = H.pwl_ref(rises, high, VDD).split()
+    pts = [(float(t), float(v)) for t, v in zip(pwl[::2], pwl[1::2])]
+    for r in rises:
+        assert (pytest.approx(r), 0.0) in pts and (pytest.approx(r + high), VDD) in pts
+    reads = [float(x) for x in re.findall(r"^meas tran m_b\d+_0 find v\(tdc_r0\) at=(\S+)", text, re.M)]
+    assert len(reads) == len(rises) - H.WARMUP
+    for t, r in zip(reads, rises[H.WARMUP:]):
+        assert r + high < t < r + p_ref

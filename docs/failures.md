@@ -328,6 +328,16 @@ in 64 steps).
    counter_fmax_need 0.9998 against >= 1 (1.0498 without the second instant):
    any load on ckv, ckvi or REF's node tips flop A. Not in place.
 
+10. **Attempt at the bench's CPU (600 s over three corners)**: one ngspice
+   run of 65 reads and a warm-up in place of three parts, a REF cycle of
+   5 T + T/64 (4.17 ns; ss_hot leaves 0.2 ns on both halves), device bypass
+   (edges within 0.15 ps of a run without it at every corner): 287 / 333 /
+   492 s at tt / ss_hot / ff_cold against 526 / 560 / 745, the same figures
+   (max_step_err 21.12 / 15.56 / 26.12 stages, offset +0.0163 / -0.0158 /
+   +0.0152 T). Not to 600: every step sits at T/50 with about 4.8 Newton
+   iterations; T/40 read tau 0.6 % high and moved 18 words; 5 T is the
+   shortest cycle at ss_hot.
+
 ## Linear loop, noise budget and reference spur
 
 Runs of model/loop_linear.py, model/noise_budget.py and benches/spurlib.py (tt).
@@ -457,11 +467,12 @@ is not in the loop yet. Range figures are `make dco-therm-range` (schematic).
 3. **Cut 2, the ring 2.5 times as wide on twice the current, a 2.4 um MIM**:
    1.879 GHz at ss, -40 C; headroom 0.316 V; slowest band at fine 25 % at ff
    0.514 GHz at most (0.57).
-4. **Cut 3, the ring 2.8 times as wide**: 1.811 GHz at ss, -40 C (short of
-   2.1; it needs an extraction factor of 0.70 or more); headroom 0.367 V; ff
-   0.532 GHz at most; at tt band 0 runs 2.244 GHz and its step is 1.42 %
-   against a fine range of 14.2 % (0.10). A wider ring gains k x 160 / (90 k + 70) at most: the off
-   units' load sets the ceiling, so the fast end waits for the measured factor.
+4. **Cut 3, the ring 2.8 times as wide** (commit 54d0ecd): 1.804 GHz at ss,
+   -40 C (short of 2.1; it needs an extraction factor of 0.70 or more);
+   headroom 0.366 V; ff 0.532 GHz at most; at tt band 0 runs 2.242 GHz, its
+   step 1.43 % against a fine range of 14.1 % (0.10), 4.3 mW. A wider ring
+   gains k x 160 / (90 k + 70) at most: the off units' load sets the ceiling,
+   so the fast end waits for the measured factor.
 5. **DAC bias node**: a 1 x 5 um unit has 2.34 % current mismatch (120
    instances, tt, scratch deck; 0.5 x 2 um has 6 %), so the cells hold about
    5 400 um2 of gate. Fed by the bias's 10 uA their line slewed from vdd for
