@@ -9,11 +9,11 @@ XMpd_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 
 Cw_pdb pdb vss 3f $ wire estimate, 20 um
 
 * ring current source
-XMrd ib_dco ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ diode, 4 units
-XMrs vr ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=108 $ 27 x ib_dco, 1.35 mA at tt: the bank's off load needs twice the old ring
+XMrd ib_dco ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ diode, 4 units
+XMrs vr ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=108 mult=108 $ 27 x ib_dco, 1.35 mA at tt: the bank's off load needs twice the old ring
 XMrpu ib_dco pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: source off
 XMvrd vr pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd: discharge vr
-XMdec vss vr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ 1.6 pF: vr ripple < 0.1 V
+XMdec vss vr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8 $ 1.6 pF: vr ripple < 0.1 V
 Cw_vr vr vss 8f $ wire estimate, 50 um
 
 * ring: lvt at Lmin; 2.8 x the old ring's width for 2 x its current keeps vr <= 1.36 V at ss_hot;
@@ -56,7 +56,7 @@ XMo_p ckv q1 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 
 * vlo: an off switch's gate level, about 1 uA into 120 switch replicas (8 nA each):
 * each off plate keeps a few-megohm path to vss, far above its junction's reactance
 XMlo_s vlo ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/48 of a ring source unit
-XMlo_d vlo vlo vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=120 $ switch replicas
+XMlo_d vlo vlo vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=120 mult=120 $ switch replicas
 XMlo_c vss vlo vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF: a unit's toggle moves vlo < 25 mV
 Cw_vlo vlo vss 20f $ wire estimate, 150 um through the array
 Xrow0 n1 n2 n3 vss rb0 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 vlo vdd vss dco_therm_row
@@ -113,34 +113,34 @@ Cw_bot bot vss 0.15f $ wire estimate, switch beside the plate
 * fine DAC: 63 cells of 16 LSB in 8 x 8 (cell (7,7) never on) and 4 binary bits
 .subckt dco_therm_fdac vr ib_dac pdb fr0 fr1 fr2 fr3 fr4 fr5 fr6 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fl0 fl1 fl2 fl3 vdd vss
 * reference x 10: the cells' 5 400 um2 of gate slews from vdd in pd at 100 uA, not 10
-XMr1 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ diode, 10 uA
-XMr2 nr ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 $ 100 uA
-XMr3 nr nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ diode
-XMr4 gp nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ sinks 100 uA from the cells' diode
-XMfd gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=278 $ cells' diode: 0.36 uA a unit at tt
+XMr1 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2 $ diode, 10 uA
+XMr2 nr ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20 $ 100 uA
+XMr3 nr nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ diode
+XMr4 gp nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ sinks 100 uA from the cells' diode
+XMfd gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=278 mult=278 $ cells' diode: 0.36 uA a unit at tt
 XMfpu gp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: DAC off
 XMfpu2 ib_dac pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_gp gp vss 10f $ wire estimate, 60 um along the DAC
 * bit 0
 XMi_n0 flb0 fl0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
 XMi_p0 flb0 fl0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu0 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ 1 units
+XMu0 d0 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 $ 1 units
 XMs0 vr flb0 d0 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 * bit 1
 XMi_n1 flb1 fl1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
 XMi_p1 flb1 fl1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu1 d1 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ 2 units
-XMs1 vr flb1 d1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMu1 d1 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ 2 units
+XMs1 vr flb1 d1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ switch
 * bit 2
 XMi_n2 flb2 fl2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
 XMi_p2 flb2 fl2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu2 d2 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4 units
-XMs2 vr flb2 d2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMu2 d2 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4 units
+XMs2 vr flb2 d2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ switch
 * bit 3
 XMi_n3 flb3 fl3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
 XMi_p3 flb3 fl3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu3 d3 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 8 units
-XMs3 vr flb3 d3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMu3 d3 gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8 units
+XMs3 vr flb3 d3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ switch
 Xrow0 vr gp vdd fr0 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
 Xrow1 vr gp fr0 fr1 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
 Xrow2 vr gp fr1 fr2 fc0 fc1 fc2 fc3 fc4 fc5 fc6 vdd vss dco_therm_dacrow
@@ -171,6 +171,6 @@ XNb1 onb b1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 XPa1 onb a1 y vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPa2 onb a2 y vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPb1 y b1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu d gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 16 units of 1/5 um: sigma(I)/I per unit in strong inversion
-XMs vr onb d vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMu d gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 16 units of 1 x 5 um: 2.3 % a unit
+XMs vr onb d vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ switch, 16 x bit 0's: equal drops
 .ends dco_therm_dac

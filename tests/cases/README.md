@@ -9,6 +9,7 @@ this folder to write them again:
 | `counter_*.txt` | `counter_make_cases.py` |
 | `dco_*.txt`, `dco_*.csv` | `dco_make_cases.py` |
 | `handover_*.log`, `handover_wave_*.txt` | `handover_make_cases.py` |
+| `dac_*.txt` | `dac_make_cases.py` |
 | `iq_*.txt` | `iq_make_cases.py` |
 | `loop_trace_*.txt`, `loop_waves_*.txt` | `loop_make_cases.py` |
 | `spur_*.txt` | `spur_make_cases.py` |
