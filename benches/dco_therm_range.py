@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac  # noqa: E402
 import dcolib  # noqa: E402
 import simgate  # noqa: E402
 
@@ -24,12 +25,8 @@ T_MEAS = 6e-9         # whole cycles measured after it
 
 def lines(band, fine):
     """Levels (0/1) of the code lines in the cell's port order for a band and fine code."""
-    if not (0 <= band <= 255 and 0 <= fine <= 1023):
-        raise ValueError(f"code out of range: band {band}, fine {fine}")
-    row, col, seg, lsb = band >> 4, band & 15, fine >> 4, fine & 15
-    v = [int(not row > k) for k in range(15)] + [int(not col > k) for k in range(15)]
-    v += [int(seg >> 3 > k) for k in range(7)] + [int(seg & 7 > k) for k in range(7)]
-    return v + [(lsb >> k) & 1 for k in range(4)]
+    levels = {**dac.band_lines(band), **dac.fine_lines(fine)}
+    return [levels[n] for n in NETS]
 
 
 NETS = ([f"rb{k}" for k in range(15)] + [f"cb{k}" for k in range(15)] + [f"fr{k}" for k in range(7)]

@@ -106,7 +106,7 @@ XPa1 y a1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1
 XPa2 g a2 y vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPb1 g b1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsw bot g vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: its junction sets the off load; Ron C about 30 ps
-XC top bot sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 $ 13 fF: slowest band <= 0.57 GHz at ff; sigma 1.1 %
+XC top bot sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 $ 13 fF: slowest band <= 0.57 GHz at ff
 Cw_bot bot vss 0.15f $ wire estimate, switch beside the plate
 .ends dco_therm_unit
 

@@ -212,7 +212,7 @@ section and number.
      - high
      - Fully thermometric bank: 255 unit cells, every step one unit.
      - dac bench bank_dnl <= 0.06 step in 20 samples and at every corner; track_lock, track_fine on the worst sample.
-     - Partly built: the thermometric bank is in the rebuilt DCO's first cut (cells/dco_therm.spice: 255 units under per-unit decode, one unit a step), with the dac bench's bank DNL; not yet in the loop or the model (pending dco-rebuild: 2 400 devices at about 3 s of ngspice a ns, failure notes, rebuilt DCO, 1). track_lock open.
+     - Partly built: the thermometric bank is in the rebuilt DCO's first cut (cells/dco_therm.spice: 255 units under per-unit decode, one unit a step), with the dac bench's bank DNL 0.013 to 0.057 step in 20 samples at tt (commit c4c36ad); not yet in the loop or the model (pending dco-rebuild: 2 400 devices at about 3 s of ngspice a ns, failure notes, rebuilt DCO, 1). track_lock open.
    * - T2 the bank's slow end misses at ff and 125 C
      - Band 255 at fine 30 % runs 625 MHz; at FCW 12 fine falls to 58.
      - high
@@ -236,7 +236,7 @@ section and number.
      - medium
      - Sized for a pass probability >= 0.99 in 20 samples.
      - dac bench DNL in 20 samples.
-     - Built in the rebuilt DCO: 63 cells of 16 one-by-five-um units and four binary bits; the unit's current mismatch 2.34 % (120 instances at tt, scratch deck); DNL in the dac bench.
+     - Built in the rebuilt DCO: 63 cells of 16 one-by-five-um units and four binary bits. dac bench at tt (commit c4c36ad): DNL 0.184 to 0.377 LSB in 20 samples, 0.000 without mismatch; with m alone (one draw a cell) it was 0.64 to 1.35 (failure notes, rebuilt DCO, 6).
    * - T6 the fine DAC's carry kick sets the reference spur
      - +-1 LSB at the 512 carry moves the phase by about 85 ps: -19 dBc against -35.
      - high

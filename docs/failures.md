@@ -480,6 +480,21 @@ is not in the loop yet. Range figures are `make dco-therm-range` (schematic).
    Fix: ib_dac mirrored ten times into the cells' diode; within 1 % 500 ns
    after pd falls (the bias alone settles in 130 ns).
 
+6. **Mismatch of multiplied devices**: the kit scales a device's mismatch by
+   its `mult` parameter, not by `m`, so each 16-LSB cell (`m=16`) drew one
+   unit's deviation and the 120 replicas that set vlo one draw: in 20 samples
+   at tt the DAC's DNL ran 0.64 to 1.35 LSB and 5 of 20 bank samples passed
+   0.06 step (units whose switch sat low in Vt were partly on when off). Fix
+   (commit c4c36ad): `mult` beside every `m`; dac bench 0.184 to 0.377 LSB and
+   0.013 to 0.057 step. The DAC's switches now scale with their current (at
+   ss_hot a carry stood 0.86 LSB without mismatch).
+7. **Attempt: a long plate path of its own** (an L = 4 um nfet from each
+   plate to vss on a replica gate, the oai21 back on vss), since a minimum
+   switch's Vt spreads about 55 mV: the dac bench's unit sums then missed
+   the whole bank's steps by 0.115 of a step at tt (the device's channel
+   couples each plate to the shared gate line). Not kept; with `mult` on the
+   replicas the vlo path meets the bank's DNL.
+
 ## Sign-off and CI
 
 1. **CI of 9d82d7b on a second machine failed after 68 minutes** (8 cores,
