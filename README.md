@@ -29,6 +29,14 @@ transistors, and ten REF cycles with every block on transistors). The layout,
 the DCO's own phase noise and the logic's routed flow are not built yet;
 `signoff/pending` lists every part and row still open.
 
+The DCO is being rebuilt for tracking (`cells/dco_therm.spice`, a schematic
+first cut that the loop does not run yet): a bank of 255 identical units in a
+16 x 16 array, so that every band step switches one unit, each off plate held
+by a few-megohm path to vss, and a fine DAC of 63 thermometer cells of 16 LSB
+beside four binary bits. The logic already drives its row, column and
+segment lines straight from its registers. Until the swap, the loop, model,
+power and spur benches run `cells/dco.spice` (binary bank, binary DAC).
+
 ## Block diagram
 
 ```
