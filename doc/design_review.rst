@@ -284,7 +284,7 @@ section and number.
      - high
      - At most 12 000 s, a budget a bench.
      - tools/cpu.py's sum in CI.
-     - Open (pending ci-time): the hand-over bench cut; the rebuilt DCO's cost (failure notes, rebuilt DCO, 1) keeps it out of the loop's benches.
+     - Open (pending ci-time): 16 028 s in the clean-clone CI of a344fba (39 min 26 s on 8 cores); the hand-over bench cut from 1 830 to 1 110 s alone; the rebuilt DCO's cost (failure notes, rebuilt DCO, 1) keeps it out of the loop's benches.
    * - U2 faults rerun whole long benches
      - The band-group fault reruns the dco sweep (1 308 s), the fine-DAC fault the model bench (1 660 s).
      - medium
@@ -296,13 +296,13 @@ section and number.
      - medium
      - About three times each bench's time in a clean run.
      - Time-outs against the run's bench times.
-     - Open for the benches of cells/dco.spice; the new range bench holds 20 minutes against 5 at its slowest corner.
+     - Open: in CI every bench starts at once and its runs queue, so a time-out holds its wait too: the dac bench timed out at 20 minutes before its runs started (CI of c4c36ad) and holds 60, the hand-over bench (ended 27 minutes in) 60; the others keep 115 and 170.
    * - U4 CI's time recorded from loaded machines
      - 33 000 to 38 000 s and 90 to 105 minutes beside a stray run.
      - low
      - Record a clean-clone run.
      - The README's CI line names its run.
-     - See the README's CI line.
+     - Built: the README's CI line is the clean-clone CI of a344fba on this machine, nothing else running: 39 min 26 s, 16 028 s of ngspice.
    * - U5 the noise budget's optimum is the brick-wall case only
      - The note said the paper was not reachable; the ideal loop's minimum jitter is below the paper's.
      - low
@@ -326,7 +326,7 @@ section and number.
      - low
      - Every record from one clean-clone CI run, which it names.
      - The records read against that run.
-     - See the README's results line.
+     - Partly: the README's results table is rewritten from the CI of a344fba; this table's older rows and the failure notes still cite the runs that made them.
    * - Case 1: start check passes while the bias rises
      - Early counts on a ramping DCO end the search mid-bank with no failure flagged.
      - high
