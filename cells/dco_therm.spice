@@ -10,7 +10,7 @@ Cw_pdb pdb vss 3f $ wire estimate, 20 um
 
 * ring current source
 XMrd ib_dco ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ diode, 4 units
-XMrs vr ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=108 mult=108 $ 27 x ib_dco, 1.35 mA at tt: the bank's off load needs twice the old ring
+XMrs vr ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=108 mult=108 $ 27 x ib_dco, about 1.4 mA at tt: the bank's off load needs twice the old ring
 XMrpu ib_dco pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: source off
 XMvrd vr pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd: discharge vr
 XMdec vss vr vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8 $ 1.6 pF: vr ripple < 0.1 V
@@ -18,7 +18,7 @@ Cw_vr vr vss 8f $ wire estimate, 50 um
 
 * ring: lvt at Lmin; 2.8 x the old ring's width for 2 x its current keeps vr <= 1.36 V at ss_hot;
 * PMOS 2.2 x wider for equal edges; wells on vr
-XMn_n2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XMn_n2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ 17 um: see above
 XMp_n2 n2 n1 vr vr sky130_fd_pr__pfet_01v8_lvt W=37.4 L=0.35 ad=10.846 as=10.846 pd=75.38 ps=75.38
 XMn_n3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XMp_n3 n3 n2 vr vr sky130_fd_pr__pfet_01v8_lvt W=37.4 L=0.35 ad=10.846 as=10.846 pd=75.38 ps=75.38
@@ -35,11 +35,11 @@ Xbank n1 n2 n3 ib_dco rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rb11 rb12 rb1
 Xfdac vr ib_dac pdb fr0 fr1 fr2 fr3 fr4 fr5 fr6 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fl0 fl1 fl2 fl3 vdd vss dco_therm_fdac
 
 * restorer: slices n1 at its mean; Rf holds the first inverter at its threshold
-XCc n1 g sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-XMg_n h g vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCc n1 g sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.1 pF coupling, settles in about 3 ns
+XMg_n h g vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ self-biased inverter
 XMg_p h g hv vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMg_s hv pd vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ pd: opens the pull-up
-XRf h g vss sky130_fd_pr__res_xhigh_po W=0.35 L=10
+XRf h g vss sky130_fd_pr__res_xhigh_po W=0.35 L=10 $ about 60 kOhm: holds the inverter at its threshold
 XMg_pd g pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: input low
 Cw_g g vss 1f $ wire estimate, 5 um
 Cw_h h vss 2f $ wire estimate, 10 um
@@ -55,7 +55,7 @@ XMo_p ckv q1 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 
 + cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 vdd vss
 * vlo: an off switch's gate level, about 1 uA into 120 switch replicas (8 nA each):
 * each off plate keeps a few-megohm path to vss, far above its junction's reactance
-XMlo_s vlo ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/48 of a ring source unit
+XMlo_s vlo ib_dco vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.084 of a ring diode unit: about 1 uA
 XMlo_d vlo vlo vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=120 mult=120 $ switch replicas
 XMlo_c vss vlo vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF: a unit's toggle moves vlo < 25 mV
 Cw_vlo vlo vss 20f $ wire estimate, 150 um through the array
@@ -99,7 +99,7 @@ Xu15 na rlo vdd rhi vlo vdd vss dco_therm_unit
 
 * one unit: on = row r or (row r-1 and column c), from active-low lines (oai21)
 .subckt dco_therm_unit top a1 a2 b1 vlo vdd vss
-XMa1 x a1 vlo vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down to vlo, not vss
+XMa1 x a1 vlo vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate; pull-down to vlo, not vss
 XMa2 x a2 vlo vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMb1 g b1 x vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPa1 y a1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,7 +119,7 @@ XMr3 nr nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=1
 XMr4 gp nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ sinks 100 uA from the cells' diode
 XMfd gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=278 mult=278 $ cells' diode: 0.36 uA a unit at tt
 XMfpu gp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: DAC off
-XMfpu2 ib_dac pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfpu2 ib_dac pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: reference off
 Cw_gp gp vss 10f $ wire estimate, 60 um along the DAC
 * bit 0
 XMi_n0 flb0 fl0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter
@@ -165,7 +165,7 @@ Xc7 vr gp rlo vss rhi vdd vss dco_therm_dac
 
 * one DAC cell: on = row r or (row r-1 and column c), active-high lines (aoi21 gives on_b)
 .subckt dco_therm_dac vr gp a1 a2 b1 vdd vss
-XNa1 onb a1 x vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNa1 onb a1 x vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate
 XNa2 x a2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNb1 onb b1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPa1 onb a1 y vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

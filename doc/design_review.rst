@@ -224,7 +224,7 @@ section and number.
      - medium
      - A DC path for every plate node in both states; no rshunt.
      - dco_table_code within 1 LSB 200 ns after a band write.
-     - Built in the rebuilt DCO: each off unit's switch sits on vlo, a replica of about 8 nA a switch, 3.2 to 6 Mohm (tt, ss at -40 and 125 C, ff at 125 C); no rshunt in its decks. The table code's drift not measured on it yet (pending dco-rebuild); dco_table_code open on cells/dco.spice.
+     - Built in the rebuilt DCO: each off unit's switch sits on vlo, a replica of about 8 nA a switch, 3.2 to 6 Mohm at cut 1's vlo (tt, ss at -40 and 125 C, ff at 125 C; .op of one switch, scratch deck); no rshunt in its decks. The table code's drift not measured on it yet (pending dco-rebuild); dco_table_code open on cells/dco.spice.
    * - T4 decoded lines registered after the code
      - A write reaches the DCO a cycle later: the S12 failure returns and the loop delay grows.
      - high
