@@ -9,14 +9,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dcolib  # noqa: E402
+import dcoview  # noqa: E402
+from dcoview import (BANDS, COL_LINES, FC_LINES, FINE_MAX, FL_LINES, FR_LINES, ROW_LINES,  # noqa: E402
+                     band_lines, fine_lines)
 import simgate  # noqa: E402
 
 VR_V = 1.30             # the ring's virtual supply, mid-range
 BANK_BIAS_V = 0.65      # the ring nodes' mean level
 AC_HZ = 1e9
 CODE_R = dcolib.CODE_R
-FINE_MAX = 1023
-BANDS = 256
 BANK_UNITS = 256        # placed units: 255 switched and (15, 15), never on
 LOCAL = 8               # bank steps within this many bands of a step form its local mean
 MID_SEGMENT = 32        # fine 512 .. 528, the loop's resting code: every binary step once
@@ -27,11 +28,6 @@ MID_SEGMENT = 32        # fine 512 .. 528, the loop's resting code: every binary
 CHECK_STEPS = (7, 135, 247)
 CHECK_MAX = 0.005       # largest |unit step / whole-bank step - 1| at CHECK_STEPS
 SUM_TOL = 1e-3          # the units' sum against the whole bank, in mean steps
-ROW_LINES = [f"rb{k}" for k in range(15)]
-COL_LINES = [f"cb{j}" for j in range(15)]
-FR_LINES = [f"fr{k}" for k in range(7)]
-FC_LINES = [f"fc{j}" for j in range(7)]
-FL_LINES = [f"fl{k}" for k in range(4)]
 # the bank's off plates and decode nodes settle slowly in Newton's iterations: with the
 # default vntol of 1 uV one band's capacitance came out 0.09 step off (tt, against
 # reltol 1e-7, vntol 1e-10); 1 nV agrees with that to 1e-9 step
@@ -41,28 +37,6 @@ RING_DIODE = "sky130_fd_pr__pfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.5
 
 
 # ---------------------------------------------------------------- code lines
-def band_lines(n):
-    """{net: 0/1} of the bank's active-low row and column lines for band n."""
-    if not 0 <= n < BANDS:
-        raise ValueError(f"band {n} out of range")
-    r, c = n >> 4, n & 15
-    lines = {f"rb{k}": int(not r > k) for k in range(15)}
-    lines.update({f"cb{j}": int(not c > j) for j in range(15)})
-    return lines
-
-
-def fine_lines(m):
-    """{net: 0/1} of the fine DAC's active-high row, column and binary lines for code m."""
-    if not 0 <= m <= FINE_MAX:
-        raise ValueError(f"fine code {m} out of range")
-    seg, low = m >> 4, m & 15
-    mr, mc = seg >> 3, seg & 7
-    lines = {f"fr{k}": int(mr > k) for k in range(7)}
-    lines.update({f"fc{j}": int(mc > j) for j in range(7)})
-    lines.update({f"fl{k}": (low >> k) & 1 for k in range(4)})
-    return lines
-
-
 def bank_units_on(lines):
     """The units (r, c) that the cells' own decode switches on from band_lines()."""
     row = [1] + [1 - lines[f"rb{k}"] for k in range(15)] + [0]     # row[r + 1] = row_r
@@ -357,6 +331,194 @@ def bank_deck(header, netlist, vdd, out):
     return "\n".join(L) + "\n"
 
 
+# ---------------------------------------------------------------- code-update kick
+# c -> c + 1 -> c; a row carry (511) kicked as a segment carry does (tt, 0.36 uA units:
+# -25.34 against -25.39 ps: the units switched on set it, not the lines) at three times
+# its ngspice time
+KICK_SITES = ((513, "in_segment"), (527, "segment_carry"))
+KICK_F = 1.2e9          # the band nearest this at fine 512
+KICK_COARSE = tuple(range(0, 129, 16))   # 2.0 to 0.67 GHz at tt; 1.2 GHz near band 43
+KICK_COARSE_START_S = 10e-9              # the coarse run's hold after the kick: the band to about 1 %
+KICK_T_REF = 20e-9
+KICK_T_FALL0 = 6e-9     # first REF falling edge (the pair's difference needs no settled start)
+KICK_TCQ = 200e-12      # the logic's clock to q after REF falls (sky130hd dfrtp, about 0.3 ns at tt)
+KICK_LSB_FROM = 4e-9    # the LSB from the held pair's edges after this
+KICK_TMAX = 10e-12      # about 80 steps a cycle, the DCOs of a run on the same steps; 20 ps moved a
+                        # kick by 3.6 ps, 5 ps by 0.2 ps (tt)
+
+
+def band_for(coarse, f_target=KICK_F):
+    """The band whose period, linear in the band between measured (band, f_hz) points, is
+    1 / f_target. Raises when f_target lies outside them."""
+    pts = sorted(coarse)
+    bands = np.array([b for b, _ in pts], float)
+    per = np.array([1.0 / f for _, f in pts])
+    if np.any(np.diff(per) <= 0):
+        raise ValueError("the period does not rise with the band")
+    if not per[0] <= 1.0 / f_target <= per[-1]:
+        raise ValueError(f"{f_target / 1e9:.4g} GHz lies outside bands {pts[0][0]} to {pts[-1][0]} "
+                         f"({pts[-1][1] / 1e9:.4g} to {pts[0][1] / 1e9:.4g} GHz)")
+    return int(round(float(np.interp(1.0 / f_target, per, bands))))
+
+
+def kick_band(out, f_target=KICK_F):
+    """The band nearest f_target at fine 512, from a coarse run of bias + dco."""
+    r = dcolib.simulate([(b, 512) for b in KICK_COARSE], out, tag="kick_coarse", start_s=KICK_COARSE_START_S)
+    return band_for([(x["band"], x["f_hz"]) for x in r], f_target)
+
+
+def kick_writes(c, t_fall0=KICK_T_FALL0, t_ref=KICK_T_REF, tcq=KICK_TCQ):
+    """The run of one site: fine c from the start, c + 1 written a clock-to-q after a REF
+    falling edge, c again after the next, held a REF cycle; ([(t, fine)], [t1, t2], t_end)."""
+    if not 0 <= c < FINE_MAX:
+        raise ValueError(f"fine {c}: no code above it")
+    t1, t2 = t_fall0 + tcq, t_fall0 + t_ref + tcq
+    return [(0.0, c), (t1, c + 1), (t2, c)], [t1, t2], t2 + t_ref
+
+
+def pair_difference(e_other, e_held):
+    """Edge by edge, another DCO's rising edges less the held DCO's: (t, d, f) with t the
+    held edges, d the differences and f the held DCO's mean frequency. Raises on too few,
+    unordered or missing edges, or a pair more than a quarter period apart."""
+    a, b = np.asarray(e_other, float), np.asarray(e_held, float)
+    n = min(len(a), len(b))
+    if n < 20 or np.any(np.diff(a) <= 0) or np.any(np.diff(b) <= 0):
+        raise ValueError("need 20 or more increasing edge times of each DCO")
+    a, b = a[:n], b[:n]
+    per = np.diff(b)
+    if np.max(per) > 1.5 * np.median(per) or np.max(np.diff(a)) > 1.5 * np.median(per):
+        raise ValueError("an edge is missing: a period is over 1.5 x the median")
+    d = a - b
+    if np.max(np.abs(d)) > 0.25 * np.median(per):
+        raise ValueError(f"the pair's edges drift {1e12 * np.max(np.abs(d)):.1f} ps apart: not one edge each")
+    return b, d, float((n - 1) / (b[-1] - b[0]))
+
+
+def value_at(t, d, tw):
+    """d at tw, carried on from the last two edges before it (an edge after a write may
+    already hold its kick); raises outside the record."""
+    k = int(np.searchsorted(t, tw, side="right")) - 1
+    if k < 1 or tw > t[-1] + (t[-1] - t[-2]):
+        raise ValueError(f"{tw * 1e9:.2f} ns lies outside the edges ({t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns)")
+    return float(d[k] + (d[k] - d[k - 1]) / (t[k] - t[k - 1]) * (tw - t[k]))
+
+
+def kick_lsb(e_up, e_held, t_from=KICK_LSB_FROM):
+    """The fine LSB (Hz) from a DCO held one code above the held one: minus the slope of
+    their edge difference times f. Raises when the code above is not faster."""
+    t, d, f = pair_difference(e_up, e_held)
+    sel = t >= t_from
+    if sel.sum() < 10:
+        raise ValueError(f"only {int(sel.sum())} edges after {t_from * 1e9:.1f} ns")
+    lsb = -float(np.polyfit(t[sel], d[sel], 1)[0]) * f
+    if not lsb > 0:
+        raise ValueError(f"the code above runs slower ({lsb:.4g} Hz a code)")
+    return lsb
+
+
+def kick_figures(e_written, e_held, writes, t_end, lsb_hz):
+    """The two kicks of a site from the written and the held DCO's edges (equal up to the
+    first write): the written DCO's phase excess over its codes' frequencies (c + 1 from
+    the first write, c again from the second), each taken over the REF cycle after its
+    write; positive: its edges come later. Returns (k_up_s, k_down_s, f_hz)."""
+    t, d, f = pair_difference(e_written, e_held)
+    t1, t2 = writes
+    if not t[0] < t1 < t2 < t_end:
+        raise ValueError("the writes must fall inside the record, in order")
+    d1, d2, d3 = value_at(t, d, t1), value_at(t, d, t2), value_at(t, d, t_end)
+    return d2 - d1 + lsb_hz / f * (t2 - t1), d3 - d2, f
+
+
+def kick_site(k_up, k_down, f, lsb_hz):
+    """Figures of one site: the same-sign kick (the mean of the two, which a toggle
+    repeats every REF cycle), each kick, the LSB and f."""
+    return {"kick_s": 0.5 * (k_up + k_down), "up_s": k_up, "down_s": k_down, "lsb_hz": lsb_hz, "f_hz": f}
+
+
+def mismatch_run(header):
+    """True for a mismatch sample (the header's MC_MM_SWITCH=1), False for a corner run."""
+    m = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*([01])\s*$", Path(header).read_text(), re.M)
+    if not m:
+        raise ValueError(f"{header} sets no MC_MM_SWITCH")
+    return m.group(1) == "1"
+
+
+def kick_deck(header, netlist, kit, vdd, band, c, fines, t_end, wave, view, above=False):
+    """Equal bias + dco_therm pairs (compact view over the run's codes) at `band` on one
+    supply, ckv loaded as in the DCO bench: xdcoa takes the writes, xdcob holds c and, with
+    above, xdcoc holds c + 1. A line that moves in xdcoa goes through a kit buffer in every
+    DCO (held in the others); the rest through CODE_R."""
+    pwl, codes = dcolib.line_pwl([(0.0, band)], fines, vdd)
+    netlist, _ = dcoview.write(netlist, codes, view)
+    held = {"b": dcoview.code_lines(band, c), "c": dcoview.code_lines(band, c + 1)}
+    L = ["* fine write kick: a written and a held bias + dco on transistors",
+         f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"', ".option method=trap",
+         f"Vdd vdd 0 {vdd}", f"Vddb vddb 0 {vdd} $ bias supply, apart from the DCOs'",
+         f"Vdrv vdrv 0 {vdd} $ the code drivers' supply", "Vpd spd 0 0", f"Rpd spd pd {CODE_R:g}"]
+    dcos = ("a", "b", "c") if above else ("a", "b")
+    for x in dcos:
+        for n in dcoview.LINES:
+            moving = len(pwl[n].split()) > 2
+            src = pwl[n] if x == "a" else f"0 {vdd * held[x][n]:g}"
+            L.append(f"V{x}{n} s{x}{n} 0 pwl({src})")
+            L.append(f"X{x}d{n} s{x}{n} 0 0 vdrv vdrv {x}{n} {dcolib.DRIVER}" if moving
+                     else f"R{x}{n} s{x}{n} {x}{n} {CODE_R:g}")
+        L += [f"Xbias{x} pd ib_dco{x} ib_dac{x} vddb 0 bias",
+              f"Cw_ibdco{x} ib_dco{x} 0 {dcolib.IB_WIRE_F}", f"Cw_ibdac{x} ib_dac{x} 0 {dcolib.IB_WIRE_F}",
+              f"Xdco{x} pd ib_dco{x} ib_dac{x} {' '.join(x + n for n in dcoview.LINES)} ckv{x} vdd 0 dco_therm",
+              f"Cck{x} ckv{x} 0 {dcolib.CKV_LOAD_F}",
+              f".ic v(xdco{x}.n1)=0.7"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          f"tran {KICK_TMAX:.4g} {t_end:.6g} 0 {KICK_TMAX:.4g}",
+          f"wrdata {wave} {' '.join(f'v(ckv{x})' for x in dcos)}", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def kick_run(out, header, netlist, vdd, band, c, above=False):
+    """One site's run: the rising edges of each DCO ([a, b] or [a, b, c]), the writes and
+    the end of the record."""
+    kit = dcolib.kit_cells(out)
+    fines, writes, t_end = kick_writes(c)
+    tag = f"kick_{c}"
+    wave = out / f"{tag}_wave.txt"
+    dcolib.run_ngspice(kick_deck(header, netlist, kit, vdd, band, c, fines, t_end, wave,
+                                 out / f"{tag}_dco.spice", above), out, tag)
+    ncol = 3 if above else 2
+    t, cols = dcolib.read_wave(wave, ncol)
+    return [dcolib.crossings(t, cols[:, k], vdd / 2, rising=True) for k in range(ncol)], writes, t_end
+
+
+def kick_main(out, header, netlist, vdd):
+    """Prints the kick figures of every site, at the band of 1.2 GHz, and the tones of a
+    one-LSB toggle; the first site's run holds a third DCO one code above, for the LSB of
+    every site."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import spur
+    worst, lsb = None, None
+    band = kick_band(out)
+    print(f"kick_band = {band}")
+    for n, (c, name) in enumerate(KICK_SITES):
+        edges, writes, t_end = kick_run(out, header, netlist, vdd, band, c, above=(n == 0))
+        if n == 0:
+            lsb = kick_lsb(edges[2], edges[1])
+            print(f"kick_lsb_khz = {1e-3 * lsb:.2f}")
+        r = kick_site(*kick_figures(edges[0], edges[1], writes, t_end, lsb), lsb)
+        print(f"kick_{name}_ps = {1e12 * r['kick_s']:.3f}")
+        print(f"kick_{name}_up_ps = {1e12 * r['up_s']:.3f}")
+        print(f"kick_{name}_down_ps = {1e12 * r['down_s']:.3f}")
+        if worst is None or abs(r["kick_s"]) > abs(worst[1]["kick_s"]):
+            worst = (c, r)
+    c, r = worst
+    tones = spur.kick_toggle_tones(r["f_hz"], r["lsb_hz"], r["up_s"], r["down_s"])
+    print(f"kick_f_ghz = {1e-9 * r['f_hz']:.4f}")
+    print(f"kick_ps = {1e12 * abs(r['kick_s']):.3f}")
+    print(f"kick_code = {c}")
+    # c <-> c + 1 every REF cycle with the worst site's kicks; +-1 LSB about c without them
+    print(f"kick_toggle_half_fref_dbc = {tones['half_dbc']:.2f}")
+    print(f"kick_toggle_fref_dbc = {tones['fref_dbc']:.2f}")
+    print(f"toggle_pm1_half_fref_dbc = {spur.toggle_tone_dbc(r['lsb_hz'], 1.0):.2f}")
+
+
 def iref_of(log):
     """The DAC's reference current printed by its deck's first operating point."""
     m = re.search(r"^iref\s*=\s*(\S+)", Path(log).read_text(errors="replace"), re.M)
@@ -406,6 +568,11 @@ def main():
     print(f"bank_dnl_global = {b['dnl_global']:.4f}")
     print(f"bank_check_step = {check:.5f}")
     print(f"bank_monotonic_fails = {b['monotonic_fails']}")
+
+    if mismatch_run(header):
+        print("note: no kick in a mismatch sample: its run takes the compact view, whose merged cells share one draw")
+    else:
+        kick_main(out, header, netlist, vdd)
     print(f"wall_s = {time.time() - wall0:.0f}")
     simgate.say_cpu()
 

@@ -1,55 +1,3 @@
-"""dco bench: the bias and DCO on transistors at this corner (schematic with estimated
-wire loads until the DCO is drawn), the codes through kit buffers.
-
-Runs (benches/dcolib.py):
-  sweep      every band at fine 0 and 1023 and the tracking-window codes (fine 307
-             and 716, 30 and 70 % of the range) at the end bands, each code settled
-             from the code before it for the measured settling time (dcolib's
-             BAND_SETTLE_S after a band step, FINE_SETTLE_S after a fine change)
-  code_for   the table's code for 1.2 GHz (FCW 24) and for 0.6 GHz (FCW 12), refined
-             around the table's estimate and then checked by a run of its own from the
-             ring's start, measured 300 ns later (as a loop holds the code): how well
-             the table's code reproduces FCW x 50 MHz
-  code_step  fine 256 -> 768 -> 256 and band b -> b + 1 -> b at the 1.2 GHz band,
-             through the code buffers (the held fine inputs through a resistor): the
-             settling that the logic waits out after a write, and the check that the
-             sweep's holds cover it
-
-Figures (name = value):
-  fmin_ghz            slowest band (255), fine 0
-  fmax_ghz            fastest band (0), fine 1023
-  f_top_w70_ghz       band 0, fine 716
-  f_bot_w30_ghz       band 255, fine 307
-  step_over_fine      largest band step over the smaller fine range of its two bands
-  nonmonotonic_steps  band steps that do not lower f, and bands where fine does not raise it
-  duty_pct            lowest and highest ckv duty seen (two lines)
-  fine_ppm_lsb        least and greatest fine gain over bands, ppm of f per LSB (two lines)
-  fine_lsb_khz        fine LSB in the band whose fine range holds 1.2 GHz nearest mid-code
-  power_mw            DCO supply (ring, DAC, restorer, its bias diodes) at the 1.2 GHz code
-  table_err_ppm       largest |f - target| / target at the table's codes for 1.2 and
-                      0.6 GHz, each from a run of its own
-  table_err_lsb       the same in fine LSBs of the band at that code
-  code_drift_ppm      the larger |f early - f late| / f of those two runs (a window from
-                      START_S against one from CHECK_LATE_S after the ring's start)
-  settle_fine_ns      fine 256 -> 768 and back: time until the period stays within one
-                      fine LSB of its final value (the later direction)
-  settle_band_ns      band b -> b + 1 and back, the same
-  table_settled       1 when the sweep's holds (BAND_SETTLE_S, FINE_SETTLE_S) cover the
-                      same two steps' settling to dcolib's TABLE_TOL, else 0
-  wall_s
-
-The per-band table goes to $SIGNOFF_DIR/dco_table.csv.
-
-Run time (the architecture, Benches and run budget: 8 minutes a corner): the sweep's runs
-go four at a time (WORKERS; benches/simgate.py holds every bench's runs to the
-cores), and the code-step run (at the table's band for 1.2 GHz, which code_for keeps)
-beside the two code_for searches; every run is its
-own deck, so the figures are those of runs one after another. The decks keep ngspice's
-default solver: KLU saved 7 % of a sweep run's CPU, but its round-off moved the slower
-bands' codes by up to 0.13 % (tt). The code-step run keeps its 90 ns from the kick to the
-first write: held 60 ns, its band step settled to one LSB in 15.3 ns, not 11.1 (tt), for
-the bank's off plates creep from the kick on.
-"""
 import csv
 import os
 import sys
@@ -63,82 +11,153 @@ import simgate  # noqa: E402
 
 F_REF = 50e6
 F_HI, F_LO = 24 * F_REF, 12 * F_REF
-W30, W70 = 307, 716
-WORKERS = 4                 # ngspice runs side by side (simgate holds them to the cores)
+FINES = (0, 256, 768, 1023)
+W25, W75 = 256, 768
+ROW_RUNS = ((16, 32, 48), (64, 80, 96, 112, 128), tuple(range(144, 241, 16)))   # band 0: END_RUNS
+END_RUNS = ((0, 1), (254, 255))
+STEP_FINE = 512
+CARRIES = range(1, 16)                  # 16k - 1 <-> 16k
+COLUMNS = (132, 131, 130, 129, 128)     # row 8, columns 4 down to 0
+INCR = (307, 410, 512, 614, 716)
+DV = 0.1                                # pushing: vdd -+ 50 mV
+STEP_START_S = 15e-9                    # unit steps, fine and pushing runs: kick to the first
+                                        # code (their figures are ratios of codes measured
+                                        # alike, or a table that the checks correct)
+ROW_START_S = 10e-9                     # rows: the same for steps of 16 units (5 % and more)
+RATIO_STEPS = 32                        # rows and unit steps: steps a cycle (ratios of codes
+                                        # of one run; the end bands, fine, checks and code step
+                                        # keep dcolib's 40)
+STEP_SEG_S = 40e-9                      # code step: before the fine write, and each band segment
+                                        # (a band write settles to one LSB within 8 ns)
+FINE_SEG_S = 360e-9                     # code step: after the fine write (to one LSB in 239 ns, tt)
+WORKERS = 2                             # ngspice runs side by side (simgate holds them to the cores)
+
+
+def sweep_runs():
+    """(rows, ends, units): lists of runs, each a list of (band, fine) in the order held.
+    rows: every 16th band but 0 at each sweep fine code, bands rising; ends: the end bands at
+    each; units: at STEP_FINE, each carry down (16k, then 16k - 1), then the columns."""
+    rows = [[(b, f) for b in bands] for f in FINES for bands in ROW_RUNS]
+    ends = [[(b, f) for b in bands] for f in FINES for bands in END_RUNS]
+    units = [[(16 * k, STEP_FINE), (16 * k - 1, STEP_FINE)] for k in CARRIES] + [[(b, STEP_FINE) for b in COLUMNS]]
+    return rows, ends, units
+
+
+def code_step_run(out, band, fine=W25, bit=9):
+    """Fine fine -> fine + 2^bit, then band -> band + 1 -> band, every line through CODE_R
+    (the settling is the DAC's gate line's and the bank's, not the lines'); dcolib.step_settling's dict."""
+    hi = fine | (1 << bit)
+    t1 = dcolib.START_S + STEP_SEG_S
+    t2 = t1 + FINE_SEG_S
+    seq = [(0.0, band, fine), (t1, band, hi), (t2, band + 1, hi), (t2 + STEP_SEG_S, band, hi)]
+    t_end = t2 + 2 * STEP_SEG_S
+    header, netlist, vdd = dcolib.corner_env()
+    kit = dcolib.kit_cells(out)
+    wave = out / "dco_step_wave.txt"
+    make = lambda tm, tight: dcolib.deck(header, netlist, kit, vdd, [(t, b) for t, b, _ in seq],  # noqa: E731
+                                         [(t, f) for t, _, f in seq], [(0.0, 0)], (tm * 5, t_end, tm),
+                                         (str(wave), [dcolib.RING_NODE]), drivers=False, tight=tight,
+                                         title="code step", view=out / "dco_step_dco.spice")
+    dcolib.run_tran(make, dcolib.period_guess(band) / dcolib.STEPS_PER_CYCLE, out, "dco_step")
+    t, cols = dcolib.read_wave(wave, 1)
+    s, p = dcolib.per_cycle(t, cols[:, 0], dcolib.RING_LEVEL * vdd)
+    bounds = [t1, t2, t2 + STEP_SEG_S, t_end]
+    return dcolib.step_settling(s, p, bounds, hi - fine)
 
 
 def main():
     wall0 = time.time()
     out = Path(os.environ["SIGNOFF_DIR"]).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    bands = range(dcolib.BANDS)
-    points = [(b, f) for b in bands for f in (0, dcolib.FINE_MAX)]
-    window = [(0, W30), (0, W70), (255, W30), (255, W70)]
-    res = dcolib.simulate(points + window, out, tag="dco_sweep", workers=WORKERS)
-    by = {(r["band"], r["fine"]): r for r in res}
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
-    f0 = [by[(b, 0)]["f_hz"] for b in bands]
-    f1 = [by[(b, dcolib.FINE_MAX)]["f_hz"] for b in bands]
+    rows, ends, units = sweep_runs()
+    res = dcolib.simulate_runs(rows + ends + units, out, tag="dco_sweep", workers=WORKERS,
+                               start_s=[ROW_START_S] * len(rows) + [dcolib.START_S] * len(ends)
+                               + [STEP_START_S] * len(units),
+                               steps=[RATIO_STEPS] * len(rows) + [dcolib.STEPS_PER_CYCLE] * len(ends)
+                               + [RATIO_STEPS] * len(units))
+    sweep, steps = res[:len(rows) + len(ends)], res[len(rows) + len(ends):]
+    swept = {(r["band"], r["fine"]): r for run in sweep for r in run}
+    f_sw = {k: r["f_hz"] for k, r in swept.items()}
+    f_all = dict(f_sw)
+    f_all.update({(r["band"], r["fine"]): r["f_hz"] for run in steps for r in run})
+    table = dcolib.table_between(f_sw)
+    b_hi, _ = dcolib.table_code(F_HI, table)
+    b_hi = min(b_hi, dcolib.BANDS - 2)
+
+    def fine_jobs():
+        incr = dcolib.simulate_runs([[(b_hi, c)] for c in INCR], out, tag="dco_fine", cycles=8,
+                                    start_s=STEP_START_S)
+        pts = {r[0]["fine"]: r[0]["f_hz"] for r in incr}
+        gains, mean, dev = dcolib.incremental_gain(pts)
+        hi = dcolib.code_for(F_HI, out, {b_hi: {**table[b_hi], **pts}}, tag="dco_code_hi", lsb_hz=mean)
+        push = [dcolib.simulate_runs([[(hi["band"], hi["fine"])]], out, tag=f"dco_push{n}", cycles=8,
+                                     start_s=STEP_START_S, vdd=vdd + d)[0][0] for n, d in enumerate((-DV / 2, DV / 2))]
+        return pts, gains, dev, hi, push
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        job_fine = pool.submit(fine_jobs)
+        job_lo = pool.submit(dcolib.code_for, F_LO, out, table, "dco_code_lo")
+        job_step = pool.submit(code_step_run, out, b_hi)
+        pts, gains, dev, hi, (p_lo, p_hi) = job_fine.result()
+        lo = job_lo.result()
+        st = job_step.result()
+
+    nonmono = dcolib.monotonic_fails(f_all)
+    sof, sof_band, sof_fine = dcolib.step_over_fine(f_all)
+    ppm = dcolib.chord_ppm(f_sw, W25, W75)
+    duties = [100 * r["duty"] for run in sweep + steps for r in run]
+    headroom = vdd - swept[(0, 1023)]["vr_v"]
+    err_lsb = max(abs(hi["err_lsb"]), abs(lo["err_lsb"]))
+    err_ppm = max(abs(hi["err_ppm"]), abs(lo["err_ppm"]))
+    drift = max(abs(hi["drift_ppm"]), abs(lo["drift_ppm"]))
+    settled = int(st["settle_band_table_ns"] <= dcolib.BAND_SETTLE_S * 1e9 and drift <= dcolib.TABLE_TOL * 1e6)
+
     with open(out / "dco_table.csv", "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["band", "f_fine0_ghz", "f_fine1023_ghz", "duty_fine0_pct", "duty_fine1023_pct"])
-        for b in bands:
-            w.writerow([b, f"{f0[b] / 1e9:.6f}", f"{f1[b] / 1e9:.6f}",
-                        f"{100 * by[(b, 0)]['duty']:.2f}", f"{100 * by[(b, dcolib.FINE_MAX)]['duty']:.2f}"])
-    chk = dcolib.band_table_checks(f0, f1)
-    duties = [100 * r["duty"] for r in res]
-    table = {b: {0: f0[b], dcolib.FINE_MAX: f1[b]} for b in bands}
+        w.writerow(["band"] + [f"f_fine{c}_ghz" for c in FINES] + [f"duty_fine{c}_pct" for c in FINES])
+        for b in sorted({k[0] for k in swept}):
+            w.writerow([b] + [f"{swept[(b, c)]['f_hz'] / 1e9:.6f}" for c in FINES]
+                       + [f"{100 * swept[(b, c)]['duty']:.2f}" for c in FINES])
 
-    # the table's codes for the two ends of the FCW range, each checked by its own run, and
-    # the settling after writes at the 1.2 GHz band (the table's band for it, which code_for
-    # keeps), side by side
-    b_step = min(dcolib.table_code(F_HI, table)[0], dcolib.BANDS - 2)
-    with ThreadPoolExecutor(max_workers=WORKERS - 1) as pool:   # and this thread
-        step_job = pool.submit(dcolib.code_step, out, b_step)
-        hi = dcolib.code_for(F_HI, out, table, tag="dco_code_hi")
-        lo = dcolib.code_for(F_LO, out, table, tag="dco_code_lo")
-        st = step_job.result()
-    if min(hi["band"], dcolib.BANDS - 2) != b_step:
-        raise RuntimeError(f"code_for chose band {hi['band']}, the code-step run band {b_step}")
-    err = max((hi, lo), key=lambda r: abs(r["err_ppm"]))
-    err_lsb = max(abs(r["f_hz"] - t) / r["lsb_hz"] for r, t in ((hi, F_HI), (lo, F_LO)))
-    lsb_khz = (f1[hi["band"]] - f0[hi["band"]]) / dcolib.FINE_MAX / 1e3
-
-    settled = int(st["settle_band_table_ns"] <= dcolib.BAND_SETTLE_S * 1e9
-                  and st["settle_fine_table_ns"] <= dcolib.FINE_SETTLE_S * 1e9)
-
-    print(f"corner: {os.environ.get('SIGNOFF_CORNER', '?')}, schematic with estimated wire loads")
-    print(f"worst band step: band {chk['worst_band']} to {chk['worst_band'] + 1}")
+    print(f"corner: {os.environ.get('SIGNOFF_CORNER', '?')}, schematic with estimated wire loads, compact view")
+    for fine, b0, b1, rel in dcolib.band_steps(f_all):
+        if b1 == b0 + 1:
+            print(f"unit step fine {fine:4d}: band {b0:3d} -> {b1:3d}: {100 * rel:+.3f} %")
+    print(f"largest step over fine range: band {sof_band} to {sof_band + 1} at fine {sof_fine}")
+    print(f"1.2 GHz band {b_hi}: " + ", ".join(f"fine {c} {f / 1e9:.6f}" for c, f in sorted(pts.items()))
+          + " GHz; incremental gains " + ", ".join(f"{g / 1e3:.1f}" for g in gains) + " kHz/LSB")
     for name, r, t in (("1.2 GHz", hi, F_HI), ("0.6 GHz", lo, F_LO)):
-        pts = ", ".join(f"{c}: {f / 1e9:.6f}" for c, f in sorted(r["near"].items()))
         print(f"{name} code: band {r['band']} fine {r['fine']}, own run {r['f_hz'] / 1e9:.6f} GHz "
-              f"({r['err_ppm']:+.1f} ppm, {(r['f_hz'] - t) / r['lsb_hz']:+.2f} LSB; early window "
-              f"{r['drift_ppm']:+.1f} ppm from it); refined points {pts}")
+              f"({r['err_ppm']:+.1f} ppm, {r['err_lsb']:+.2f} LSB of {r['lsb_hz'] / 1e3:.1f} kHz) after "
+              f"{r['checks']} check(s), the table line's code {r['first_err_lsb']:+.2f} LSB; early window "
+              f"{r['drift_ppm']:+.1f} ppm from it")
+    print(f"pushing at band {hi['band']} fine {hi['fine']}: {p_lo['f_hz'] / 1e9:.6f} GHz at "
+          f"{vdd - DV / 2:.3f} V, {p_hi['f_hz'] / 1e9:.6f} GHz at {vdd + DV / 2:.3f} V")
     for name, s_ns, fa, fb in st["steps"]:
-        print(f"code step {name} at band {b_step}: {fa / 1e9:.5f} -> {fb / 1e9:.5f} GHz, "
+        print(f"code step {name} at band {b_hi}: {fa / 1e9:.5f} -> {fb / 1e9:.5f} GHz, "
               f"settled to one LSB ({st['lsb_hz'] / 1e3:.1f} kHz) in {s_ns:.1f} ns")
-    print(f"sweep holds: {dcolib.BAND_SETTLE_S * 1e9:.0f} ns after a band step, "
-          f"{dcolib.FINE_SETTLE_S * 1e9:.0f} ns after a fine change; code steps settle to "
-          f"{dcolib.TABLE_TOL * 1e6:.0f} ppm in {st['settle_band_table_ns']:.1f} ns (band) and "
-          f"{st['settle_fine_table_ns']:.1f} ns (fine, 512 LSB)")
-    for (b, f) in window:
-        print(f"window code: band {b} fine {f}: {by[(b, f)]['f_hz'] / 1e9:.4f} GHz, "
-              f"duty {100 * by[(b, f)]['duty']:.2f} %")
-    print(f"fmin_ghz = {f0[255] / 1e9:.4f}")
-    print(f"fmax_ghz = {f1[0] / 1e9:.4f}")
-    print(f"f_top_w70_ghz = {by[(0, W70)]['f_hz'] / 1e9:.4f}")
-    print(f"f_bot_w30_ghz = {by[(255, W30)]['f_hz'] / 1e9:.4f}")
-    print(f"step_over_fine = {chk['step_over_fine']:.4f}")
-    print(f"nonmonotonic_steps = {chk['nonmonotonic']}")
+    print(f"holds: {dcolib.START_S * 1e9:.0f} ns after the kick, {dcolib.BAND_SETTLE_S * 1e9:.0f} ns after a "
+          f"band write; band writes settle to {dcolib.TABLE_TOL * 1e6:.0f} ppm in {st['settle_band_table_ns']:.1f} ns")
+    print(f"fmin_ghz = {f_sw[(255, 0)] / 1e9:.4f}")
+    print(f"fmax_ghz = {f_sw[(0, 1023)] / 1e9:.4f}")
+    print(f"f_top_w75_ghz = {f_sw[(0, W75)] / 1e9:.4f}")
+    print(f"f_bot_w25_ghz = {f_sw[(255, W25)] / 1e9:.4f}")
+    print(f"step_over_fine = {sof:.4f}")
+    print(f"nonmonotonic_steps = {nonmono}")
     print(f"duty_pct = {min(duties):.2f}")
     print(f"duty_pct = {max(duties):.2f}")
-    print(f"fine_ppm_lsb = {chk['ppm_min']:.1f}")
-    print(f"fine_ppm_lsb = {chk['ppm_max']:.1f}")
-    print(f"fine_lsb_khz = {lsb_khz:.1f}")
+    print(f"fine_ppm_lsb = {min(ppm.values()):.1f}")
+    print(f"fine_ppm_lsb = {max(ppm.values()):.1f}")
+    print(f"fine_incr_dev_pct = {dev:.2f}")
+    print(f"fine_lsb_khz = {max(gains) / 1e3:.1f}")
+    print(f"headroom_v = {headroom:.3f}")
+    print(f"supply_mhz_v = {dcolib.pushing_hz_v(p_lo['f_hz'], p_hi['f_hz'], DV) / 1e6:.1f}")
     print(f"power_mw = {hi['p_w'] * 1e3:.3f}")
-    print(f"table_err_ppm = {abs(err['err_ppm']):.1f}")
+    print(f"table_err_ppm = {err_ppm:.1f}")
     print(f"table_err_lsb = {err_lsb:.2f}")
-    print(f"code_drift_ppm = {max(abs(hi['drift_ppm']), abs(lo['drift_ppm'])):.1f}")
+    print(f"code_drift_ppm = {drift:.1f}")
     print(f"settle_fine_ns = {st['settle_fine_ns']:.1f}")
     print(f"settle_band_ns = {st['settle_band_ns']:.1f}")
     print(f"table_settled = {settled}")

@@ -1,49 +1,3 @@
-"""DCO measurement at the current corner: bias + dco on transistors, ckv loaded by its
-four block inputs, the band, fine and pd inputs fed by sources with 100 ps edges: through
-kit buffers (sky130_fd_sc_hd__buf_2, as the logic's output flops drive them) in the
-code-step and start-up runs (but the fine inputs they hold), through CODE_R in the sweeps
-(see deck).
-
-The corner comes from $SIGNOFF_HEADER (models, .temp, .param vdd), the cells from
-$SIGNOFF_NETLIST and the supply from $SIGNOFF_VDD; work files go to the folder given
-(normally $SIGNOFF_DIR). Every function below also runs outside signoff with those three
-set. A temperature override runs a copy of the header with its .temp line changed (same
-process, supply and passives).
-
-Settling (the design review, S6). Runs of 0.8 to 3 us at band 40, fine 512 (1.37 GHz at
-tt, 1.21 GHz at ss_hot), the ring started by a kick on its first node, show:
-  vr        the ring's virtual supply on its 0.8 pF decap: a few ns;
-  restorer  the 0.1 pF coupling into the self-biased inverter: duty within 0.1 % and
-            the period within 300 ppm about 20 ns after the kick;
-  bank      a switched-off group's bottom plate (between its MIMs and the open switch)
-            has no DC path; the ring's swing (about +-0.6 V there) pumps it through the
-            switch whenever it dips below ground, so its level creeps up and the
-            frequency with it: +0.25 % (tt, 3 us) and +0.43 % (ss_hot, 1.5 us), still
-            rising at the end of both runs (about 250 and 700 ppm a microsecond). Each
-            code of the old per-code table started with every such plate at 0 V.
-  fine DAC  a 512-LSB fine write kicks the DAC's bias node (its mirror gates) and the
-            frequency overshoots by about a third of the step, settling to one LSB in
-            40 to 47 ns (code_step, tt, ss_hot and ff_cold); band steps settle within
-            300 ppm in under 5 ns.
-So a sweep holds each code BAND_SETTLE_S after a band step and FINE_SETTLE_S after a
-fine change before it measures, and a run holds START_S after the kick. A sweep does not
-restart the ring for each code: the codes of one run change inside one transient, so
-that each code starts from the settled node voltages of the code before it (and the
-bank's off plates keep their level across band steps that leave their group off), and
-neighbouring codes follow each other (one fine code at a time, bands up, then down).
-
-Pure functions (crossings, period_duty, per_cycle, settle_time, read_wave, mean_power,
-fine_code_for, band_table_checks, sweep_schedule) carry the arithmetic;
-tests/test_dco_measure.py exercises them.
-
-For the loop model (stable interface):
-  simulate(points, out, tag, temp=None)        static codes: f, duty, power per code
-  band_table(out, codes=(0, 512, 1023), bands=range(256), temp=None)
-                                               {band: {fine: f_hz}}
-  code_step(out, band, fine=256, bit=9)        settling after fine and band writes
-  startup(out, band, fine)                     [(t_ns, f_hz)] after pd falls
-  code_for(f_target, out, table)               the table's code for a frequency, checked
-"""
 import os
 import re
 import subprocess
@@ -53,30 +7,36 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+import dcoview  # noqa: E402  (the cell's code lines and its compact view)
 import simgate  # noqa: E402  (ngspice runs start when memory allows)
 
-START_S = 30e-9         # after the kick at a run's start: vr and the restorer's coupling
-                        # (period within 300 ppm, duty within 0.1 % by 20 ns at tt)
+START_S = 30e-9         # kick to a run's first window: the period is within 0.1 % by 10 to
+                        # 20 ns, then rises 80 to 200 ppm until about 120 ns and holds (checks
+                        # at 30 and 200 ns, three corners); no plate of the bank floats
 TABLE_TOL = 3e-4        # a sweep's code is settled within this of its final period (about
                         # 2 LSB; a 3-cycle window's edge-time noise is of that order)
-BAND_SETTLE_S = 5e-9    # after a band step inside a sweep, before the measurement
-FINE_SETTLE_S = 60e-9   # after a change of fine inside a sweep (the DAC's bias node)
-REFINE_SETTLE_S = 20e-9 # after a fine change of 8 to 64 LSB (code_for)
-CHECK_CYCLES = 60       # cycles of the check of a table's code (about 5 ppm of edge noise)
-CHECK_LATE_S = 200e-9   # the check's late window starts here (see check_code)
+BAND_SETTLE_S = 5e-9    # after a band write inside a run: one unit settles to 300 ppm in 3.8 ns
+                        # (tt, 4.6 at ss_hot) and to one LSB in 7 to 8 ns
+FINE_SETTLE_S = 60e-9   # after a fine write inside a sweep_schedule run: too short for the
+                        # rebuilt DAC, whose gate line (about 50 pF) takes a 512-LSB write to
+                        # one LSB in 240 to 260 ns; simulate_runs holds fine through a run
+CHECK_CYCLES = 30       # cycles of the check of a table's code (about 10 ppm of edge noise)
+CHECK_LATE_S = 200e-9   # the check's late window starts here, as a loop holds a code
 MIN_CYCLES = 3          # whole cycles of ckv measured for each code of a sweep
 WINDOW_MARGIN = 1.15    # a window holds this many guessed periods a cycle (plus two): ss_hot
                         # runs up to 10 % slower than the guess (24 cycles at 0.6 GHz, ss_hot,
                         # found 23 in a window of 26 guesses)
 STEPS_PER_CYCLE = 40    # largest time step = period estimate / this (50 took the dco bench
                         # to 9.6 CPU minutes at ss_hot)
+RING_NODE = "v(xdco.n1)" # periods are timed on the ring's first node: its edges span a sixth of
+RING_LEVEL = 1 / 3      # a period, where ckv's (about 50 ps) fall between two time steps at
+                        # P / 40 (band 254 at tt: ckv's periods scattered by 2 700 ppm from
+                        # cycle to cycle, n1's at vdd / 3 by 170)
 CKV_LOAD_F = 50e-15     # tdc + retime + counter + ckbuf inputs and wire (the architecture, Shared interfaces)
 IB_WIRE_F = 15e-15      # wire estimate, 100 um of bias line between the blocks
 CODE_EDGE_S = 100e-12   # edge of the sources in front of the code buffers
 CODE_R = 100.0          # source resistance of a code input where no buffer drives it, ohm
 DRIVER = "sky130_fd_sc_hd__buf_2"
-# the two MIMs of a band unit share a floating plate with no DC path
-RSHUNT = ".option rshunt=1e12"
 # trapezoidal steps held to the truncation error more tightly than the default 7, for a
 # run that stopped on a time step too small: a sweep run at tt (codes through buffers)
 # did so at a band change (band 1 to 2, 10 ps largest step) and ran with trtol 1; trtol
@@ -95,8 +55,7 @@ BANDS = 256
 GROUP_RATIO = 1.25      # a sweep run spans bands whose period guesses differ by at most this
 GROUP_CODES = 96        # and at most this many codes
 KIT_SC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BAND_NETS = [f"band{k}" for k in range(7, -1, -1)]   # MSB first, as the cell's ports
-FINE_NETS = [f"fine{k}" for k in range(9, -1, -1)]
+LINE_NETS = dcoview.LINES
 
 
 # ---------------------------------------------------------------- measurement
@@ -133,6 +92,14 @@ def period_duty(t, v, level, t_from=0.0, min_cycles=MIN_CYCLES, t_to=None):
             raise ValueError(f"{len(fk)} falling edges between rising edges at {r0:.4g} and {r1:.4g} s")
         highs.append(fk[0] - r0)
     return period, float(np.mean(highs)) / period, r[0], r[-1]
+
+
+def ring_period_duty(t, ckv, ring, vdd, t_from=0.0, min_cycles=MIN_CYCLES, t_to=None):
+    """(period, duty, t_first, t_last): the period and the window from the ring node's
+    rising crossings of RING_LEVEL x vdd, the duty from ckv's edges within that window."""
+    per, _, ta, tb = period_duty(t, ring, RING_LEVEL * vdd, t_from, min_cycles, t_to)
+    _, duty, _, _ = period_duty(t, ckv, vdd / 2, ta, max(min_cycles - 1, 1), tb)
+    return per, duty, ta, tb
 
 
 def per_cycle(t, v, level):
@@ -261,10 +228,120 @@ def band_table_checks(f0, f1):
             "ppm_min": float(ppm.min()), "ppm_max": float(ppm.max())}
 
 
+def band_steps(f):
+    """Steps between neighbouring measured bands at each fine code. f: {(band, fine):
+    f_hz}. Returns [(fine, b0, b1, rel)] with rel = f(b1) / f(b0) - 1 for b0 < b1 the
+    next measured band (a band adds capacitance, so rel must be negative)."""
+    out = []
+    for fine in sorted({k[1] for k in f}):
+        bands = sorted(b for b, c in f if c == fine)
+        for b0, b1 in zip(bands, bands[1:]):
+            if not (f[(b0, fine)] > 0 and f[(b1, fine)] > 0):
+                raise ValueError(f"frequency not positive at band {b0} or {b1}, fine {fine}")
+            out.append((fine, b0, b1, f[(b1, fine)] / f[(b0, fine)] - 1.0))
+    return out
+
+
+def monotonic_fails(f):
+    """Band steps (between neighbouring measured bands at one fine code) that do not
+    lower f, plus fine steps (between neighbouring measured fine codes of one band)
+    that do not raise it. f: {(band, fine): f_hz}."""
+    bad = sum(1 for *_, rel in band_steps(f) if rel >= 0)
+    for band in sorted({k[0] for k in f}):
+        fines = sorted(c for b, c in f if b == band)
+        bad += sum(1 for c0, c1 in zip(fines, fines[1:]) if f[(band, c1)] <= f[(band, c0)])
+    return bad
+
+
+def step_over_fine(f, lo=0, hi=FINE_MAX):
+    """Largest one-unit band step over the fine range of its bands. f: {(band, fine):
+    f_hz}; a band's fine range is f(b, hi) - f(b, lo). Each step between bands b and b
+    + 1 measured at one fine code is divided by the smaller measured range of the two
+    (a band whose range is not measured does not count). Returns (ratio, band, fine);
+    raises when no step has a measured range or a range does not rise."""
+    rng = {}
+    for b in {k[0] for k in f}:
+        if (b, lo) in f and (b, hi) in f:
+            rng[b] = f[(b, hi)] - f[(b, lo)]
+            if not rng[b] > 0:
+                raise ValueError(f"band {b}: f does not rise from fine {lo} to {hi}")
+    best = None
+    for fine, b0, b1, rel in band_steps(f):
+        if b1 != b0 + 1:
+            continue
+        ranges = [rng[b] for b in (b0, b1) if b in rng]
+        if not ranges:
+            continue
+        ratio = abs(f[(b1, fine)] - f[(b0, fine)]) / min(ranges)
+        if best is None or ratio > best[0]:
+            best = (ratio, b0, fine)
+    if best is None:
+        raise ValueError("no one-unit band step beside a measured fine range")
+    return best
+
+
+def chord_ppm(f, lo=256, hi=768):
+    """{band: fine gain in ppm of f per LSB} from the chord between fine lo and hi
+    (25 and 75 % of the range), over its mid frequency, for every band measured at both.
+    Raises when f does not rise along a chord or no band has both."""
+    out = {}
+    for b in sorted({k[0] for k in f}):
+        if (b, lo) in f and (b, hi) in f:
+            f0, f1 = f[(b, lo)], f[(b, hi)]
+            if not f1 > f0:
+                raise ValueError(f"band {b}: f does not rise from fine {lo} to {hi}")
+            out[b] = (f1 - f0) / (hi - lo) / ((f0 + f1) / 2) * 1e6
+    if not out:
+        raise ValueError(f"no band measured at fine {lo} and {hi}")
+    return out
+
+
+def incremental_gain(points):
+    """Incremental fine gain of one band from {fine: f_hz} at three or more codes: the
+    chords' gains (Hz per LSB, in code order), their mean, and the largest deviation
+    of a chord from the mean in percent. Raises when f does not rise with the code."""
+    pts = sorted(points.items())
+    if len(pts) < 3:
+        raise ValueError("need three or more fine codes")
+    gains = []
+    for (c0, f0), (c1, f1) in zip(pts, pts[1:]):
+        if not f1 > f0:
+            raise ValueError(f"f does not rise from fine {c0} to {c1}")
+        gains.append((f1 - f0) / (c1 - c0))
+    mean = float(np.mean(gains))
+    return gains, mean, float(100 * max(abs(g / mean - 1) for g in gains))
+
+
+def table_between(f, bands=range(BANDS)):
+    """{band: {fine: f_hz}} for every band from measured bands at each fine code: the
+    period is taken linear in band between measured bands (each unit adds one capacitor
+    to a ring whose delay follows its load). f: {(band, fine): f_hz}; a fine code needs
+    two or more measured bands, and a band outside them is not extrapolated."""
+    out = {}
+    for fine in sorted({k[1] for k in f}):
+        mb = sorted(b for b, c in f if c == fine)
+        if len(mb) < 2:
+            continue
+        per = [1.0 / f[(b, fine)] for b in mb]
+        for b in bands:
+            if mb[0] <= b <= mb[-1]:
+                out.setdefault(b, {})[fine] = float(1.0 / np.interp(b, mb, per))
+    if not out:
+        raise ValueError("no fine code measured at two bands")
+    return out
+
+
+def pushing_hz_v(f_lo, f_hi, dv):
+    """Supply pushing (Hz/V) from one code's frequency at vdd - dv/2 and vdd + dv/2."""
+    if not dv > 0:
+        raise ValueError("the supply step must be positive")
+    return (f_hi - f_lo) / dv
+
+
 def period_guess(band):
     """A period a little above tt's at fine 0 (ss_hot runs about 10 % slower: its
     cycles take a few more steps, still at least MIN_CYCLES measured)."""
-    return (0.5 + 0.0085 * band) * 1e-9
+    return (0.55 + 0.0104 * band) * 1e-9
 
 
 def sweep_schedule(points, band_settle_s=BAND_SETTLE_S, fine_settle_s=FINE_SETTLE_S,
@@ -320,6 +397,33 @@ def sweep_schedule(points, band_settle_s=BAND_SETTLE_S, fine_settle_s=FINE_SETTL
     return out
 
 
+def run_schedule(codes, band_settle_s=BAND_SETTLE_S, fine_settle_s=FINE_SETTLE_S, cycles=MIN_CYCLES,
+                 start_s=START_S):
+    """Times of one run's (band, fine) codes in the order given: the first held start_s
+    after the kick, a code whose fine differs from the code before fine_settle_s, one
+    whose band alone differs band_settle_s, then WINDOW_MARGIN x cycles + 2 guessed
+    periods. Returns [(band, fine, t_change, t_measure, t_next)]."""
+    if not codes:
+        raise ValueError("no codes in a run")
+    rows, t, prev = [], 0.0, None
+    for b, f in codes:
+        if not (0 <= b < BANDS and 0 <= f <= FINE_MAX):
+            raise ValueError(f"code out of range: band {b} fine {f}")
+        if prev is None:
+            settle = start_s
+        elif f != prev[1]:
+            settle = fine_settle_s
+        elif b != prev[0]:
+            settle = band_settle_s
+        else:
+            raise ValueError(f"band {b} fine {f} twice in a row")
+        hold = settle + (WINDOW_MARGIN * cycles + 2) * period_guess(b)
+        rows.append((b, f, t, t + settle, t + hold))
+        t += hold
+        prev = (b, f)
+    return rows
+
+
 # ---------------------------------------------------------------- decks
 def corner_env(temp=None, out=None):
     """(header, netlist, vdd) of this corner; with temp, a copy of the header with its
@@ -361,45 +465,106 @@ def kit_cells(out, names=(DRIVER,), filename="dco_kit_cells.spice"):
     return path
 
 
-def bit_pwl(changes, bit, vdd, edge=CODE_EDGE_S):
-    """PWL text of one code bit for a list of (t, code) changes (the first at t = 0)."""
-    if not changes or changes[0][0] != 0.0:
-        raise ValueError("the first code must be applied at t = 0")
-    level = lambda c: vdd * ((c >> bit) & 1)   # noqa: E731
-    pts = [(0.0, level(changes[0][1]))]
-    for (t, c), (_, c_prev) in zip(changes[1:], changes[:-1]):
-        if level(c) != level(c_prev):
-            pts += [(t, level(c_prev)), (t + edge, level(c))]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+def line_pwl(bands, fines, vdd, edge=CODE_EDGE_S):
+    """{line: PWL text} of the 48 code lines for (t, band) and (t, fine) changes (each list's
+    first at t = 0), and the (band, fine) codes that the run holds."""
+    for changes in (bands, fines):
+        if not changes or changes[0][0] != 0.0:
+            raise ValueError("the first code must be applied at t = 0")
+    times = sorted({t for t, _ in bands} | {t for t, _ in fines})
+    at = lambda ch, t: [c for tc, c in ch if tc <= t][-1]   # noqa: E731
+    codes = [(at(bands, t), at(fines, t)) for t in times]
+    levels = [dcoview.code_lines(b, f) for b, f in codes]
+    pwl = {}
+    for n in LINE_NETS:
+        pts = [(0.0, vdd * levels[0][n])]
+        for t, lv, lp in zip(times[1:], levels[1:], levels[:-1]):
+            if lv[n] != lp[n]:
+                pts += [(t, vdd * lp[n]), (t + edge, vdd * lv[n])]
+        pwl[n] = " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+    return pwl, sorted(set(codes))
+
+
+def line_aliases(codes):
+    """{line: the first line with the same levels over a run's codes} for the code lines
+    that move in the run: lines that move together (every column line at a row carry)
+    can drive one merged group of units."""
+    seq = {n: tuple(dcoview.code_lines(b, f)[n] for b, f in codes) for n in LINE_NETS}
+    first, out = {}, {}
+    for n in LINE_NETS:
+        if len(set(seq[n])) > 1:
+            out[n] = first.setdefault(seq[n], n)
+    return out
+
+
+def compact_view(text, codes):
+    """dcoview.compact with the units on lines that move together merged as well (each
+    merged group driven by the first of those lines, line_aliases): the same circuit as
+    the cell, since those lines' levels are equal throughout the run (a carry run then
+    holds 17 instances, not 83). Returns (text, instances)."""
+    subs = dcoview.subckts(text)
+    alias = line_aliases(codes)
+    levels = dcoview.line_levels(codes)
+    top_ports, top_body = subs[dcoview.TOP]
+    out, count = {}, 0
+    for block, mid, leaf in ((dcoview.BANK, dcoview.ROW, dcoview.UNIT), (dcoview.FDAC, dcoview.DACROW, dcoview.CELL)):
+        inst = [ln for ln in top_body if ln[0] in "xX" and dcoview.instance(ln)[2] == block]
+        if len(inst) != 1:
+            raise ValueError(f"{dcoview.TOP} holds {len(inst)} instances of {block}")
+        _, nodes, _, _ = dcoview.instance(inst[0])
+        ports = subs[block][0]
+        port_to_line = {p: n for p, n in zip(ports, nodes) if n in top_ports}
+        line_to_port = {n: p for p, n in port_to_line.items()}
+        cells, other = dcoview.leaves(subs, block, mid, leaf)
+        cells = [[line_to_port.get(alias.get(port_to_line.get(n), ""), n) for n in c] for c in cells]
+        groups = dcoview.merged(cells, leaf, port_to_line, levels)
+        out[block] = dcoview.compact_body(block, ports, other, groups, leaf) + dcoview.leaf_copies(
+            subs, leaf, {len(m) for m in groups.values()})
+        count += len(groups)
+    L, skip = [], None
+    for raw in text.splitlines():
+        s = raw.strip().lower()
+        if skip is None and s.startswith(".subckt") and s.split()[1] in (dcoview.BANK, dcoview.FDAC):
+            skip = raw.split()[1]
+            L += out[skip]
+            continue
+        if skip is not None:
+            if s.startswith(".ends"):
+                skip = None
+            continue
+        L.append(raw)
+    return "\n".join(L) + "\n", count
 
 
 def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, meters=False, drivers=True,
-         tight=False, title="dco bench", klu=False):
+         tight=False, title="dco bench", klu=False, view=None):
     """An ngspice deck of bias + dco. bands, fines: (t, code) changes; pd: (t, level)
     changes of the power-down input (level 0/1); tran: (tstep, tstop, tmax); save: the
     wrdata file and its vectors. With meters, the bias outputs reach the DCO through
     0 V sources (vmdco, vmdac) that read their currents. drivers: True puts a kit buffer
-    (the logic's output stage) in front of every code and pd input, "fine_written" in
-    front of pd, the band inputs and the fine inputs whose level changes in the run,
-    False none; an input without one is reached through CODE_R (the 19 buffers hold as
-    many transistors as the DCO, so they cost half a run). A held fine input drives only
-    its local inverter's gate; a held band input or pd faces the bank's swinging plates
-    or the ring's clamps: held through CODE_R in place of their buffers, they moved a
-    code step's band settling from 11.1 to 11.9 ns (tt). kick starts the ring from 0.7 V
+    (the logic's output stage) in front of pd and of every code line whose level changes
+    in the run, "fine_written" the same, False none; an input without one is reached
+    through CODE_R (a held line drives only decode gates). kick starts the ring from 0.7 V
     on its first node (a run with pd low from the start); a pd release needs none. tight
-    adds TRTOL; klu adds KLU."""
+    adds TRTOL; klu adds KLU. view: a path where the compact view of the netlist over the
+    run's codes is written and read in place of the netlist (benches/dcoview.py)."""
+    if drivers not in (True, False, "fine_written"):
+        raise ValueError(f"drivers must be True, False or 'fine_written', not {drivers!r}")
+    pwl, codes = line_pwl(bands, fines, vdd)
+    if view is not None:
+        text, _ = compact_view(Path(netlist).read_text(), codes)
+        Path(view).write_text(f"* compact view of the rebuilt DCO over {len(codes)} codes (dcolib.compact_view)\n" + text)
+        netlist = str(view)
     L = [f"* {title}: bias and dco on transistors, codes through kit buffers",
          f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
-         ".option method=trap", TRTOL if tight else "* trtol: the default", RSHUNT,
+         ".option method=trap", TRTOL if tight else "* trtol: the default",
          KLU if klu else "* solver: the default",
          f"Vdd vdd 0 {vdd}", f"Vddb vddb 0 {vdd} $ bias supply, apart from the DCO's",
          f"Vdrv vdrv 0 {vdd} $ the code drivers' supply, apart from the DCO's"]
-    if drivers not in (True, False, "fine_written"):
-        raise ValueError(f"drivers must be True, False or 'fine_written', not {drivers!r}")
 
-    def drive(n, pwl):
-        buffered = drivers is True or (drivers == "fine_written" and (n not in FINE_NETS or len(pwl.split()) > 2))
-        L.append(f"Vs{n} s{n} 0 pwl({pwl})")
+    def drive(n, text):
+        buffered = drivers is not False and (n == "pd" or len(text.split()) > 2)
+        L.append(f"Vs{n} s{n} 0 pwl({text})")
         L.append(f"Xd{n} s{n} 0 0 vdrv vdrv {n} {DRIVER}" if buffered else f"Rd{n} s{n} {n} {CODE_R:g}")
 
     pd_pts = [(0.0, pd[0][1])]
@@ -407,19 +572,15 @@ def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, met
         if lv != lp:
             pd_pts += [(t, lp), (t + CODE_EDGE_S, lv)]
     drive("pd", " ".join(f"{t:.6e} {vdd * lv:g}" for t, lv in pd_pts))
-    for nets, changes in ((BAND_NETS, bands), (FINE_NETS, fines)):
-        width = len(nets)
-        if any(not 0 <= c < (1 << width) for _, c in changes):
-            raise ValueError(f"code out of range for {width} bits")
-        for n in nets:
-            drive(n, bit_pwl(changes, int(re.search(r"\d+$", n).group(0)), vdd))
+    for n in LINE_NETS:
+        drive(n, pwl[n])
     sfx = "_b" if meters else ""
     L.append(f"Xbias pd ib_dco{sfx} ib_dac{sfx} vddb 0 bias")
     if meters:
         L += ["Vmdco ib_dco ib_dco_b 0 $ meters of the two reference currents", "Vmdac ib_dac ib_dac_b 0"]
     L += [f"Cw_ibdco ib_dco{sfx} 0 {IB_WIRE_F} $ wire estimate, 100 um",
           f"Cw_ibdac ib_dac{sfx} 0 {IB_WIRE_F} $ wire estimate, 100 um",
-          f"Xdco pd ib_dco ib_dac {' '.join(BAND_NETS)} {' '.join(FINE_NETS)} ckv vdd 0 dco",
+          f"Xdco pd ib_dco ib_dac {' '.join(LINE_NETS)} ckv vdd 0 dco_therm",
           f"Cck ckv 0 {CKV_LOAD_F} $ four block inputs and 10 fF of wire"]
     if kick:
         L.append(".ic v(xdco.n1)=0.7 $ near the ring's mean level, so the restorer's coupling starts close")
@@ -495,13 +656,13 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
         tmax = min(period_guess(row[1]) for row in run) / steps
         wave = wdir / f"run{n:02d}.txt"
         make = lambda tm, tight: deck(header, netlist, kit, vdd, changes_b, changes_f, [(0.0, 0)],  # noqa: E731
-                                      (tm * 5, run[-1][5], tm), (str(wave), ["v(ckv)", "i(vdd)"]),
-                                      drivers=False, tight=tight, klu=klu)
+                                      (tm * 5, run[-1][5], tm), (str(wave), ["v(ckv)", "i(vdd)", RING_NODE]),
+                                      drivers=False, tight=tight, klu=klu, view=wdir / f"run{n:02d}_dco.spice")
         run_tran(make, tmax, out, f"{tag}_run{n:02d}")
-        t, cols = read_wave(wave, 2)
+        t, cols = read_wave(wave, 3)
         for j, b, f, _, tm, tn in run:
             try:
-                per, duty, ta, tb = period_duty(t, cols[:, 0], vdd / 2, t_from=tm, t_to=tn, min_cycles=cycles)
+                per, duty, ta, tb = ring_period_duty(t, cols[:, 0], cols[:, 2], vdd, tm, cycles, tn)
             except ValueError as e:
                 raise RuntimeError(f"band {b} fine {f}: {e}") from None
             p = mean_power(t, cols[:, 1], vdd, ta, tb)
@@ -520,6 +681,61 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
     return res
 
 
+def simulate_runs(runs, out, tag="dco_runs", temp=None, cycles=MIN_CYCLES, steps=STEPS_PER_CYCLE,
+                  workers=1, start_s=START_S, band_settle_s=BAND_SETTLE_S, vdd=None):
+    """Simulates runs given whole: each a list of (band, fine) in the order held, each
+    code held as run_schedule says (a run that keeps its fine code keeps the DAC still:
+    its bias line recovers from a write over tens of ns). vdd: every supply and code
+    level at this value in place of the corner's (same models and temperature).
+    Returns, for each run, dicts in its order: band, fine, f_hz, duty, p_w (DCO supply
+    over the measured cycles), vr_v (the ring's source node over them). start_s and steps
+    may be lists, one value a run."""
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    header, netlist, vdd_c = corner_env(temp, out)
+    vdd = vdd_c if vdd is None else float(vdd)
+    wdir = out / f"{tag}_waves"
+    wdir.mkdir(parents=True, exist_ok=True)
+    kit = kit_cells(out)
+    each = lambda x: list(x) if isinstance(x, (list, tuple)) else [x] * len(runs)  # noqa: E731
+    starts, spc = each(start_s), each(steps)
+    if len(starts) != len(runs) or len(spc) != len(runs):
+        raise ValueError("start_s and steps: one value, or one a run")
+    scheds = [run_schedule(r, band_settle_s, FINE_SETTLE_S, cycles, s0) for r, s0 in zip(runs, starts)]
+    res = [None] * len(runs)
+
+    def one(n):
+        rows = scheds[n]
+        tmax = min(period_guess(b) for b, *_ in rows) / spc[n]
+        wave = wdir / f"run{n:02d}.txt"
+        make = lambda tm, tight: deck(header, netlist, kit, vdd, [(r[2], r[0]) for r in rows],  # noqa: E731
+                                      [(r[2], r[1]) for r in rows], [(0.0, 0)], (tm * 5, rows[-1][4], tm),
+                                      (str(wave), ["v(ckv)", "i(vdd)", "v(xdco.vr)", RING_NODE]),
+                                      drivers=False, tight=tight, view=wdir / f"run{n:02d}_dco.spice")
+        run_tran(make, tmax, out, f"{tag}_run{n:02d}")
+        t, cols = read_wave(wave, 4)
+        got = []
+        for b, f, _, tm, tn in rows:
+            try:
+                per, duty, ta, tb = ring_period_duty(t, cols[:, 0], cols[:, 3], vdd, tm, cycles, tn)
+            except ValueError as e:
+                raise RuntimeError(f"{tag} run {n}: band {b} fine {f}: {e}") from None
+            sel = (t >= ta) & (t <= tb)
+            vr = float(np.trapezoid(cols[sel, 2], t[sel]) / (t[sel][-1] - t[sel][0]))
+            got.append({"band": b, "fine": f, "f_hz": float(1.0 / per), "duty": float(duty),
+                        "p_w": float(mean_power(t, cols[:, 1], vdd, ta, tb)), "vr_v": vr})
+        res[n] = got
+
+    if workers <= 1:
+        for n in range(len(runs)):
+            one(n)
+    else:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            for fut in [pool.submit(one, n) for n in range(len(runs))]:
+                fut.result()            # a failed run raises here
+    return res
+
+
 def band_table(out, codes=(0, 512, 1023), bands=range(BANDS), temp=None, tag="dco_table"):
     """{band: {fine: f_hz}} at this corner (temp where given), every band at every code."""
     res = simulate([(b, c) for b in bands for c in codes], out, tag=tag, temp=temp)
@@ -527,39 +743,6 @@ def band_table(out, codes=(0, 512, 1023), bands=range(BANDS), temp=None, tag="dc
     for r in res:
         table.setdefault(r["band"], {})[r["fine"]] = r["f_hz"]
     return table
-
-
-def table_near(f_target, out, span=3, codes=(0, 256, 512, 768, 1023), temp=None):
-    """{band: {fine: f_hz}} for the bands around the one whose mid fine code gives
-    f_target at this corner: a coarse run at fine 512 on every 16th band, then the
-    bands within `span` of the estimate at the fine codes given."""
-    coarse_b = list(range(0, BANDS, 16)) + [BANDS - 1]
-    coarse = simulate([(b, 512) for b in coarse_b], out, tag="dco_coarse", temp=temp)
-    per = np.array([1.0 / r["f_hz"] for r in coarse])
-    if not (per.min() <= 1.0 / f_target <= per.max()):
-        raise ValueError(f"{f_target / 1e9:.4g} GHz lies outside the bank at fine 512 "
-                         f"({1e-9 / per.max():.4g} to {1e-9 / per.min():.4g} GHz)")
-    b_est = int(round(np.interp(1.0 / f_target, per, coarse_b)))
-    bands = [b for b in range(b_est - span, b_est + span + 1) if 0 <= b < BANDS]
-    return band_table(out, codes=codes, bands=bands, temp=temp, tag="dco_near")
-
-
-def locate(f_target, out):
-    """Band and fine code for f_target nearest mid fine, and the band step there in fine
-    LSBs (to the next faster band, whose code for the same f is lower). Returns dict
-    band, fine, step_lsb, table."""
-    table = table_near(f_target, out)
-    codes = {b: fine_code_for(pts, f_target) for b, pts in table.items()}
-    held = [b for b, c in codes.items() if c is not None]
-    if not held:
-        raise ValueError(f"no band near the estimate holds {f_target / 1e9:.4g} GHz")
-    band = min(held, key=lambda b: abs(codes[b] - FINE_MAX / 2))
-    step = None
-    if codes.get(band - 1) is not None:
-        step = float(codes[band] - codes[band - 1])
-    elif codes.get(band + 1) is not None:
-        step = float(codes[band + 1] - codes[band])
-    return {"band": band, "fine": int(round(codes[band])), "step_lsb": step, "table": table}
 
 
 def table_code(f_target, table):
@@ -574,33 +757,55 @@ def table_code(f_target, table):
     return band, codes[band]
 
 
-def code_for(f_target, out, table, tag="dco_code", klu=False):
-    """The table's code for f_target, and a check of it.
+def fine_lsb_at(points, fine):
+    """Local fine LSB (Hz) of one band at a fine code: the slope of the segment of
+    {fine: f_hz} that holds the code (the end segments beyond the points)."""
+    pts = sorted(points.items())
+    if len(pts) < 2:
+        raise ValueError("a band needs at least two measured fine codes")
+    for (c0, f0), (c1, f1) in zip(pts, pts[1:]):
+        if fine <= c1 or (c1, f1) == pts[-1]:
+            if not f1 > f0:
+                raise ValueError(f"frequency does not rise with the fine code between {c0} and {c1}")
+            return (f1 - f0) / (c1 - c0)
 
-    table: {band: {fine: f_hz}} of a sweep (fine 0 and 1023 at least). The band whose
-    piecewise-linear line through the table's points holds f_target nearest mid-code is
-    refined twice around the estimate: five codes 64 apart (8 cycles each), then five
-    codes 8 apart (24 cycles each); the code is the rounded linear
-    interpolation between the two of those that bracket f_target. check_code then runs
-    that code alone. Returns dict band, fine, f_hz and p_w (the check's late window),
-    err_ppm ((f - f_target) / f_target), drift_ppm (the check's), lsb_hz (the local
-    fine step over the last refinement) and near (its points, {fine: f_hz}). klu: the
-    decks use KLU."""
+
+def next_fine(fine, f_hz, f_target, lsb_hz):
+    """The next fine code of a search that measured f_hz at fine: the code moved by the
+    rounded error in LSBs, held to 0 .. FINE_MAX; None when it stays (within half an LSB)."""
+    if not lsb_hz > 0:
+        raise ValueError("the fine LSB must be positive")
+    step = int(round((f_target - f_hz) / lsb_hz))
+    nxt = min(max(fine + step, 0), FINE_MAX)
+    return None if nxt == fine else nxt
+
+
+def code_for(f_target, out, table, tag="dco_code", lsb_hz=None, tries=3, klu=False):
+    """The table's code for f_target, found and checked by runs alone from the ring's
+    start, each measured CHECK_LATE_S later (check_code).
+
+    table: {band: {fine: f_hz}} (table_between of the sweep). The band whose
+    piecewise-linear line holds f_target nearest mid-code is kept; its code starts from
+    that line, and each check moves it by its error in LSBs (next_fine; lsb_hz, else the
+    table's local slope) until a check lies within half an LSB, for at most `tries`
+    checks. Returns dict band, fine, f_hz, duty and p_w (the last check's late window),
+    err_ppm and err_lsb (its error), first_err_lsb (the table line's own code), drift_ppm
+    (the last check's), lsb_hz, checks (the count)."""
     band, c = table_code(f_target, table)
-    for n, (span, cycles, steps) in enumerate(((64, 8, STEPS_PER_CYCLE), (8, 24, STEPS_PER_CYCLE))):
-        c0 = int(round(c))
-        fines = sorted({min(max(c0 + k * span, 0), FINE_MAX) for k in (-2, -1, 0, 1, 2)})
-        near = simulate([(band, x) for x in fines], out, tag=f"{tag}_near{n}", cycles=cycles, steps=steps,
-                        fine_settle_s=REFINE_SETTLE_S, klu=klu)
-        pts = {r["fine"]: r["f_hz"] for r in near}
-        c = fine_code_for(pts, f_target)
-        if c is None:
-            raise ValueError(f"band {band}: {f_target / 1e9:.4g} GHz lies outside fine {fines[0]} to {fines[-1]}")
     fine = int(round(c))
-    lsb = (pts[fines[-1]] - pts[fines[0]]) / (fines[-1] - fines[0])
-    chk = check_code(band, fine, out, tag=f"{tag}_check", klu=klu)
-    return {"band": band, "fine": fine, "f_hz": chk["f_hz"], "p_w": chk["p_w"], "lsb_hz": float(lsb),
-            "err_ppm": 1e6 * (chk["f_hz"] - f_target) / f_target, "drift_ppm": chk["drift_ppm"], "near": pts}
+    lsb = lsb_hz or fine_lsb_at(table[band], fine)
+    first = None
+    for n in range(tries):
+        chk = check_code(band, fine, out, tag=f"{tag}_check{n}", klu=klu)
+        err = (chk["f_hz"] - f_target) / lsb
+        first = err if first is None else first
+        nxt = next_fine(fine, chk["f_hz"], f_target, lsb)
+        if nxt is None or n == tries - 1:
+            break
+        fine = nxt
+    return {"band": band, "fine": fine, "f_hz": chk["f_hz"], "duty": chk["duty"], "p_w": chk["p_w"],
+            "err_ppm": 1e6 * (chk["f_hz"] - f_target) / f_target, "err_lsb": float(err),
+            "first_err_lsb": float(first), "drift_ppm": chk["drift_ppm"], "lsb_hz": float(lsb), "checks": n + 1}
 
 
 def check_code(band, fine, out, tag="dco_check", temp=None, klu=False):
@@ -615,14 +820,14 @@ def check_code(band, fine, out, tag="dco_check", temp=None, klu=False):
     t_stop = CHECK_LATE_S + (CHECK_CYCLES + 2) * g
     wave = out / f"{tag}_wave.txt"
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(0.0, band)], [(0.0, fine)], [(0.0, 0)],  # noqa: E731
-                                  (tm * 5, t_stop, tm), (str(wave), ["v(ckv)", "i(vdd)"]), drivers=False,
-                                  tight=tight, title="code check", klu=klu)
+                                  (tm * 5, t_stop, tm), (str(wave), ["v(ckv)", "i(vdd)", RING_NODE]),
+                                  drivers=False, tight=tight, title="code check", klu=klu,
+                                  view=out / f"{tag}_dco.spice")
     run_tran(make, g / STEPS_PER_CYCLE, out, tag)
-    t, cols = read_wave(wave, 2)
-    v = cols[:, 0]
-    pe, _, _, _ = period_duty(t, v, vdd / 2, t_from=START_S, t_to=START_S + (CHECK_CYCLES + 1.5) * g,
-                              min_cycles=CHECK_CYCLES // 2)
-    pl, duty, ta, tb = period_duty(t, v, vdd / 2, t_from=CHECK_LATE_S, min_cycles=CHECK_CYCLES // 2)
+    t, cols = read_wave(wave, 3)
+    v, ring = cols[:, 0], cols[:, 2]
+    pe, _, _, _ = ring_period_duty(t, v, ring, vdd, START_S, CHECK_CYCLES // 2, START_S + (CHECK_CYCLES + 1.5) * g)
+    pl, duty, ta, tb = ring_period_duty(t, v, ring, vdd, CHECK_LATE_S, CHECK_CYCLES // 2)
     return {"f_hz": float(1 / pl), "duty": float(duty), "p_w": float(mean_power(t, cols[:, 1], vdd, ta, tb)),
             "f_early_hz": float(1 / pe), "drift_ppm": float(1e6 * (pe / pl - 1))}
 
@@ -653,7 +858,7 @@ def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smo
     make = lambda tm, tight: deck(header, netlist, kit, vdd, [(t, b) for t, b, _ in seq],  # noqa: E731
                                   [(t, f) for t, _, f in seq], [(0.0, 0)], (tm * 5, t_end, tm),
                                   (str(wave), ["v(ckv)"]), drivers="fine_written", tight=tight, title="code step",
-                                  klu=klu)
+                                  klu=klu, view=out / f"{tag}_dco.spice")
     run_tran(make, tmax, out, tag)
     t, cols = read_wave(wave, 1)
     s, p = per_cycle(t, cols[:, 0], vdd / 2)
@@ -714,6 +919,46 @@ def code_step_figures(start, period, bounds, fine_delta, final_s=15e-9, smooth=8
             "steps": steps, "lsb_hz": float(lsb), "f_before": finals[0]}
 
 
+def step_settling(start, period, bounds, fine_delta, names=("fine up", "band up", "band down"),
+                  final_s=15e-9, smooth=8, t_first=START_S):
+    """Settling of a run's code writes from its cycles (per_cycle). bounds: the times of
+    the writes, then the end of the run; names: the writes (a name starts with "fine" or
+    "band"), the first a fine write of fine_delta LSB. Each segment's final frequency is
+    the mean over its last final_s, one LSB = (f after the first write - f before) /
+    fine_delta. Returns dict settle_fine_ns and settle_band_ns (the latest of each kind,
+    to one LSB), settle_fine_table_ns and settle_band_table_ns (to TABLE_TOL, 4-cycle
+    means), steps [(name, settle_ns, f_before, f_after)], lsb_hz, f_before."""
+    start = np.asarray(start, float)
+    period = np.asarray(period, float)
+    if len(bounds) != len(names) + 1 or any(b1 <= b0 for b0, b1 in zip(bounds, bounds[1:])):
+        raise ValueError(f"need {len(names) + 1} increasing times: the writes and the end")
+    if not names[0].startswith("fine") or any(n[:4] not in ("fine", "band") for n in names):
+        raise ValueError("the first write must be a fine write, every write fine or band")
+    finals = []
+    for t_a, t_b in zip([t_first] + list(bounds[:-1]), bounds):
+        sel = (start >= t_b - final_s) & (start + period <= t_b)
+        if sel.sum() < smooth:
+            raise ValueError(f"{int(sel.sum())} cycles in the final window before {t_b * 1e9:.1f} ns")
+        finals.append(float(1.0 / period[sel].mean()))
+    lsb = (finals[1] - finals[0]) / fine_delta
+    if not lsb > 0:
+        raise ValueError(f"the fine write does not raise f ({finals[0]:.6g} -> {finals[1]:.6g} Hz)")
+    steps, table = [], {}
+    for k, name in enumerate(names):
+        try:
+            st, _ = settle_time(start, period, bounds[k], bounds[k + 1], lsb / finals[k + 1], final_s, smooth)
+            st_t, _ = settle_time(start, period, bounds[k], bounds[k + 1], TABLE_TOL, final_s, 4)
+        except ValueError as e:
+            raise ValueError(f"{name} at {bounds[k] * 1e9:.1f} ns: {e}") from None
+        steps.append((name, st * 1e9, finals[k], finals[k + 1]))
+        table.setdefault(name[:4], []).append(st_t * 1e9)
+    late = lambda kind: max([s[1] for s in steps if s[0].startswith(kind)], default=0.0)  # noqa: E731
+    return {"settle_fine_ns": late("fine"), "settle_band_ns": late("band"),
+            "settle_fine_table_ns": max(table.get("fine", [0.0])),
+            "settle_band_table_ns": max(table.get("band", [0.0])),
+            "steps": steps, "lsb_hz": float(lsb), "f_before": finals[0]}
+
+
 def startup_run(out, band, fine, t_rel=5e-9, t_stop=400e-9, temp=None, tmax=None, tag="dco_startup",
                 klu=False):
     """bias + dco with pd high through the operating point, falling (through its buffer)
@@ -729,6 +974,7 @@ def startup_run(out, band, fine, t_rel=5e-9, t_stop=400e-9, temp=None, tmax=None
                                   [(0.0, 1), (t_rel, 0)], (tm * 5, t_stop, tm),
                                   (str(wave), ["v(ckv)", "i(vmdco)", "i(vmdac)", "i(vddb)"]),
                                   kick=False, meters=True, drivers="fine_written", tight=tight, title="pd release",
+                                  view=out / f"{tag}_dco.spice",
                                   klu=klu)
     run_tran(make, tmax, out, tag)
     t, cols = read_wave(wave, 4)

@@ -4,18 +4,22 @@ block models in Icarus, and the locked model rows.
 
 1. Block runs (bias, DCO, TDC, retime, counter on transistors through $SIGNOFF_HEADER and
    $SIGNOFF_NETLIST; up to MODEL_JOBS ngspice processes at once, default 3, the longest
-   runs first): every band at fine 0 and 1023 (four runs of neighbouring bands, the dco
-   sweep's own order); every 8th band at fine 512; one band at every segment boundary of
-   the fine DAC (each code DENSE_SETTLE_S after its 16-LSB write); five bands at fine 512
-   at the two other temperatures of -40, 27 and 125 C; the stage delay along
-   the TDC's line at all three (one ngspice run: a rising and a falling ckv edge down the
-   line at each temperature), which gives its temperature terms; the start-up after pd
-   falls and a fine write (model/blockruns.py); the hand-over offset from a sweep of 8
-   steps, whose words give the stage delay at the corner's temperature. Each run's seconds
-   are printed as an info line; block_s is the wall time of the block runs.
-2. model/fit.py turns them into the models' parameter file. The fine DAC's shape is
-   taken as measured, a fall included; dac_nonmonotonic_steps counts the knots (every 16th code)
-   where the dense band's frequency falls (printed, not a row: 0 on the clean design).
+   runs first): the DCO (compact view, one run a code) at fine 0 and 1023 on every 16th
+   band and band 255, five of them at fine 512 as well and at the two other temperatures
+   of -40, 27 and 125 C, the dense band at every segment of the fine DAC (16 codes), the
+   check bands at fine 0 and 1023;
+   the bank's capacitance at every band (an .ac of the bank alone); the stage delay along
+   the TDC's line at all three temperatures (one ngspice run: a rising and a falling ckv
+   edge down the line at each), which gives its temperature terms; the start-up after pd
+   falls and a fine write (model/blockruns.py); the hand-over offset from a sweep of
+   HANDOVER_STEPS steps, whose words give the stage delay at the corner's temperature.
+   Each run's seconds are printed as an info line; block_s is the wall time of the block
+   runs.
+2. model/fit.py turns them into the models' parameter file: the bands between the table
+   bands with the period linear in the bank's capacitance (the check bands' largest error
+   in fine LSB printed as an info line). The fine DAC's shape is taken as measured, a fall
+   included; dac_nonmonotonic_steps counts the dense band's codes where its frequency falls
+   (printed, not a row: 0 on the clean design).
 3. The RTL (rtl/, or --rtl DIR) with the models in Icarus (model/run.py):
    cold start at every FCW 12 to 24 (lock_time_us, the worst); the phase-step response
    after a cold start at FCW 12 and 24 (+0.3 then -0.3 cycle), to which the linear loop
@@ -39,7 +43,6 @@ Every figure here comes from the model fitted at this corner. Exits non-zero whe
 simulation fails.
 """
 import argparse
-import itertools
 import os
 import pickle
 import sys
@@ -53,32 +56,31 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import blockruns  # noqa: E402
-import dcolib     # noqa: E402  (benches/, on the path through blockruns)
 import simgate  # noqa: E402
 import fit        # noqa: E402
 import response   # noqa: E402
 import run        # noqa: E402
 
 FCWS = list(range(12, 25))
-MID_BANDS = list(range(0, 256, 8)) + [255]
-# One dense band: the fine DAC's shape (its segment boundaries) is the DAC's own, beside
-# the ring; the band sets only the span, which every band's ends give.
-DENSE_BANDS = (110,)                  # the middle third of the bank
-TEMP_BANDS = (0, 64, 128, 192, 255)
-ENDS_CHUNKS = 4                       # the ends in this many runs of neighbouring bands; a bank
-                                      # model (period a polynomial of the bits' weighted sum) from 27
-                                      # of them missed the measured ends by 15 to 24 LSB rms at
-                                      # ss_hot, and its FCW 12 ramp lost lock 6 times (1 on the
-                                      # measured ends): track_fine 32 % in place of 20 to 23
-DENSE_SETTLE_S = 12e-9                # a dense band's code follows a 16-LSB write: against 20 ns the
-                                      # shape moved 3.5 LSB rms at tt and 2.4 at ss_hot, with no offset
-                                      # (-0.03 and -0.24 LSB mean), as far as the sweep moves with a
-                                      # step cap of T/41 in place of T/40 (3.2 LSB rms)
+TABLE_BANDS = list(range(0, 256, 16)) + [255]   # measured at fine 0 and 1023; the bands between
+                                                # from the bank's capacitance
+MID_BANDS = (0, 64, 128, 192, 255)    # table bands also at fine 512 (the bow) and at -40 and 125 C
+CHECK_BANDS = (8, 100, 247)           # measured at fine 0 and 1023 against the interpolation
+DENSE_BAND = 255                      # a mid band, the cheapest to run: the fine DAC's shape
+DENSE_CODES = [c for c in fit.KNOTS if c not in (0, 512, fit.FINE_MAX)]   # every segment, with its ends
+DENSE_JOBS = 3                        # its codes in this many block runs side by side
+DCO_STEPS = 80                        # largest time step a guessed period / this in the DCO's codes
+                                      # (75 steps a period): at 44 one cycle's period scattered
+                                      # 1 500 ppm (9 LSB) and 3-cycle codes 2 to 5 LSB; band 100
+                                      # fine 0 (tt) read 0.667 82, 0.668 53, 0.668 68 and 0.668 74 GHz
+                                      # at 44, 89, 133 and 222 steps a period
 STEP_STEPS = 50                       # the fine write: time steps a guessed period at most (tt,
-                                      # schematic: k_jump 1.5817 -> 1.5812 from 100, tau_set alike)
-STEP_HOLD_S = 60e-9                   # after the fine write: a slow tail at ss_hot sets tau_set from
-                                      # the record's length (60 ns cut to 45 and 35: 12.09 -> 13.18
-                                      # and 15.41 ns; tt and ff_cold alike down to 35)
+                                      # band 64, 256 -> 768: tau_set 1.49 and k_jump 4.50 against
+                                      # 1.34 and 5.07 from 100, the kick's (k_jump - 1) tau_set alike)
+STEP_HOLD_S = 60e-9                   # after the fine write: one exponential takes the first cycles'
+                                      # kick (tt: 0.935 -> 1.418 GHz for a cycle, settled 1.02); the
+                                      # overshoot's tail after it, a tenth of the step, decays over
+                                      # about 40 ns and is left out
 STARTUP_S = 200e-9                    # the start-up run: the first 200 ns of a 400 ns record
                                       # (tt, schematic) fit t_start and tau_start to 0.03 ns
 TEMP_WINDOW_CYCLES = 5                # the other temperatures' windows: 7.75 guessed periods, at
@@ -90,44 +92,22 @@ RAMP_CYCLES = 50_000                  # 1 ms each way: -40 -> 125 -> -40 C in 2 
 STEP_1E_CYCLES = 25                   # a step's error inside 1/e of its size within this many cycles
 RESID_MAX_MHZ = 1.5
 POLE_MAX = 0.95
-ALPHA_NOM, ALPHA_TOL = 0.10, 0.10     # alpha within +-10 % of nominal (the architecture, pi_filter)
+ALPHA_NOM, ALPHA_TOL = 0.10, 0.10     # alpha within +-10 % of nominal
 RHO = 1.0 / 32
 DELAY = 3.0                           # loop delay in REF cycles as built: code from REF k + 2 1/2
 INTEG_LAG = 1                         # the integrator a cycle behind the proportional path, as built
 BW_FIT_CYCLES = 200                   # cycles of each step response that the bandwidth's fit takes
 DELAY_UNREG = 2.0                     # without the word's second register (printed as info)
-HANDOVER_STEPS = 8                    # hand-over sweep: offset resolution 1/8 of a ckv period; the
-                                      # model on the same block runs (tt, schematic) at offsets of
-                                      # -52 (16 steps) and -104 ps: lock_time 3.84 and 4.00 us, the
-                                      # other rows alike
+HANDOVER_STEPS = 4                    # hand-over sweep: offset resolution 1/4 of a ckv period (tt:
+                                      # -208.7 ps, 42 s of ngspice; 16 steps -51.8 ps, 297 s). The
+                                      # model at -208, -104 and -13 ps: lock_time 4.06, 3.98 and
+                                      # 3.84 us, bandwidth at FCW 24 1.436, 1.436 and 1.584 MHz, the
+                                      # tracking rows alike
 GEAR = 1.5
 
 
-def _ends(bands, out, tag):
-    return blockruns.dco_points([(b, c) for b in bands for c in (0, fit.FINE_MAX)], out, tag)
-
-
-def ends_chunks(n=ENDS_CHUNKS):
-    """The bands in n runs of neighbouring bands: whole sweep runs of dcolib's schedule of
-    every band at fine 0 and 1023 (so each chunk's runs are the schedule's own, each code
-    following its neighbour as in the dco bench), split where the largest chunk's time
-    steps are fewest. Returns n lists of bands."""
-    runs = dcolib.sweep_schedule([(b, c) for b in range(fit.BANDS) for c in (0, fit.FINE_MAX)])
-    if len(runs) < n:
-        raise ValueError(f"{len(runs)} sweep runs for {n} chunks")
-    cost = [sum((r[5] - r[3]) for r in run) / min(dcolib.period_guess(r[1]) for r in run) for run in runs]
-    best = None
-    for cut in itertools.combinations(range(1, len(runs)), n - 1):
-        edges = (0,) + cut + (len(runs),)
-        worst = max(sum(cost[a:b]) for a, b in zip(edges, edges[1:]))
-        if best is None or worst < best[0]:
-            best = (worst, edges)
-    edges = best[1]
-    return [sorted({r[1] for run in runs[a:b] for r in run}) for a, b in zip(edges, edges[1:])]
-
-
-def _points(points, out, tag, temp=None, **kw):
-    return blockruns.dco_points(points, out, tag, temp, **kw)
+def _codes(points, out, tag, temp=None, **kw):
+    return blockruns.dco_codes(points, out, tag, temp, **kw)
 
 
 def _line(out, temps):
@@ -153,26 +133,36 @@ def _timed(fn, *args, **kw):
     return r, time.time() - t0
 
 
+# the reference spur's transistor run on the rebuilt DCO (benches/spurlib.py): a function
+# of (out) that returns its figures, submitted with the block runs once it is there
+SPUR_RUN = None
+
+
 def block_runs(out, jobs, t_m):
-    """Runs every block simulation, the longest first (the hand-over sweep, the ends, the
-    dense band, the TDC's line); returns the raw results."""
+    """Runs every block simulation, the longest first (the hand-over sweep, the TDC's line,
+    the fine write, the start-up, the bank); returns the raw results."""
     temps = [t for t in blockruns.TEMPS if abs(t - t_m) > 1]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {}
         sub = lambda k, fn, *a, **kw: futs.__setitem__(k, ex.submit(_timed, fn, *a, **kw))  # noqa: E731
         sub("handover", _handover, out / "handover")
-        for i, bands in enumerate(ends_chunks()):
-            sub(f"ends{i}", _ends, bands, out / "dco", f"ends{i}")
-        for b in DENSE_BANDS:
-            sub(f"dense{b}", _points, [(b, c) for c in fit.KNOTS], out / "dco", f"dense{b}",
-                fine_settle_s=DENSE_SETTLE_S)
+        if SPUR_RUN is not None:
+            sub("spur", SPUR_RUN, out / "spur")
         sub("line", _line, out / "tdc_line", [t_m] + temps)
         sub("step", _step, out / "code_step")
         sub("startup", _startup, out / "startup")
-        sub("mids", _points, [(b, 512) for b in sorted(set(MID_BANDS) | set(TEMP_BANDS))], out / "dco", "mids")
+        sub("bank", blockruns.bank_cap, out / "bank")
+        for i in range(DENSE_JOBS):
+            sub(f"dense{i}", _codes, [(DENSE_BAND, c) for c in DENSE_CODES[i::DENSE_JOBS]], out / "dco", "dense",
+                steps=DCO_STEPS)
+        for b in TABLE_BANDS:
+            sub(f"band{b}", _codes, [(b, c) for c in ((0, 512, fit.FINE_MAX) if b in MID_BANDS else (0, fit.FINE_MAX))],
+                out / "dco", "table", steps=DCO_STEPS)
+        sub("check", _codes, [(b, c) for b in CHECK_BANDS for c in (0, fit.FINE_MAX)], out / "dco", "check",
+            steps=DCO_STEPS)
         for t in temps:
-            sub(f"temp_{t:g}", _points, [(b, 512) for b in TEMP_BANDS], out / "dco", f"temp{t:g}", t,
-                window_cycles=TEMP_WINDOW_CYCLES)
+            sub(f"temp_{t:g}", _codes, [(b, 512) for b in MID_BANDS], out / "dco", f"temp{t:g}", t,
+                window_cycles=TEMP_WINDOW_CYCLES, steps=DCO_STEPS)
         raw, failed = {}, {}
         for k, f in futs.items():
             try:
@@ -184,16 +174,30 @@ def block_runs(out, jobs, t_m):
 
 
 def fit_all(raw, temps, t_m):
-    ends, duty = {}, []
-    for i in range(ENDS_CHUNKS):
-        for r in raw[f"ends{i}"]:
-            lo, hi = ends.get(r["band"], (None, None))
-            ends[r["band"]] = (r["f_hz"], hi) if r["fine"] == 0 else (lo, r["f_hz"])
+    meas, duty = {}, []
+    for b in TABLE_BANDS:
+        for r in raw[f"band{b}"]:
+            meas.setdefault(r["band"], {})[r["fine"]] = r["f_hz"]
             duty.append(r["duty"])
-    mids = {r["band"]: r["f_hz"] for r in raw["mids"]}
-    shapes = {b: {r["fine"]: r["f_hz"] for r in raw[f"dense{b}"]} for b in DENSE_BANDS}
-    table = fit.band_table(ends, {b: f for b, f in mids.items() if b in MID_BANDS}, shapes)
-    f_by_temp = {b: {t_m: mids[b]} for b in TEMP_BANDS}
+    for b in TABLE_BANDS:
+        want = [0, 512, fit.FINE_MAX] if b in MID_BANDS else [0, fit.FINE_MAX]
+        if sorted(meas.get(b, {})) != want:
+            raise ValueError(f"table band {b} holds fine {sorted(meas.get(b, {}))}, not {want}")
+    ends = {b: (m[0], m[fit.FINE_MAX]) for b, m in meas.items()}
+    mids = {b: meas[b][512] for b in MID_BANDS}
+    shape = {c: meas[DENSE_BAND][c] for c in (0, 512, fit.FINE_MAX)}
+    for i in range(DENSE_JOBS):
+        shape.update({r["fine"]: r["f_hz"] for r in raw[f"dense{i}"]})
+    if sorted(shape) != fit.KNOTS:
+        raise ValueError(f"the dense band holds {len(shape)} of the {len(fit.KNOTS)} knots")
+    cap = raw["bank"]
+    table = fit.band_table(fit.ends_by_cap(ends, cap), mids, {DENSE_BAND: shape})
+    checks = {}
+    for r in raw["check"]:
+        checks.setdefault(r["band"], {})[r["fine"]] = r["f_hz"]
+    cap_err = fit.cap_check_lsb(ends, checks, cap)
+    cap_errs = {b: fit.cap_check_lsb(ends, {b: pts}, cap)[0] for b, pts in checks.items()}
+    f_by_temp = {b: {t_m: mids[b]} for b in MID_BANDS}
     for t in temps:
         for r in raw[f"temp_{t:g}"]:
             f_by_temp[r["band"]][t] = r["f_hz"]
@@ -207,8 +211,8 @@ def fit_all(raw, temps, t_m):
     t_cs, f_cs, f0_cs = raw["step"]
     tau_set, k_jump = fit.code_step(t_cs, f_cs, f0_cs)
     # the DAC as measured, a fall included: the knots where the dense band's shape falls
-    falls = max(fit.shape_falls(fit.dac_shape(pts)) for pts in shapes.values())
-    p = dict(table=table, dac_falls=falls, a1=a1, a2=a2, t_meas=t_m, duty=float(np.mean(duty)),
+    falls = fit.shape_falls([shape[c] for c in sorted(shape)])
+    p = dict(table=table, dac_falls=falls, cap_err=cap_err, cap_errs=cap_errs, a1=a1, a2=a2, t_meas=t_m, duty=float(np.mean(duty)),
              duty_min=float(np.min(duty)), duty_max=float(np.max(duty)),
              tau_set_s=tau_set, k_jump=k_jump, t_start_s=t_start, tau_start_s=tau_start,
              tau_ps=ho["tau_pairs_ps"], b1=b1, b2=b2, offset_ps=ho_ps, handover=ho)
@@ -303,6 +307,10 @@ def report(p, raw, out, jobs, rtl, wall0):
     print(f"note: hand-over offset from benches/handover.py, a sweep of {n_ho} steps "
           f"(resolution 1/{n_ho} of a ckv period at FCW 24); tau_ps from its words' pair sums")
     say("dac_nonmonotonic_steps", p["dac_falls"], "{:d}")
+    e, b, c = p["cap_err"]
+    print(f"info: table between its bands (the period a spline in the bank's capacitance): largest error "
+          f"{e:+.3f} fine LSB at band {b} fine {c}; by check band "
+          + ", ".join(f"{k}: {v:+.3f}" for k, v in sorted(p["cap_errs"].items())))
     say("tau_ps", p["tau_ps"])
     say("tau_b1_per_c", p["b1"], "{:.4e}")
     say("dco_duty_pct", 100 * p["duty"])

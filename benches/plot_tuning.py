@@ -1,4 +1,4 @@
-"""Plots the DCO's tuning (frequency against band at fine 0 and 1023) from the dco
+"""Plots the DCO's tuning (frequency against band at each swept fine code) from the dco
 bench's dco_table.csv into docs/dco_tuning_tt.png; the title names the run.
 
     python3 benches/plot_tuning.py RUN_FOLDER [OUT.png]
@@ -6,27 +6,36 @@ bench's dco_table.csv into docs/dco_tuning_tt.png; the title names the run.
 RUN_FOLDER is the dco bench's folder at tt (it holds dco_table.csv).
 """
 import csv
+import re
 import sys
 from pathlib import Path
 
 
 def read_table(path):
+    """(bands, {fine: [f_ghz by band]}) of a dco_table.csv: a band column and one
+    f_fine<code>_ghz column for each swept fine code. Raises on a missing file, a bad row,
+    bands out of order or out of 0 .. 255, or fewer than two fine codes."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no table {path}")
-    bands, f0, f1 = [], [], []
     with open(path, newline="") as fh:
-        rows = list(csv.DictReader(fh))
+        reader = csv.DictReader(fh)
+        cols = {int(m.group(1)): c for c in reader.fieldnames or []
+                if (m := re.fullmatch(r"f_fine(\d+)_ghz", c))}
+        rows = list(reader)
+    if len(cols) < 2:
+        raise ValueError(f"{path}: fewer than two fine codes")
+    bands, f = [], {c: [] for c in sorted(cols)}
     for row in rows:
         try:
             bands.append(int(row["band"]))
-            f0.append(float(row["f_fine0_ghz"]))
-            f1.append(float(row["f_fine1023_ghz"]))
+            for c, name in cols.items():
+                f[c].append(float(row[name]))
         except (KeyError, TypeError, ValueError):
             raise ValueError(f"{path}: bad row {row}") from None
-    if bands != list(range(256)):
-        raise ValueError(f"{path}: expected bands 0 to 255 in order")
-    return bands, f0, f1
+    if len(bands) < 2 or bands != sorted(set(bands)) or bands[0] < 0 or bands[-1] > 255:
+        raise ValueError(f"{path}: bands must rise within 0 to 255")
+    return bands, f
 
 
 def main(argv):
@@ -35,13 +44,13 @@ def main(argv):
         return 2
     run = Path(argv[1])
     png = Path(argv[2]) if len(argv) > 2 else Path(__file__).resolve().parents[1] / "docs/dco_tuning_tt.png"
-    bands, f0, f1 = read_table(run / "dco_table.csv")
+    bands, f = read_table(run / "dco_table.csv")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(7, 4.2))
-    ax.plot(bands, f1, label="fine 1023", lw=1.2)
-    ax.plot(bands, f0, label="fine 0", lw=1.2)
+    for c in sorted(f, reverse=True):
+        ax.plot(bands, f[c], label=f"fine {c}", lw=1.2, marker=".")
     ax.axhspan(0.6, 1.2, color="0.9", label="0.6 to 1.2 GHz")
     ax.set_xlabel("band code")
     ax.set_ylabel("f (GHz)")

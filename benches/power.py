@@ -18,7 +18,9 @@ Runs:
            counter to take up their state (a REF rising and falling edge), then one
            whole REF cycle averaged (the TDC's gated line repeats every REF cycle).
 The blocks draw from vdd; the codes are held levels (through dcolib.CODE_R) and REF's kit
-buffer draws from a supply of its own, so analog_mw is the analog half's alone.
+buffer draws from a supply of its own, so analog_mw is the analog half's alone. The DCO
+(dco_therm) is its compact view at the run's code (benches/dcoview.py): its bank units and
+DAC cells of equal inputs merged, the same circuit at nominal devices.
 
 Every deck uses KLU (dcolib.KLU): the main run, the whole analog half, took 72 s in place
 of 128 (tt); its round-off moved the pre-run's end values by up to 1.2 mV (vc) and
@@ -40,6 +42,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import dcolib  # noqa: E402
+import dcoview  # noqa: E402
 import simgate  # noqa: E402
 
 FCW, F_REF = 24, 50e6
@@ -111,13 +114,12 @@ def ref_pwl(n, vdd):
 
 
 def code_lines(band, fine, vdd, buffers=True):
-    """Static codes and pd: through kit buffers from their own supply (vbuf), or without
+    """Static code lines and pd: through kit buffers from their own supply (vbuf), or without
     buffers from held levels through dcolib.CODE_R (a held buffer only holds a rail)."""
     L = [f"vchi chi 0 {vdd}", "vclo clo 0 0"]
     if buffers:
         L.insert(0, f"vvbuf vbuf 0 {vdd} $ the code buffers' supply, apart from the blocks'")
-    code = {n: (band >> (7 - i)) & 1 for i, n in enumerate(dcolib.BAND_NETS)}
-    code |= {n: (fine >> (9 - i)) & 1 for i, n in enumerate(dcolib.FINE_NETS)}
+    code = dict(dcoview.code_lines(band, fine))
     code["pd"] = 0
     for n, v in code.items():
         lvl = "chi" if v else "clo"
@@ -137,11 +139,11 @@ def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False, t_stop=PRE_
     buffer and pad (no slow node lies behind the divider)."""
     supply = f"vvdd vdd 0 pwl(0 0 2n {vdd})" if from_rest else f"vvdd vdd 0 {vdd}"
     L = ["* power pre-run: bias, DCO and the I/Q path at the 1.2 GHz codes", f'.include "{header}"',
-         f'.include "{netlist}"', f'.include "{kit}"', ".option method=trap", dcolib.RSHUNT,
+         f'.include "{netlist}"', f'.include "{kit}"', ".option method=trap",
          dcolib.KLU if klu else "* solver: the default", supply] + code_lines(band, fine, vdd, buffers=not lean)
     # the same instances and wire loads as cells/pll_analog.spice, under the same names
     L += ["xbias pd ib_dco ib_dac vdd 0 bias", "cw_ibdco ib_dco 0 6f", "cw_ibdac ib_dac 0 6f",
-          f"xdco pd ib_dco ib_dac {' '.join(dcolib.BAND_NETS)} {' '.join(dcolib.FINE_NETS)} ckv vdd 0 dco",
+          f"xdco pd ib_dco ib_dac {' '.join(dcoview.LINES)} ckv vdd 0 dco_therm",
           "cw_ckv ckv 0 10f",
           "* the TDC, retime and counter inputs on ckv (their share of the DCO's ckv load)",
           f"cin_ckv ckv 0 {dcolib.CKV_LOAD_F - 10e-15:.3g}",
@@ -160,16 +162,15 @@ def pre_deck(header, netlist, kit, vdd, band, fine, wave, klu=False, t_stop=PRE_
 
 def main_deck(header, netlist, kit, vdd, band, fine, ic, t_stop, wave):
     """The whole analog half, .ic of the slow nodes, REF running."""
-    b_nodes, f_nodes = dcolib.BAND_NETS, dcolib.FINE_NETS
     tdc_r = [f"tdc_r{k}" for k in range(31, -1, -1)]
     cnt_r = [f"cnt_r{k}" for k in range(7, -1, -1)]
     L = ["* power: every analog block at the 1.2 GHz codes", f'.include "{header}"', f'.include "{netlist}"',
          f'.include "{ROOT / "cells/pll_analog.spice"}"', f'.include "{kit}"', ".option method=trap",
-         dcolib.RSHUNT, dcolib.KLU, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"] + code_lines(band, fine, vdd, buffers=False)
+         dcolib.KLU, f"vvdd vdd 0 {vdd}", "vvss vss 0 0"] + code_lines(band, fine, vdd, buffers=False)
     n_ref = int(np.ceil((t_stop - T_FIRST) / T_REF)) + 1
     L += [f"vrefsrc refsrc 0 pwl({ref_pwl(n_ref, vdd)})", f"vvref vref 0 {vdd} $ REF driver's own supply",
           "xrefdrv refsrc 0 0 vref vref ref sky130_fd_sc_hd__clkbuf_4",
-          f"xpll ref pd {' '.join(b_nodes)} {' '.join(f_nodes)} {' '.join(tdc_r)} {' '.join(cnt_r)} "
+          f"xpll ref pd {' '.join(dcoview.LINES)} {' '.join(tdc_r)} {' '.join(cnt_r)} "
           "ckv clk_i clk_q clk_ib clk_qb vdd vss pll_analog"]
     for n in ("clk_i", "clk_q", "clk_ib", "clk_qb"):
         L.append(f"cpad_{n} {n} 0 {PAD_F:g}")
@@ -203,6 +204,8 @@ def main():
     print(f"codes: band {band} fine {fine}")
 
     kit = dcolib.kit_cells(out, names=(dcolib.DRIVER, "sky130_fd_sc_hd__clkbuf_4"))
+    # the DCO's compact view at the run's one code (its bank units and DAC cells merged)
+    netlist, _ = dcoview.write(netlist, [(band, fine)], out / "power_cells.spice")
     pre_wave = out / "power_pre.txt"
     dcolib.run_ngspice(pre_deck(header, netlist, kit, vdd, band, fine, pre_wave, klu=True, lean=True), out,
                        "power_pre")

@@ -112,12 +112,12 @@ Cw_bot bot vss 0.15f $ wire estimate, switch beside the plate
 
 * fine DAC: 63 cells of 16 LSB in 8 x 8 (cell (7,7) never on) and 4 binary bits
 .subckt dco_therm_fdac vr ib_dac pdb fr0 fr1 fr2 fr3 fr4 fr5 fr6 fc0 fc1 fc2 fc3 fc4 fc5 fc6 fl0 fl1 fl2 fl3 vdd vss
-* reference x 10: the cells' 5 400 um2 of gate slews from vdd in pd at 100 uA, not 10
+* reference x 10: the cells' 7 000 um2 of gate slews from vdd in pd at 100 uA, not 10
 XMr1 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2 $ diode, 10 uA
 XMr2 nr ib_dac vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20 $ 100 uA
 XMr3 nr nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ diode
 XMr4 gp nr vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ sinks 100 uA from the cells' diode
-XMfd gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=278 mult=278 $ cells' diode: 0.36 uA a unit at tt
+XMfd gp gp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=370 mult=370 $ cells' diode: 0.27 uA a unit, fine gain about 130 ppm at 1.2 GHz
 XMfpu gp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: DAC off
 XMfpu2 ib_dac pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pd: reference off
 Cw_gp gp vss 10f $ wire estimate, 60 um along the DAC

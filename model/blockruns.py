@@ -1,9 +1,12 @@
 """Block runs for the loop model at this corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), through
 the blocks' own measuring functions:
 
-  benches/dcolib.py        simulate(points, out, tag, temp)  the DCO's static codes
+  benches/dcolib.py        simulate(points, out, tag, temp)  the DCO's static codes, one run
+                                                             a code (dco_codes)
                            deck, run_tran                    a fine write (fine_step_run)
                            startup(out, band, fine)          the ramp after pd falls
+  benches/dac.py           bank_deck, bank_curve             the bank's capacitance at every
+                                                             band (bank_cap)
   line_tau(out, temps)     the stage delay along the TDC's line, one run for every
                            temperature
   benches/handover.py      sweep(out_dir, n_steps, fcw) the hand-over offset
@@ -42,11 +45,39 @@ def corner_temp():
     return float(m.group(1))
 
 
-def dco_points(points, out, tag, temp=None, **kw):
-    """dcolib.simulate at this corner, at temp where given (kw: its settling times)."""
+def dco_codes(points, out, tag, temp=None, **kw):
+    """dcolib.simulate at this corner (at temp where given), one run a code: each code
+    starts from its own operating point and follows no write (a 512-LSB fine write was
+    still 60 LSB off 60 ns later, tt). kw: simulate's window_cycles and steps."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    return dcolib.simulate(points, out, tag, temp=temp, **kw)
+    res = []
+    for b, c in points:
+        res += dcolib.simulate([(b, c)], out, f"{tag}_b{b}_f{c}", temp=temp, **kw)
+    return res
+
+
+def bank_cap(out):
+    """C(n) in F at every band n from one .ac of the bank alone (benches/dac.py: the bank
+    simulated whole at its row carries and check steps, each unit on and off between).
+    Raises when the units miss a simulated step by more than dac.CHECK_MAX of it."""
+    import dac
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    header, netlist, vdd = dcolib.corner_env(None, out)
+    dcolib.run_ngspice(dac.bank_deck(header, netlist, vdd, out), out, "bank")
+    bands = dac.bank_bands()
+    t = dac.read_print(out / "bank_table.txt", ("band", "imy"), len(bands))
+    if list(t["band"].astype(int)) != bands:
+        raise ValueError("the bank table's bands are not the deck's")
+    c_band = dict(zip(bands, dac.capacitance(t["imy"])))
+    mim = dac.read_mim(out / "bank_mim.txt", dac.UNITS)
+    u_off = dac.unit_caps(mim, dac.read_plates(out / "bank_plates_0.txt", dac.UNITS))
+    u_on = dac.unit_caps(mim, dac.read_plates(out / f"bank_plates_{dac.BANDS - 1}.txt", dac.UNITS))
+    cap, check = dac.bank_curve(c_band, u_off, u_on)
+    if check > dac.CHECK_MAX:
+        raise ValueError(f"the unit sums miss a simulated step by {check:.4f} of it")
+    return cap
 
 
 def handover_offset(out, fcw=24, n_steps=8):
@@ -110,7 +141,8 @@ def fine_step_run(out, band, fine=256, bit=9, hold_s=45e-9, steps=100, pre_s=60e
     wave = out / f"{tag}_wave.txt"
     make = lambda tm, tight: dcolib.deck(header, netlist, kit, vdd, [(0.0, band)],  # noqa: E731
                                          [(0.0, fine), (t1, fine | 1 << bit)], [(0.0, 0)], (tm * 5, t_end, tm),
-                                         (str(wave), ["v(ckv)"]), tight=tight, title="fine step")
+                                         (str(wave), ["v(ckv)"]), tight=tight, title="fine step",
+                                         view=out / f"{tag}_dco.spice")
     dcolib.run_tran(make, dcolib.period_guess(band) / steps, out, tag)
     t, cols = dcolib.read_wave(wave, 1)
     s, p = dcolib.per_cycle(t, cols[:, 0], vdd / 2)

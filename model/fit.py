@@ -10,8 +10,10 @@ DCO table (band b = 0 fastest .. 255, fine code c = 0 .. 1023):
   h(c)    the hat c/512 up to 512, (1023 - c)/511 above;
   d_b     the bow at mid code, F_b(512) - [F_b(0) + (F_b(1023) - F_b(0)) u_b(512)],
           measured on some bands, taken between them in units of the band's range.
-Every band is measured at fine 0 and 1023, so each band step keeps its own
-(non-uniform) size.
+F_b(0) and F_b(1023) are measured on every 16th band and band 255; between
+them the period is a smooth curve (a cubic spline) in the bank's capacitance
+C(n) from an .ac of the bank alone at every band, so each band step keeps the
+bank's own size.
 
 Temperature: f(T)/f(T_m) = 1 + a1 (T - T_m) + a2 (T - T_m)^2, the parabola
 through the runs at -40, 27 and 125 C (T_m the corner's own temperature),
@@ -126,6 +128,79 @@ def band_table(ends, mids, shapes):
     d = interp_bands(bow) * (f1 - f0) if bow else np.zeros(BANDS)
     table = f0[:, None] + (f1 - f0)[:, None] * u + d[:, None] * hat(np.array(KNOTS))[None, :]
     return table
+
+
+def spline(x, y, xq):
+    """The not-a-knot cubic spline through (x, y) at xq, held at y[0] and y[-1] beyond the
+    ends (x rising; two points: the line, three: the parabola)."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    q = np.clip(np.asarray(xq, float), x[0], x[-1])
+    n = len(x)
+    if n < 4:
+        return np.polyval(np.polyfit(x, y, n - 1), q)
+    h = np.diff(x)
+    a = np.zeros((n, n))
+    r = np.zeros(n)
+    for i in range(1, n - 1):
+        a[i, i - 1:i + 2] = h[i - 1], 2 * (h[i - 1] + h[i]), h[i]
+        r[i] = 6 * ((y[i + 1] - y[i]) / h[i] - (y[i] - y[i - 1]) / h[i - 1])
+    a[0, :3] = h[1], -(h[0] + h[1]), h[0]                   # third derivative whole at x[1]
+    a[-1, -3:] = h[-1], -(h[-2] + h[-1]), h[-2]             # and at x[-2]
+    m = np.linalg.solve(a, r)
+    j = np.clip(np.searchsorted(x, q) - 1, 0, n - 2)
+    t, hj = q - x[j], h[j]
+    slope = (y[j + 1] - y[j]) / hj - hj * (2 * m[j] + m[j + 1]) / 6
+    return y[j] + slope * t + m[j] / 2 * t ** 2 + (m[j + 1] - m[j]) / (6 * hj) * t ** 3
+
+
+def by_cap(f_by_band, cap):
+    """f (Hz) at every band from f on some bands: the period a not-a-knot cubic spline in
+    the bank's capacitance cap[n] through the measured bands, held beyond the end bands
+    (between bands 0 and 16 the period bends: the chord of the two missed band 8 by 24 to
+    34 fine LSB at tt, the spline by 0.1 to 0.5 on the same runs). Raises with fewer than two bands, a band out of range, a frequency that is not
+    positive or a capacitance that does not rise with the band."""
+    cap = np.asarray(cap, float)
+    if cap.shape != (BANDS,) or not np.all(np.isfinite(cap)):
+        raise ValueError(f"need the bank's capacitance at {BANDS} bands")
+    if np.any(np.diff(cap) <= 0):
+        raise ValueError("the bank's capacitance does not rise with the band")
+    b = sorted(f_by_band)
+    if len(b) < 2 or b[0] < 0 or b[-1] >= BANDS:
+        raise ValueError("need two or more bands within 0..255")
+    f = np.array([f_by_band[k] for k in b], float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("a frequency is not positive")
+    return 1.0 / spline(cap[b], 1.0 / f, cap)
+
+
+def ends_by_cap(ends, cap):
+    """{band: (f at fine 0, f at fine 1023)} at every band from the bands measured (by_cap)."""
+    lo = by_cap({b: e[0] for b, e in ends.items()}, cap)
+    hi = by_cap({b: e[1] for b, e in ends.items()}, cap)
+    return {b: (float(lo[b]), float(hi[b])) for b in range(BANDS)}
+
+
+def cap_check_lsb(ends, checks, cap):
+    """(largest error, band, code) of by_cap at bands measured apart from ends: checks
+    {band: {code: f}}, the error in the band's own fine LSB, (f(1023) - f(0)) / 1023 of
+    its interpolated ends. Raises when a check band is one of ends or holds no code."""
+    if not checks:
+        raise ValueError("no check band")
+    full = ends_by_cap(ends, cap)
+    worst = None
+    for b, pts in checks.items():
+        if b in ends or not pts:
+            raise ValueError(f"check band {b} is a measured band or holds no code")
+        f0, f1 = full[b]
+        lsb = (f1 - f0) / FINE_MAX
+        for c, f in pts.items():
+            if c not in (0, FINE_MAX):
+                raise ValueError(f"check band {b}: code {c} is not an end")
+            e = (f - (f0 if c == 0 else f1)) / lsb
+            if worst is None or abs(e) > abs(worst[0]):
+                worst = (float(e), b, c)
+    return worst
 
 
 def table_f(table, band, fine):

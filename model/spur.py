@@ -1,40 +1,24 @@
-"""Reference spur of the clock generator at 1.2 GHz from the DCO's measured
-per-cycle disturbance (the architecture, Model and Loop budgets, reference spur;
-the specification's row ref_spur; design review, minor finding on fine-code
-toggling).
+"""Reference spur of the clock generator at 1.2 GHz from the DCO's measured time error.
 
-Input: the rising-edge times t_i of ckv from a transistor run with REF running
-(benches/spurlib.py). Their time error against a steady clock,
+Edge times t_i of a clock against a steady one,
 
     t_i = c0 + c1 i + c2 i^2 + x(t_i)                     (steady clock, slow drift)
     x(t) = sum_k a_k cos(2 pi k f_m t) + b_k sin(2 pi k f_m t)
 
-is fitted by least squares, for the harmonics of f_ref (the TDC gate, the
-samplers, the supply step and the common part of each code update recur every
-REF cycle) and the odd harmonics of f_ref/2 (a fine code toggling between two
-values every REF cycle). A time error of peak amplitude A at f_m is a phase
-modulation of index beta = 2 pi f_dco A (radians), whose first sidebands, one
-each side of the carrier, are J1(beta)/J0(beta) of it, about beta/2:
+fitted by least squares at the harmonics of f_ref and the odd harmonics of f_ref/2.
+A time error of peak amplitude A at f_m is a phase modulation of index
+beta = 2 pi f_dco A, whose first sidebands are
 
-    sideband_dBc = 20 log10(J1(beta) / J0(beta))
+    sideband_dBc = 20 log10(J1(beta) / J0(beta))          (about 20 log10(beta / 2))
 
-The loop. A disturbance that repeats every REF cycle reaches the phase detector
-at the same point of every cycle, so the loop sees a constant: it settles to a
-constant phase offset and its correction, held for whole REF cycles, adds
-nothing at f_ref. Tones at the harmonics of f_ref therefore leave with the
-open-loop size. A disturbance of the DCO at any other offset f_m is shaped by
-|1 - H(f_m)| of the linear loop (model/loop_linear.py); the f_ref/2 tone of a
-toggling fine code is the loop's own output and is not shaped again.
+The loop sees a disturbance that repeats every REF cycle as a constant, so the
+harmonics of f_ref leave with their open-loop size; elsewhere |1 - H(f_m)|.
 
-Two runs, one sum. The code-update kick (bias and DCO alone, the code
-toggling) and the other blocks' kick (every block, static code) come from
-separate runs; their tones at f_ref are added in amplitude, the worst case of
-their unknown relative phase.
-
-The fine-code toggle. Code c +- n LSB every REF cycle is a frequency square wave
-of amplitude n df_lsb at f_ref/2; its fundamental, 4 n df_lsb / pi, gives a
-phase-modulation index beta = (4 n df_lsb / pi) / (f_ref / 2) and sidebands at
-f_ref/2 of beta/2 = 4 n df_lsb / (pi f_ref).
+A fine code toggling c <-> c + 1 every REF cycle, each write kicking the phase by
+k_up or k_down (time, positive late): the toggle alone is a frequency square wave of
++-LSB/2 (sidebands at f_ref/2 of 2 LSB / (pi f_ref)); the mean kick repeats every
+cycle, a sawtooth of |k_up + k_down| / 2 whose first harmonic is that over pi at f_ref;
+half their difference alternates, a square wave at f_ref/2.
 """
 import math
 
@@ -171,3 +155,35 @@ def pm_edges(f0, amp_s, f_m, n_ref, f_ref=F_REF, t0=0.0, phase_rad=0.0):
     for _ in range(20):
         t = nominal + amp_s * np.sin(2 * math.pi * f_m * (t - t0) + phase_rad)
     return t
+
+
+def kick_toggle_edges(f_lo, lsb_hz, k_up_s, k_down_s, n_ref, f_ref=F_REF, t0=0.0):
+    """Rising edges of a clock at f_lo and f_lo + lsb_hz in alternate REF cycles (the first
+    low), delayed by k_up_s at each up write and by k_down_s at each down write (the
+    writes on the REF boundaries t0 + j / f_ref)."""
+    t_ref = 1.0 / f_ref
+    edges, phase, n = [], 0.3, 1               # phase in cycles just after a boundary, next edge n
+    for j in range(n_ref):
+        f = f_lo + (lsb_hz if j % 2 else 0.0)
+        if j:
+            phase -= (k_up_s if j % 2 else k_down_s) * f
+        ta = t0 + j * t_ref
+        while n <= phase:                       # an early kick past an edge: the edge at the write
+            edges.append(ta)
+            n += 1
+        while n <= phase + f * t_ref:
+            edges.append(ta + (n - phase) / f)
+            n += 1
+        phase += f * t_ref
+    return np.array(edges)
+
+
+def kick_toggle_tones(f_lo, lsb_hz, k_up_s, k_down_s, n_ref=16, f_ref=F_REF):
+    """First sidebands (dBc) of a code toggling by one LSB every REF cycle with the measured
+    kicks: half_dbc at f_ref/2, fref_dbc at f_ref (before the loop, which leaves f_ref's
+    harmonics as they are); from fit_time_error on kick_toggle_edges."""
+    r = fit_time_error(kick_toggle_edges(f_lo, lsb_hz, k_up_s, k_down_s, n_ref, f_ref), f_ref,
+                       min_ref_cycles=0.9 * n_ref)
+    return {"half_dbc": pm_sideband_dbc(2 * math.pi * r["f_dco"] * r["half_amp_s"][1]),
+            "fref_dbc": pm_sideband_dbc(2 * math.pi * r["f_dco"] * r["amp_s"][1]),
+            "half_ps": r["half_amp_s"][1] * 1e12, "fref_ps": r["amp_s"][1] * 1e12}

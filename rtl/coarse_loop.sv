@@ -19,17 +19,14 @@
 // increment meanwhile, which the window does not feel.
 //
 // Learned steps: the step between bands b and b+1 (it belongs to b, in both
-// directions) is a base step of b's region band[7:5] (8 regions of 32 bands,
-// fine LSBs, 9 bits: 0..511, a band step is at most 0.25 of the 1024-LSB
-// range with margin for a low fine gain) plus the carry excess of b's carry
-// level k, the number of trailing ones of b (k = 1..7; none for k = 0). A
-// binary bank's step b -> b+1 switches bit k on and bits k-1..0 off, so its
-// error against a uniform step is C_k - (C_(k-1) + ... + C_0) - Cu, the
-// same at every b of that level; the base follows the bank's curve (the
-// step grows with f). LEARN_N cycles after a step the integrator's settled
-// change since just after the step is added in the compensating direction
-// (a step that was too small leaves the integrator still moving the way the
-// step pushed it) to the base (k = 0) or to that level's excess (k > 0).
+// directions) is the learned step of b's region band[7:5] (8 regions of 32
+// bands, fine LSBs, 9 bits: 0..511, a band step is at most 0.25 of the
+// 1024-LSB range with margin for a low fine gain). Every band step switches
+// one unit of the bank, so the step follows the bank's curve (it grows with
+// f) and differs between neighbours by one unit's mismatch. LEARN_N cycles after a step the integrator's settled change since
+// just after the step is added to the region's step in the compensating
+// direction (a step that was too small leaves the integrator still moving
+// the way the step pushed it).
 // LEARN_N: the loop's slow poles (alpha 0.10, rho 1/32) decay as
 // exp(-k/20); at 64 cycles under 5 % of the step's error is left unlearned,
 // while the temperature drift (0.025 LSB a cycle at 15 % in 1 ms) adds
@@ -49,50 +46,47 @@
 module coarse_loop
   import pll_pkg::*;
 (
-  input  logic       clk,          // REF; registers on its falling edge
-  input  logic       rst_n,
-  input  logic       preset,       // start: band = preset, hold-off cleared
-  input  logic [7:0] band_preset,
-  input  logic       set_band,     // sequencer's code write
-  input  logic [7:0] band_set,
-  input  logic       run,          // the filter closes the loop at this edge (learning runs)
-  input  logic       track,        // tracking allowed (TRACK, enable, no freeze), from registers
-  input  logic [9:0] integ,        // integrator, LSB
-  input  logic       step_wr,
-  input  logic [8:0] step_seed,
-  input  logic       seed_go,      // calibration's band step is in
-  input  logic [8:0] seed_step,    // s_b, fine LSBs
-  input  logic [7:0] seed_band,    // b
-  input  logic [7:0] kf,
-  output logic [7:0] band,
-  output logic [14:0] bank_rb,     // the bank's lines of band, active low
+  input  logic        clk,          // REF; registers on its falling edge
+  input  logic        rst_n,
+  input  logic        preset,       // start: band = preset, hold-off cleared
+  input  logic [7:0]  band_preset,
+  input  logic        set_band,     // sequencer's code write
+  input  logic [7:0]  band_set,
+  input  logic        run,          // the filter closes the loop at this edge (learning runs)
+  input  logic        track,        // tracking allowed (TRACK, enable, no freeze), from registers
+  input  logic [9:0]  integ,        // integrator, LSB
+  input  logic        step_wr,
+  input  logic [8:0]  step_seed,
+  input  logic        seed_go,      // calibration's band step is in
+  input  logic [8:0]  seed_step,    // s_b, fine LSBs
+  input  logic [7:0]  seed_band,    // b
+  input  logic [7:0]  kf,
+  output logic [7:0]  band,
+  output logic [14:0] bank_rb,      // the bank's lines of band, active low
   output logic [14:0] bank_cb,
-  output logic       adj_en,
-  output logic       adj_up,
-  output logic [8:0] adj_amt,
-  output logic       boost         // a band step was taken within 32 cycles
+  output logic        adj_en,
+  output logic        adj_up,
+  output logic [8:0]  adj_amt,
+  output logic        boost         // a band step was taken within 32 cycles
 );
 
   localparam logic [6:0] LEARN_N = 7'd64;
-  logic [8:0] step_q [8];        // learned base step per region
-  logic signed [8:0] dlt_q [1:7];  // learned carry excess per carry level, LSB
+  logic [8:0] step_q [8];        // learned step per region
   logic [4:0] holdoff;           // 31 at the step edge, counting down
   logic       learning;          // a step's settled change is awaited
   logic [6:0] learn_cnt;         // edges since the step
   logic [2:0] learn_rgn;
-  logic [2:0] learn_k;           // carry level of the step
   logic       learn_up;
   logic [9:0] i_after;           // integrator just after the step
 
   logic       up_req, dn_req;
   logic [7:0] band_dn;
-  logic [2:0] rgn, ck_u, ck_d;
+  logic [2:0] rgn;
 
   assign band_dn = band - 8'd1;
   logic       rq_en, rq_up;      // a step requested at the last edge
-  logic [2:0] rq_rgn, rq_k;
+  logic [2:0] rq_rgn;
   logic [8:0] cand_u, cand_d;    // the step up and down for this band, registered
-  logic [2:0] cand_ku, cand_kd;
   logic [8:0] rq_amt;
   assign up_req  = track && !adj_en && (holdoff == 5'd0) && (integ < WIN_LO) && (band != 8'd255);
   assign dn_req  = track && !adj_en && (holdoff == 5'd0) && (integ > WIN_HI) && (band != 8'd0);
@@ -103,22 +97,6 @@ module coarse_loop
   // candidate is a cycle old: a step waits 32 cycles for the next and the
   // loop runs 3 cycles after a code write, so it is always the band's own; a
   // learned update lands a cycle later.
-  // carry level: trailing ones of the lower band (0..7; 255 has no step up)
-  always_comb begin
-    ck_u = 3'd7;
-    ck_d = 3'd7;
-    for (int i = 6; i >= 0; i--) begin
-      if (!band[i])    ck_u = 3'(i);
-      if (!band_dn[i]) ck_d = 3'(i);
-    end
-  end
-  // base + excess, clamped 0..511
-  logic signed [10:0] est_u, est_d;
-  logic [8:0]  est_uc, est_dc;   // clamped 0..511
-  assign est_u  = signed'({2'b00, step_q[band[7:5]]}) + ((ck_u == 3'd0) ? 11'sd0 : 11'(dlt_q[ck_u]));
-  assign est_d  = signed'({2'b00, step_q[band_dn[7:5]]}) + ((ck_d == 3'd0) ? 11'sd0 : 11'(dlt_q[ck_d]));
-  assign est_uc = (est_u < 0) ? 9'd0 : (est_u > 11'sd511) ? 9'd511 : 9'(est_u);
-  assign est_dc = (est_d < 0) ? 9'd0 : (est_d > 11'sd511) ? 9'd511 : 9'(est_d);
   // (a preset or a sequencer write at this edge takes band, fine and the
   // integrator with priority, so adj_en need not wait for them)
   assign adj_en  = rq_en && track;
@@ -127,10 +105,9 @@ module coarse_loop
   assign boost   = (holdoff != 5'd0) || adj_en;
 
   // learned += settled change, in the compensating direction, clamped 0..511
-  logic signed [11:0] chg, upd, dupd;
+  logic signed [11:0] chg, upd;
   assign chg  = signed'({2'b00, integ}) - signed'({2'b00, i_after});
   assign upd  = signed'({3'b000, step_q[learn_rgn]}) + (learn_up ? chg : -chg);
-  assign dupd = 12'(dlt_q[(learn_k == 3'd0) ? 3'd1 : learn_k]) + (learn_up ? chg : -chg);
 
   // next band; the bank's lines are registered from it
   logic [7:0] band_nx;
@@ -176,12 +153,10 @@ module coarse_loop
       band      <= BAND_RST;
       {bank_rb, bank_cb} <= bank_lines(BAND_RST);
       for (int r = 0; r < 8; r++) step_q[r] <= STEP_RST;
-      for (int k = 1; k < 8; k++) dlt_q[k] <= 9'sd0;
       holdoff   <= 5'd0;
       learning  <= 1'b0;
       learn_cnt <= 7'd0;
       learn_rgn <= 3'd0;
-      learn_k   <= 3'd0;
       learn_up  <= 1'b0;
       i_after   <= 10'd0;
       sd_busy   <= 1'b0;
@@ -197,30 +172,22 @@ module coarse_loop
       rq_rgn    <= 3'd0;
       cand_u    <= STEP_RST;
       cand_d    <= STEP_RST;
-      cand_ku   <= 3'd0;
-      cand_kd   <= 3'd0;
-      rq_k      <= 3'd0;
       rq_amt    <= 9'd0;
     end else begin
-      rq_en  <= (up_req || dn_req) && !preset && !set_band && !step_wr;
-      rq_up  <= up_req;
-      rq_rgn <= rgn;
-      rq_k   <= up_req ? cand_ku : cand_kd;
-      cand_u   <= est_uc;
-      cand_d   <= est_dc;
-      cand_ku  <= ck_u;
-      cand_kd  <= ck_d;
-      rq_amt  <= up_req ? cand_u : cand_d;
+      rq_en    <= (up_req || dn_req) && !preset && !set_band && !step_wr;
+      rq_up    <= up_req;
+      rq_rgn   <= rgn;
+      cand_u   <= step_q[band[7:5]];
+      cand_d   <= step_q[band_dn[7:5]];
+      rq_amt   <= up_req ? cand_u : cand_d;
       sd_sk    <= sd_s * kf;
       sd_den_q <= sd_den;
       // seeding
       if (step_wr) begin
         for (int r = 0; r < 8; r++) step_q[r] <= step_seed;
-        for (int k = 1; k < 8; k++) dlt_q[k] <= 9'sd0;
         sd_busy <= 1'b0;
         sd_wait <= 1'b0;
       end else if (seed_go) begin
-        for (int k = 1; k < 8; k++) dlt_q[k] <= 9'sd0;
         step_q[seed_band[7:5]] <= seed_step;
         sd_s    <= seed_step;
         sd_b    <= seed_band;
@@ -260,17 +227,11 @@ module coarse_loop
         if (learning) learn_cnt <= learn_cnt + 7'd1;
         // the edge after the step sees the integrator just after it ...
         if (learning && learn_cnt == 7'd0) i_after <= integ;
-        // ... and the LEARN_N-th edge after it updates the base or the excess
+        // ... and the LEARN_N-th edge after it updates the region's step
         if (learning && learn_cnt == LEARN_N - 7'd1 && !step_wr) begin
-          if (learn_k == 3'd0) begin
-            if (upd < 0)         step_q[learn_rgn] <= 9'd0;
-            else if (upd > 511)  step_q[learn_rgn] <= 9'd511;
-            else                 step_q[learn_rgn] <= 9'(upd);
-          end else begin
-            if (dupd < -12'sd255)     dlt_q[learn_k] <= -9'sd255;
-            else if (dupd > 12'sd255) dlt_q[learn_k] <= 9'sd255;
-            else                      dlt_q[learn_k] <= 9'(dupd);
-          end
+          if (upd < 0)         step_q[learn_rgn] <= 9'd0;
+          else if (upd > 511)  step_q[learn_rgn] <= 9'd511;
+          else                 step_q[learn_rgn] <= 9'(upd);
           learning <= 1'b0;
         end
         if (adj_en) begin
@@ -278,7 +239,6 @@ module coarse_loop
           learning  <= !step_wr;
           learn_cnt <= 7'd0;
           learn_rgn <= rq_rgn;
-          learn_k   <= rq_k;
           learn_up  <= rq_up;
         end
       end

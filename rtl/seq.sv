@@ -32,11 +32,9 @@
 //     fine DAC's segment errors make the step in LSBs differ by up to 18 %
 //     between the window's two parts (model's bank: 105.8 LSB at 256 against
 //     104.3 needed for a step up from 307 at ss_hot, -40 C; 113.6 at 768).
-//     The step measured is one from an even band to the odd one above (no
-//     carry) where it can be: the base of the learned steps, free of the
-//     carry excess of b's carry level (b = 25 at ss_hot: 112 LSB with the
-//     bit-1 carry against 96 for the base; coarse_loop keeps the excesses
-//     apart). So for an odd b it is b - 1 to b, unless the code will be
+//     The step measured is one from an even band to the odd one above where
+//     it can be (every step of the bank is one unit). So for an odd b it is
+//     b - 1 to b, unless the code will be
 //     written in b + 1 (ft < 512, i.e. 16 FCW < P1 + P2, known when P2 ends):
 //     the code in b + 1 is ft + step and needs the step b to b + 1 itself
 //     (127 to 128 at tt, FCW 14: the base step put the code 40 LSB off and

@@ -286,3 +286,115 @@ def test_bank_deck_writes_plates_at_the_ends():
     assert text.count("wrdata /out/bank_plates_") == 2
     assert "bank_plates_0.txt" in text and "bank_plates_255.txt" in text
     assert text.count("\nac lin 1 1e+09 1e+09") == len(dac.bank_bands())
+
+
+# ---- code-update kick -------------------------------------------------------
+F0, DF, T1, T2, T_END = 1.2e9, 170e3, 6.2e-9, 26.2e-9, 46.2e-9
+LAG = 0.3e-9            # a write reaches the DCO through its buffer: up to DF / F0 x LAG = 0.04 ps
+                        # of the new frequency falls on the other side of a write
+
+
+def pair_edges(k_up, k_down, df=DF, drop=None):
+    """Rising edges of a held DCO at F0 and of a written one: F0 + df from T1 (+ LAG) with
+    its edges k_up later, F0 again from T2 (+ LAG) with k_down more."""
+    held = 0.3e-9 + np.arange(int(T_END * F0) + 1) / F0
+    t = np.linspace(0, T_END + 1e-9, 500001)
+    a, b = T1 + LAG, T2 + LAG
+    ph = F0 * t + np.where(t >= a, df * (np.minimum(t, b) - a) - F0 * k_up, 0.0)
+    ph -= np.where(t >= b, F0 * k_down, 0.0)
+    written = np.interp(F0 * held, ph, t)
+    if drop is not None:
+        written = np.delete(written, drop)
+    return written, held
+
+
+def above_edges(df=DF):
+    """A DCO held one code above: F0 + df from the start, in step with the held one at 0."""
+    held = 0.3e-9 + np.arange(int(T_END * F0) + 1) / F0
+    return 0.3e-9 + (held - 0.3e-9) * F0 / (F0 + df), held
+
+
+def test_kick_writes_timing():
+    fines, writes, t_end = dac.kick_writes(511)
+    assert fines == [(0.0, 511), (writes[0], 512), (writes[1], 511)]
+    assert writes[0] == pytest.approx(dac.KICK_T_FALL0 + dac.KICK_TCQ)
+    assert writes[1] - writes[0] == pytest.approx(dac.KICK_T_REF)
+    assert t_end - writes[1] == pytest.approx(dac.KICK_T_REF)
+    with pytest.raises(ValueError):
+        dac.kick_writes(1023)
+
+
+def test_kick_lsb_known_answer_and_sign():
+    up, held = above_edges()
+    assert dac.kick_lsb(up, held) == pytest.approx(DF, rel=1e-3)
+    with pytest.raises(ValueError):                     # swapped: the code above runs slower
+        dac.kick_lsb(held, up)
+
+
+@pytest.mark.parametrize("k_up,k_down", [(3e-12, 1e-12), (1e-12, 3e-12), (-2e-12, 0.5e-12)])
+def test_kick_known_answer_both_orders(k_up, k_down):
+    """Each write's kick comes back; the same-sign figure is the mean of the two, whichever
+    is larger, and later edges read positive."""
+    a, b = pair_edges(k_up, k_down)
+    r = dac.kick_site(*dac.kick_figures(a, b, [T1, T2], T_END, DF), DF)
+    assert r["up_s"] == pytest.approx(k_up, abs=0.05e-12)
+    assert r["down_s"] == pytest.approx(k_down, abs=0.05e-12)
+    assert r["kick_s"] == pytest.approx(0.5 * (k_up + k_down), abs=0.05e-12)
+    assert r["f_hz"] == pytest.approx(F0, rel=1e-6)
+
+
+def test_kick_of_the_frequency_step_alone_is_zero():
+    """A write that only moves f reads no kick; the same edges read against half the LSB
+    show the other half as a kick (the ideal step is taken out, not ignored)."""
+    a, b = pair_edges(0.0, 0.0)
+    k_up, k_down, f = dac.kick_figures(a, b, [T1, T2], T_END, DF)
+    assert abs(k_up) < 0.05e-12 and abs(k_down) < 0.05e-12
+    k_up, _, _ = dac.kick_figures(a, b, [T1, T2], T_END, DF / 2)
+    assert k_up == pytest.approx(-DF / 2 / F0 * (T2 - T1), abs=0.05e-12)
+
+
+def test_kick_bad_edges_fail():
+    a, b = pair_edges(1e-12, 1e-12, drop=20)
+    with pytest.raises(ValueError):                     # a missing edge
+        dac.kick_figures(a, b, [T1, T2], T_END, DF)
+    a, b = pair_edges(1e-12, 1e-12)
+    with pytest.raises(ValueError):                     # not increasing
+        dac.kick_figures(a[::-1], b, [T1, T2], T_END, DF)
+    with pytest.raises(ValueError):                     # too few
+        dac.kick_figures(a[:10], b[:10], [T1, T2], T_END, DF)
+    with pytest.raises(ValueError):                     # the record ends early
+        dac.kick_figures(a[:30], b[:30], [T1, T2], T_END, DF)
+    with pytest.raises(ValueError):                     # writes out of order
+        dac.kick_figures(a, b, [T2, T1], T_END, DF)
+
+
+def test_mismatch_run_from_header(tmp_path):
+    h = tmp_path / "h.spice"
+    h.write_text("* tt\n.param MC_MM_SWITCH=0\n.temp 27\n")
+    assert dac.mismatch_run(h) is False
+    h.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.temp 27\n")
+    assert dac.mismatch_run(h) is True
+    h.write_text("* tt\n.temp 27\n")
+    with pytest.raises(ValueError):
+        dac.mismatch_run(h)
+
+
+def test_kick_row_carry_moves_its_lines():
+    """511 -> 512: the row line, every column line and the four binary bits move (each
+    gets its kit buffer in every DCO of the run)."""
+    fines, writes, t_end = dac.kick_writes(511)
+    pwl, codes = dac.dcolib.line_pwl([(0.0, 44)], fines, 1.8)
+    moving = [n for n in dac.dcoview.LINES if len(pwl[n].split()) > 2]
+    assert sorted(moving) == sorted(["fr3"] + [f"fc{j}" for j in range(7)] + [f"fl{k}" for k in range(4)])
+    assert codes == [(44, 511), (44, 512)]
+
+
+def test_band_for_interpolates_the_period():
+    """Periods 0.5 + 0.01 b ns: 1.2 GHz (0.8333 ns) at band 33.3 -> 33, in either order."""
+    pts = [(b, 1e9 / (0.5 + 0.01 * b)) for b in (0, 16, 32, 48, 64)]
+    assert dac.band_for(pts) == 33
+    assert dac.band_for(pts[::-1]) == 33
+    with pytest.raises(ValueError):
+        dac.band_for(pts[:2])                      # 1.2 GHz below bands 0 and 16
+    with pytest.raises(ValueError):
+        dac.band_for([(0, 1e9), (16, 2e9)])        # a faster band further up

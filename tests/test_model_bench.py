@@ -1,7 +1,7 @@
 """Tests of the model bench's choices (benches/model.py): the fine DAC's shape from one dense
 band carried to every band, a measured fall of that shape kept and counted, the loop delay
-as built in the pole-radius assertion, the hand-over sweep's steps, the ends in runs of
-neighbouring bands, tdclib's bench REF cycle (benches/loop/tdclib.py), the TDC's stage delay from the sweep's
+as built in the pole-radius assertion, the table's bands and the bands between checked,
+tdclib's bench REF cycle (benches/loop/tdclib.py), the TDC's stage delay from the sweep's
 words and along its line, and the fine write's trace (model/blockruns.py)."""
 import sys
 from pathlib import Path
@@ -59,8 +59,11 @@ def test_a_band_without_ends_fails():
 def test_bench_constants():
     import model as bench   # benches/model.py
     assert bench.DELAY == 3.0 and bench.DELAY_UNREG == 2.0
-    assert len(bench.DENSE_BANDS) == 1
-    assert bench.HANDOVER_STEPS == 8
+    assert bench.TABLE_BANDS == list(range(0, 256, 16)) + [255]
+    assert bench.DENSE_BAND in bench.TABLE_BANDS
+    assert not set(bench.CHECK_BANDS) & set(bench.TABLE_BANDS)
+    assert set(bench.MID_BANDS) <= set(bench.TABLE_BANDS) and bench.DENSE_BAND in bench.MID_BANDS
+    assert bench.DENSE_CODES[0] > 0 and bench.DENSE_CODES[-1] < fit.FINE_MAX
     assert bench.RAMP_CYCLES * 2 == 100_000
 
 
@@ -71,45 +74,6 @@ def test_pole_radius_grows_with_the_delay():
         r3 = loop_linear.closed_loop(a, 1 / 32, 3.0).pole_radius()
         assert 0 < r2 < 1 and 0 < r3 < 1
         assert abs(r3 - r2) > 1e-4
-
-
-def test_ends_chunks_are_the_sweeps_own_runs():
-    # every band once, in runs of neighbouring bands, and each chunk scheduled alone gives
-    # the very runs (codes, order and holds) of the schedule of every band at once
-    import dcolib
-    import model as bench
-    chunks = bench.ends_chunks()
-    assert len(chunks) == bench.ENDS_CHUNKS
-    assert sum(chunks, []) == list(range(fit.BANDS))
-    assert all(c == list(range(c[0], c[-1] + 1)) for c in chunks)
-    ends = [(b, c) for b in range(fit.BANDS) for c in (0, fit.FINE_MAX)]
-    key = lambda runs: [[(r[1], r[2], round(r[3] * 1e15), round(r[5] * 1e15)) for r in run] for run in runs]  # noqa: E731
-    alone = sum((dcolib.sweep_schedule([(b, c) for b in ch for c in (0, fit.FINE_MAX)]) for ch in chunks), [])
-    assert key(alone) == key(dcolib.sweep_schedule(ends))
-
-
-def test_ends_chunks_balanced():
-    # the largest chunk's time steps: no split of the schedule's runs does better, and it is
-    # well under twice the mean (a split of 4 chunks by band count would put 88 bands in one)
-    import itertools
-    import dcolib
-    import model as bench
-    runs = dcolib.sweep_schedule([(b, c) for b in range(fit.BANDS) for c in (0, fit.FINE_MAX)])
-    cost = lambda bands: sum(sum(r[5] - r[3] for r in run) / min(dcolib.period_guess(r[1]) for r in run)  # noqa: E731
-                             for run in dcolib.sweep_schedule([(b, c) for b in bands for c in (0, fit.FINE_MAX)]))
-    got = max(cost(ch) for ch in bench.ends_chunks())
-    total = cost(list(range(fit.BANDS)))
-    assert got < 1.3 * total / bench.ENDS_CHUNKS
-    one = [sum(r[5] - r[3] for r in run) / min(dcolib.period_guess(r[1]) for r in run) for run in runs]
-    for cut in itertools.combinations(range(1, len(runs)), bench.ENDS_CHUNKS - 1):
-        e = (0,) + cut + (len(runs),)
-        assert max(sum(one[a:b]) for a, b in zip(e, e[1:])) >= got * (1 - 1e-9)
-
-
-def test_ends_chunks_more_than_runs_fail():
-    import model as bench
-    with pytest.raises(ValueError):
-        bench.ends_chunks(50)
 
 
 def test_tau_ref_pwl_high_time():
@@ -135,23 +99,29 @@ def test_tau_bad_cycle_fails(kw, monkeypatch, tmp_path):
         tdclib.tau_ps(1.2e9, tmp_path, **kw)
 
 
+def _ends_ring():
+    # a ring whose period is linear in the band (the bank's capacitance is linear in _raw)
+    return {b: (1.0 / (0.5e-9 + 0.01e-9 * b), 1.14 / (0.5e-9 + 0.01e-9 * b)) for b in range(fit.BANDS)}
+
+
 def _raw(units):
-    """Block-run records as benches/model.py's block_runs returns them, at 27 C: every band's
-    ends, the mids (on the DAC's shape: no bow), one dense band whose
-    DAC switches units(c) of 1023, three temperatures, the TDC's line, the code step and
-    start-up of tests/cases."""
+    """Block-run records as benches/model.py's block_runs returns them, at 27 C: the table
+    bands at fine 0, 512 and 1023 and the dense band's codes on a DAC that switches units(c)
+    of 1023, the bank's capacitance, the check bands, three temperatures, the TDC's line,
+    the code step and start-up of tests/cases."""
     import model as bench   # benches/model.py
-    ends = _ends()
-    chunks = [list(range(i, fit.BANDS, bench.ENDS_CHUNKS)) for i in range(bench.ENDS_CHUNKS)]
-    raw = {f"ends{i}": [dict(band=b, fine=c, f_hz=ends[b][c > 0], duty=0.49) for b in bands for c in (0, fit.FINE_MAX)]
-           for i, bands in enumerate(chunks)}
-    mid = lambda b: ends[b][0] + units(512) / 1023 * (ends[b][1] - ends[b][0])   # noqa: E731  (no bow)
-    raw["mids"] = [dict(band=b, fine=512, f_hz=mid(b)) for b in sorted(set(bench.MID_BANDS) | set(bench.TEMP_BANDS))]
-    for b in bench.DENSE_BANDS:
-        f0, f1 = ends[b]
-        raw[f"dense{b}"] = [dict(band=b, fine=c, f_hz=f0 + (f1 - f0) * units(c) / 1023) for c in fit.KNOTS]
+    ends = _ends_ring()
+    f = lambda b, c: ends[b][0] + (ends[b][1] - ends[b][0]) * units(c) / 1023   # noqa: E731
+    raw = {f"band{b}": [dict(band=b, fine=c, f_hz=f(b, c), duty=0.49)
+                        for c in ((0, 512, fit.FINE_MAX) if b in bench.MID_BANDS else (0, fit.FINE_MAX))]
+           for b in bench.TABLE_BANDS}
+    for i in range(bench.DENSE_JOBS):
+        raw[f"dense{i}"] = [dict(band=bench.DENSE_BAND, fine=c, f_hz=f(bench.DENSE_BAND, c))
+                            for c in bench.DENSE_CODES[i::bench.DENSE_JOBS]]
+    raw["bank"] = 170e-15 + 11.9e-15 * np.arange(fit.BANDS)
+    raw["check"] = [dict(band=b, fine=c, f_hz=f(b, c)) for b in bench.CHECK_BANDS for c in (0, fit.FINE_MAX)]
     for t in (-40, 125):
-        raw[f"temp_{t:g}"] = [dict(band=b, fine=512, f_hz=mid(b) * (1 - 5e-4 * (t - 27))) for b in bench.TEMP_BANDS]
+        raw[f"temp_{t:g}"] = [dict(band=b, fine=512, f_hz=f(b, 512) * (1 - 5e-4 * (t - 27))) for b in bench.MID_BANDS]
     # the line's stage delay on a scale of its own (the words' pair sums give 40.0 at 27 C)
     raw["line"] = {t: 39.0 * (1 + 4e-4 * (t - 27) + 1e-6 * (t - 27) ** 2) for t in (27.0, -40.0, 125.0)}
     a = np.loadtxt(ROOT / "tests" / "cases" / "model_startup.txt")
@@ -169,18 +139,41 @@ def _swapped(c):
 def test_fit_takes_a_falling_dac_and_counts_its_falls():
     import model as bench   # benches/model.py
     p = bench.fit_all(_raw(_swapped), [-40, 125], 27.0)
-    assert p["dac_falls"] == 1
-    f0, f1 = _ends()[200]
-    assert fit.table_f(p["table"], 200, 496) == pytest.approx(f0 + (f1 - f0) * 752 / 1023, rel=1e-12)
+    assert p["dac_falls"] == 1                                   # 496 -> 512: 752 -> 256 units
+    f0, f1 = _ends_ring()[192]
+    for c, u in ((496, 752), (512, 256), (528, 272)):
+        assert fit.table_f(p["table"], 192, c) == pytest.approx(f0 + (f1 - f0) * u / 1023, rel=1e-12)
     p = bench.fit_all(_raw(lambda c: c), [-40, 125], 27.0)
     assert p["dac_falls"] == 0
+    assert fit.table_f(p["table"], 192, 640) == pytest.approx(f0 + (f1 - f0) * 640 / 1023, rel=1e-12)
+
+
+def test_fit_checks_the_bands_between():
+    # the check bands lie on the table's own law: a small error; one moved by 3 LSB shows 3
+    import model as bench
+    raw = _raw(lambda c: c)
+    p = bench.fit_all(raw, [-40, 125], 27.0)
+    assert abs(p["cap_err"][0]) < 0.5
+    f0, f1 = _ends_ring()[100]
+    raw["check"] = [dict(r, f_hz=r["f_hz"] + 3 * (f1 - f0) / 1023) if (r["band"], r["fine"]) == (100, 0) else r
+                    for r in raw["check"]]
+    e, b, c = bench.fit_all(raw, [-40, 125], 27.0)["cap_err"]
+    assert (b, c) == (100, 0) and e == pytest.approx(3.0, abs=0.5)
+
+
+def test_fit_without_a_dense_code_fails():
+    import model as bench
+    raw = _raw(lambda c: c)
+    raw["dense1"] = raw["dense1"][1:]
+    with pytest.raises(ValueError):
+        bench.fit_all(raw, [-40, 125], 27.0)
 
 
 def test_fit_without_the_dense_bands_top_code_fails():
     import model as bench   # benches/model.py
     raw = _raw(lambda c: c)
-    b = bench.DENSE_BANDS[0]
-    raw[f"dense{b}"] = [r for r in raw[f"dense{b}"] if r["fine"] != fit.FINE_MAX]
+    b = bench.DENSE_BAND
+    raw[f"band{b}"] = [r for r in raw[f"band{b}"] if r["fine"] != fit.FINE_MAX]
     with pytest.raises(ValueError):
         bench.fit_all(raw, [-40, 125], 27.0)
 
@@ -283,10 +276,10 @@ def _line_waves(d_rise, d_fall, t_in=(1.0e-9, 1.42e-9), dt=1e-12, edge=20e-12, v
     return t, np.array(cols).T
 
 
-def test_fit_without_an_ends_run_fails():
+def test_fit_without_a_table_band_fails():
     import model as bench
     raw = _raw(lambda c: c)
-    del raw["ends2"]
+    del raw["band64"]
     with pytest.raises(KeyError):
         bench.fit_all(raw, [-40, 125], 27.0)
 

@@ -282,3 +282,109 @@ def test_code_for_takes_the_code_nearest_mid_in_a_falling_band_either_order():
         assert fit.codes_at(tab[7], 1e9) == pytest.approx([first, second], abs=1e-6)
         b, c, s = fit.code_for(tab, 1e9)
         assert (b, round(c)) == (7, want)
+
+
+# ---- the bands between the measured ones, from the bank's capacitance ----------------------
+def _cap():
+    """A bank whose steps grow along the bands (C(n) curved): 170 fF plus 11 to 13 fF a step."""
+    n = np.arange(256, dtype=float)
+    return 170e-15 + 11e-15 * n + 1e-15 * n ** 2 / 255
+
+
+def _ring(cap, fine):
+    """A ring whose period is linear in its load: 0.2 ns plus C over 0.2 mS, faster with fine."""
+    return 1.0 / (0.2e-9 + cap / (2e-4 * (1 + 0.15 * fine / 1023)))
+
+
+def test_by_cap_is_exact_for_a_period_linear_in_c():
+    cap = _cap()
+    f = _ring(cap, 0)
+    got = fit.by_cap({b: f[b] for b in list(range(0, 256, 16)) + [255]}, cap)
+    assert got == pytest.approx(f, rel=1e-12)
+    # linear in band instead misses a band between (C is not linear in n)
+    lin = 1.0 / np.interp(np.arange(256), [0, 16], [1 / f[0], 1 / f[16]])
+    assert abs(lin[8] / f[8] - 1) > 1e-4
+
+
+def test_by_cap_follows_a_curved_period():
+    # a period cubic in C (bent as the ring's at the top of the bank) comes back exactly from
+    # 17 bands; the chord between neighbouring bands misses the band between them
+    cap = _cap()
+    x = (cap - cap[0]) / (cap[-1] - cap[0])
+    period = 0.5e-9 + 2.6e-9 * x - 0.3e-9 * x ** 2 + 0.05e-9 * x ** 3
+    bands = list(range(0, 256, 16)) + [255]
+    got = fit.by_cap({b: 1 / period[b] for b in bands}, cap)
+    assert got == pytest.approx(1 / period, rel=1e-9)
+    chord = 1 / np.interp(cap, cap[bands], period[bands])
+    assert abs(chord[8] * period[8] - 1) > 2e-5
+
+
+def test_spline_ends_held_and_short_inputs():
+    x, y = np.array([0.0, 1.0, 3.0]), np.array([1.0, 2.0, 10.0])
+    assert fit.spline(x, y, [-1.0, 4.0]) == pytest.approx([1.0, 10.0])      # held, not continued
+    # three points give the parabola through them, two the line
+    c = np.polyfit(x, y, 2)
+    assert fit.spline(x, y, [2.0]) == pytest.approx(np.polyval(c, [2.0]), rel=1e-12)
+    assert fit.spline(x[:2], y[:2], [0.25]) == pytest.approx([1.25], rel=1e-12)
+
+
+def test_by_cap_measured_in_either_order():
+    cap = _cap()
+    f = _ring(cap, 1023)
+    a = fit.by_cap({255: f[255], 0: f[0], 128: f[128]}, cap)
+    b = fit.by_cap({0: f[0], 128: f[128], 255: f[255]}, cap)
+    assert np.array_equal(a, b)
+    assert a[200] == pytest.approx(f[200], rel=1e-12)
+    assert a[200] != pytest.approx(f[100], rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["one band", "band out", "zero f", "flat cap", "short cap", "nan cap"])
+def test_by_cap_bad_input_fails(case):
+    cap = _cap()
+    f = {0: 2e9, 255: 0.3e9}
+    if case == "one band":
+        f = {0: 2e9}
+    elif case == "band out":
+        f[256] = 0.2e9
+    elif case == "zero f":
+        f[100] = 0.0
+    elif case == "flat cap":
+        cap[10] = cap[9]
+    elif case == "short cap":
+        cap = cap[:255]
+    elif case == "nan cap":
+        cap[3] = np.nan
+    with pytest.raises(ValueError):
+        fit.by_cap(f, cap)
+
+
+def test_ends_by_cap_keeps_both_ends_apart():
+    cap = _cap()
+    lo, hi = _ring(cap, 0), _ring(cap, 1023)
+    ends = {b: (lo[b], hi[b]) for b in (0, 64, 128, 192, 255)}
+    full = fit.ends_by_cap(ends, cap)
+    assert sorted(full) == list(range(256))
+    assert full[77][0] == pytest.approx(lo[77], rel=1e-12)       # fine 0, not 1023
+    assert full[77][1] == pytest.approx(hi[77], rel=1e-12)
+
+
+def test_cap_check_lsb_known_error_and_its_sign():
+    cap = _cap()
+    lo, hi = _ring(cap, 0), _ring(cap, 1023)
+    ends = {b: (lo[b], hi[b]) for b in (0, 64, 128, 192, 255)}
+    lsb = (hi[100] - lo[100]) / 1023
+    checks = {100: {0: lo[100] + 0.3 * lsb, 1023: hi[100]},
+              30: {0: lo[30], 1023: hi[30] - 0.7 * (hi[30] - lo[30]) / 1023}}
+    e, b, c = fit.cap_check_lsb(ends, checks, cap)
+    assert (b, c) == (30, 1023) and e == pytest.approx(-0.7, rel=1e-6)
+    checks[100][0] = lo[100] + 2.0 * lsb                         # now the larger one, the other sign
+    e, b, c = fit.cap_check_lsb(ends, checks, cap)
+    assert (b, c) == (100, 0) and e == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("checks", [{}, {64: {0: 1e9}}, {100: {}}, {100: {512: 1e9}}])
+def test_cap_check_lsb_bad_input_fails(checks):
+    cap = _cap()
+    ends = {b: (_ring(cap, 0)[b], _ring(cap, 1023)[b]) for b in (0, 64, 255)}
+    with pytest.raises(ValueError):
+        fit.cap_check_lsb(ends, checks, cap)

@@ -32,6 +32,7 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import dcolib  # noqa: E402  (the benches' kit-cell copier)
+import dcoview  # noqa: E402  (the DCO's code lines and compact view)
 
 
 T_REF = 20e-9          # 50 MHz reference
@@ -42,6 +43,15 @@ D2A_EDGE = 50e-12      # edge of the logic's output flop
 LOGIC_DELAY = 200e-12  # clock to output of the synthesised registers (sky130hd dfrtp, about 0.3 ns at tt)
 COSIM_DELAY = 1e-12    # d_cosim's own output delay: the delays above are set inside the wrapper
 BURST_PS, T_BURST0_PS = 2000, 4000   # the register writes' REF burst (loop_stim.sv)
+
+# codes a transistor run may visit, for the DCO's compact view: run B starts in lock and
+# moves fine by a few LSB; the whole loop steps the band once or twice from its preset
+VIEW_FINE_B = 32
+VIEW_BANDS_FULL = 2
+# the code lines in the order of loop_cosim's lbank and lfine ports (MSB first)
+LINE_PORTS = ([f"rb{k}" for k in range(14, -1, -1)] + [f"cb{k}" for k in range(14, -1, -1)]
+              + [f"fr{k}" for k in range(6, -1, -1)] + [f"fc{k}" for k in range(6, -1, -1)]
+              + [f"fl{k}" for k in range(3, -1, -1)])
 
 KIT_USED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_4")
 
@@ -71,7 +81,7 @@ TRACE_NAMES = {
 # main edge 0 and restarts from the word at edge 1; the new one discards two words after the preset
 RUN_CYCLE = {"old": 2, "new": 3}
 # passes of run B's fine refine (loop_stim.sv): the table's mean gain, then the secant of the
-# last two codes (the binary DAC's carries make the local gain differ from the table's mean)
+# last two codes (the DAC's local gain differs from the table's mean)
 REFINE_PASSES = 2
 # REF cycles from the edge that samples a word to the trace row whose e and fine come from it:
 # the old logic registers the code at the edge that reads the word; the rewrite (as of its
@@ -130,6 +140,36 @@ def preset_writes(fcw, band, fine, tau_s, step_lsb, kappa=None, mapping=None, tr
     return [(r["FCW"], fcw), (r["NORM_L"], norm & 0xFF), (r["NORM_H"], norm >> 8), (r["GAIN"], gain),
             (r["STEP_L"], step & 0xFF), (r["STEP_H"], step >> 8), (r["BAND"], band),
             (r["FINE_L"], fine & 0xFF), (r["FINE_H"], fine >> 8), (r["CTRL"], CTRL_START_NEW | track_bit)]
+
+
+def view_codes(kind, preset_codes):
+    """The (band, fine) codes that a transistor run of this kind may visit from its preset."""
+    band, fine = preset_codes
+    if kind == "b":
+        return dcoview.codes_window(band, fine - VIEW_FINE_B, fine + VIEW_FINE_B)
+    if kind == "full":
+        bands = [b for b in range(band - VIEW_BANDS_FULL, band + VIEW_BANDS_FULL + 1) if 0 <= b <= 255]
+        return dcoview.codes_window(band, 0, 1023, bands=bands)
+    raise ValueError(f"no transistor DCO in a run of kind {kind}")
+
+
+def view_check(folder, bands, fines):
+    """Raises when a run's codes (trace columns band and fine) left the codes of the DCO's
+    compact view that its deck was written with (dco_view.txt in its folder)."""
+    path = Path(folder) / "dco_view.txt"
+    if not path.is_file():
+        raise FileNotFoundError(f"no {path}")
+    held = {tuple(int(x) for x in ln.split()) for ln in path.read_text().split("\n") if ln.strip()}
+    left = sorted({(int(b), int(f)) for b, f in zip(bands, fines)} - held)
+    if left:
+        raise ValueError(f"{folder}: the run reached codes outside its DCO view, e.g. band {left[0][0]} "
+                         f"fine {left[0][1]} ({len(left)} codes)")
+
+
+def still_lines(codes):
+    """Code lines whose level is the same at every one of the codes."""
+    levels = dcoview.line_levels(codes)
+    return {n for n, v in levels.items() if len(v) == 1}
 
 
 def ref_edges(n_cycles, shift_cycle, shift_s, t0=5e-9):
@@ -259,6 +299,10 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
           "b": "every analog block on transistors, started in lock",
           "full": "every analog block on transistors"}[kind]]
     L.append(f".include {header}")
+    codes = view_codes(kind, preset_codes) if kind in ("b", "full") else None
+    if codes:
+        netlist, _ = dcoview.write(netlist, codes, out / "dco_view.spice")
+        (out / "dco_view.txt").write_text("".join(f"{b} {f}\n" for b, f in codes))
     if kind != "behav":
         L.append(f".include {netlist}")
     if transistors:
@@ -269,8 +313,6 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
         L.append(f".include {dco_table}")
     L.append(f".include {kit_cells(out)}")
     L.append(".option method=trap klu")
-    # the two MIMs of a band unit share a plate with no DC path (the DCO's own note)
-    L.append(".option rshunt=1e12")
     # started in lock (ic): the supply is on and the operating point is solved with the
     # slow nodes held at their settled values (as the power bench does); else power-up:
     # the supply ramps in 2 ns and the transient starts from rest (uic), as
@@ -288,7 +330,7 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     L.append("aref_src [dref_src] [refsrc] d2aref")
     L.append("xrefdrv refsrc vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4")
     douts = [f"d{n}" for n in band + fine] + ["dpd", "dlock", "dlol"] + [f"dr{b}" for b in range(7, -1, -1)]
-    auxs = ["ddone", "dref_src"] + [f"dc{n}" for n in cnt]
+    auxs = ["ddone", "dref_src"] + [f"dc{n}" for n in cnt] + [f"d{n}" for n in LINE_PORTS]
     ckr = "ckr" if kind == "a" else "0"
     L.append(f"aclk [ref ckv {ckr}] [dref dckv dckr] a2d")
     if kind == "behav":
@@ -329,14 +371,22 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     L.append(f'.model logic d_cosim simulation="ivlng" sim_args=[{args}] delay={COSIM_DELAY:g}')
     # one input list (tdc, cnt, clk) and one output list (dout, aux), filling the ports in order
     L.append(f"alogic [{' '.join(dins)} dref dckv dckr] [{' '.join(douts + auxs)}] logic")
-    # the logic's outputs through kit buffers into the analog blocks; the table DCO reads
-    # levels only, so run A's codes come straight from the bridge
-    outs = band + fine + ["pd"]
-    buffered = kind != "a"
-    L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join(('l' if buffered else '') + n for n in outs)}] d2a")
-    if buffered:
+    # the logic's outputs into the analog blocks: the table and behavioural DCOs read the
+    # band and fine levels straight from the bridge; the transistor DCO takes the code lines
+    # that move in the run through kit buffers, and a still line from a source at its level
+    # (it drives decode gates only; the run fails if the logic moved it: view_check)
+    if kind in ("b", "full"):
+        still = still_lines(codes)
+        level = dcoview.code_lines(*codes[0])
+        outs = [n for n in LINE_PORTS if n not in still] + ["pd"]
+        L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join('l' + n for n in outs)}] d2a")
         for n in outs:
             L.append(f"xbuf_{n} l{n} vss vss vdd vdd {n} sky130_fd_sc_hd__buf_2")
+        for n in (n for n in LINE_PORTS if n in still):
+            L.append(f"vline_{n} {n} 0 {vdd * level[n]:g}")
+    else:
+        outs = band + fine + ["pd"]
+        L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join(outs)}] d2a")
     L.append("astat [dlock dlol ddone] [lock lol done] d2a")
     L.append("rlock lock 0 1meg")
     L.append("rlol lol 0 1meg")
@@ -362,12 +412,19 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
             L.append(f"xbuf_{n} l{n} vss vss vdd vdd {n} sky130_fd_sc_hd__buf_2")
             L.append(f"cw_{n} {n} vss 3f   $ wire estimate: 20 um counter-to-TDC")
     else:
-        L.append(f"xpll ref pd {' '.join(band)} {' '.join(fine)} {' '.join(tdc_r)} {' '.join(cnt_r)} "
+        L.append(f"xpll ref pd {' '.join(dcoview.LINES)} {' '.join(tdc_r)} {' '.join(cnt_r)} "
                  "ckv clk_i clk_q clk_ib clk_qb vdd vss pll_analog")
         for n in ("clk_i", "clk_q", "clk_ib", "clk_qb"):
             L.append(f"cpad_{n} {n} 0 200f")   # pad and package load of each output, as the specification's 200 fF
         # a kick to the ring as it powers up (or as the operating point is let go)
         L.append(".ic v(xpll.xdco.n1)=0.7" + "".join(f" v({n})={v:.5f}" for n, v in (ic or {}).items()))
+        # the moving code lines at the preset's levels in the operating point: the bridges'
+        # outputs start low and reach the preset a few buffer delays after time 0, and lines
+        # low there kicked the DAC's and the bank's bias lines, which then crept for 100 ns
+        # (run B at tt, +0.3 % from 2 to 50 ns at a fixed code)
+        if ic:
+            pre = dcoview.code_lines(*preset_codes)
+            L.append(".ic" + "".join(f" v({n})={vdd * pre[n]:g}" for n in dcoview.LINES if n not in still))
     if kind != "behav":
         # the analog inputs of the logic: flop input pins of the logic (kit dfrtp D pin about 2 fF)
         for n in tdc_r + cnt_r:

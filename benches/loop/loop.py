@@ -51,6 +51,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import dcolib     # noqa: E402
+import dcoview    # noqa: E402
 import deck       # noqa: E402
 import measure    # noqa: E402
 import preset     # noqa: E402
@@ -175,6 +176,8 @@ def judge_settling(p, folder, t_main, cap, step_k, tau_t, vdd, pick):
     """Figures of a settling run (A, full, behav), prefixed p, over the REF cycles that it
     ran (at most cap); returns locked 0/1."""
     tr = measure.read_trace(folder / "loop_trace.txt")
+    if p == "full":
+        deck.view_check(folder, tr["band"], tr["fine"])
     main = tr["k"] >= 0
     tr = {c: v[main] for c, v in tr.items()}
     ncyc = int(tr["k"][-1]) + 1
@@ -230,6 +233,7 @@ def judge_b(folder, t_main, vdd, tau_t, hold, fine_table, pre, lsb_hz):
     the waveform's phase error and B's frequency at its start code (the mean over the REF
     cycles before the loop's first code change)."""
     tr = measure.read_trace(folder / "loop_trace.txt")
+    deck.view_check(folder, tr["band"], tr["fine"])
     main = tr["k"] >= 0
     tr = {c: v[main] for c, v in tr.items()}
     t, w, ref_r, ckv_r = main_rises(folder, t_main, B_CYCLES, vdd)
@@ -293,7 +297,8 @@ def prerun_b(out, header, netlist, vdd, band, fine0, f_target, b_deck):
     out.mkdir(parents=True, exist_ok=True)
     kit = dcolib.kit_cells(out, names=(dcolib.DRIVER, "sky130_fd_sc_hd__clkbuf_4"))
     slow0 = out / "pre_slow.txt"
-    dcolib.run_ngspice(power.pre_deck(header, netlist, kit, vdd, band, fine0, slow0, t_stop=PRE_REST_S,
+    view, _ = dcoview.write(netlist, [(band, fine0)], out / "pre_slow_dco.spice")
+    dcolib.run_ngspice(power.pre_deck(header, view, kit, vdd, band, fine0, slow0, t_stop=PRE_REST_S,
                                       from_rest=True), out, "pre_slow")
     t, cols = dcolib.read_wave(slow0, len(power.SLOW))
     last = t >= t[-1] - 10e-9

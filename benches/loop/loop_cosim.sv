@@ -7,6 +7,7 @@
 //   clk  = {ref, ckv, ckr}  as seen at their nodes (ckr only for the counter's stand-in)
 //   dout = {band[7:0], fine[9:0], pd, lock, lol, reg_rdata[7:0]}   29 bits
 //   aux  = {done, ref_src, cnt[7:0]}   the run's end; REF's source; the counter stand-in's output
+//   lbank = {rb[14:0], cb[14:0]}, lfine = {fr[6:0], fc[6:0], fl[3:0]}   the DCO's code lines
 // Variants (defines): LOOP_BEHAV_TDC puts the behavioural TDC, retime and
 // counter inside (make loop-behav; tdc and cnt are then unused); LOOP_BEHAV_CNT
 // puts the behavioural counter inside (the settling run).
@@ -31,7 +32,7 @@
 // from cycle +hold_fromK on with |e| under +hold_win_u16W (1/65536 cycle).
 `timescale 1ps/1ps
 module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [28:0] dout,
-                   output [9:0] aux);
+                   output [9:0] aux, output [29:0] lbank, output [17:0] lfine);
   wire        ref_seen = clk[2];
   wire        ckv_seen = clk[1];
   wire        ckr_seen = clk[0];
@@ -41,6 +42,9 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
   wire [7:0]  reg_wdata, reg_rdata, band, cnt_beh;
   wire [9:0]  fine;
   wire        pd, lock, lol;
+  wire [14:0] bank_rb, bank_cb;
+  wire [6:0]  dac_fr, dac_fc;
+  wire [3:0]  dac_fl;
   wire [31:0] tdc_r;
   wire [7:0]  cnt_r;
   integer     k, edges_last;
@@ -66,13 +70,17 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
 
   pll_logic u_logic (.\ref (ref_seen), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr),
                      .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .tdc_r(tdc_r),
-                     .cnt_r(cnt_r), .band(band), .fine(fine), .pd(pd), .lock(lock), .lol(lol));
+                     .cnt_r(cnt_r), .band(band), .fine(fine), .bank_rb(bank_rb), .bank_cb(bank_cb),
+                     .dac_fr(dac_fr), .dac_fc(dac_fc), .dac_fl(dac_fl), .pd(pd), .lock(lock), .lol(lol));
 
   integer logic_delay = 200;
   reg [28:0] dout_q;
   initial void'($value$plusargs("logic_delay_ps%d", logic_delay));
+  reg [47:0] lines_q;
   always @(band, fine, pd, lock, lol, reg_rdata)
     dout_q <= #(logic_delay) {band, fine, pd, lock, lol, reg_rdata};
+  always @(bank_rb, bank_cb, dac_fr, dac_fc, dac_fl)
+    lines_q <= #(logic_delay) {bank_rb, bank_cb, dac_fr, dac_fc, dac_fl};
 `ifdef LOOP_PRESET_CODES
   integer pre_band = 0, pre_fine = 512;
   initial begin
@@ -80,6 +88,8 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
     void'($value$plusargs("pre_fine%d", pre_fine));
   end
   assign dout = preset_phase ? {pre_band[7:0], pre_fine[9:0], 1'b0, dout_q[9:0]} : dout_q;
+  assign {lbank, lfine} = preset_phase ? {pll_pkg::bank_lines(pre_band[7:0]), pll_pkg::dac_lines(pre_fine[9:0])}
+                                       : lines_q;
   always @(negedge preset_phase)
     if (dout_q[28:10] !== {pre_band[7:0], pre_fine[9:0], 1'b0}) begin
       $display("loop_cosim: fatal: at the preset's end the logic drives band %0d fine %0d pd %b, not band %0d fine %0d pd 0",
@@ -88,6 +98,7 @@ module loop_cosim (input [31:0] tdc, input [7:0] cnt, input [2:0] clk, output [2
     end
 `else
   assign dout = dout_q;
+  assign {lbank, lfine} = lines_q;
 `endif
   assign aux  = {done, refo, cnt_beh};
 

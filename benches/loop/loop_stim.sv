@@ -14,9 +14,8 @@
 //          is then held high for hold2_ps while the DAC settles at the new
 //          code. The first pass takes the table's fine gain (+kappa_ppb, 1e-9
 //          of f per LSB); later passes take the secant of the last two codes
-//          measured, since the binary DAC's carries make the local gain differ
-//          from the table's mean (a 37-LSB move across the 320 carry at tt moved
-//          f by 1.0 %, 270 ppm a LSB against the table's 154);
+//          measured, since the DAC's local gain may differ from the table's
+//          mean;
 //   main   REF at 50 MHz: its first sampling edge is the second start's preset
 //          (the same codes), so that the loop starts from fresh words; from REF
 //          cycle step_k on, every edge comes step_ps later (the phase step); after

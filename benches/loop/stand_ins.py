@@ -15,6 +15,7 @@ arithmetic and are tested in tests/test_loop_measure.py.
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,7 +50,7 @@ def fine_gain_at(points, code):
 
 def dco_table(f_target, out, codes=CODES, span=SPAN):
     """{band: {fine: f}} around the band whose mid code gives f_target, and the mean
-    duty of the measured points within 3 % of f_target. Two ngspice runs (dcolib)."""
+    duty of the measured points within 3 % of f_target (dcolib's runs)."""
     coarse_b = list(range(0, dcolib.BANDS, 16)) + [dcolib.BANDS - 1]
     coarse = dcolib.simulate([(b, 512) for b in coarse_b], out, tag="dco_coarse")
     per = np.array([1.0 / r["f_hz"] for r in coarse])
@@ -57,7 +58,11 @@ def dco_table(f_target, out, codes=CODES, span=SPAN):
         raise ValueError(f"{f_target / 1e9:.4g} GHz lies outside the bank at fine 512")
     b_est = int(round(np.interp(1.0 / f_target, per, coarse_b)))
     bands = [b for b in range(b_est - span, b_est + span + 1) if 0 <= b < dcolib.BANDS]
-    near = dcolib.simulate([(b, c) for b in bands for c in codes], out, tag="dco_near")
+    # one run a fine code, its bands in order: a fine write moves every DAC line and keeps
+    # the DCO's compact view from merging its cells
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        runs = list(ex.map(lambda c: dcolib.simulate([(b, c) for b in bands], out, tag=f"dco_near_f{c}"), codes))
+    near = [r for run in runs for r in run]
     table, duties = {}, []
     for r in near:
         table.setdefault(r["band"], {})[r["fine"]] = r["f_hz"]
@@ -70,10 +75,12 @@ def dco_table(f_target, out, codes=CODES, span=SPAN):
 
 def extend_table(table, bands, out, tag, codes=CODES):
     """Adds the bands given (those not in the table yet, inside the bank) to a table from
-    dco_table, at the same codes; one ngspice run (dcolib). Returns the bands added."""
+    dco_table, at the same codes; one ngspice run a fine code (dcolib). Returns the bands added."""
     new = [b for b in bands if 0 <= b < dcolib.BANDS and b not in table]
     if new:
-        for r in dcolib.simulate([(b, c) for b in new for c in codes], out, tag=tag):
+        with ThreadPoolExecutor(max_workers=4) as ex:
+            runs = list(ex.map(lambda c: dcolib.simulate([(b, c) for b in new], out, tag=f"{tag}_f{c}"), codes))
+        for r in (r for run in runs for r in run):
             table.setdefault(r["band"], {})[r["fine"]] = r["f_hz"]
     return new
 

@@ -54,7 +54,7 @@ module plant
   real f_hz     = 0.0;        // frequency now (settled value)
   real f_old    = 0.0;        // before the last code change
   real t_on     = -1.0;       // time pd fell, s (-1: not yet)
-  real carry7   = 0.10;       // step error at the bit-7 carry, pattern 2
+  real unit_err = 0.06;       // largest unit error of pattern 2, share of a step
   real f0 [0:255];
   int  n_edges  = 0;          // rising edges of REF seen
   int  n_lines  = 0;          // line checks made
@@ -76,10 +76,11 @@ module plant
   //   0  uniform (w = 0)
   //   1  sawtooth +-20 %: w = 0.2 u(b), u(b) = ((37 b + 11) mod 9 - 4)/4, so
   //      neighbouring steps differ by 5 % and by 40 % once every nine bands
-  //   2  ring and binary bank: +20 % at band 0 falling to -20 % at band 255
-  //      (the relative step of a C-loaded ring shrinks as C grows), plus the
-  //      carry error of binary weights: +10 % at the bit-7 carry, -6 % at bit
-  //      6, +4 % at bit 5, +-2 % at the lower carries
+  //   2  ring and thermometric bank: +20 % at band 0 falling to -20 % at
+  //      band 255 (the relative step of a C-loaded ring shrinks as C grows),
+  //      plus the error of the one unit that the step switches:
+  //      unit_err ((97 b + 31) mod 13 - 6) / 6, 13 levels over +-unit_err in
+  //      a scrambled order (no two neighbouring units alike)
   task automatic build_bands(input int b_ref, input real f_ref_hz, input real s, input int pattern);
     f0[b_ref] = f_ref_hz;
     for (int b = b_ref; b < 255; b++) f0[b+1] = f0[b] / (1.0 + s * (1.0 + w_of(b, pattern)));
@@ -87,14 +88,9 @@ module plant
   endtask
 
   function automatic real w_of(input int b, input int pattern);
-    int t;   // trailing ones of b: the carry taken by the step b -> b+1
-    t = 0;
-    while (t < 8 && ((b >> t) & 1) == 1) t++;
     case (pattern)
       1:       w_of = 0.2 * ((((b * 37 + 11) % 9) - 4) / 4.0);
-      2:       w_of = 0.2 * (128 - b) / 128.0
-                      + ((t == 7) ? carry7 : (t == 6) ? -0.06 : (t == 5) ? 0.04 :
-                         (t == 0) ? 0.0 : ((t % 2) ? 0.02 : -0.02));
+      2:       w_of = 0.2 * (128 - b) / 128.0 + unit_err * ((((b * 97 + 31) % 13) - 6) / 6.0);
       default: w_of = 0.0;
     endcase
   endfunction

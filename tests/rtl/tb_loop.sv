@@ -21,9 +21,9 @@
 //           a sawtooth (neighbours 5 % apart, a 40 % jump every nine bands):
 //           tracking keeps fine inside 25..75 % (256..767), no hunting, no
 //           loss of lock.
-//   r3b     the same ramp on the ring-and-binary-bank pattern: steps +20 % at
-//           band 0 to -20 % at band 255 with the carry errors of binary weights
-//           (+10 % at the bit-7 carry); the ramp crosses band 127/128.
+//   r3b     the same ramp on the ring-and-thermometric-bank pattern: steps
+//           +20 % at band 0 to -20 % at band 255, each with its one unit's
+//           error, up to +-6 % in a scrambled order.
 //   r3s     the r3b bank pattern with band steps of 60 fine LSBs (the DCO
 //           bench's step near 1.2 GHz, tt) and the architecture's f(T) drift,
 //           15 % over 1 ms (3e-6 of f a cycle, 0.024 fine LSB): 10 % down and
@@ -63,7 +63,7 @@
 // Every case: the plant runs on the DCO's code lines, which equal the decode
 // of band and fine after every REF edge (a write reaches the DCO's pins on
 // the edge that writes band and fine).
-// +carry7=X sets the bit-7 carry error of the r3b pattern (default 0.10).
+// +unit_err=X sets the largest unit error of the r3b and r3s pattern (default 0.06).
 // Listed misses (tests/rtl/listed_misses.txt): r3 and r3b, whose ramp of
 // 0.3 fine LSB a cycle leaves the type-2 loop a steady phase error of
 // 0.3 x 1.25e-4 x 24 / (alpha rho = 0.10/32) = 0.29 cycle, past the loss-of-
@@ -269,8 +269,8 @@ module tb_loop;
 
   initial begin
     if (!$value$plusargs("case=%s", cas)) cas = "preset";
-    if ($value$plusargs("carry7=%f", u_plant.carry7))
-      $display("info: bit-7 carry step error %0.2f", u_plant.carry7);
+    if ($value$plusargs("unit_err=%f", u_plant.unit_err))
+      $display("info: largest unit error %0.2f of a band step", u_plant.unit_err);
     s_band = 0.2 * 1024 * u_plant.kdco;   // band step of the old cases: 0.2 of the fine range
     if (cas == "preset" || cas == "r2" || cas == "r3" || cas == "r3b")
       u_plant.build_bands(128, 1.2e9 * (1.0 + 2.5 * u_plant.kdco), s_band,

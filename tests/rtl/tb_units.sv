@@ -20,7 +20,11 @@
 //     word held (pos 4, e = 1/2 - 4 x 197/4096 = 0.308 cycle, KF 131, FCW 24)
 //     moves fine once, by the change of g Kp e (+-5 LSB), and between the
 //     integrator's ramp of 0.3 to 0.7 LSB a cycle: no step against the change
-//   - coarse_loop: the learned steps seeded from s_b = 60 at band 56, KF 131
+//   - coarse_loop: the learned steps seeded from s_b = 60 at band 56, KF 131;
+//     a step down from band 128 and back up from 127 (every region at 100
+//     LSB): both take region 3's step (band 127's) in the right direction,
+//     and each settled change (12 LSB more, then 8 more) is learned into
+//     region 3 alone
 //   - lock_det: lock window max(1/8 cycle, 3 tau/T) up to 7/32, loss after 4 cycles
 //   - CTRL: start wins over pd written in the same byte
 //   - code lines: every band n (0..255) switches exactly n bank units on and
@@ -229,6 +233,39 @@ module tb_units;
                     .step_seed(9'd0), .seed_go(cl_seed), .seed_step(9'd60), .seed_band(8'd56),
                     .kf(8'd131), .band(cl_band), .bank_rb(), .bank_cb(), .adj_en(cl_adj_en), .adj_up(cl_adj_up),
                     .adj_amt(cl_adj_amt), .boost());
+
+  // ---------------- coarse_loop tracking alone ----------------------------------------
+  logic       ct_preset = 1'b0, ct_wr = 1'b0, ct_run = 1'b0, ct_track = 1'b0;
+  logic [9:0] ct_integ = 10'd512;
+  logic [7:0] ct_band;
+  logic [14:0] ct_rb, ct_cb;
+  logic       ct_adj_en, ct_adj_up;
+  logic [8:0] ct_adj_amt;
+  coarse_loop u_ct (.clk(clk), .rst_n(rst_n), .preset(ct_preset), .band_preset(8'd128), .set_band(1'b0),
+                    .band_set(8'd0), .run(ct_run), .track(ct_track), .integ(ct_integ), .step_wr(ct_wr),
+                    .step_seed(9'd100), .seed_go(1'b0), .seed_step(9'd0), .seed_band(8'd0),
+                    .kf(8'd131), .band(ct_band), .bank_rb(ct_rb), .bank_cb(ct_cb), .adj_en(ct_adj_en),
+                    .adj_up(ct_adj_up), .adj_amt(ct_adj_amt), .boost());
+
+  // integrator at i0 until the step, i1 from the step edge, i2 after 10 more cycles;
+  // returns the step's direction and amount (amt -1: no step within 8 cycles)
+  task automatic ct_step(input int i0, input int i1, input int i2, output bit up, output int amt);
+    amt = -1; up = 1'b0;
+    @(posedge clk); #2 ct_integ = 10'(i0);
+    for (int k = 0; k < 8; k++) begin
+      @(posedge clk); #2;
+      if (ct_adj_en) begin up = ct_adj_up; amt = int'(ct_adj_amt); break; end
+    end
+    ct_integ = 10'(i1);
+    repeat (10) @(posedge clk);
+    #2 ct_integ = 10'(i2);
+    repeat (70) @(posedge clk);
+  endtask
+
+  function automatic bit ct_others_at(input int v);
+    ct_others_at = 1'b1;
+    for (int r = 0; r < 8; r++) if (r != 3 && u_ct.step_q[r] != 9'(v)) ct_others_at = 1'b0;
+  endfunction
 
   // ---------------- lock_det alone ---------------------------------------------------
   logic        ld_ok = 1'b0, ld_restart = 1'b0;
@@ -447,6 +484,33 @@ module tb_units;
       if (want > 511) want = 511;
       check(u_cl.step_q[r] == 9'(want),
             $sformatf("seeded step of region %0d: %0d (want %0d)", r, u_cl.step_q[r], want));
+    end
+
+    // ======== coarse_loop: band steps and their learning ===============================
+    begin
+      bit up;
+      int amt;
+      @(posedge clk); #2 ct_preset = 1'b1; ct_wr = 1'b1;
+      @(posedge clk); #2 ct_preset = 1'b0; ct_wr = 1'b0; ct_run = 1'b1; ct_track = 1'b1;
+      // integrator above 716: band 128 -> 127, integrator -= step of region 3;
+      // it then settles 12 LSB lower: the step was 12 LSB short
+      ct_step(800, 700, 688, up, amt);
+      check(!up && amt == 100 && ct_band == 8'd127,
+            $sformatf("coarse step down from 128: up %0d, amount %0d, band %0d (want 0, 100, 127)", up, amt, ct_band));
+      check(u_ct.step_q[3] == 9'd112 && ct_others_at(100),
+            $sformatf("step down learned into region 3: %0d (want 112), other regions %0d..%0d (want 100)",
+                      u_ct.step_q[3], u_ct.step_q[0], u_ct.step_q[7]));
+      // integrator below 307: band 127 -> 128, integrator += region 3's 112;
+      // it then settles 8 LSB higher: the step was 8 LSB short
+      ct_step(200, 312, 320, up, amt);
+      check(up && amt == 112 && ct_band == 8'd128,
+            $sformatf("coarse step up from 127: up %0d, amount %0d, band %0d (want 1, 112, 128)", up, amt, ct_band));
+      check(u_ct.step_q[3] == 9'd120 && ct_others_at(100),
+            $sformatf("step up learned into region 3: %0d (want 120), region 4 %0d (want 100)",
+                      u_ct.step_q[3], u_ct.step_q[4]));
+      check({ct_rb, ct_cb} == bank_lines(ct_band),
+            $sformatf("coarse_loop's bank lines are band %0d's decode (rb %h cb %h)", ct_band, ct_rb, ct_cb));
+      ct_run = 1'b0; ct_track = 1'b0;
     end
 
     // ======== lock_det ================================================================

@@ -457,7 +457,7 @@ is not in the loop yet. Range figures are `make dco-therm-range` (schematic).
    the oai21 and switch cost a third less with band 0 10 % slower (two
    junctions on each plate). At 1.5 to 3 s a ns the dco bench's unit steps
    (1.3 us a corner) take 2 000 to 4 000 s a corner against 300, and run B
-   and make loop-full about twice their time: not in the loop's benches.
+   and make loop-full about twice their time. Fix: the compact view (note 8).
 2. **Cut 1, the old ring and source**: fastest band at fine 75 % at ss, 1.71 V:
    1.419 GHz at -40 C, 1.583 at 125 C, against 2.1 (1.26 GHz over the
    extraction factor 0.6, taken until it is measured). Cause: each off unit
@@ -494,6 +494,20 @@ is not in the loop yet. Range figures are `make dco-therm-range` (schematic).
    the whole bank's steps by 0.115 of a step at tt (the device's channel
    couples each plate to the shared gate line). Not kept; with `mult` on the
    replicas the vlo path meets the bank's DNL.
+
+8. **Compact view for transients** (`benches/dcoview.py`): units and cells
+   whose decode lines hold still in a run are merged by line level into one
+   instance, so a run at one code holds 9 to 18 instances in place of 319.
+   First cut with `m=` on the merged instance line: it matched the whole cell
+   under signoff's `ngbehavior=hsa` (tt, band 0 fine 768: 2.243371 against
+   2.243413 GHz) but not in ngspice's default mode, where the kit's MIM (a
+   subcircuit around a plain capacitor) kept one unit (band 0 fine 1023:
+   2.018 against 2.310 GHz settled). Fix: each merged count gets its own copy
+   of the unit with every device line multiplied; both modes then give 2.3105
+   GHz at band 0 fine 1023 and 0.6645 GHz at band 128 fine 1023 (whole cell
+   0.6645 under hsa), 4 to 6 s of ngspice against 185 to 300 s. The range
+   bench's 12-ns decks read the ring before it settles (band 0 fine 1023:
+   2.332 GHz 5 ns after the kick, 2.310 from 20 ns on).
 
 ## Sign-off and CI
 
