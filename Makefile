@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps loop loop-full loop-behav table test test-py test-rtl signoff rtl-check sta loop-linear noise spur dco-therm-range plots clean
+.PHONY: all deps loop loop-full loop-behav table test test-py test-rtl signoff rtl-check sta loop-linear noise spur dco-sweep plots clean
 
 # The Python packages that the benches and tests import, installed when missing
 # (a fresh machine has Python 3 and pip but not these).
@@ -65,10 +65,9 @@ noise: deps
 spur: deps
 	signoff sim benches/spur/spur.toml spur --corner $(CORNER) --out build/spur/$(CORNER)
 
-# The rebuilt DCO's range points at one corner (outside CI; about 6 minutes of a
-# core at tt, all points at once).
-dco-therm-range: deps
-	signoff sim benches/dcotherm/range.toml range --corner $(CORNER) --out build/dco-therm-range/$(CORNER)
+# The rebuilt DCO's settled sweep: every band at fine 0 and 1023 (outside CI).
+dco-sweep: deps
+	signoff sim benches/dcosweep/sweep.toml sweep --corner $(CORNER) --out build/dco-sweep/$(CORNER)
 
 test: deps test-py test-rtl
 

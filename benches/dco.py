@@ -20,6 +20,8 @@ CARRIES = range(1, 16)                  # 16k - 1 <-> 16k
 COLUMNS = (132, 131, 130, 129, 128)     # row 8, columns 4 down to 0
 INCR = (307, 410, 512, 614, 716)
 DV = 0.1                                # pushing: vdd -+ 50 mV
+RANGE_TEMPS = (-40.0, 125.0)            # the window at both ends of the temperature range
+RANGE_VDDS = (1.71, 1.89)               # and at both ends of the supply, the corner's process
 STEP_START_S = 15e-9                    # unit steps, fine and pushing runs: kick to the first
                                         # code (their figures are ratios of codes measured
                                         # alike, or a table that the checks correct)
@@ -41,6 +43,18 @@ def sweep_runs():
     ends = [[(b, f) for b in bands] for f in FINES for bands in END_RUNS]
     units = [[(16 * k, STEP_FINE), (16 * k - 1, STEP_FINE)] for k in CARRIES] + [[(b, STEP_FINE) for b in COLUMNS]]
     return rows, ends, units
+
+
+def range_points(out):
+    """The fastest band at fine 75 % and the slowest at fine 25 % at RANGE_TEMPS x RANGE_VDDS:
+    [(temp, vdd, f at (0, W75), f at (255, W25))], one folder a point (its own header)."""
+    res = []
+    for temp in RANGE_TEMPS:
+        for v in RANGE_VDDS:
+            runs = dcolib.simulate_runs([[(0, W75)], [(dcolib.BANDS - 1, W25)]], out / f"range_T{temp:g}_V{v:g}",
+                                        tag="dco_range", temp=temp, vdd=v, cycles=3, window_cycles=8)
+            res.append((temp, v, runs[0][0]["f_hz"], runs[1][0]["f_hz"]))
+    return res
 
 
 def code_step_run(out, band, fine=W25, bit=9):
@@ -100,7 +114,9 @@ def main():
         job_fine = pool.submit(fine_jobs)
         job_lo = pool.submit(dcolib.code_for, F_LO, out, table, "dco_code_lo")
         job_step = pool.submit(code_step_run, out, b_hi)
+        job_range = pool.submit(range_points, out)
         pts, gains, dev, hi, (p_lo, p_hi) = job_fine.result()
+        rng = job_range.result()
         lo = job_lo.result()
         st = job_step.result()
 
@@ -140,10 +156,15 @@ def main():
               f"settled to one LSB ({st['lsb_hz'] / 1e3:.1f} kHz) in {s_ns:.1f} ns")
     print(f"holds: {dcolib.START_S * 1e9:.0f} ns after the kick, {dcolib.BAND_SETTLE_S * 1e9:.0f} ns after a "
           f"band write; band writes settle to {dcolib.TABLE_TOL * 1e6:.0f} ppm in {st['settle_band_table_ns']:.1f} ns")
+    for temp, v, f_top, f_bot in rng:
+        print(f"{temp:+5.0f} C, {v:.2f} V: band 0 fine {W75} {f_top / 1e9:.4f} GHz, band 255 fine {W25} "
+              f"{f_bot / 1e9:.4f} GHz")
     print(f"fmin_ghz = {f_sw[(255, 0)] / 1e9:.4f}")
     print(f"fmax_ghz = {f_sw[(0, 1023)] / 1e9:.4f}")
     print(f"f_top_w75_ghz = {f_sw[(0, W75)] / 1e9:.4f}")
     print(f"f_bot_w25_ghz = {f_sw[(255, W25)] / 1e9:.4f}")
+    print(f"f_top_w75_temp_ghz = {min(r[2] for r in rng) / 1e9:.4f}")
+    print(f"f_bot_w25_temp_ghz = {max(r[3] for r in rng) / 1e9:.4f}")
     print(f"step_over_fine = {sof:.4f}")
     print(f"nonmonotonic_steps = {nonmono}")
     print(f"duty_pct = {min(duties):.2f}")

@@ -682,6 +682,7 @@ def simulate(points, out, tag="dco", temp=None, band_settle_s=BAND_SETTLE_S,
 
 
 def simulate_runs(runs, out, tag="dco_runs", temp=None, cycles=MIN_CYCLES, steps=STEPS_PER_CYCLE,
+                  window_cycles=None,
                   workers=1, start_s=START_S, band_settle_s=BAND_SETTLE_S, vdd=None):
     """Simulates runs given whole: each a list of (band, fine) in the order held, each
     code held as run_schedule says (a run that keeps its fine code keeps the DAC still:
@@ -689,7 +690,8 @@ def simulate_runs(runs, out, tag="dco_runs", temp=None, cycles=MIN_CYCLES, steps
     level at this value in place of the corner's (same models and temperature).
     Returns, for each run, dicts in its order: band, fine, f_hz, duty, p_w (DCO supply
     over the measured cycles), vr_v (the ring's source node over them). start_s and steps
-    may be lists, one value a run."""
+    may be lists, one value a run. window_cycles: the window that run_schedule sizes, where a
+    ring may run well below the guessed period (cycles stays the fewest accepted)."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd_c = corner_env(temp, out)
@@ -701,7 +703,7 @@ def simulate_runs(runs, out, tag="dco_runs", temp=None, cycles=MIN_CYCLES, steps
     starts, spc = each(start_s), each(steps)
     if len(starts) != len(runs) or len(spc) != len(runs):
         raise ValueError("start_s and steps: one value, or one a run")
-    scheds = [run_schedule(r, band_settle_s, FINE_SETTLE_S, cycles, s0) for r, s0 in zip(runs, starts)]
+    scheds = [run_schedule(r, band_settle_s, FINE_SETTLE_S, window_cycles or cycles, s0) for r, s0 in zip(runs, starts)]
     res = [None] * len(runs)
 
     def one(n):

@@ -37,8 +37,8 @@ block models in Icarus, and the locked model rows.
    3.0 REF cycles: the code from REF k + 2 1/2 with the word registered once more; the
    radius at 2.0 cycles is printed as an info line). assert_failures counts the misses
    (an assertion that cannot run counts as one). published_fopt_mhz (model/noise_budget.py).
-   No spur_dbc: the reference-spur transistor run (benches/spurlib.py) is a bench of its
-   own (spur), not run here.
+   spur_dbc from the reference spur's transistor runs (benches/spurlib.py), run with the
+   block runs.
 Every figure here comes from the model fitted at this corner. Exits non-zero when a
 simulation fails.
 """
@@ -57,6 +57,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import blockruns  # noqa: E402
 import simgate  # noqa: E402
+import spurlib    # noqa: E402  (the reference spur's transistor runs)
 import fit        # noqa: E402
 import response   # noqa: E402
 import run        # noqa: E402
@@ -133,9 +134,7 @@ def _timed(fn, *args, **kw):
     return r, time.time() - t0
 
 
-# the reference spur's transistor run on the rebuilt DCO (benches/spurlib.py): a function
-# of (out) that returns its figures, submitted with the block runs once it is there
-SPUR_RUN = None
+SPUR_FIGURES = ("spur_dbc", "update_dbc", "blocks_dbc", "half_fref_dbc")
 
 
 def block_runs(out, jobs, t_m):
@@ -146,8 +145,7 @@ def block_runs(out, jobs, t_m):
         futs = {}
         sub = lambda k, fn, *a, **kw: futs.__setitem__(k, ex.submit(_timed, fn, *a, **kw))  # noqa: E731
         sub("handover", _handover, out / "handover")
-        if SPUR_RUN is not None:
-            sub("spur", SPUR_RUN, out / "spur")
+        sub("spur", spurlib.spur_dbc, out / "spur")
         sub("line", _line, out / "tdc_line", [t_m] + temps)
         sub("step", _step, out / "code_step")
         sub("startup", _startup, out / "startup")
@@ -279,11 +277,12 @@ def main(argv=None):
             sys.exit(f"model: ${k} is not set (run it through signoff)")
     t_m = blockruns.corner_temp()
 
-    print("note: no spur_dbc here: the reference-spur transistor run (benches/spurlib.py) is the spur bench",
-          flush=True)
     t_b = time.time()
     raw, failed, temps = block_runs(out, jobs, t_m)
     say("block_s", time.time() - t_b, "{:.0f}")
+    if "spur" in raw:
+        for k in SPUR_FIGURES:
+            say(k, raw["spur"][k], "{:.2f}")
     with open(out / "blockruns.pkl", "wb") as fh:      # this run's record of its block runs
         pickle.dump({"raw": raw, "temps": temps, "t_m": t_m, "failed": {k: str(e) for k, e in failed.items()}}, fh)
     for k, e in failed.items():

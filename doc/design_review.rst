@@ -212,43 +212,43 @@ section and number.
      - high
      - Fully thermometric bank: 255 unit cells, every step one unit.
      - dac bench bank_dnl <= 0.06 step in 20 samples and at every corner; track_lock, track_fine on the worst sample.
-     - Partly built: the thermometric bank is in the rebuilt DCO's first cut (cells/dco_therm.spice: 255 units under per-unit decode, one unit a step), with the dac bench's bank DNL 0.013 to 0.057 step in 20 samples at tt (commit c4c36ad); not yet in the loop or the model (pending dco-rebuild: 2 400 devices at about 3 s of ngspice a ns, failure notes, rebuilt DCO, 1). track_lock open.
+     - Built: the rebuilt DCO (cells/dco_therm.spice) is in every bench (commit 10b94e0), through a compact view for transients (failure notes, rebuilt DCO, 8); bank DNL 0.013 to 0.057 step in 20 samples, 0.012 at tt (dac bench); the coarse loop lost its carry levels. Model on it: track_fine 20.28 % at every corner; track_lock held at tt and ff_cold, one fall at ss_hot (loop model, 19; pending track_lock).
    * - T2 the bank's slow end misses at ff and 125 C
      - Band 255 at fine 30 % runs 625 MHz; at FCW 12 fine falls to 58.
      - high
      - The window held at both ends of the temperature range at each corner.
      - make dco-therm-range (benches/dcotherm/range.toml) at ss_hot and ff_cold; project rows when the rebuilt DCO enters the dco bench.
-     - Slow end met on the rebuilt DCO (0.532 GHz at most at ff against 0.57, cut 3, commit 54d0ecd). Fast end open: 1.804 GHz at ss, 1.71 V, -40 C against 2.1 with the factor 0.6 (three cuts, failure notes, rebuilt DCO, 2 to 4; pending dco-range-temperature).
+     - Slow end met: the dco bench's points at -40 and 125 C, 1.71 and 1.89 V (row dco_bottom_window_temp; 0.4285 GHz at ff_cold's own point). Fast end open: 1.948 GHz at ss_hot against 2.1 with the factor 0.6 (pending dco_top_window, dco_top_window_temp).
    * - T3 off plates float
      - The table's code moves 1.2 to 4.5 LSB.
      - medium
      - A DC path for every plate node in both states; no rshunt.
      - dco_table_code within 1 LSB 200 ns after a band write.
-     - Built in the rebuilt DCO: each off unit's switch sits on vlo, a replica of about 8 nA a switch, 3.2 to 6 Mohm at cut 1's vlo (tt, ss at -40 and 125 C, ff at 125 C; .op of one switch, scratch deck); no rshunt in its decks. The table code's drift not measured on it yet (pending dco-rebuild); dco_table_code open on cells/dco.spice.
+     - Built: every plate has a DC path; no rshunt in any deck; dco_table_code 0.41 / 0.23 / 0.27 LSB at tt / ss_hot / ff_cold 200 ns after the ring's start (dco bench on 10b94e0's tree). Run B's start creep came from the bench's operating point, with the code lines low (failure notes, rebuilt DCO, 14): mended in the loop decks.
    * - T4 decoded lines registered after the code
      - A write reaches the DCO a cycle later: the S12 failure returns and the loop delay grows.
      - high
      - Next values decoded in front of the output registers.
      - Logic bench assertion that a write reaches the pins on the same edge; S12 cold starts.
-     - Built: the logic's code lines are registers decoded from the next band and fine (rtl/pll_pkg.sv, coarse_loop, pi_filter); tests/rtl checks the line count for every code and the lines against band and fine at every edge (a copy with the lines one edge late fails 24 of 1120 edges of s12 and its search misreads bit 7). The loop decks still drive cells/dco.spice from band and fine.
+     - Built: the logic's code lines are registers decoded from the next band and fine; the loop decks now drive the rebuilt DCO from them (loop_cosim's lbank and lfine).
    * - T5 segmented fine DAC fails its own DNL rule
      - 63 cells at sigma 5 %: one sample passes every carry with probability 0.17.
      - medium
      - Sized for a pass probability >= 0.99 in 20 samples.
      - dac bench DNL in 20 samples.
-     - Built in the rebuilt DCO: 63 cells of 16 one-by-five-um units and four binary bits. dac bench at tt (commit c4c36ad): DNL 0.184 to 0.377 LSB in 20 samples, 0.000 without mismatch; with m alone (one draw a cell) it was 0.64 to 1.35 (failure notes, rebuilt DCO, 6).
+     - Built: 63 cells of 16 one-by-five-um units and four binary bits; with the cells' diode at 370 units (fine gain 112 to 154 ppm/LSB), DAC DNL 0.206 to 0.425 LSB in 20 samples at tt (dac bench).
    * - T6 the fine DAC's carry kick sets the reference spur
      - +-1 LSB at the 512 carry moves the phase by about 85 ps: -19 dBc against -35.
      - high
      - Segmented DAC; a same-sign kick <= 2.5 ps; the f_ref/2 tone printed.
      - dac bench; make spur at three corners; ref_spur.
-     - Segmented DAC built in the rebuilt DCO; the kick measurement (phase after +1 and -1 LSB) not built (pending dac-kick). ref_spur open.
+     - Measured, not met: the dac bench's kick 23.7 / 27.6 / 21.9 ps at a segment carry (an off cell's drain dumps onto vr when its switch closes; failure notes, rebuilt DCO, 13); ref_spur -29.7 / -28.8 / -29.9 dBc from the model bench's spur runs. Pending dac_kick and ref_spur; steering not built.
    * - T7 the unit-cell bank multiplies the DCO's simulation cost
      - A settled sweep of every band would take hours a corner.
      - medium
      - dco bench steps one unit at a time; the settled sweep a recorded make target.
      - Each bench's printed time; CI's time.
-     - Measured on the first cut: about 3 s of ngspice a ns of DCO transient against 0.08 (failure notes, rebuilt DCO, 1); the bank's DNL moved to .ac of the bank alone (dac bench), the range to make dco-therm-range. The dco bench's unit steps do not fit its 900 s (pending dco-rebuild).
+     - Built: the compact view merges still units by line level (4 to 6 s of ngspice a run at one code against 185 to 300 s for the whole cell); the dco bench steps one unit at a time across every row carry (300 to 450 s of ngspice a corner on 10b94e0's tree).
    * - T8 the model compared from another starting point
      - A's step falls inside the gear, B starts up to 955 ppm off: 20.9 % at tt, 29.6 % at ss_hot.
      - high
@@ -266,7 +266,7 @@ section and number.
      - medium
      - Every fault in CI, on its shortest bench; the model bench within 8 minutes.
      - .ci/run prints the faults caught.
-     - Built: every fault runs in CI: retime (retime bench, about 10 s of ngspice a corner), logic (logic bench), band group (dco bench's dco_band_step, since the bank bench's row fails clean at ss_hot), fine DAC (model bench's lock_time); all four caught in the CI of 8bdb325 on this machine. The model bench is not yet within its 8 minutes (pending model).
+     - Built: every fault runs in CI on a short bench: retime (retime bench), logic (logic bench), bank row (dac bench's bank_dnl_corners, one .ac a corner), fine DAC row (model bench's lock_time). The model bench takes 406 to 496 s of ngspice a corner for its block runs and 120 to 142 s for the spur (pending model).
    * - T11 the lock window is the loop's own wander at ss_hot
      - Window 0.126 cycle, two TDC steps; a settled loop reads e down to -0.137.
      - high
@@ -290,7 +290,7 @@ section and number.
      - medium
      - Each fault on the shortest bench that shows it.
      - The faults' CPU lines in CI.
-     - Open: both faults are patches of cells/dco.spice and move with the DCO's swap.
+     - Built: the bank fault moved to the dac bench (bank_dnl_corners), the fine-DAC fault to a slip of the segmented DAC on the model bench.
    * - U3 bench time-outs past CI's own cut
      - minutes of 115 to 170 against benches of 1 to 25 minutes.
      - medium
@@ -320,7 +320,7 @@ section and number.
      - medium
      - B started without creep and judged on its error falling by a stated fraction.
      - The loop bench's B figures.
-     - Open: needs the rebuilt DCO's DC paths in the loop (T3).
+     - Open: the creep is gone from B's pre-run (failure notes, rebuilt DCO, 14); B is still judged on the sign of its first correction.
    * - U8 records that no longer match the run
      - README, pending, review table and faults README with figures of older trees.
      - low

@@ -7,8 +7,9 @@ master-slave divide-by-two gives four phases (I, Q, IB, QB) at 300 to 600 MHz,
 so that the strobe sits a quarter cycle from the data clock at every DDR rate.
 
 The DCO is tuned in two cascaded loops. The fast fine loop (TDC, PI filter,
-10-bit current DAC) alone sets the dynamics and the noise; a slow coarse loop
-runs beside it all the time and steps the 8-bit MIM bank whenever the fine code
+10-bit segmented current DAC) alone sets the dynamics and the noise; a slow
+coarse loop runs beside it all the time and steps the thermometric MIM bank
+(255 identical units, one a band step) whenever the fine code
 leaves the middle of its range, taking the learned size of that band step off
 the filter's integrator at the same edge, so that process, supply and
 temperature never saturate the fine code.
@@ -29,21 +30,21 @@ transistors, and ten REF cycles with every block on transistors). The layout,
 the DCO's own phase noise and the logic's routed flow are not built yet;
 `signoff/pending` lists every part and row still open.
 
-The DCO is being rebuilt for tracking (`cells/dco_therm.spice`, a schematic
-first cut that the loop does not run yet): a bank of 255 identical units in a
-16 x 16 array, so that every band step switches one unit, each off plate held
-by a few-megohm path to vss, and a fine DAC of 63 thermometer cells of 16 LSB
-beside four binary bits. The logic already drives its row, column and
-segment lines straight from its registers. Until the swap, the loop, model,
-power and spur benches run `cells/dco.spice` (binary bank, binary DAC).
+The DCO (`cells/dco_therm.spice`): a three-stage current-fed ring; a bank
+of 255 identical units in a 16 x 16 array, each a MIM under its own switch
+and row-and-column decode, every plate with a DC path; a fine DAC of 63
+thermometer cells of 16 LSB beside four binary bits. The logic drives its row,
+column and segment lines from its registers. Transient benches run its
+compact view (`benches/dcoview.py`: units whose lines hold still in a run
+merged by level), mismatch benches the whole cell.
 
 ## Block diagram
 
 ```
              +-------------------- logic (SV, clocked by REF's falling edge) ---------------+
              |  regs  seq  norm  search  fine-gain cal  phase det  PI filter  coarse  lock  |
-             +--^-----------------^----------------^---------------|band[7:0] |fine[9:0]----+
-                |cnt_r[7:0]       |tdc_r[31:0]     |  kit buffers  v          v
+             +--^-----------------^----------------^------------|bank rb,cb |DAC fr,fc,fl-+
+                |cnt_r[7:0]       |tdc_r[31:0]     |  kit buffers  v 30 lines   v 18 lines
  REF 50 MHz --+-|-----------------|---> TDC: gated 32-tap line, sense-amplifier samplers on REF,
               | |                 |          ^ ckv       resolve rank on REF's falling edge
               | +-- counter (TSPC, sampled on CKR) <-- ckv        bias (res_high_po) --> DCO
@@ -195,14 +196,12 @@ the reset test and the mapped logic's timing):
 
 Also: `make loop-full CORNER=... [FULL_CYCLES=50]` (the whole transistor loop,
 50 REF cycles unless told, 1.8 to 2.8 hours of one core a corner; outside CI, its
-own configuration `benches/loopfull/full.toml`), `make dco-therm-range
-CORNER=...` (the rebuilt DCO's range points, 2 to 8 minutes at a corner with
-its points side by side; outside CI, `benches/dcotherm/range.toml`), `make loop-behav` (every block
+own configuration `benches/loopfull/full.toml`), `make loop-behav` (every block
 behavioural, a minute), `make signoff` (the whole sign-off, as CI runs it), `make rtl-check`
 (Icarus, Verilator lint, Yosys synthesis with no latch), `make sta` (setup and
 hold of the mapped logic), `make loop-linear` and `make noise` (the linear loop
-and the noise budget), `make spur CORNER=...` (the reference-spur estimate, about
-7 minutes; outside CI), `make plots`. `.ci/run` installs what the project uses,
+and the noise budget), `make spur CORNER=...` (the reference-spur estimate alone,
+about 2 minutes; CI runs it inside the model bench), `make plots`. `.ci/run` installs what the project uses,
 builds, runs `signoff run -j 128` on every configuration in `signoff/` (every
 bench starts at once; `benches/simgate.py` starts their ngspice runs one a core,
 by priority), prints the benches' ngspice CPU seconds (`tools/cpu.py`), the
@@ -217,7 +216,7 @@ sky130A kit under `$PDK_ROOT`; Python 3 with numpy, pytest and matplotlib.
 
 | folder | what |
 |---|---|
-| `cells/` | bias, dco, tdc, retime, counter, ckbuf, div2iq, outbuf; `pll_analog.spice` wires them; `dco_therm`, the rebuilt DCO, not wired yet |
+| `cells/` | bias, dco_therm, tdc, retime, counter, ckbuf, div2iq, outbuf; `pll_analog.spice` wires them |
 | `rtl/` | `pll_logic` and its modules: regs, seq, tdc_decode, tdc_norm, phase_det, pi_filter, loop_gain, udiv, coarse_loop, lock_det |
 | `model/` | the loop model: real-number SystemVerilog DCO, TDC, retime and counter with the harness around the RTL, the fit (`fit.py`), the block runs, the linear loop (`loop_linear.py`), the noise budget (`noise_budget.py`), the spur estimate (`spur.py`); `model/tb/` the logic's bench around the model |
 | `benches/` | command benches and their measuring scripts; `benches/loop/` the closed loop (the two-run route, the stimulus and d_cosim wrapper, the stand-ins fitted at the corner); `benches/spur/` the spur run's configuration; `benches/dcotherm/` the rebuilt DCO's range configuration |

@@ -300,6 +300,17 @@ ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate.
     before its first code change, B's pre-runs side by side: met at every
     corner (CI of ad9393e: 10.99 / 17.97 / 4.10 %): in place.
 
+33. **make loop-full on the rebuilt DCO** (commit 10b94e0, three corners side
+    by side beside other runs): ss_hot locked at cycle 18 of 50 and held (one
+    band step; e after lock within 0.055 cycle, window 0.190; phase drift
+    0.030; 1.20022 GHz at the end; 3 688 s of ngspice). tt did not start: the
+    operating point of its pre-run deck (run B's deck at band 39, fine 282)
+    failed gmin and source stepping, and ngspice's transient operating point
+    ran 55 minutes without an end; the same deck at band 40, fine 368 (run B of
+    the loop bench at tt) converged. ff_cold ran about 140 s of ngspice a REF
+    cycle and was stopped at cycle 14 of 50, no lock shown yet, so that the CI
+    could run alone. Open (pending loop-full-lock).
+
 ## Hand-over of count and fraction
 
 Runs of the `handover` bench (TDC, retime and counter, REF over one ckv period
@@ -426,6 +437,22 @@ named.
     1 482 / 1 464 / 1 952 s a corner against 2 158 / 2 016 / 2 701, no row
     moved between pass and fail. A fine-write hold of 35 ns biased tau_set at
     ss_hot (12.09 -> 15.41 ns): kept at 60 ns.
+19. **Tracking on the rebuilt bank** (model bench on 10b94e0's tree, the
+    coarse loop with one learned step a region of 32 bands): track_fine
+    20.28 % at the three corners; track_lock held at tt and ff_cold, one lock
+    fall at ss_hot (FCW 24); the residual at a band step 0.395 / 1.618 MHz at
+    tt (FCW 12 / 24), 0.776 / 2.188 at ss_hot, 0.345 / 0.894 at ff_cold,
+    against 6.8 to 10.6 with the binary bank. Cause of the rest: near the
+    bank's top a unit's step in LSB changes by tens of percent within a region
+    (the relative step is one unit over the whole load, 170 fF + n x 11.9 fF
+    at tt), and one learned step a region predicts its mean. Fix direction: a
+    step scaled by the bank's curve within the region. Not built.
+20. **Block runs of the model bench on the rebuilt DCO**: one run a code (a
+    code after a write settles over tens of ns, failure notes, rebuilt DCO,
+    11) at 80 steps a guessed period (at 44, one cycle's period scattered
+    1 500 ppm and band 100 read 6 LSB low), the hand-over sweep in 4 steps
+    (16 steps moved lock_time 4.06 -> 3.98 us and no other row): 406 to 496 s
+    of ngspice a corner, and the reference spur's runs 120 to 142 s.
 32. **The lock window sat at the settled loop's own wander at ss_hot** (notes
     28 to 30; design review T11): 2 tau/T is 0.127 cycle there, and a settled
     loop reads e at -0.137 (2.2 TDC steps) for tens of cycles. Fix (commit
@@ -508,6 +535,43 @@ is not in the loop yet. Range figures are `make dco-therm-range` (schematic).
    0.6645 under hsa), 4 to 6 s of ngspice against 185 to 300 s. The range
    bench's 12-ns decks read the ring before it settles (band 0 fine 1023:
    2.332 GHz 5 ns after the kick, 2.310 from 20 ns on).
+
+9. **Fine gain above its row** (dco bench, tt / ss_hot / ff_cold): 144 to
+   170, 135 to 199 and 146 to 169 ppm/LSB against 87.5 to 162.5; LSB at
+   1.2 GHz 205 / 239 / 200 kHz against 200. Fix: the DAC cells' diode 278 ->
+   370 units (0.27 uA a unit): 112 to 132, 106 to 154, 114 to 132 ppm/LSB;
+   159 / 185 / 156 kHz; DAC DNL 0.206 to 0.425 LSB in 20 samples (dac bench).
+10. **ckv's edges time the period poorly**: at 40 steps a cycle a slow band's
+   ckv edge gets one or two time points (2 700 ppm cycle to cycle at band
+   254). Fix: periods on the ring node at vdd/3 (170 ppm), duty on ckv.
+11. **Fine-write settling**: a 512-LSB write overshoots by about a third of
+   the step and settles to one LSB in 221 / 241 / 189 ns (tt, ss_hot,
+   ff_cold): the cells' gate line, about 70 pF of unit gates, recovers with a
+   time constant of about 45 ns. The sweeps hold one fine code a run; band
+   writes settle to one LSB in 8 ns.
+12. **Table between measured bands** (model bench): the period is not linear
+   in the bank's capacitance near band 0 (the chord misses band 8 by 24 to 34
+   LSB at tt). A spline of period in C through every 16th band: 0.93, -10.0
+   and 0.32 LSB at band 8 (tt, ss_hot, ff_cold), within 0.7 at bands 100 and
+   247. Open at ss_hot's top.
+13. **Code-update kick** (dac bench, a written DCO against one held at the old
+   code): a write makes the ring run fast for about 10 ns whatever its sign;
+   at the segment carry 527 <-> 528 the phase moves -25.2 and -22.2 ps (tt),
+   within a segment -3.3 and -1.6 ps; about 1.6 ps a unit switched on. Cause:
+   an off cell's drain charges to vdd through its unit and dumps onto vr when
+   its switch closes. The tone at f_ref of a 1-LSB toggle across a carry is
+   -30.8 dBc: ref_spur misses on it (-29.7 / -28.8 / -29.9 dBc with the other
+   blocks' load). Fix direction: steer an off cell to a node held at vr (as
+   the binary DAC's attempt, reference spur, note 6). Not built.
+14. **Run B's DCO crept after its start** (loop bench, tt, on 10b94e0's
+   parent tree): +0.3 % from 2 to 50 ns at a fixed code, B's start 1 711 ppm
+   off and one count error. Cause: the logic's bridges start low, so the
+   operating point saw every code line low (all bank rows on, the DAC's rows
+   off); at time 0 the lines moved, and the bank's vlo and the DAC's gate line
+   recovered over 100 ns. Fix: lines still in the run from sources at their
+   level, moving lines held at the preset's level in the operating point
+   (.ic): the pre-run's DCO settles within 10 ns (1.2016 GHz at 10 ns, 1.2000
+   from 30 ns on). The same start stood behind the old bank's creep in run B.
 
 ## Sign-off and CI
 
