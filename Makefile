@@ -84,8 +84,8 @@ signoff: deps
 RUN ?= build/signoff/pll/spec
 plots: deps
 	$(PYTHON) benches/plot_tuning.py $(RUN)/dco/tt docs/dco_tuning_tt.png
-	$(PYTHON) benches/loop/plot_lock.py build/loop-full/tt/spec/loop/tt docs/lock_transient_tt.png \
-	  "lock transient of the whole transistor loop (make loop-full), tt, schematic"
+	$(PYTHON) benches/loop/plot_lock.py build/loop-full/ss_hot/spec/loop/ss_hot docs/lock_transient_ss_hot.png \
+	  "lock transient of the whole transistor loop (make loop-full), ss_hot, schematic"
 
 clean:
 	rm -rf build

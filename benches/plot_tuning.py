@@ -1,7 +1,7 @@
 """Plots the DCO's tuning (frequency against band at each swept fine code) from the dco
 bench's dco_table.csv into docs/dco_tuning_tt.png; the title names the run.
 
-    python3 benches/plot_tuning.py RUN_FOLDER [OUT.png]
+    python3 benches/plot_tuning.py RUN_FOLDER [OUT.png [RUN_NAME]]
 
 RUN_FOLDER is the dco bench's folder at tt (it holds dco_table.csv).
 """
@@ -44,6 +44,7 @@ def main(argv):
         return 2
     run = Path(argv[1])
     png = Path(argv[2]) if len(argv) > 2 else Path(__file__).resolve().parents[1] / "docs/dco_tuning_tt.png"
+    name = argv[3] if len(argv) > 3 else str(run)
     bands, f = read_table(run / "dco_table.csv")
     import matplotlib
     matplotlib.use("Agg")
@@ -57,7 +58,7 @@ def main(argv):
     ax.set_xlim(0, 255)
     ax.grid(alpha=0.3)
     ax.legend()
-    ax.set_title(f"DCO tuning, schematic, tt\nrun: {run}", fontsize=9)
+    ax.set_title(f"DCO tuning, schematic, tt\nrun: {name}", fontsize=9)
     fig.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png, dpi=110)

@@ -212,7 +212,7 @@ section and number.
      - high
      - Fully thermometric bank: 255 unit cells, every step one unit.
      - dac bench bank_dnl <= 0.06 step in 20 samples and at every corner; track_lock, track_fine on the worst sample.
-     - Built: the rebuilt DCO (cells/dco_therm.spice) is in every bench (commit 10b94e0), through a compact view for transients (failure notes, rebuilt DCO, 8); bank DNL 0.013 to 0.057 step in 20 samples, 0.012 at tt (dac bench); the coarse loop lost its carry levels. Model on it: track_fine 20.28 % at every corner; track_lock held at tt and ff_cold, one fall at ss_hot (loop model, 19; pending track_lock).
+     - Built: the rebuilt DCO (cells/dco_therm.spice) is in every bench (commit 10b94e0), through a compact view for transients (failure notes, rebuilt DCO, 8); bank DNL 0.013 to 0.057 step in 20 samples, 0.012 at tt (dac bench); the coarse loop lost its carry levels. Model on it (CI of d4d42ba): track_fine 20.28 % at every corner; track_lock held at tt and ff_cold, one fall at ss_hot (loop model, 19; pending track_lock).
    * - T2 the bank's slow end misses at ff and 125 C
      - Band 255 at fine 30 % runs 625 MHz; at FCW 12 fine falls to 58.
      - high
@@ -224,7 +224,7 @@ section and number.
      - medium
      - A DC path for every plate node in both states; no rshunt.
      - dco_table_code within 1 LSB 200 ns after a band write.
-     - Built: every plate has a DC path; no rshunt in any deck; dco_table_code 0.41 / 0.23 / 0.27 LSB at tt / ss_hot / ff_cold 200 ns after the ring's start (dco bench on 10b94e0's tree). Run B's start creep came from the bench's operating point, with the code lines low (failure notes, rebuilt DCO, 14): mended in the loop decks.
+     - Built: every plate has a DC path; no rshunt in any deck; dco_table_code 0.41 / 0.23 / 0.27 LSB at tt / ss_hot / ff_cold 200 ns after the ring's start (CI of d4d42ba). Run B's start creep came from the bench's operating point, with the code lines low (failure notes, rebuilt DCO, 14): mended in the loop decks.
    * - T4 decoded lines registered after the code
      - A write reaches the DCO a cycle later: the S12 failure returns and the loop delay grows.
      - high
@@ -236,19 +236,19 @@ section and number.
      - medium
      - Sized for a pass probability >= 0.99 in 20 samples.
      - dac bench DNL in 20 samples.
-     - Built: 63 cells of 16 one-by-five-um units and four binary bits; with the cells' diode at 370 units (fine gain 112 to 154 ppm/LSB), DAC DNL 0.206 to 0.425 LSB in 20 samples at tt (dac bench).
+     - Built: 63 cells of 16 one-by-five-um units and four binary bits; with the cells' diode at 370 units (fine gain 112 to 154 ppm/LSB), DAC DNL 0.206 to 0.425 LSB in 20 samples at tt (dac bench, CI of d4d42ba).
    * - T6 the fine DAC's carry kick sets the reference spur
      - +-1 LSB at the 512 carry moves the phase by about 85 ps: -19 dBc against -35.
      - high
      - Segmented DAC; a same-sign kick <= 2.5 ps; the f_ref/2 tone printed.
      - dac bench; make spur at three corners; ref_spur.
-     - Measured, not met: the dac bench's kick 23.7 / 27.6 / 21.9 ps at a segment carry (an off cell's drain dumps onto vr when its switch closes; failure notes, rebuilt DCO, 13); ref_spur -29.7 / -28.8 / -29.9 dBc from the model bench's spur runs. Pending dac_kick and ref_spur; steering not built.
+     - Measured, not met: the dac bench's kick 23.7 / 27.6 / 21.9 ps at a segment carry (an off cell's drain dumps onto vr when its switch closes; failure notes, rebuilt DCO, 13); ref_spur -29.7 / -28.8 / -29.9 dBc from the model bench's spur runs (CI of d4d42ba). Pending dac_kick and ref_spur; steering not built.
    * - T7 the unit-cell bank multiplies the DCO's simulation cost
      - A settled sweep of every band would take hours a corner.
      - medium
      - dco bench steps one unit at a time; the settled sweep a recorded make target.
      - Each bench's printed time; CI's time.
-     - Built: the compact view merges still units by line level (4 to 6 s of ngspice a run at one code against 185 to 300 s for the whole cell); the dco bench steps one unit at a time across every row carry (300 to 450 s of ngspice a corner on 10b94e0's tree).
+     - Built: the compact view merges still units by line level (4 to 6 s of ngspice a run at one code against 185 to 300 s for the whole cell); the dco bench steps one unit at a time across every row carry (352 to 466 s of ngspice a corner in the CI of d4d42ba).
    * - T8 the model compared from another starting point
      - A's step falls inside the gear, B starts up to 955 ppm off: 20.9 % at tt, 29.6 % at ss_hot.
      - high
@@ -266,7 +266,7 @@ section and number.
      - medium
      - Every fault in CI, on its shortest bench; the model bench within 8 minutes.
      - .ci/run prints the faults caught.
-     - Built: every fault runs in CI on a short bench: retime (retime bench), logic (logic bench), bank row (dac bench's bank_dnl_corners, one .ac a corner), fine DAC row (model bench's lock_time). The model bench takes 406 to 496 s of ngspice a corner for its block runs and 120 to 142 s for the spur (pending model).
+     - Built: every fault runs in CI on a short bench: retime (retime bench), logic (logic bench), bank row (dac bench's bank_dnl_corners, one .ac a corner), fine DAC row (model bench's lock_time). The model bench took 586 to 674 s of ngspice a corner with the spur in the CI of d4d42ba (pending model).
    * - T11 the lock window is the loop's own wander at ss_hot
      - Window 0.126 cycle, two TDC steps; a settled loop reads e down to -0.137.
      - high
@@ -284,7 +284,7 @@ section and number.
      - high
      - At most 12 000 s, a budget a bench.
      - tools/cpu.py's sum in CI.
-     - Open (pending ci-time): 16 028 s in the clean-clone CI of a344fba (39 min 26 s on 8 cores); the hand-over bench cut from 1 830 to 1 110 s alone; the rebuilt DCO's cost (failure notes, rebuilt DCO, 1) keeps it out of the loop's benches.
+     - Open (pending ci-time): 16 466 s in the clean-clone CI of d4d42ba (40 min 15 s on 8 cores): the rebuilt DCO now runs in every bench through its compact view; the loop 6 828, the model with the spur 1 879, the faults 2 247.
    * - U2 faults rerun whole long benches
      - The band-group fault reruns the dco sweep (1 308 s), the fine-DAC fault the model bench (1 660 s).
      - medium
@@ -296,13 +296,13 @@ section and number.
      - medium
      - About three times each bench's time in a clean run.
      - Time-outs against the run's bench times.
-     - Open: in CI every bench starts at once and its runs queue, so a time-out holds its wait too: the dac bench timed out at 20 minutes before its runs started (CI of c4c36ad) and holds 60, the hand-over bench (ended 27 minutes in) 60; the others keep 115 and 170.
+     - Open: in the CI of d4d42ba every bench ended 20 to 33 minutes after the start (they queue from the start); time-outs are 30 (model), 60 (dco, dac, hand-over), 115 and 170 (loop); the model's is 1.5 times its time there.
    * - U4 CI's time recorded from loaded machines
      - 33 000 to 38 000 s and 90 to 105 minutes beside a stray run.
      - low
      - Record a clean-clone run.
      - The README's CI line names its run.
-     - Built: the README's CI line is the clean-clone CI of a344fba on this machine, nothing else running: 39 min 26 s, 16 028 s of ngspice.
+     - Built: the README's CI line is the clean-clone CI of d4d42ba on this machine, nothing else running: 40 min 15 s, 16 466 s of ngspice.
    * - U5 the noise budget's optimum is the brick-wall case only
      - The note said the paper was not reachable; the ideal loop's minimum jitter is below the paper's.
      - low
@@ -314,7 +314,7 @@ section and number.
      - medium
      - make loop-full at the three corners on the rebuilt DCO.
      - Its records.
-     - make loop-full at ff_cold rerun on cells/dco.spice (README); the rebuilt DCO is not in the loop.
+     - make loop-full on the rebuilt DCO (10b94e0): ss_hot locked at cycle 18 of 50 and held; tt's pre-run reached no operating point; ff_cold stopped at cycle 14 for the CI (failure notes, closed loop, 33; pending loop-full-lock).
    * - U7 run B's first correction is a sign check
      - At ss_hot B's phase error falls 0.318 to 0.295 cycle in 8 cycles, the creep of floating plates.
      - medium
@@ -326,7 +326,7 @@ section and number.
      - low
      - Every record from one clean-clone CI run, which it names.
      - The records read against that run.
-     - Partly: the README's results table is rewritten from the CI of a344fba; this table's older rows and the failure notes still cite the runs that made them.
+     - Partly: the README's results table, the pending list and the rows T1 to T7, T10 and U1 to U8 are rewritten from the CI of d4d42ba and the runs they name; older rows and notes cite the runs that made them.
    * - Case 1: start check passes while the bias rises
      - Early counts on a ramping DCO end the search mid-bank with no failure flagged.
      - high

@@ -60,11 +60,12 @@ logic is in `rtl/`, one module a file.
 ## Results
 
 Unless a row says otherwise, every figure below comes from one run: the
-sign-off of `.ci/run` on a clean clone of commit a344fba on this machine,
-2026-12-22, with nothing else running (`signoff run signoff/pll.toml`; run
+sign-off of `.ci/run` on a clean clone of commit d4d42ba on this machine,
+2026-12-23, with nothing else running (`signoff run signoff/pll.toml`; run
 folders `build/signoff/pll/spec/BENCH/CORNER`).
 Block figures are **schematic** (transistor subcircuits with estimated wire
-loads; nothing is extracted, no block is drawn yet); the rows marked *model*
+loads; nothing is extracted, no block is drawn yet); transient benches run the
+DCO's compact view, the dac bench the whole cell; the rows marked *model*
 come from the loop model fitted to schematic block runs at the same corner; the
 closed-loop rows come from the two-run route (run A: the DCO as the corner's
 measured table and the counter fitted to its bench, TDC and retime on
@@ -76,84 +77,72 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | row (limit) | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|
 | lock_typical and lock_corners: loop.locked (= 1: A locks and holds, B counts right every cycle with a first correction of the right sign) | 1 | 1 | 1 | met |
-| run A: lock cycle (REF step +0.3 cycle at cycle 8; the run ends 5 cycles after lock) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) / largest e after lock, cycles (the logic's lock window) | 32 / 1 / 0.047 / 0.038 (0.049) / 0.055 (0.147) | 31 / 1 / 0.070 / 0.050 (0.064) / 0.117 (0.190) | 33 / 1 / 0.052 / 0.028 (0.039) / 0.074 (0.125) | met |
-| run B: count errors / first correction right / start frequency error from one pre-run of B's own deck and the table's curve, ppm (LSB; one LSB aimed at) | 0 / 1 / -179 (-1.18) | 0 / 1 / -112 (-0.90) | 0 / 1 / -52 (-0.37) | met; start at tt pending |
-| lock_time, *model*: cold start to lock, worst FCW 12 to 24 (<= 5 us) | 3.90 (FCW 15) | 3.94 (FCW 15) | 4.02 (FCW 16) | met |
-| bandwidth, *model*: -3 dB of the closed-loop phase transfer (the linear loop as built fitted to the RTL loop's steps), FCW 12 and 24 (1 to 3 MHz) | 1.490, 2.043 | 1.689, 1.516 | 1.623, 1.718 | met |
-| track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 0 | 0 | 0 | pending |
-| track_fine, *model*: fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.3; frozen 50 | 22.7; frozen 50 | 43.9; frozen 50 | pending (ff_cold) |
-| model assertions (project row): pole radius (<= 0.95, delay 3 cycles as built) / step inside 1/e within 25 cycles / ramp residual at band steps (<= 1.5 MHz) | 0.9455 / 10 to 11 / 7.2 MHz | 0.9455 / 9 to 11 / 10.6 MHz | 0.9455 / 10 to 11 / 6.8 MHz | pending (residual) |
+| run A: lock cycle (REF step +0.3 cycle at cycle 8; the run ends 5 cycles after lock) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) / largest e after lock, cycles (the logic's lock window) | 32 / 1 / 0.071 / 0.040 (0.049) / 0.106 (0.147) | 32 / 1 / 0.083 / 0.052 (0.064) / 0.117 (0.190) | 33 / 1 / 0.038 / 0.029 (0.039) / 0.074 (0.125) | met |
+| run B: count errors / first correction right / start frequency error from one pre-run of B's own deck and the table's curve, ppm (LSB) | 0 / 1 / -88 (-0.66) | 0 / 1 / -59 (-0.39) | 0 / 1 / +30 (+0.25) | met |
+| model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state, rms difference over the step (<= 20 %) | 7.20 (A; B 3.60) | 13.72 (A; B 11.51) | 4.08 (A; B 3.42) | met |
+| lock_time, *model*: cold start to lock, worst FCW 12 to 24 (<= 5 us) | 4.08 | 3.92 | 3.88 | met |
+| bandwidth, *model*: -3 dB of the closed-loop phase transfer, FCW 12 and 24 (1 to 3 MHz) | 1.662, 1.569 | 1.563, 1.493 | 1.662, 1.608 | met |
+| track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 1 | 0 (one fall at FCW 24) | 1 | pending (ss_hot) |
+| track_fine, *model*: fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.28; frozen 50 | 20.28; frozen 50 | 20.28; frozen 50 | met |
+| model assertions (project row): misses; the ramp residual at band steps (<= 1.5 MHz), FCW 12 / 24 | 1; 0.395 / 1.618 MHz | 1; 0.776 / 2.188 MHz | 0; 0.345 / 0.894 MHz | pending (residual) |
 | noise_budget_case, *model*: published case (3.15 to 3.17 MHz) | 3.162 | | | met |
-| ref_spur, *model* from a transistor run (`make spur`, outside CI; run `benches/spur/spur.toml` at tt on commit a5ff33f) (<= -35 dBc) | -19.1 (f_ref/2 tone -43.9) | | | pending |
+| ref_spur, *model* from the spur runs inside the model bench (four bias + DCO pairs, the TDC's and retime's load) (<= -35 dBc); f_ref/2 tone | -29.70; -48.13 | -28.77; -46.54 | -29.88; -48.09 | pending |
+| dac_kick (project row): the DCO's phase after a +1 and a -1 LSB write, same sign, at a segment carry (<= 2.5 ps); tone at f_ref of a toggle across it | 23.70 ps; -30.77 dBc | 27.61; -29.41 | 21.94; -31.34 | pending |
 | random_jitter | not printed: the DCO's device noise comes with the drawn DCO | | | pending |
-| model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state (writes, starts, e at cycle 0, step cycle; B's start frequency), rms difference over the step (<= 20 %) | 7.12 (B; A 5.34) | 15.53 (B; A 10.13) | 5.19 (A; B 1.91) | met |
-| dco_fmin / dco_fmax (<= 0.6 / >= 1.2 GHz) | 0.388 / 2.349 | 0.313 / 2.055 | 0.506 / 2.714 | met |
-| dco_band_step (<= 0.5; project row <= 0.25) / non-monotonic steps (project row 0) | 0.146 / 0 | 0.185 / 2 | 0.136 / 0 | pending (ss_hot monotonic) |
-| bank carries (band 2^k - 1 to 2^k at fine 0 and 1023) that do not lower f (project row 0); bank bench, runs of this tree in a copy | 0 | 2 (into bands 8 and 32 at fine 1023: +0.364, +0.119 %) | 0 | pending (ss_hot) |
-| dco_duty (46 to 54 %), settled sweep | 48.7 to 49.8 | 49.7 to 50.8 | 47.6 to 48.7 | met |
-| DCO table's code for 1.2 GHz against its target (project row <= 1 LSB) / drift after the start, ppm | 1.73 / 843 | 4.52 / 1650 | 1.17 / 573 | pending |
-| DCO settling to 1 LSB after a 512-LSB fine write / a band write, ns | 45.1 / 11.1 | 47.2 / 26.0 | 43.3 / 7.6 | printed |
-| fine gain, ppm/LSB (87.5 to 162.5) / LSB at 1.2 GHz (<= 200 kHz) | 134 to 148 / 175 | 109 to 139 / 167 | 138 to 151 / 178 | met |
+| dco_fmin / dco_fmax (<= 0.6 / >= 1.2 GHz) | 0.319 / 2.235 | 0.267 / 1.997 | 0.413 / 2.589 | met |
+| dco window: fastest band at fine 75 % (>= 2.1 GHz: 1.26 over the extraction factor 0.6, taken until measured) / the least at -40 and 125 C, 1.71 and 1.89 V / slowest band at fine 25 % (<= 0.57 GHz) / the greatest at those points | 2.176 / 2.022 / 0.331 / 0.383 | 1.948 / 1.739 / 0.277 / 0.286 | 2.520 / 2.407 / 0.429 / 0.525 | pending (fast end) |
+| dco_band_step (<= 0.5; project row <= 0.25) / non-monotonic steps (project row 0) | 0.133 / 0 | 0.098 / 0 | 0.134 / 0 | met |
+| dco_duty (46 to 54 %) | 48.6 to 50.2 | 49.7 to 51.4 | 47.3 to 49.1 | met |
+| fine gain, ppm/LSB (87.5 to 162.5) / incremental gain over 30 to 70 %, deviation (<= 10 %) / LSB at 1.2 GHz (<= 200 kHz) | 112 to 132 / 0.94 / 159 | 106 to 154 / 0.52 / 185 | 114 to 132 / 0.97 / 156 | met |
+| headroom vdd - vr at band 0, fine 1023 (>= 0.35 V) / supply pushing at 1.2 GHz, MHz/V (printed) / DCO power at 1.2 GHz (<= 5.5 mW) | 0.595 / 254 / 3.66 | 0.389 / 96 / 3.62 | 0.769 / 310 / 3.89 | met |
+| DCO table's code for 1.2 and 0.6 GHz, run alone and measured 200 ns after the start (<= 1 LSB) / settling to 1 LSB after a 512-LSB fine write / a band write, ns | 0.41 / 221 / 6.6 | 0.23 / 241 / 8.0 | 0.27 / 189 / 0 | met |
+| dac bench: fine-DAC DNL, DAC alone (<= 0.5 LSB) / bank DNL, bank alone from .ac (<= 0.06 step); tt also in 20 mismatch samples | 0.000 / 0.012; 20 samples: 0.206 to 0.425 / 0.013 to 0.057 | 0.000 / 0.008 | 0.000 / 0.015 | met |
 | iq_spacing at 600 MHz, input duty 46 and 54 % (85 to 95 deg); 20 mismatch runs at tt: 89.47 to 91.59 | 90.37 to 90.41 | 90.55 to 90.61 | 89.99 to 90.31 | met |
 | iq_duty (47 to 53 %); mismatch runs at tt: 48.60 to 49.21 | 48.87 to 48.89 | 50.51 to 50.53 | 48.39 to 48.42 | met |
-| power_typ at 1.2 GHz, outputs into 200 fF (<= 22 mW): analog 7.59 + logic 4.82 (OpenSTA, stated activity; the logic's 48 code-line registers in) | 12.41 | | | met |
+| power_typ at 1.2 GHz, outputs into 200 fF (<= 22 mW): analog 9.28 + logic 4.60 (OpenSTA, stated activity) | 13.88 | | | met |
 | TDC stage delay (29 to 60 ps) / decode error (<= 1 stage) / power (<= 1.5 mW) | 40.4 / 0.78 / 1.00 | 52.1 / 0.51 / 0.95 | 32.3 / 0.58 / 1.08 | met |
 | hand-over: count boundary less the TDC's zero (project row within 0.25 T) / largest step error of count + fraction (project row <= 1.5 stages) | +0.016 T / 21.1 | -0.016 T / 15.6 | +0.015 T / 26.1 | pending (step) |
 | counter: count errors / highest frequency counted right over 1.25 x the corner's DCO top (>= 1) | 0 / 1.10 | 0 / 1.05 | 0 / 1.10 | met |
 | retime capture phase: REF phase at which CKR moves to the next ckv edge, against ckv's rise (project row within 0.25 T); retime bench, runs of this tree in a copy | -0.093 T | -0.138 T | -0.092 T | met |
 | ckbuf: CK duty for input 46 / 54 % (49 to 51 %), skew (<= 2 ps) | 50.09 / 50.15, 0.87 | 50.03 / 50.15, 1.66 | 50.13 / 50.32, 1.69 | met |
 | outbuf: edge into 200 fF (<= 150 ps); I-to-Q mismatch 3 sigma of 20 samples, rising / falling (<= 4 ps) | 95; 5.44 / 3.72 | 110 | 81 | pending (rising) |
-| bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) / DCO start to 1 % | 0.133 / 0.151 / 130 ns | 0.133 / 0.153 / 134 ns | 0.130 / 0.161 / 124 ns | met |
+| bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) / ib_dco, ib_dac (40 to 65, 8 to 13 uA) | 0.127 / 0.150 / 51.4, 10.26 | 0.131 / 0.152 / 55.1, 10.99 | 0.121 / 0.161 / 51.9, 10.37 | met |
 | logic: unknown outputs after the reset test (0) / plant-bench failures not listed (0) / bench around the model, failures (0) | 0 / 0 / 2 | | | pending (bench around the model) |
-| logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.315 / 0.142 | | | met |
-| rebuilt DCO (`cells/dco_therm.spice`, not in the loop yet), dac bench: fine-DAC DNL, DAC alone (<= 0.5 LSB) / bank DNL, bank alone from .ac (<= 0.06 step); tt also in 20 mismatch samples | 0.000 / 0.012; 20 samples: 0.184 to 0.377 / 0.013 to 0.057 | 0.000 / 0.008 | 0.000 / 0.015 | met |
-| rebuilt DCO, `make dco-therm-range` on commit 54d0ecd (outside CI): fastest band at fine 75 % at ss, 1.71 V, -40 and 125 C (>= 2.1 GHz with the extraction factor 0.6 taken until measured) / slowest band at fine 25 % at ff, 1.71 and 1.89 V, -40 and 125 C (<= 0.57 GHz) / headroom vdd - vr (>= 0.35 V at ss_hot) / band step over fine range at band 0 | 2.242 GHz at band 0; 0.57 V; 0.10 | 1.804 (-40 C), 1.996 (125 C); 0.366 V | 0.532 at most | pending (fast end) |
+| logic timing, mapped netlist, ss_100C_1v60 and ff_n40C_1v95, 5 % derate: setup (>= 2 ns) / hold (>= 0) | 2.332 / 0.142 | | | met |
 | flow rows (routed logic) | not built | | | pending |
 
 ![DCO tuning at tt](docs/dco_tuning_tt.png)
 
 **The whole transistor loop** (`make loop-full`, every block on transistors,
 started as run B is, the same checks; schematic; lock window of three TDC
-steps). **tt locked** on commit fd901c0 (50 cycles, beside a few DCO runs): lock at cycle 37,
-held to the end (one band step; e after lock within 0.090 cycle, window
-0.147; 24 edges in each of the last 16 cycles; phase drift 0.035 cycle; e
-against the waveform within 0.023 cycle; 1.20017 GHz at the end; 6 552 s of
-ngspice). **ss_hot locked** on commit 6a990f4 (90 cycles, beside a whole CI):
-lock at cycle 47, held to the end (two band steps; e after lock within 0.137
-cycle, window 0.190; phase drift 0.033; e against the waveform within 0.057,
-one TDC step 0.064; 1.19977 GHz; 8 006 s). ff_cold has not run to its end
-with this window (a run on commit b01d38b was stopped after 30 minutes, at REF
-cycle 19 of 50 with no lock shown yet, so that the CI could run alone; the window there is 1/8 cycle, as
-before). On commit 9b8dd5c it locked at cycle 34 of 42 (e after lock within 0.035 cycle, phase drift 0.019; 8 337 s),
-where tt and ss_hot showed no lock in 42 cycles with the window of two TDC
-steps (docs/failures.md, closed loop, notes 25, 28 to 30 and 32; pending
-`loop-full-lock`).
+steps), on the rebuilt DCO, commit 10b94e0, the three corners side by side
+beside other runs: **ss_hot locked** at cycle 18 of 50 and held to the end (one
+band step; e after lock within 0.055 cycle, window 0.190; 24 edges in each of
+the last 16 cycles; phase drift 0.030 cycle; e against the waveform within
+0.035 cycle; 1.20022 GHz at the end; 3 688 s of ngspice). tt did not start:
+the operating point of its pre-run deck (band 39, fine 282) did not converge,
+and ngspice's transient operating point ran 55 minutes without an end.
+ff_cold was stopped at cycle 14 of 50, no lock shown yet, so that the CI could
+run alone (docs/failures.md, closed loop, 33; pending `loop-full-lock`).
 
-![lock transient of the whole transistor loop at tt (make loop-full, schematic, commit fd901c0)](docs/lock_transient_tt.png)
+![lock transient of the whole transistor loop at ss_hot (make loop-full, schematic, commit 10b94e0)](docs/lock_transient_ss_hot.png)
 
-**The rebuilt DCO** (`cells/dco_therm.spice`, schematic, a first cut that no
-loop, model, power or spur bench runs yet; docs/failures.md, rebuilt DCO).
-Bank: 255 units of a 2.4 x 2.4 um MIM and one 0.42 um switch, each under its
-own oai21 of the logic's row and column lines, so band n has exactly n units
-on; an off switch's gate sits at vlo, a replica level that leaves each off
-plate a few megohms to vss (no `rshunt`). Fine DAC: 63 cells of 16 units of
-1 x 5 um and four binary bits, the reference mirrored ten times so that the
-cells' gate line settles within 1 % 500 ns after pd falls. Ring: 2.8 times
-the width of `cells/dco.spice`'s on twice its current, against the load of
-the off units' junctions (about 0.65 fF each). Its figures are the two
-rebuilt-DCO rows above. It costs about 3 s of ngspice a ns of transient
-against 0.08 for `cells/dco.spice` (2 400 devices against 85), which is what
-keeps it out of the loop's benches for now (pending `dco-rebuild`).
+**The DCO's settled sweep** (`make dco-sweep`, every band at fine 0 and 1023,
+one run a bank row and fine code, compact view, schematic, at tt on the tree
+of commit d4d42ba): monotonic at every step, 0.3192 to 2.2336 GHz; the
+largest step differs from the mean of its neighbours by 0.187 at a run's
+boundary (band 143 to 144 at fine 1023), where two runs' start transients
+meet; 3 082 s of ngspice (outside CI).
 
-**CI's time.** The clean-clone `.ci/run` of a344fba on this machine (8 cores,
-shared/ beside it, an empty HOME, nothing else running) took 39 min 26 s: the
-spec check 30 minutes, the faults check 9, with 16 028 s of ngspice
-(`tools/cpu.py`): spec 13 076 (loop 6 270, model 1 800, dco 1 268, hand-over
-1 117, dac 709, iq 629, counter 506, tdc 426, the rest 351) and faults 2 953
-(the band-group fault reruns the dco bench, 1 403; the fine-DAC fault the
-model bench, 1 536). That is within the 45 minutes on 8 cores but over the
-12 000 s at which CI would fit its 120-minute cut on 2 cores (pending
-`ci-time`; docs/failures.md, sign-off and CI, and hand-over, 10).
+**CI's time.** The clean-clone `.ci/run` of d4d42ba on this machine (8 cores,
+shared/ beside it, an empty HOME, nothing else running) took 40 min 15 s: the
+spec check 33 minutes, the faults check 7, with 16 466 s of ngspice
+(`tools/cpu.py`): spec 14 219 (loop 6 828, model 1 879 with the reference
+spur, hand-over 1 245, dco 1 173, dac 1 024, iq 685, counter 599, tdc 517, the
+rest 269) and faults 2 247 (the bank fault reruns the dac bench, 352; the
+fine-DAC fault the model bench, 1 882). That is within the 45 minutes on 8
+cores but over the 12 000 s at which CI would fit its 120-minute cut on 2
+cores (pending `ci-time`).
 `.ci/run` starts every bench at once (`signoff run -j 128`),
 `benches/simgate.py` starts their ngspice runs one a core by priority, the
 tests run beside the sign-off, and no bench limits itself by seconds.
@@ -165,12 +154,12 @@ of `signoff/pll.toml` at the corners tt, ss_hot and ff_cold and holds each
 figure to the locked limits of the specification (`signoff/pll.limits.toml`,
 an exact copy of the locked file) and to the project's own rows. Its last line
 is the verdict: only **SIGNOFF PASS** is signed off. The project is not
-signed off. The clean-clone CI of a344fba on this machine ended **SIGNOFF
-OPEN**: the spec check was OPEN (55 of 69 items passed, every failure on the
+signed off. The clean-clone CI of d4d42ba on this machine ended **SIGNOFF
+OPEN**: the spec check was OPEN (60 of 73 items passed, every failure on the
 pending list, `signoff/pending`, which also holds every part not built yet),
 and the faults check passed, 4 of 4 planted faults caught (retime, logic,
-band group on the dco bench's band step, fine DAC on the model's lock_time;
-tests/faults/README.md).
+the bank's row on the dac bench's bank_dnl_corners, the fine DAC's row on the
+model's lock_time; tests/faults/README.md).
 
 ## Commands
 
