@@ -242,7 +242,7 @@ section and number.
      - high
      - Segmented DAC; a same-sign kick <= 2.5 ps; the f_ref/2 tone printed.
      - dac bench; make spur at three corners; ref_spur.
-     - Measured, not met: the dac bench's kick 23.7 / 27.6 / 21.9 ps at a segment carry (an off cell's drain dumps onto vr when its switch closes; failure notes, rebuilt DCO, 13); ref_spur -29.7 / -28.8 / -29.9 dBc from the model bench's spur runs (CI of d4d42ba). Pending dac_kick and ref_spur; steering not built.
+     - Measured, not met: the dac bench's kick 23.7 / 27.6 / 21.9 ps at a segment carry (an off cell's drain dumps onto vr when its switch closes; failure notes, rebuilt DCO, 13); ref_spur -29.7 / -28.8 / -29.9 dBc from the model bench's spur runs (CI of d4d42ba). Pending dac_kick and ref_spur. Steered DAC in a copy of the cell: 0.357 / 0.626 / 0.102 ps, spur -47.4 dBc at tt (failure notes, rebuilt DCO, 15), not in place.
    * - T7 the unit-cell bank multiplies the DCO's simulation cost
      - A settled sweep of every band would take hours a corner.
      - medium

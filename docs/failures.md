@@ -563,6 +563,17 @@ is not in the loop yet. Range figures are `make dco-therm-range` (schematic).
    -30.8 dBc: ref_spur misses on it (-29.7 / -28.8 / -29.9 dBc with the other
    blocks' load). Fix direction: steer an off cell to a node held at vr (as
    the binary DAC's attempt, reference spur, note 6). Not built.
+15. **Attempt at dac_kick and ref_spur: the DAC steered** (a copy of the cell
+   outside the tree): each cell and bit gets a second switch, from its drain
+   to a node dmp, on when it is off (an inverter a cell), and a five-transistor
+   amplifier with a sink holds dmp at vr (about 6 uA of bias, 23 uA keep-alive;
+   the binary DAC's amplifier of reference spur, note 6). The dac bench's kick
+   at a segment carry 0.357 / 0.626 / 0.102 ps at tt / ss_hot / ff_cold (23.7
+   / 27.6 / 21.9 without), the toggle's tone at f_ref -67.3 / -62.3 / -78.0
+   dBc; the spur runs at tt -47.4 dBc (update -67.7, the other blocks -48.3).
+   Not in place: run B, the model and the whole sign-off have not run on it,
+   and run B's first correction at ss_hot went the wrong way with the binary
+   DAC's amplifier (reference spur, note 8).
 14. **Run B's DCO crept after its start** (loop bench, tt, on 10b94e0's
    parent tree): +0.3 % from 2 to 50 ns at a fixed code, B's start 1 711 ppm
    off and one count error. Cause: the logic's bridges start low, so the
