@@ -485,55 +485,6 @@ def line_pwl(bands, fines, vdd, edge=CODE_EDGE_S):
     return pwl, sorted(set(codes))
 
 
-def line_aliases(codes):
-    """{line: the first line with the same levels over a run's codes} for the code lines
-    that move in the run: lines that move together (every column line at a row carry)
-    can drive one merged group of units."""
-    seq = {n: tuple(dcoview.code_lines(b, f)[n] for b, f in codes) for n in LINE_NETS}
-    first, out = {}, {}
-    for n in LINE_NETS:
-        if len(set(seq[n])) > 1:
-            out[n] = first.setdefault(seq[n], n)
-    return out
-
-
-def compact_view(text, codes):
-    """dcoview.compact with the units on lines that move together merged as well (each
-    merged group driven by the first of those lines, line_aliases): the same circuit as
-    the cell, since those lines' levels are equal throughout the run (a carry run then
-    holds 17 instances, not 83). Returns (text, instances)."""
-    subs = dcoview.subckts(text)
-    alias = line_aliases(codes)
-    levels = dcoview.line_levels(codes)
-    top_ports, top_body = subs[dcoview.TOP]
-    out, count = {}, 0
-    for block, mid, leaf in ((dcoview.BANK, dcoview.ROW, dcoview.UNIT), (dcoview.FDAC, dcoview.DACROW, dcoview.CELL)):
-        inst = [ln for ln in top_body if ln[0] in "xX" and dcoview.instance(ln)[2] == block]
-        if len(inst) != 1:
-            raise ValueError(f"{dcoview.TOP} holds {len(inst)} instances of {block}")
-        _, nodes, _, _ = dcoview.instance(inst[0])
-        ports = subs[block][0]
-        port_to_line = {p: n for p, n in zip(ports, nodes) if n in top_ports}
-        line_to_port = {n: p for p, n in port_to_line.items()}
-        cells, other = dcoview.leaves(subs, block, mid, leaf)
-        cells = [[line_to_port.get(alias.get(port_to_line.get(n), ""), n) for n in c] for c in cells]
-        groups = dcoview.merged(cells, leaf, port_to_line, levels)
-        out[block] = dcoview.compact_body(block, ports, other, groups, leaf) + dcoview.leaf_copies(
-            subs, leaf, {len(m) for m in groups.values()})
-        count += len(groups)
-    L, skip = [], None
-    for raw in text.splitlines():
-        s = raw.strip().lower()
-        if skip is None and s.startswith(".subckt") and s.split()[1] in (dcoview.BANK, dcoview.FDAC):
-            skip = raw.split()[1]
-            L += out[skip]
-            continue
-        if skip is not None:
-            if s.startswith(".ends"):
-                skip = None
-            continue
-        L.append(raw)
-    return "\n".join(L) + "\n", count
 
 
 def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, meters=False, drivers=True,
@@ -552,8 +503,9 @@ def deck(header, netlist, kit, vdd, bands, fines, pd, tran, save, kick=True, met
         raise ValueError(f"drivers must be True, False or 'fine_written', not {drivers!r}")
     pwl, codes = line_pwl(bands, fines, vdd)
     if view is not None:
-        text, _ = compact_view(Path(netlist).read_text(), codes)
-        Path(view).write_text(f"* compact view of the rebuilt DCO over {len(codes)} codes (dcolib.compact_view)\n" + text)
+        text, _ = dcoview.compact(Path(netlist).read_text(), codes, alias=True)
+        Path(view).write_text(f"* compact view of the rebuilt DCO over {len(codes)} codes, written by benches/dcoview.py\n"
+                              + text)
         netlist = str(view)
     L = [f"* {title}: bias and dco on transistors, codes through kit buffers",
          f'.include "{header}"', f'.include "{netlist}"', f'.include "{kit}"',
@@ -832,93 +784,6 @@ def check_code(band, fine, out, tag="dco_check", temp=None, klu=False):
     pl, duty, ta, tb = ring_period_duty(t, v, ring, vdd, CHECK_LATE_S, CHECK_CYCLES // 2)
     return {"f_hz": float(1 / pl), "duty": float(duty), "p_w": float(mean_power(t, cols[:, 1], vdd, ta, tb)),
             "f_early_hz": float(1 / pe), "drift_ppm": float(1e6 * (pe / pl - 1))}
-
-
-def code_step(out, band, fine=256, bit=9, seg_s=60e-9, temp=None, steps=100, smooth=8,
-              final_s=15e-9, tag="dco_step", klu=False):
-    """Settling after code writes, through kit buffers (the held fine inputs through
-    CODE_R; see deck), in one run: the ring starts (kick) at (band, fine) and holds
-    START_S + seg_s; then fine bit `bit` rises (fine -> fine + 2^bit) and falls back,
-    band steps to band + 1 and back, each held seg_s (code_step_writes). The tolerance
-    is one fine LSB of the band, (f(fine + 2^bit) - f(fine)) / 2^bit.
-    Returns code_step_figures' dict (settle_fine_ns, settle_band_ns: the later of the
-    two directions, to one LSB; the same to TABLE_TOL; each step's settling; lsb_hz;
-    f_before) and the up step of fine as traces for a fit: t (s from the step, the
-    start of each whole cycle after it) and f (Hz, per cycle). klu: the deck uses KLU."""
-    if fine >> bit & 1:
-        raise ValueError(f"fine bit {bit} is already set in {fine}")
-    if not 0 <= band < BANDS - 1:
-        raise ValueError(f"band {band}: no band + 1")
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    header, netlist, vdd = corner_env(temp, out)
-    kit = kit_cells(out)
-    hi = fine | (1 << bit)
-    seq, t_end = code_step_writes(band, fine, bit, seg_s)
-    tmax = period_guess(band) / steps
-    wave = out / f"{tag}_wave.txt"
-    make = lambda tm, tight: deck(header, netlist, kit, vdd, [(t, b) for t, b, _ in seq],  # noqa: E731
-                                  [(t, f) for t, _, f in seq], [(0.0, 0)], (tm * 5, t_end, tm),
-                                  (str(wave), ["v(ckv)"]), drivers="fine_written", tight=tight, title="code step",
-                                  klu=klu, view=out / f"{tag}_dco.spice")
-    run_tran(make, tmax, out, tag)
-    t, cols = read_wave(wave, 1)
-    s, p = per_cycle(t, cols[:, 0], vdd / 2)
-    r = code_step_figures(s, p, [row[0] for row in seq[1:]] + [t_end], hi - fine, final_s, smooth)
-    up = (s >= seq[1][0]) & (s + p <= seq[2][0])
-    r.update({"t": (s[up] - seq[1][0]).tolist(), "f": (1.0 / p[up]).tolist()})
-    return r
-
-
-def code_step_writes(band, fine, bit=9, seg_s=60e-9):
-    """The writes of code_step: ([(t, band, fine)], t_end), the first at t = 0 (the kick),
-    fine up at START_S + seg_s, then fine down, band up and band down seg_s apart; the
-    run ends seg_s after the last. The band's settling to one LSB follows the bank's
-    creep: held 45 ns in place of 60, it read 4 ns shorter (tt)."""
-    if not seg_s > 0:
-        raise ValueError("segments must be positive")
-    hi = fine | (1 << bit)
-    t1 = START_S + seg_s
-    seq = [(0.0, band, fine), (t1, band, hi), (t1 + seg_s, band, fine),
-           (t1 + 2 * seg_s, band + 1, fine), (t1 + 3 * seg_s, band, fine)]
-    return seq, t1 + 4 * seg_s
-
-
-def code_step_figures(start, period, bounds, fine_delta, final_s=15e-9, smooth=8, t_first=START_S):
-    """Settling of the four writes of code_step from the run's cycles (per_cycle).
-    bounds: times of fine up, fine down, band up, band down and the end of the run;
-    fine_delta: the fine step in LSB. Each segment's final frequency is the mean over
-    its last final_s; one LSB = (f after fine up - f before) / fine_delta. Returns dict
-    settle_fine_ns, settle_band_ns (the later direction of each), steps [(name,
-    settle_ns, f_before, f_after)], lsb_hz, f_before (before fine up), and
-    settle_fine_table_ns, settle_band_table_ns: the same to TABLE_TOL (4-cycle means),
-    which a sweep's holds must cover."""
-    start = np.asarray(start, float)
-    period = np.asarray(period, float)
-    if len(bounds) != 5 or any(b1 <= b0 for b0, b1 in zip(bounds, bounds[1:])):
-        raise ValueError("need five increasing times: four writes and the end")
-    finals = []
-    for t_a, t_b in zip([t_first] + list(bounds[:-1]), bounds):
-        sel = (start >= t_b - final_s) & (start + period <= t_b)
-        if sel.sum() < smooth:
-            raise ValueError(f"{int(sel.sum())} cycles in the final window before {t_b * 1e9:.1f} ns")
-        finals.append(float(1.0 / period[sel].mean()))
-    lsb = (finals[1] - finals[0]) / fine_delta
-    if not lsb > 0:
-        raise ValueError(f"the fine step does not raise f ({finals[0]:.6g} -> {finals[1]:.6g} Hz)")
-    steps, table = [], []
-    for k, name in enumerate(("fine up", "fine down", "band up", "band down")):
-        try:
-            st, _ = settle_time(start, period, bounds[k], bounds[k + 1], lsb / finals[k + 1], final_s, smooth)
-        except ValueError as e:
-            raise ValueError(f"{name} at {bounds[k] * 1e9:.1f} ns: {e}") from None
-        steps.append((name, st * 1e9, finals[k], finals[k + 1]))
-        st_t, _ = settle_time(start, period, bounds[k], bounds[k + 1], TABLE_TOL, final_s, 4)
-        table.append(st_t * 1e9)
-    return {"settle_fine_ns": max(steps[0][1], steps[1][1]),
-            "settle_band_ns": max(steps[2][1], steps[3][1]),
-            "settle_fine_table_ns": max(table[:2]), "settle_band_table_ns": max(table[2:]),
-            "steps": steps, "lsb_hz": float(lsb), "f_before": finals[0]}
 
 
 def step_settling(start, period, bounds, fine_delta, names=("fine up", "band up", "band down"),

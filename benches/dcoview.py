@@ -113,6 +113,18 @@ def line_levels(codes):
     return lv
 
 
+def line_aliases(codes):
+    """{line: the first line with the same levels over a run's codes} for the code lines
+    that move in the run: lines that move together (every column line at a row carry)
+    can drive one merged group of units."""
+    seq = {n: tuple(code_lines(b, f)[n] for b, f in codes) for n in LINES}
+    first, out = {}, {}
+    for n in LINES:
+        if len(set(seq[n])) > 1:
+            out[n] = first.setdefault(seq[n], n)
+    return out
+
+
 def merged(cells, leaf, port_to_line, levels):
     """Groups of equal cells: inputs on still lines by level, on moving lines by name."""
     groups = {}
@@ -172,9 +184,12 @@ def compact_body(name, ports, other, groups, leaf):
     return L
 
 
-def compact(text, codes):
+def compact(text, codes, alias=False):
     """The netlist with the bank and the fine DAC of the rebuilt DCO replaced by their
-    compact view over the run's codes (a list of (band, fine)); the view's instance count."""
+    compact view over the run's codes (a list of (band, fine)); the view's instance count.
+    alias: units on lines that move together are merged as well, each group on the first
+    of those lines (line_aliases; their levels are equal throughout the run, so the
+    circuit is the same; a row-carry run then holds 17 instances, not 83)."""
     subs = subckts(text)
     for n in (TOP, BANK, ROW, UNIT, FDAC, DACROW, CELL):
         if n not in subs:
@@ -190,6 +205,10 @@ def compact(text, codes):
         ports = subs[block][0]
         port_to_line = {p: n for p, n in zip(ports, nodes) if n in top_ports}
         cells, other = leaves(subs, block, mid, leaf)
+        if alias:
+            to_port = {n: p for p, n in port_to_line.items()}
+            same = line_aliases(codes)
+            cells = [[to_port.get(same.get(port_to_line.get(n), ""), n) for n in c] for c in cells]
         groups = merged(cells, leaf, port_to_line, levels)
         out[block] = compact_body(block, ports, other, groups, leaf) + leaf_copies(
             subs, leaf, {len(m) for m in groups.values()})

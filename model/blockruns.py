@@ -126,7 +126,7 @@ def startup_run(out, band, fine, t_stop=400e-9):
 
 
 def fine_step_run(out, band, fine=256, bit=9, hold_s=45e-9, steps=100, pre_s=60e-9, tag="fine_step"):
-    """The fine write of dcolib.code_step alone: the ring from its kick at (band, fine),
+    """One fine write: the ring from its kick at (band, fine),
     codes through the kit buffers, held START_S + pre_s, then fine bit `bit` rises and holds
     hold_s; the largest time step a guessed period / steps. Returns step_trace's (t, f,
     f_before)."""

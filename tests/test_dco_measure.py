@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import bias  # noqa: E402
 import dcolib  # noqa: E402
+import dcoview  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -172,18 +173,6 @@ def test_line_pwl_changes_only():
         dcolib.line_pwl([(1e-9, 0)], [(0.0, 0)], 1.8)
 
 
-def test_code_step_writes():
-    seq, t_end = dcolib.code_step_writes(53, 256)
-    assert [(b, f) for _, b, f in seq] == [(53, 256), (53, 768), (53, 256), (54, 256), (53, 256)]
-    assert [round(t * 1e9) for t, _, _ in seq] == [0, 90, 150, 210, 270]     # as BOUNDS
-    assert round(t_end * 1e9) == 330
-    seq, _ = dcolib.code_step_writes(53, 0, 8, 40e-9)
-    assert seq[1][2] == 256 and round(seq[1][0] * 1e9) == 70
-    with pytest.raises(ValueError):
-        dcolib.code_step_writes(53, 256, 9, 0.0)
-
-
-# ---- bias start-up -------------------------------------------------------------
 def startup():
     return dcolib.read_wave(CASES / "dco_bias_startup.txt", 3)
 
@@ -262,9 +251,9 @@ def test_settle_time_not_settled_raises():
 
 
 @pytest.mark.parametrize("name,first_up", [("dco_cycles_steps.csv", 21.9), ("dco_cycles_steps_rev.csv", 40.7)])
-def test_code_step_figures_later_direction(name, first_up):
+def test_step_settling_later_direction(name, first_up):
     s, p = cycles(name)
-    r = dcolib.code_step_figures(s, p, BOUNDS, 512)
+    r = dcolib.step_settling(s, p, BOUNDS, 512, ("fine up", "fine down", "band up", "band down"))
     # one LSB = 0.0716 x 1.2 GHz / 512 = 168 kHz
     assert r["lsb_hz"] == pytest.approx(1.2e9 * 512 * 140e-6 / 512, rel=2e-3)
     # fine: 86 MHz to one LSB is tau ln(512); the tau-6 ns direction sets the figure
@@ -278,17 +267,6 @@ def test_code_step_figures_later_direction(name, first_up):
     assert r["settle_fine_table_ns"] == pytest.approx(6 * 5.45 + 1.2, abs=1.5)
     assert r["settle_band_table_ns"] == pytest.approx(2 * 4.20 + 1.7, abs=1.5)
     assert r["f_before"] == pytest.approx(1.2e9, rel=1e-6)
-
-
-def test_code_step_figures_bad_input_raises():
-    s, p = cycles("dco_cycles_steps.csv")
-    with pytest.raises(ValueError):                          # record ends before the last write settles
-        dcolib.code_step_figures(s[s < 280e-9], p[s < 280e-9], BOUNDS, 512)
-    with pytest.raises(ValueError):                          # times out of order
-        dcolib.code_step_figures(s, p, [90e-9, 210e-9, 150e-9, 270e-9, 330e-9], 512)
-    with pytest.raises(ValueError):                          # a fine step that lowers f: swapped sign
-        dcolib.code_step_figures(s, p, BOUNDS, -512)
-
 
 def test_startup_settle_known_answer():
     a = np.loadtxt(CASES / "dco_ramp_startup.csv", delimiter=",", skiprows=1)
@@ -514,14 +492,12 @@ def test_run_schedule_holds():
             dcolib.run_schedule(bad)
 
 
-def test_step_settling_matches_four_writes():
+def test_step_settling_four_and_three_writes():
     s, p = cycles("dco_cycles_steps.csv")
     names = ("fine up", "fine down", "band up", "band down")
     r = dcolib.step_settling(s, p, BOUNDS, 512, names)
-    old = dcolib.code_step_figures(s, p, BOUNDS, 512)
-    assert r["settle_fine_ns"] == pytest.approx(old["settle_fine_ns"])
-    assert r["settle_band_ns"] == pytest.approx(old["settle_band_ns"])
-    assert r["settle_band_table_ns"] == pytest.approx(old["settle_band_table_ns"])
+    assert r["settle_fine_ns"] == pytest.approx(40.7, abs=1.5)
+    assert r["settle_band_ns"] == pytest.approx(9.9 + 3.4, abs=1.5)
     assert r["lsb_hz"] == pytest.approx(1.2e9 * 140e-6, rel=2e-3)
     # three writes: band up alone (tau 1 ns, 143 LSB): tau ln(143) plus half the window
     r3 = dcolib.step_settling(s, p, BOUNDS[:4], 512, names[:3])
@@ -546,22 +522,22 @@ def test_step_settling_bad_input_raises():
 
 def test_line_aliases_merge_lines_that_move_together():
     # the carry 16 -> 15: rb0 and every column line move, all columns alike
-    a = dcolib.line_aliases([(16, 512), (15, 512)])
+    a = dcoview.line_aliases([(16, 512), (15, 512)])
     assert a["rb0"] == "rb0" and all(a[f"cb{j}"] == "cb0" for j in range(15))
     assert "rb1" not in a and "fr0" not in a                  # still lines are not aliased
     # columns 2 -> 3 -> 4: cb2 and cb3 move apart
-    b = dcolib.line_aliases([(130, 0), (131, 0), (132, 0)])
+    b = dcoview.line_aliases([(130, 0), (131, 0), (132, 0)])
     assert b == {"cb2": "cb2", "cb3": "cb3"}
     # fine 256 -> 768: fr2..fr5 alike
-    assert dcolib.line_aliases([(41, 256), (41, 768)]) == {f"fr{k}": "fr2" for k in range(2, 6)}
+    assert dcoview.line_aliases([(41, 256), (41, 768)]) == {f"fr{k}": "fr2" for k in range(2, 6)}
 
 
 def test_compact_view_of_the_cell():
     import dcoview
     text = (ROOT / "cells" / "dco_therm.spice").read_text()
-    still, n_still = dcolib.compact_view(text, [(0, 512)])
+    still, n_still = dcoview.compact(text, [(0, 512)], alias=True)
     assert n_still == dcoview.compact(text, [(0, 512)])[1]
-    carry, n_carry = dcolib.compact_view(text, [(16, 512), (15, 512)])
+    carry, n_carry = dcoview.compact(text, [(16, 512), (15, 512)], alias=True)
     assert n_carry < dcoview.compact(text, [(16, 512), (15, 512)])[1] / 3
     units = [ln.split() for ln in carry.splitlines() if ln.startswith("Xg") and "dco_therm_unit" in ln]
     count = lambda name: int(name.split("_x")[1]) if "_x" in name else 1   # noqa: E731

@@ -373,8 +373,9 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
     L.append(f"alogic [{' '.join(dins)} dref dckv dckr] [{' '.join(douts + auxs)}] logic")
     # the logic's outputs into the analog blocks: the table and behavioural DCOs read the
     # band and fine levels straight from the bridge; the transistor DCO takes the code lines
-    # that move in the run through kit buffers, and a still line from a source at its level
-    # (it drives decode gates only; the run fails if the logic moved it: view_check)
+    # that move in the run through kit buffers, and a still line from its level through a
+    # driver's resistance (it drives decode gates only; the run fails if the logic moved
+    # it: view_check)
     if kind in ("b", "full"):
         still = still_lines(codes)
         level = dcoview.code_lines(*codes[0])
@@ -383,7 +384,8 @@ def write_deck(path, *, kind, header, netlist, vvp, writes, hold_s, ncyc, step_k
         for n in outs:
             L.append(f"xbuf_{n} l{n} vss vss vdd vdd {n} sky130_fd_sc_hd__buf_2")
         for n in (n for n in LINE_PORTS if n in still):
-            L.append(f"vline_{n} {n} 0 {vdd * level[n]:g}")
+            L.append(f"vline_{n} sline_{n} 0 {vdd * level[n]:g}")
+            L.append(f"rline_{n} sline_{n} {n} {dcolib.CODE_R:g}   $ a held output's resistance, as the DCO bench's")
     else:
         outs = band + fine + ["pd"]
         L.append(f"aout [{' '.join('d' + n for n in outs)}] [{' '.join(outs)}] d2a")

@@ -97,13 +97,13 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | headroom vdd - vr at band 0, fine 1023 (>= 0.35 V) / supply pushing at 1.2 GHz, MHz/V (printed) / DCO power at 1.2 GHz (<= 5.5 mW) | 0.595 / 254 / 3.66 | 0.389 / 96 / 3.62 | 0.769 / 310 / 3.89 | met |
 | DCO table's code for 1.2 and 0.6 GHz, run alone and measured 200 ns after the start (<= 1 LSB) / settling to 1 LSB after a 512-LSB fine write / a band write, ns | 0.41 / 221 / 6.6 | 0.23 / 241 / 8.0 | 0.27 / 189 / 0 | met |
 | dac bench: fine-DAC DNL, DAC alone (<= 0.5 LSB) / bank DNL, bank alone from .ac (<= 0.06 step); tt also in 20 mismatch samples | 0.000 / 0.012; 20 samples: 0.206 to 0.425 / 0.013 to 0.057 | 0.000 / 0.008 | 0.000 / 0.015 | met |
-| iq_spacing at 600 MHz, input duty 46 and 54 % (85 to 95 deg); 20 mismatch runs at tt: 89.47 to 91.59 | 90.37 to 90.41 | 90.55 to 90.61 | 89.99 to 90.31 | met |
-| iq_duty (47 to 53 %); mismatch runs at tt: 48.60 to 49.21 | 48.87 to 48.89 | 50.51 to 50.53 | 48.39 to 48.42 | met |
+| iq_spacing at 600 MHz, input duty 46 and 54 % (85 to 95 deg); 20 mismatch runs at tt: 88.45 to 91.59 | 90.02 to 90.41 | 90.08 to 90.61 | 89.81 to 90.31 | met |
+| iq_duty (47 to 53 %); mismatch runs at tt: 48.47 to 49.21 | 48.80 to 48.89 | 50.40 to 50.53 | 48.33 to 48.42 | met |
 | power_typ at 1.2 GHz, outputs into 200 fF (<= 22 mW): analog 9.28 + logic 4.60 (OpenSTA, stated activity) | 13.88 | | | met |
 | TDC stage delay (29 to 60 ps) / decode error (<= 1 stage) / power (<= 1.5 mW) | 40.4 / 0.78 / 1.00 | 52.1 / 0.51 / 0.95 | 32.3 / 0.58 / 1.08 | met |
 | hand-over: count boundary less the TDC's zero (project row within 0.25 T) / largest step error of count + fraction (project row <= 1.5 stages) | +0.016 T / 21.1 | -0.016 T / 15.6 | +0.015 T / 26.1 | pending (step) |
 | counter: count errors / highest frequency counted right over 1.25 x the corner's DCO top (>= 1) | 0 / 1.10 | 0 / 1.05 | 0 / 1.10 | met |
-| retime capture phase: REF phase at which CKR moves to the next ckv edge, against ckv's rise (project row within 0.25 T); retime bench, runs of this tree in a copy | -0.093 T | -0.138 T | -0.092 T | met |
+| retime capture phase: REF phase at which CKR moves to the next ckv edge, against ckv's rise (project row within 0.25 T) | -0.093 T | -0.138 T | -0.092 T | met |
 | ckbuf: CK duty for input 46 / 54 % (49 to 51 %), skew (<= 2 ps) | 50.09 / 50.15, 0.87 | 50.03 / 50.15, 1.66 | 50.13 / 50.32, 1.69 | met |
 | outbuf: edge into 200 fF (<= 150 ps); I-to-Q mismatch 3 sigma of 20 samples, rising / falling (<= 4 ps) | 95; 5.44 / 3.72 | 110 | 81 | pending (rising) |
 | bias: settling after pd falls (<= 0.3 us) / power (<= 0.4 mW) / ib_dco, ib_dac (40 to 65, 8 to 13 uA) | 0.127 / 0.150 / 51.4, 10.26 | 0.131 / 0.152 / 55.1, 10.99 | 0.121 / 0.161 / 51.9, 10.37 | met |
