@@ -284,7 +284,7 @@ section and number.
      - high
      - At most 12 000 s, a budget a bench.
      - tools/cpu.py's sum in CI.
-     - Open (pending ci-time): 16 466 s in the clean-clone CI of d4d42ba (40 min 15 s on 8 cores): the rebuilt DCO now runs in every bench through its compact view; the loop 6 828, the model with the spur 1 879, the faults 2 247.
+     - Open (pending ci-time): 13 666 s in the clean-clone CI of b66cb48 (33 min 28 s on 8 cores; 16 466 s in 40 min 15 s for d4d42ba, the same figures but run B's): the rebuilt DCO now runs in every bench through its compact view; the loop 5 615, the model with the spur 1 598, the faults 1 929.
    * - U2 faults rerun whole long benches
      - The band-group fault reruns the dco sweep (1 308 s), the fine-DAC fault the model bench (1 660 s).
      - medium
@@ -296,13 +296,13 @@ section and number.
      - medium
      - About three times each bench's time in a clean run.
      - Time-outs against the run's bench times.
-     - Open: in the CI of d4d42ba every bench ended 20 to 33 minutes after the start (they queue from the start); time-outs are 30 (model), 60 (dco, dac, hand-over), 115 and 170 (loop); the model's is 1.5 times its time there.
+     - Open: in the CI of d4d42ba every bench ended 20 to 33 minutes after the start (each is 3 times its time alone or more) (they queue from the start); time-outs are 30 (model), 60 (dco, dac, hand-over), 115 and 170 (loop); the model's is 1.5 times its time there.
    * - U4 CI's time recorded from loaded machines
      - 33 000 to 38 000 s and 90 to 105 minutes beside a stray run.
      - low
      - Record a clean-clone run.
      - The README's CI line names its run.
-     - Built: the README's CI line is the clean-clone CI of d4d42ba on this machine, nothing else running: 40 min 15 s, 16 466 s of ngspice.
+     - Built: the README's CI line is the clean-clone CI of b66cb48 on this machine, nothing else running: 33 min 28 s, 13 666 s of ngspice.
    * - U5 the noise budget's optimum is the brick-wall case only
      - The note said the paper was not reachable; the ideal loop's minimum jitter is below the paper's.
      - low
@@ -326,7 +326,7 @@ section and number.
      - low
      - Every record from one clean-clone CI run, which it names.
      - The records read against that run.
-     - Partly: the README's results table, the pending list and the rows T1 to T7, T10 and U1 to U8 are rewritten from the CI of d4d42ba and the runs they name; older rows and notes cite the runs that made them.
+     - Partly: the README's results table, the pending list and the rows T1 to T7, T10 and U1 to U8 are rewritten from the CIs of d4d42ba and b66cb48 (the same figures but run B's) and the runs they name; older rows and notes cite the runs that made them.
    * - Case 1: start check passes while the bias rises
      - Early counts on a ramping DCO end the search mid-bank with no failure flagged.
      - high

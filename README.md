@@ -60,7 +60,7 @@ logic is in `rtl/`, one module a file.
 ## Results
 
 Unless a row says otherwise, every figure below comes from one run: the
-sign-off of `.ci/run` on a clean clone of commit d4d42ba on this machine,
+sign-off of `.ci/run` on a clean clone of commit b66cb48 on this machine,
 2026-12-23, with nothing else running (`signoff run signoff/pll.toml`; run
 folders `build/signoff/pll/spec/BENCH/CORNER`).
 Block figures are **schematic** (transistor subcircuits with estimated wire
@@ -78,8 +78,8 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 |---|---|---|---|---|
 | lock_typical and lock_corners: loop.locked (= 1: A locks and holds, B counts right every cycle with a first correction of the right sign) | 1 | 1 | 1 | met |
 | run A: lock cycle (REF step +0.3 cycle at cycle 8; the run ends 5 cycles after lock) / band steps of the coarse loop (project row >= 1) / phase drift over the last 16 cycles, cycles / e against the waveform's phase, cycles (one TDC step) / largest e after lock, cycles (the logic's lock window) | 32 / 1 / 0.071 / 0.040 (0.049) / 0.106 (0.147) | 32 / 1 / 0.083 / 0.052 (0.064) / 0.117 (0.190) | 33 / 1 / 0.038 / 0.029 (0.039) / 0.074 (0.125) | met |
-| run B: count errors / first correction right / start frequency error from one pre-run of B's own deck and the table's curve, ppm (LSB) | 0 / 1 / -88 (-0.66) | 0 / 1 / -59 (-0.39) | 0 / 1 / +30 (+0.25) | met |
-| model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state, rms difference over the step (<= 20 %) | 7.20 (A; B 3.60) | 13.72 (A; B 11.51) | 4.08 (A; B 3.42) | met |
+| run B: count errors / first correction right / start frequency error from one pre-run of B's own deck and the table's curve, ppm (LSB) | 0 / 1 / -109 (-0.81) | 0 / 1 / -4 (-0.03) | 0 / 1 / +82 (+0.67) | met |
+| model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state, rms difference over the step (<= 20 %) | 8.43 (B; A 7.20) | 13.72 (A; B 11.83) | 4.15 (B; A 4.08) | met |
 | lock_time, *model*: cold start to lock, worst FCW 12 to 24 (<= 5 us) | 4.08 | 3.92 | 3.88 | met |
 | bandwidth, *model*: -3 dB of the closed-loop phase transfer, FCW 12 and 24 (1 to 3 MHz) | 1.662, 1.569 | 1.563, 1.493 | 1.662, 1.608 | met |
 | track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 1 | 0 (one fall at FCW 24) | 1 | pending (ss_hot) |
@@ -134,15 +134,17 @@ largest step differs from the mean of its neighbours by 0.187 at a run's
 boundary (band 143 to 144 at fine 1023), where two runs' start transients
 meet; 3 082 s of ngspice (outside CI).
 
-**CI's time.** The clean-clone `.ci/run` of d4d42ba on this machine (8 cores,
-shared/ beside it, an empty HOME, nothing else running) took 40 min 15 s: the
-spec check 33 minutes, the faults check 7, with 16 466 s of ngspice
-(`tools/cpu.py`): spec 14 219 (loop 6 828, model 1 879 with the reference
-spur, hand-over 1 245, dco 1 173, dac 1 024, iq 685, counter 599, tdc 517, the
-rest 269) and faults 2 247 (the bank fault reruns the dac bench, 352; the
-fine-DAC fault the model bench, 1 882). That is within the 45 minutes on 8
-cores but over the 12 000 s at which CI would fit its 120-minute cut on 2
-cores (pending `ci-time`).
+**CI's time.** The clean-clone `.ci/run` of b66cb48 on this machine (8 cores,
+shared/ beside it, an empty HOME, nothing else running) took 33 min 28 s: the
+spec check 27 minutes, the faults check 6, with 13 666 s of ngspice
+(`tools/cpu.py`): spec 11 738 (loop 5 615, model 1 598 with the reference
+spur, dco 1 026, hand-over 1 017, dac 865, iq 566, counter 472, tdc 354, the
+rest 223) and faults 1 929 (the bank fault reruns the dac bench, 299; the
+fine-DAC fault the model bench, 1 618). The clean-clone CI of d4d42ba, with the
+same figures but run B's, booked 16 466 s in 40 min 15 s: a run's CPU seconds
+move with the machine's state. That is within the 45 minutes on 8 cores but
+over the 12 000 s at which CI would fit its 120-minute cut on 2 cores
+(pending `ci-time`).
 `.ci/run` starts every bench at once (`signoff run -j 128`),
 `benches/simgate.py` starts their ngspice runs one a core by priority, the
 tests run beside the sign-off, and no bench limits itself by seconds.
@@ -154,7 +156,7 @@ of `signoff/pll.toml` at the corners tt, ss_hot and ff_cold and holds each
 figure to the locked limits of the specification (`signoff/pll.limits.toml`,
 an exact copy of the locked file) and to the project's own rows. Its last line
 is the verdict: only **SIGNOFF PASS** is signed off. The project is not
-signed off. The clean-clone CI of d4d42ba on this machine ended **SIGNOFF
+signed off. The clean-clone CI of b66cb48 on this machine ended **SIGNOFF
 OPEN**: the spec check was OPEN (60 of 73 items passed, every failure on the
 pending list, `signoff/pending`, which also holds every part not built yet),
 and the faults check passed, 4 of 4 planted faults caught (retime, logic,
