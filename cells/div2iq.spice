@@ -21,11 +21,11 @@
 *
 * Ports: ck ckb (complementary clocks), i ib q qb (outputs), vdd vss.
 * Sizes: 1.15 um NMOS and 3.2 um PMOS stacks put I's rise and fall delay
-* from CK within 25 ps at every corner (the NMOS side is slower at ss_hot,
-* faster at ff_cold): I and Q duty 48.3 to 50.5 % after the output buffers,
-* and the divider toggles at 1.5 GHz input at ss_hot. A stronger latch
-* (1.5/4.8 um) gave sharper output edges but loaded CK/CKB enough to move
-* their skew past 2 ps at tt.
+* from CK within 25 ps at tt, ss_hot and ff_cold (the NMOS side is slower
+* at ss_hot, faster at ff_cold): I and Q duty 48.3 to 50.5 % after the
+* output buffers there, and the divider toggles at 1.5 GHz input at
+* ss_hot. A stronger latch (1.5/4.8 um) gave sharper output edges but
+* loaded CK/CKB enough to move their skew past 2 ps at tt.
 
 .subckt div2iq ck ckb i ib q qb vdd vss
 * master, transparent while ck = 1: i = not q, ib = not qb

@@ -212,7 +212,7 @@ section and number.
      - high
      - Fully thermometric bank: 255 unit cells, every step one unit.
      - dac bench bank_dnl <= 0.06 step in 20 samples and at every corner; track_lock, track_fine on the worst sample.
-     - Built: the rebuilt DCO (cells/dco_therm.spice) is in every bench (commit 10b94e0), through a compact view for transients (failure notes, rebuilt DCO, 8); bank DNL 0.013 to 0.057 step in 20 samples, 0.012 at tt (dac bench); the coarse loop lost its carry levels. Model on it (CI of d4d42ba): track_fine 20.28 % at every corner; track_lock held at tt and ff_cold, one fall at ss_hot (loop model, 19; pending track_lock).
+     - Built: the rebuilt DCO (cells/dco_therm.spice) is in every bench (commit 10b94e0), through a compact view for transients (failure notes, rebuilt DCO, 8); bank DNL 0.013 to 0.057 step in 20 samples, 0.012 at tt (dac bench); the coarse loop lost its carry levels. Model on it (CI of d4d42ba): track_fine 20.28 % at every corner; track_lock held at tt and ff_cold, one fall at ss_hot; a calibration ending beside a region's edge meets the next region's seeded step unlearned, so a fall can come at any corner (loop model, 19 and 21; pending track_lock).
    * - T2 the bank's slow end misses at ff and 125 C
      - Band 255 at fine 30 % runs 625 MHz; at FCW 12 fine falls to 58.
      - high

@@ -82,7 +82,7 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | model_agreement: the model against runs A and B on the same +0.3-cycle step from each run's own state, rms difference over the step (<= 20 %) | 8.43 (B; A 7.20) | 13.72 (A; B 11.83) | 4.15 (B; A 4.08) | met |
 | lock_time, *model*: cold start to lock, worst FCW 12 to 24 (<= 5 us) | 4.08 | 3.92 | 3.88 | met |
 | bandwidth, *model*: -3 dB of the closed-loop phase transfer, FCW 12 and 24 (1 to 3 MHz) | 1.662, 1.569 | 1.563, 1.493 | 1.662, 1.608 | met |
-| track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 1 | 0 (one fall at FCW 24) | 1 | pending (ss_hot) |
+| track_lock, *model*: lock held through -40 -> 125 -> -40 C in 2 ms, FCW 12 and 24 | 1 | 0 (one fall at FCW 24) | 1 | pending |
 | track_fine, *model*: fine code's largest distance from mid-range (<= 25 %); frozen band beside it | 20.28; frozen 50 | 20.28; frozen 50 | 20.28; frozen 50 | met |
 | model assertions (project row): misses; the ramp residual at band steps (<= 1.5 MHz), FCW 12 / 24 | 1; 0.395 / 1.618 MHz | 1; 0.776 / 2.188 MHz | 0; 0.345 / 0.894 MHz | pending (residual) |
 | noise_budget_case, *model*: published case (3.15 to 3.17 MHz) | 3.162 | | | met |
@@ -98,7 +98,7 @@ Corners: tt (1.8 V, 27 °C), ss_hot
 | DCO table's code for 1.2 and 0.6 GHz, run alone and measured 200 ns after the start (<= 1 LSB) / settling to 1 LSB after a 512-LSB fine write / a band write, ns | 0.41 / 221 / 6.6 | 0.23 / 241 / 8.0 | 0.27 / 189 / 0 | met |
 | dac bench: fine-DAC DNL, DAC alone (<= 0.5 LSB) / bank DNL, bank alone from .ac (<= 0.06 step); tt also in 20 mismatch samples | 0.000 / 0.012; 20 samples: 0.206 to 0.425 / 0.013 to 0.057 | 0.000 / 0.008 | 0.000 / 0.015 | met |
 | iq_spacing at 600 MHz, input duty 46 and 54 % (85 to 95 deg); 20 mismatch runs at tt: 88.45 to 91.59 | 90.02 to 90.41 | 90.08 to 90.61 | 89.81 to 90.31 | met |
-| iq_duty (47 to 53 %); mismatch runs at tt: 48.47 to 49.21 | 48.80 to 48.89 | 50.40 to 50.53 | 48.33 to 48.42 | met |
+| iq_duty (47 to 53 %); mismatch runs at tt: 48.47 to 49.21 | 48.80 to 48.89 | 50.40 to 50.53 | 48.33 to 48.42 | met at the three corners; fails at ss, -40 °C, 1.71 V |
 | power_typ at 1.2 GHz, outputs into 200 fF (<= 22 mW): analog 9.28 + logic 4.60 (OpenSTA, stated activity) | 13.88 | | | met |
 | TDC stage delay (29 to 60 ps) / decode error (<= 1 stage) / power (<= 1.5 mW) | 40.4 / 0.78 / 1.00 | 52.1 / 0.51 / 0.95 | 32.3 / 0.58 / 1.08 | met |
 | hand-over: count boundary less the TDC's zero (project row within 0.25 T) / largest step error of count + fraction (project row <= 1.5 stages) | +0.016 T / 21.1 | -0.016 T / 15.6 | +0.015 T / 26.1 | pending (step) |

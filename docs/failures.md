@@ -148,6 +148,11 @@ the corner named unless a note says otherwise.
    keepers; the divider toggles at three corners and at 1.5 GHz at ss_hot.
 9. **iq bench run time**: three cuts moved figures (a T/25 step cap failed the
    ckv duty check, 46.138 %): undone.
+10. **I/Q duty below 47 % at ss, -40 C, 1.71 V** (a crossing, res and cap
+    high, outside the I/Q bench's three corners): the latches' rise and fall
+    delays from CK were balanced at tt, ss_hot and ff_cold only (notes 1 and
+    7); slow, cold, low-supply devices unbalance them, and the deficit is
+    already at the latch outputs. Not mended; listed (pending crossings).
 
 ## Loop logic
 
@@ -453,6 +458,14 @@ named.
     1 500 ppm and band 100 read 6 LSB low), the hand-over sweep in 4 steps
     (16 steps moved lock_time 4.06 -> 3.98 us and no other row): 406 to 496 s
     of ngspice a corner, and the reference spur's runs 120 to 142 s.
+21. **track_lock turns on where the calibration ends** (FCW 24): the region
+    whose step the calibration measured takes it, every other region the bank
+    curve's step at its centre band, which near the bank's top misses a
+    region's edge bands by tens of percent (note 19). A calibration that ends
+    beside a region's edge meets the next region's seed before anything is
+    learned there, so lock can fall at any corner, and a few percent of DCO
+    spread decides which. Fix direction: note 19's scaled step, or the trial
+    step (coarse-trial-step). Not built.
 32. **The lock window sat at the settled loop's own wander at ss_hot** (notes
     28 to 30; design review T11): 2 tau/T is 0.127 cycle there, and a settled
     loop reads e at -0.137 (2.2 TDC steps) for tens of cycles. Fix (commit
