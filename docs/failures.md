@@ -464,8 +464,10 @@ named.
     region's edge bands by tens of percent (note 19). A calibration that ends
     beside a region's edge meets the next region's seed before anything is
     learned there, so lock can fall at any corner, and a few percent of DCO
-    spread decides which. Fix direction: note 19's scaled step, or the trial
-    step (coarse-trial-step). Not built.
+    spread decides which. A trial step at the calibration's band would not
+    reach the next region. Fix direction: each step from the bank curve at the
+    band it crosses, scaled by the calibrated region's measured-to-curve ratio
+    (note 19). Not built.
 32. **The lock window sat at the settled loop's own wander at ss_hot** (notes
     28 to 30; design review T11): 2 tau/T is 0.127 cycle there, and a settled
     loop reads e at -0.137 (2.2 TDC steps) for tens of cycles. Fix (commit
